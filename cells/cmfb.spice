@@ -1,0 +1,46 @@
+* cmfb: switched-capacitor common-mode feedback of the ringamp
+*
+* Sense capacitors CS tie OUTP and OUTN to VCMFB, the gate of the stage-1 NMOS tail, in both phases.
+* Refresh capacitors CR are charged to VCM - VBCM in PH1 (VBCM: idac4's diode copy of that tail at I1,
+* review R8) and put in parallel with CS in PH2, so that over a few cycles the sense capacitors hold
+* VCM - VBCM: the outputs' common mode lands on VCM with the tail at I1. VCMFB is never forced, so the
+* tail keeps the bias of the last amplify phase while the outputs are reset.
+* In PH1 the outputs are also reset to VCM (architecture, timing table: the ringamp's reset).
+*
+.subckt cmfb OUTP OUTN VCMFB VCM VBCM PH1 PH2 VDD VSS
+XCSP  OUTP VCMFB cap_cmim w=4.5u l=4.5u
+* CS, 30 fF: with CR, 40 fF a side (plan budget); with the tail's ~60 fF gate the CM error reaches VCMFB at ~0.5
+XCSN  OUTN VCMFB cap_cmim w=4.5u l=4.5u
+* CS, matched to XCSP
+XCRP  RTP RBP cap_cmim w=2.6u l=2.6u
+* CR, 10 fF: a quarter of the sense capacitance, so the refresh corrects a quarter of the error a cycle
+XCRN  RTN RBN cap_cmim w=2.6u l=2.6u
+XIPN  PH1B PH1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* phase inverters: each drives a few small switch gates
+XIPP  PH1B PH1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XIQN  PH2B PH2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XIQP  PH2B PH2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+* PH1: CR top plates to VCM, bottom plates to VBCM (transmission gates, minimum size: 10 fF loads)
+XS1AN RTP PH1 VCM VSS sg13_lv_nmos w=0.3u l=0.13u
+XS1AP RTP PH1B VCM VDD sg13_lv_pmos w=0.6u l=0.13u
+XS1BN RTN PH1 VCM VSS sg13_lv_nmos w=0.3u l=0.13u
+XS1BP RTN PH1B VCM VDD sg13_lv_pmos w=0.6u l=0.13u
+XS1CN RBP PH1 VBCM VSS sg13_lv_nmos w=0.3u l=0.13u
+XS1CP RBP PH1B VBCM VDD sg13_lv_pmos w=0.6u l=0.13u
+XS1DN RBN PH1 VBCM VSS sg13_lv_nmos w=0.3u l=0.13u
+XS1DP RBN PH1B VBCM VDD sg13_lv_pmos w=0.6u l=0.13u
+* PH2: CR across OUTx - VCMFB
+XS2AN RTP PH2 OUTP VSS sg13_lv_nmos w=0.3u l=0.13u
+XS2AP RTP PH2B OUTP VDD sg13_lv_pmos w=0.6u l=0.13u
+XS2BN RTN PH2 OUTN VSS sg13_lv_nmos w=0.3u l=0.13u
+XS2BP RTN PH2B OUTN VDD sg13_lv_pmos w=0.6u l=0.13u
+XS2CN RBP PH2 VCMFB VSS sg13_lv_nmos w=0.3u l=0.13u
+XS2CP RBP PH2B VCMFB VDD sg13_lv_pmos w=0.6u l=0.13u
+XS2DN RBN PH2 VCMFB VSS sg13_lv_nmos w=0.3u l=0.13u
+XS2DP RBN PH2B VCMFB VDD sg13_lv_pmos w=0.6u l=0.13u
+* PH1: outputs reset to VCM (~400 fF each in a few ns; transmission gate for 0.6 V at 1.08 V)
+XSOPN OUTP PH1 VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XSOPP OUTP PH1B VCM VDD sg13_lv_pmos w=8u l=0.13u ng=4
+XSONN OUTN PH1 VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XSONP OUTN PH1B VCM VDD sg13_lv_pmos w=8u l=0.13u ng=4
+.ends cmfb

@@ -1,0 +1,361 @@
+// cal_search_tb: self-checking Icarus bench of rtl/cal_search.sv (make logic-sim).
+//
+// Clock 50 MHz (T = 20 ns, rising at 10 ns + k*T). Inputs change away from the rising edge.
+// The detector is modelled as the replica's: a strobe at the falling clk (DSTB, mid amplify phase)
+// updates `settled`, held until the next strobe. It reads the code's truth (code >= thr) only from
+// the third cycle of a code on; in the first two cycles after a code change, a restart or reset it
+// lies "settled" (the bias and the replica are still moving), so a vote taken early ends the search
+// on a wrong code and fails a check.
+//
+// Sections: reset (no X, defined before any clock); settle at each code 0..15 (done on edge
+// 3(c+1), code c, rep_en high until done, low after); never settles (fail, code 15, edge 48 <= 52);
+// cal_start restart after done, mid-search and after fail; force mode after done, from reset
+// (stepping 0..15 and reading settled_o) and mid-search, each left again (rep_en low after leaving
+// a done search); asynchronous reset mid-search; a random run against a reference model written
+// from the specification. Outputs are checked for X/Z on every edge after the first reset.
+// Prints `failures = N`, `reset_unknown = N` and a last line `N passed, N failed`; exits 1 on failure.
+
+`timescale 1ns / 1ps
+
+module cal_search_tb;
+
+  localparam real T = 20.0;
+
+  logic       clk = 1'b0;
+  logic       rst_n;             // unknown at power-up; driven low at time 0 (a falling edge)
+  logic       cal_start = 1'b0;
+  logic       force_en = 1'b0;
+  logic [3:0] force_code = 4'd0;
+  logic       settled = 1'b0;
+  wire  [3:0] code;
+  wire        rep_en, done, fail, settled_o;
+
+  cal_search dut (
+      .clk(clk), .rst_n(rst_n), .cal_start(cal_start), .force_en(force_en),
+      .force_code(force_code), .settled(settled), .code(code), .rep_en(rep_en),
+      .done(done), .fail(fail), .settled_o(settled_o)
+  );
+
+  initial begin
+    #(T / 2);
+    forever #(T / 2) clk = ~clk;
+  end
+
+  int npass = 0, nfail = 0, nunknown = 0, nreset_unknown = 0;
+  bit checking_x = 1'b0;
+
+  task automatic check(input bit ok, input string what);
+    if (ok) npass++;
+    else begin
+      nfail++;
+      $display("FAIL %0t: %s (code %0d rep_en %b done %b fail %b settled_o %b)", $time, what,
+               code, rep_en, done, fail, settled_o);
+    end
+  endtask
+
+  // ---- detector model
+  int thr = 16;        // first settled code (16: never)
+  bit lie = 1'b1;      // report "settled" in the first two cycles of a code
+  int age = 0;         // rising edges since the code last changed (0 in the code's first cycle)
+  logic [3:0] code_prev = 4'd0;
+  bit restart = 1'b0, force_prev = 1'b0;
+
+  // the change edge: a new code, a sampled cal_start, force entered or left; reset release counts
+  // as the edge before the first rising edge
+  always @(posedge clk) begin
+    restart = cal_start || (force_en != force_prev);
+    force_prev = force_en;
+    #0.5;
+    if (restart || code !== code_prev) age = 0;
+    else if (age < 100) age = age + 1;
+    code_prev = code;
+  end
+  always @(posedge rst_n) begin
+    age = 0;
+    code_prev = code;
+  end
+
+  // DSTB: the strobe at the falling clk, held until the next strobe
+  always @(negedge clk)
+    settled <= (lie && age < 2) ? 1'b1 : (int'(code) >= thr);
+
+  // ---- X/Z on the outputs after the first reset, on both edges (a reduction XOR is x when any bit
+  // is x or z; Icarus 13's $isunknown on a concatenation reports known values as unknown)
+  always @(clk) begin
+    if (checking_x) begin
+      #1;
+      if ((^{code, rep_en, done, fail, settled_o}) === 1'bx) begin
+        nunknown++;
+        $display("FAIL %0t: unknown output %b", $time, {code, rep_en, done, fail, settled_o});
+      end
+    end
+  end
+
+  // ---- helpers
+  int edges = 0;  // rising edges since the last reset release or cal_start sample
+  always @(posedge clk) edges <= (cal_start ? 0 : edges + 1);
+
+  // release reset a quarter period before a rising edge, so that edge is edge 1
+  task automatic reset_release();
+    @(negedge clk);
+    rst_n = 1'b0;
+    #(T / 4);
+    rst_n = 1'b1;
+    edges = 0;
+  endtask
+
+  // wait for done (or a limit of rising edges); returns the edge count
+  task automatic wait_done(input int limit, output int n);
+    n = 0;
+    while (!done && n < limit) begin
+      @(posedge clk);
+      #2;
+      n = edges;
+    end
+  endtask
+
+  // run a search from reset release; check every edge's code, rep_en, done
+  task automatic search_from_reset(input int t, input string tag);
+    int n, expect_edges;
+    bit seq_ok, rep_ok;
+    thr = t;
+    reset_release();
+    expect_edges = (t > 15) ? 48 : 3 * (t + 1);
+    seq_ok = 1'b1;
+    rep_ok = 1'b1;
+    n = 0;
+    while (!done && n < 60) begin
+      @(posedge clk);
+      #2;
+      n = edges;
+      if (!done) begin
+        if (int'(code) != n / 3) seq_ok = 1'b0;
+        if (!rep_en) rep_ok = 1'b0;
+      end
+    end
+    check(seq_ok, $sformatf("%s: code steps up one every three cycles", tag));
+    check(rep_ok, $sformatf("%s: rep_en high until done", tag));
+    check(n == expect_edges, $sformatf("%s: done on edge %0d, expected %0d", tag, n, expect_edges));
+    check(n <= 52, $sformatf("%s: done within 52 cycles (%0d)", tag, n));
+    check(int'(code) == ((t > 15) ? 15 : t), $sformatf("%s: code %0d at done", tag, code));
+    check(fail == (t > 15), $sformatf("%s: fail flag", tag));
+    check(!rep_en, $sformatf("%s: rep_en low after done", tag));
+    repeat (5) @(posedge clk);
+    #2;
+    check(done && !rep_en && int'(code) == ((t > 15) ? 15 : t), $sformatf("%s: done state holds", tag));
+  endtask
+
+  // sample cal_start on one edge; returns after that edge
+  task automatic pulse_cal_start();
+    @(negedge clk);
+    cal_start = 1'b1;
+    @(negedge clk);
+    cal_start = 1'b0;
+  endtask
+
+  // ---- reference model, written from the specification (compared in the random section)
+  int r_code, r_cycles, r_out;
+  bit r_done, r_fail, r_rep, r_seto, r_forced;
+  bit ref_on = 1'b0;
+  always @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      r_code = 0; r_cycles = 0; r_done = 0; r_fail = 0; r_out = 0; r_rep = 1; r_seto = 0;
+      r_forced = 0;
+    end else begin
+      if (r_rep) r_seto = settled;
+      if (cal_start) begin
+        r_code = 0; r_cycles = 0; r_done = 0; r_fail = 0;
+      end else if (force_en || r_forced) begin
+        r_cycles = 0;                     // forced, or leaving force (the code changes here)
+      end else if (!r_done) begin
+        r_cycles = r_cycles + 1;
+        if (r_cycles == 3) begin
+          r_cycles = 0;
+          if (settled) r_done = 1;
+          else if (r_code == 15) begin r_done = 1; r_fail = 1; end
+          else r_code = r_code + 1;
+        end
+      end
+      r_out = force_en ? int'(force_code) : r_code;
+      r_rep = force_en || !r_done;
+      r_forced = force_en;
+    end
+  end
+
+  int n, k, c, ncmp, nmis, cal_code;
+
+  initial begin
+    $timeformat(-9, 2, " ns", 0);
+    // ---- reset: outputs defined by the asynchronous reset alone, before any clock edge
+    rst_n = 1'b0;
+    #1;
+    nreset_unknown = $countbits({code, rep_en, done, fail, settled_o}, 'x, 'z);
+    check(nreset_unknown == 0, "reset: no unknown output before the first clock edge");
+    check(code == 0 && rep_en && !done && !fail && !settled_o, "reset: code 0, rep_en 1, done 0, fail 0");
+    checking_x = 1'b1;
+
+    // ---- settle at each code
+    for (c = 0; c < 16; c++) search_from_reset(c, $sformatf("settle at %0d", c));
+
+    // ---- never settles
+    search_from_reset(16, "never settles");
+
+    // ---- the lie model catches an early vote: with truth never, a logic voting early stops at 0
+    // (covered above); without the lie, the same results
+    lie = 1'b0;
+    search_from_reset(4, "settle at 4, honest detector");
+    lie = 1'b1;
+
+    // ---- cal_start after done
+    search_from_reset(5, "restart base");
+    thr = 9;
+    pulse_cal_start();
+    #2;
+    check(code == 0 && rep_en && !done && !fail, "cal_start after done: code 0, rep_en 1, done 0");
+    wait_done(60, n);
+    check(n == 30 && code == 9 && !fail && !rep_en, $sformatf("cal_start after done: done on edge %0d code %0d", n, code));
+
+    // ---- cal_start mid-search
+    thr = 10;
+    reset_release();
+    repeat (7) @(posedge clk);
+    thr = 3;
+    pulse_cal_start();
+    #2;
+    check(code == 0 && rep_en && !done, "cal_start mid-search: code 0, rep_en 1");
+    wait_done(60, n);
+    check(n == 12 && code == 3 && !fail, $sformatf("cal_start mid-search: done on edge %0d code %0d", n, code));
+
+    // ---- cal_start after fail clears fail
+    search_from_reset(16, "fail base");
+    thr = 2;
+    pulse_cal_start();
+    #2;
+    check(!fail && !done && rep_en && code == 0, "cal_start after fail: fail cleared");
+    wait_done(60, n);
+    check(n == 9 && code == 2 && !fail, $sformatf("cal_start after fail: done on edge %0d code %0d", n, code));
+
+    // ---- force after done: enter, read the flag, leave (rep_en low again, R14)
+    search_from_reset(7, "force base");
+    @(negedge clk);
+    force_en = 1'b1;
+    force_code = 4'd3;
+    @(posedge clk);
+    #2;
+    check(code == 3 && rep_en && done, "force 3: code 3, rep_en 1 after one edge");
+    repeat (3) @(posedge clk);
+    #2;
+    check(!settled_o, "force 3: settled_o low on the third edge");
+    @(negedge clk);
+    force_code = 4'd12;
+    @(posedge clk);
+    #2;
+    check(code == 12 && rep_en, "force 12: code 12");
+    repeat (3) @(posedge clk);
+    #2;
+    check(settled_o, "force 12: settled_o high on the third edge");
+    @(negedge clk);
+    force_en = 1'b0;
+    @(posedge clk);
+    #2;
+    check(code == 7 && !rep_en && done && !fail, "force off: code 7, rep_en 0, done 1");
+    k = 0;
+    repeat (10) begin
+      @(posedge clk);
+      #2;
+      if (rep_en || code != 7 || !done) k++;
+    end
+    check(k == 0, "force off: done state holds");
+
+    // ---- force from reset, stepping 0..15 (the cal bench's forced transient), then leave
+    thr = 6;
+    force_en = 1'b1;
+    force_code = 4'd0;
+    reset_release();
+    k = 0;
+    for (c = 0; c < 16; c++) begin
+      @(negedge clk);
+      force_code = c[3:0];
+      repeat (4) @(posedge clk);   // code on the first edge, the vote on the third edge after it
+      #2;
+      if (code != c[3:0] || !rep_en || done || settled_o != (c >= thr)) begin
+        k++;
+        $display("  forced %0d: code %0d rep_en %b settled_o %b", c, code, rep_en, settled_o);
+      end
+    end
+    check(k == 0, "force from reset: code follows, rep_en 1, settled_o = (code >= 6) at every code");
+    @(negedge clk);
+    force_en = 1'b0;
+    edges = 0;
+    @(posedge clk);
+    #2;
+    check(code == 0 && rep_en && !done, "force off before done: the search resumes at code 0");
+    wait_done(60, n);
+    check(n == 22 && code == 6 && !rep_en, $sformatf("force off before done: done on edge %0d code %0d", n, code));
+
+    // ---- force mid-search, then leave: resumes at its code with three fresh cycles
+    thr = 8;
+    reset_release();
+    repeat (13) @(posedge clk);    // code 4, first cycle
+    @(negedge clk);
+    force_en = 1'b1;
+    force_code = 4'd14;
+    repeat (5) @(posedge clk);
+    @(negedge clk);
+    force_en = 1'b0;
+    edges = 0;
+    @(posedge clk);
+    #2;
+    check(code == 4 && rep_en && !done, "force mid-search off: back to code 4");
+    wait_done(60, n);
+    check(n == 16 && code == 8 && !fail, $sformatf("force mid-search: done on edge %0d (expected 16) code %0d", n, code));
+
+    // ---- asynchronous reset mid-search
+    thr = 12;
+    reset_release();
+    repeat (20) @(posedge clk);
+    #3;
+    rst_n = 1'b0;
+    #1;
+    check(code == 0 && rep_en && !done && !fail && !settled_o, "async reset mid-search: reset state at once");
+    #(T / 4);
+    rst_n = 1'b1;
+
+    // ---- random run against the reference model
+    ref_on = 1'b1;
+    reset_release();
+    ncmp = 0;
+    nmis = 0;
+    for (k = 0; k < 4000; k++) begin
+      @(negedge clk);
+      #1;
+      ncmp++;
+      if (code !== r_out[3:0] || rep_en !== r_rep || done !== r_done || fail !== r_fail ||
+          settled_o !== r_seto) begin
+        nmis++;
+        if (nmis < 5)
+          $display("  mismatch %0t: dut %0d%b%b%b%b ref %0d%b%b%b%b", $time, code, rep_en, done,
+                   fail, settled_o, r_out, r_rep, r_done, r_fail, r_seto);
+      end
+      #2;
+      cal_start = ($urandom % 60 == 0);
+      if ($urandom % 40 == 0) force_en = ~force_en;
+      if ($urandom % 5 == 0) force_code = $urandom;
+      if ($urandom % 100 == 0) thr = $urandom % 18;
+      lie = ($urandom % 2);
+      if ($urandom % 1500 == 0) begin
+        rst_n = 1'b0;
+        #1 rst_n = 1'b1;
+      end
+    end
+    check(nmis == 0, $sformatf("random: %0d of %0d edges differ from the reference model", nmis, ncmp));
+
+    check(nunknown == 0, $sformatf("no unknown output on any edge after reset (%0d seen)", nunknown));
+    $display("failures = %0d", nfail);
+    $display("reset_unknown = %0d", nreset_unknown);
+    $display("%0d passed, %0d failed", npass, nfail);
+    if (nfail != 0) $fatal(1, "cal_search_tb failed");
+    $finish;
+  end
+
+endmodule

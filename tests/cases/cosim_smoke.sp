@@ -1,0 +1,213 @@
+cosim_smoke: cal_search through d_cosim/Verilator in ngspice (make cosim-smoke)
+* Needs {vdd} and {fs} (signoff's header, or the make rule's .param line) and $ROOT (signoff
+* substitutes it; make exports it). The detector is an ideal source: SETTLED = VDD when the code is
+* 6 or more (and EN_SET is high). Clock: 50 MHz at fs = 50e6, rising edges at 5 ns + k*T.
+* Timeline (T = 20 ns):
+*   reset low until 4.625 T; search 1 (expect code 6 after 21 cycles);
+*   force 3 then 9 (replica on, SETTLED_O follows the forced code), force off (back to code 6, rep_en low);
+*   cal_start pulse, search 2 (code 6 again, 21 cycles);
+*   EN_SET low, cal_start pulse, search 3 never settles (fail, code 15, 48 cycles).
+
+.param tp = {1/fs}
+.param t0 = {0.25/fs}
+vpv vdd 0 {vdd}
+vclk clk 0 pulse(0 {vdd} {t0} 50p 50p {0.5/fs-50p} {1/fs})
+* reset released between edges 4 and 5, a quarter period before edge 5 (at 4.625 T)
+vrst rst_n 0 pwl(0 0 {4.625*tp} 0 {4.625*tp+50p} {vdd})
+* cal_start pulses around the edges at 46.25 T and 71.25 T
+vcal cal_start 0 pwl(0 0 {45.625*tp} 0 {45.625*tp+50p} {vdd} {46.625*tp} {vdd} {46.625*tp+50p} 0
++ {70.625*tp} 0 {70.625*tp+50p} {vdd} {71.625*tp} {vdd} {71.625*tp+50p} 0)
+* force: on at edge 31.25 T with code 3, code 9 from edge 36.25 T, off at edge 41.25 T
+vfen force_en 0 pwl(0 0 {30.625*tp} 0 {30.625*tp+50p} {vdd} {40.625*tp} {vdd} {40.625*tp+50p} 0)
+vfc3 fc3 0 pwl(0 0 {35.625*tp} 0 {35.625*tp+50p} {vdd})
+vfc2 fc2 0 0
+vfc1 fc1 0 pwl(0 0 {30*tp} 0 {30*tp+50p} {vdd} {35.625*tp} {vdd} {35.625*tp+50p} 0)
+vfc0 fc0 0 pwl(0 0 {30*tp} 0 {30*tp+50p} {vdd})
+* the ideal detector is enabled until 70 T (the third search never settles)
+ven en_set 0 pwl(0 {vdd} {70*tp} {vdd} {70*tp+50p} 0)
+bset settled 0 V = (v(code3)*8 + v(code2)*4 + v(code1)*2 + v(code0)) > 5.5*v(vdd) && v(en_set) > 0.5*v(vdd) ? v(vdd) : 0
+
+.include $ROOT/benches/lib/cal_logic.inc
+xlogic clk rst_n cal_start force_en fc3 fc2 fc1 fc0 settled
++ code3 code2 code1 code0 rep_en done fail settled_o vdd 0 cal_logic
+
+.tran 0.1n {125*tp}
+.save v(vdd) v(clk) v(code3) v(code2) v(code1) v(code0) v(rep_en) v(done) v(fail) v(settled_o)
+
+.control
+run
+let vd = v(vdd)[0]
+let vh = 0.5*vd
+let ck = 0
+meas tran ck when v(clk)=$&vh rise=1 from=0
+let ck2 = 0
+meas tran ck2 when v(clk)=$&vh rise=2 from=0
+let tper = ck2 - ck
+let nfail = 0
+let nchk = 0
+
+* ---- reset: the library loaded (rep_en high early in reset), code 0, done low
+let r = -1
+meas tran r find v(rep_en) at=10n
+let nchk = nchk + 1
+if r lt vh
+  echo "FAIL reset: rep_en low in reset (library not loaded?)"
+  let nfail = nfail + 1
+end
+let r = -1
+meas tran r find v(done) at=50n
+let nchk = nchk + 1
+if r gt vh
+  echo "FAIL reset: done high in reset"
+  let nfail = nfail + 1
+end
+
+* ---- search 1: done with code 6 after 21 cycles, rep_en low after done
+let trel = 4.625*tper
+let td1 = -1
+meas tran td1 when v(done)=$&vh rise=1
+* rising clk edges counted in (trel, td1]
+let cyc1 = floor((td1 - ck)/tper) - floor((trel - ck)/tper)
+echo "cycles = $&cyc1"
+let nchk = nchk + 1
+if td1 lt 0 or cyc1 ne 21
+  echo "FAIL search 1: done after $&cyc1 cycles, expected 21"
+  let nfail = nfail + 1
+end
+let tq = td1 + 2n
+let b3 = 0
+let b2 = 0
+let b1 = 0
+let b0 = 0
+meas tran b3 find v(code3) at=$&tq
+meas tran b2 find v(code2) at=$&tq
+meas tran b1 find v(code1) at=$&tq
+meas tran b0 find v(code0) at=$&tq
+let cc1 = (b3 gt vh)*8 + (b2 gt vh)*4 + (b1 gt vh)*2 + (b0 gt vh)
+echo "cal_code = $&cc1"
+let nchk = nchk + 1
+if cc1 ne 6
+  echo "FAIL search 1: code $&cc1 at done, expected 6"
+  let nfail = nfail + 1
+end
+let tb = td1 - 1n
+let rb = -1
+let ra = -1
+meas tran rb find v(rep_en) at=$&tb
+meas tran ra find v(rep_en) at=$&tq
+let nchk = nchk + 1
+if rb lt vh or ra gt vh
+  echo "FAIL search 1: rep_en not high before done and low after"
+  let nfail = nfail + 1
+end
+
+* ---- force: code 3 then 9 with rep_en high and settled_o following; then back to code 6, rep_en low
+let tq = 35*tper
+meas tran b3 find v(code3) at=$&tq
+meas tran b2 find v(code2) at=$&tq
+meas tran b1 find v(code1) at=$&tq
+meas tran b0 find v(code0) at=$&tq
+let cf = (b3 gt vh)*8 + (b2 gt vh)*4 + (b1 gt vh)*2 + (b0 gt vh)
+meas tran ra find v(rep_en) at=$&tq
+meas tran rb find v(settled_o) at=$&tq
+let nchk = nchk + 1
+if cf ne 3 or ra lt vh or rb gt vh
+  echo "FAIL force 3: code $&cf, rep_en $&ra, settled_o $&rb (expected 3, high, low)"
+  let nfail = nfail + 1
+end
+let tq = 40*tper
+meas tran b3 find v(code3) at=$&tq
+meas tran b2 find v(code2) at=$&tq
+meas tran b1 find v(code1) at=$&tq
+meas tran b0 find v(code0) at=$&tq
+let cf = (b3 gt vh)*8 + (b2 gt vh)*4 + (b1 gt vh)*2 + (b0 gt vh)
+meas tran ra find v(rep_en) at=$&tq
+meas tran rb find v(settled_o) at=$&tq
+let nchk = nchk + 1
+if cf ne 9 or ra lt vh or rb lt vh
+  echo "FAIL force 9: code $&cf, rep_en $&ra, settled_o $&rb (expected 9, high, high)"
+  let nfail = nfail + 1
+end
+let tq = 43*tper
+meas tran b3 find v(code3) at=$&tq
+meas tran b2 find v(code2) at=$&tq
+meas tran b1 find v(code1) at=$&tq
+meas tran b0 find v(code0) at=$&tq
+let cf = (b3 gt vh)*8 + (b2 gt vh)*4 + (b1 gt vh)*2 + (b0 gt vh)
+meas tran ra find v(rep_en) at=$&tq
+meas tran rb find v(done) at=$&tq
+let nchk = nchk + 1
+if cf ne 6 or ra gt vh or rb lt vh
+  echo "FAIL force off: code $&cf, rep_en $&ra, done $&rb (expected 6, low, high)"
+  let nfail = nfail + 1
+end
+
+* ---- cal_start: restart (code 0, rep_en high, done low), code 6 again after 21 cycles
+let tq = 47*tper
+meas tran b3 find v(code3) at=$&tq
+meas tran b2 find v(code2) at=$&tq
+meas tran b1 find v(code1) at=$&tq
+meas tran b0 find v(code0) at=$&tq
+let cf = (b3 gt vh)*8 + (b2 gt vh)*4 + (b1 gt vh)*2 + (b0 gt vh)
+meas tran ra find v(rep_en) at=$&tq
+meas tran rb find v(done) at=$&tq
+let nchk = nchk + 1
+if cf ne 0 or ra lt vh or rb gt vh
+  echo "FAIL cal_start: code $&cf, rep_en $&ra, done $&rb (expected 0, high, low)"
+  let nfail = nfail + 1
+end
+let tcs = 45.625*tper
+let td2 = -1
+meas tran td2 when v(done)=$&vh rise=2
+let cyc2 = floor((td2 - ck)/tper) - floor((tcs - ck)/tper) - 1
+echo "cycles_restart = $&cyc2"
+let tq = td2 + 2n
+meas tran b3 find v(code3) at=$&tq
+meas tran b2 find v(code2) at=$&tq
+meas tran b1 find v(code1) at=$&tq
+meas tran b0 find v(code0) at=$&tq
+let cf = (b3 gt vh)*8 + (b2 gt vh)*4 + (b1 gt vh)*2 + (b0 gt vh)
+meas tran ra find v(rep_en) at=$&tq
+let nchk = nchk + 1
+if td2 lt 0 or cyc2 ne 21 or cf ne 6 or ra gt vh
+  echo "FAIL restart: $&cyc2 cycles from the cal_start edge, code $&cf, rep_en $&ra (expected 21, 6, low)"
+  let nfail = nfail + 1
+end
+
+* ---- never settles: fail, code 15, 48 cycles from the cal_start edge
+let tcs = 70.625*tper
+let td3 = -1
+meas tran td3 when v(done)=$&vh rise=3
+let cyc3 = floor((td3 - ck)/tper) - floor((tcs - ck)/tper) - 1
+echo "cycles_fail = $&cyc3"
+let tq = td3 + 2n
+meas tran b3 find v(code3) at=$&tq
+meas tran b2 find v(code2) at=$&tq
+meas tran b1 find v(code1) at=$&tq
+meas tran b0 find v(code0) at=$&tq
+let cf = (b3 gt vh)*8 + (b2 gt vh)*4 + (b1 gt vh)*2 + (b0 gt vh)
+meas tran ra find v(rep_en) at=$&tq
+meas tran rb find v(fail) at=$&tq
+let nchk = nchk + 1
+if td3 lt 0 or cyc3 ne 48 or cf ne 15 or ra gt vh or rb lt vh
+  echo "FAIL never settles: $&cyc3 cycles, code $&cf, rep_en $&ra, fail $&rb (expected 48, 15, low, high)"
+  let nfail = nfail + 1
+end
+
+* ---- output levels follow VDD
+let vmax = maximum(v(rep_en))
+let dv = abs(vmax - vd)
+let nchk = nchk + 1
+if dv gt 1m
+  echo "FAIL levels: rep_en high level $&vmax, vdd $&vd"
+  let nfail = nfail + 1
+end
+
+echo "failures = $&nfail"
+echo "checks = $&nchk"
+if nfail gt 0
+  quit 1
+end
+quit 0
+.endc
+.end

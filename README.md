@@ -1,0 +1,108 @@
+# rubringamp-biascal
+
+The first stage of the 10-bit current-sense ADC of an automotive motor-control chip, in IHP SG13G2 (1.2 V
+devices): a fully differential 1.5-bit switched-capacitor MDAC of gain two, driven by a three-stage ring
+amplifier whose first two stages are biased by a 4-bit current DAC that a calibration search sets. A
+constant-Gm beta multiplier holds the third stage; the search steps the code up until a replica ringamp's
+settling detector (two StrongARM comparators) reports the replica within ±60 mV of its target at half the
+amplify phase. Target: residue settled to 1.2 mV at 50 MS/s from -40 to 125 C on 1.08 to 1.32 V, over
+corners and mismatch, with its core drawn and extracted.
+
+This is the first cut (issue 2): every block on transistors, the search running in ngspice through
+d_cosim and Verilator, and a bench for every transistor row of the specification, run by `signoff` at
+every corner and in the mismatch runs. Corners, mismatch and the drawn core are the next issue; the model,
+the logic's flow and the datasheet the one after.
+
+## Block diagram
+
+```
+ VINP/VINN ─┬───────────► mdac (Cs = Cf = 200 fF a side) ◄── VREFP VCM VREFN (bench)
+            │               │ SUMP/SUMN      ▲ OUTP/OUTN ──────────► residue (bench: 200 fF a side)
+            │               ▼                │
+            │          ringamp (main) ◄── cmfb ◄── VBCM_M
+            │               ▲ IB1M IB2M       ▲ VB3N/VB3P (filtered in each ringamp)
+ ref_ladder ┼─► subadc: strongarm ×2 ─► DP DN DV ─► mdac
+ (rppd)     │
+            │   cgm_bias ─► IREF ─► idac4 ─► IB1/IB2/VBCM for main and replica
+            │   (beta multiplier,     ▲ CODE<3:0>, REP_EN
+            │    start-up leg)        │
+            │                   cal_search (SystemVerilog, d_cosim + Verilator in ngspice)
+            │                         ▲ SETTLED
+            └─► replica: ringamp + cmfb + mdac + 200 fF ─► detector (strongarm_det ×2)
+                (VB3NR/VB3PR, PH2 1.5 ns late; phase_gate stops it with REP_EN low)
+```
+
+## Results
+
+RESULTS_TABLE
+
+Only `SIGNOFF PASS` is signed off; this first cut ends `SIGNOFF OPEN`, with every unmet item in
+`signoff/pending` (printed by CI).
+
+## Set-up
+
+On a fresh machine of this project's kind (the EDA tools and the IHP kit are on it), from the root:
+
+    make stage     # the main job: builds the logic's d_cosim library, runs the whole stage at tt
+    make check     # the tests: logic bench, d_cosim smoke test, signoff run on every configuration
+
+`make check` is what `.ci/run` calls. `make sim BENCH=cal CORNER=ss_hot` runs one bench at one corner.
+
+## Tools the project needs
+
+- `signoff` (the project's sign-off; `signoff help`): it runs every bench at every corner and mismatch
+  sample and judges each figure against the locked limits. Its last line is the verdict; only
+  `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure stands on the pending list.
+- ngspice 45 with d_cosim and `ngspice vlnggen` (Verilator 5), Icarus Verilog (logic bench), Yosys with
+  read_slang (`make logic-synth`), Tcl (command benches), GNU make, the IHP SG13G2 kit under `$PDK_ROOT`.
+
+## Interface (stage)
+
+| port | dir | domain | description |
+|---|---|---|---|
+| VINP, VINN | in | analog | differential input, 1.2 Vpp full scale about VCM |
+| OUTP, OUTN | out | analog | residue, 2·Vin − D·(VREFP − VREFN), valid at the end of PH2 |
+| VREFP, VREFN, VCM | in | reference | 0.9, 0.3, 0.6 V from the bench |
+| PH1, PH1E, PH2, DSTB | in | logic | phases (architecture, timing): track, sample, amplify, detector strobe |
+| CODE3..0 | in | logic | bias code from the search logic (or forced by the tester through it) |
+| REP_EN | in | logic | replica and its bias on (calibration, forced mode) |
+| SETTLED | out | logic | detector's flag, held from strobe to strobe |
+| DP, DN, DV | out | logic | sub-ADC decision and its valid flag, zero in PH1 |
+| VDD, VSS | supply | | 1.08 to 1.32 V |
+
+The search logic (`rtl/cal_search.sv`): clk, rst_n, cal_start, force_en, force_code[3:0], settled →
+code[3:0], rep_en, done, fail, settled_o (the tester's pin).
+
+## Where the design departs from the plan
+
+- **Stage 1.** The plan's stage 1 stacks a PMOS current-source tail, CMOS inverters and an NMOS tail on
+  VCMFB; with the CM loop open in reset nothing defines the node between the two current sources, and the
+  stage-1 outputs ran to a rail, then into a common-mode limit cycle. Stage 1 is now a pair of NMOS
+  inverters, each loaded by a PMOS current source from IB1 (I1/2 a side), AC-coupled from the summing
+  nodes and auto-zeroed (gate to drain) while PH1 is high. There is no stack, so no bias enhancement is
+  needed; VCMFB steers the common mode through two small NMOS devices on the stage-1 outputs. The ringamp
+  gained a port AZ (PH1): the auto-zero must end before PH2 moves the summing nodes.
+- **Stage 2** has no PMOS input device under its current source (it added gate load and no gm).
+- **CMFB.** Sense capacitors always on, refresh capacitors charged to VCM − VBCM in PH1, outputs reset to
+  VCM in PH1 by the CMFB's own switches. VBCM is a diode copy of the CM steering device (review R8).
+- **Replica.** Two design quantities (review R3) differ from the main: ~60 mV more switch-gate drive
+  (VB3NR/VB3PR, from cgm_bias, which gained two outputs) and a PH2 that rises 1.5 ns late (phase_gate), so
+  the detector reads the replica's first overshoot. The replica's bias is the main's (the second review's
+  0.7 fraction made the flag non-monotonic; design notes).
+- **Leaf cells added:** `phase_gate` (replica phases and their delay), `strongarm_det` (the detector's
+  holding copy), `subadc_logic`, `det_logic`; parent `detector`.
+
+## Files
+
+| folder | what |
+|---|---|
+| `cells/` | one block a file: ringamp, cmfb, mdac, cgm_bias, idac4, strongarm, strongarm_det, subadc_logic, det_logic, ref_ladder, phase_gate; parents subadc, detector, replica, stage |
+| `rtl/` | cal_search.sv, its d_cosim top, `Makefile.inc` (Verilator build, logic tests) |
+| `benches/` | stage, loop (Tcl), cal (Tcl), subadc, start, switches, detector, idac4; `lib/` shared bench code |
+| `signoff/` | `rubringamp.limits.toml` (locked copy), `rubringamp.toml` (benches, cells, project rows, faults), `pending` |
+| `tests/` | `check.sh` (the test command), `cases/` (logic bench, d_cosim smoke deck), `faults/` (planted faults) |
+| `docs/` | design notes, review table; `doc/design_review.rst` (second review's cases) |
+
+## Bench run times
+
+RUN_TIMES

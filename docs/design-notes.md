@@ -1,0 +1,86 @@
+# Design notes
+
+Each design failure met while building the stage: symptom, cause, fix. Rows still missed carry their
+recorded attempts at the end. Figures name the bench and corner that gave them.
+
+## Ringamp (cells/ringamp.spice)
+
+- **Switch-bank resistor pulled the PMOS gate bias to 1.1 V.** Symptom: in the first transient VB3P
+  (filtered) rose from 0.35 to 1.05 V during PH2, 73 µA flowing into its source. Cause: the bank's unit
+  switches were written `d s g b` where the kit's MOS subcircuits take `d g s b`, so each switch's source
+  sat on its gate net. Fix: `XSNAP AP GNA BP VSS ...` (drain, gate, source, bulk); a DC check of the
+  cell with EN high now draws 0.2 nA from VB3N/VB3P.
+- **Stage-1 common mode ran to a rail in reset.** Symptom: stage-1 outputs at 0.1 V (or 1.17 V) while EN
+  was low, then a rail-to-rail common-mode oscillation of ~2 ns period through PH2. Cause: the planned
+  stage 1 (a PMOS current-source tail over CMOS inverters over an NMOS tail on VCMFB) stacks two current
+  sources; with the CMFB loop open in reset nothing sets the node between them. Fix: stage 1 became
+  pseudo-differential NMOS inverters, each loaded by a PMOS current source from IB1, auto-zeroed (gate
+  tied to drain) in reset, so O1 rests at V_GS for I1/2, the stage-2 trip point; VCMFB steers the common
+  mode through two small NMOS devices on O1 (a departure from the plan's stage 1, README).
+- **Rail-to-rail limit cycle with a 24 µm/12 µm output stage.** Symptom: residue oscillating by ±0.2 V
+  around its target through all of PH2 at every code. Cause: the output stage slewed ~2 V/ns while the
+  loop delay through stages 1 and 2 was ~0.5 ns, so each correction overshot by far more than the dead
+  zone. Fix: stage 3 at 2 µm/1 µm with L = 0.26 µm, a diode load on stage 1 (gain ~4, P1 ~5x higher), and
+  no PMOS input device in stage 2 (it added gate load and no transconductance under the current source):
+  at tt, code 7 then settled to 2 mV and code 11 to 0.1 mV of the ideal residue (dev transient).
+- **Stage 3 conducted while the ringamp was disabled.** Symptom: in PH1 the stage-3 PMOS fought the CMFB's
+  output reset (outputs at 0.98 V). Cause: with the bank open the stage-2 nodes A/B floated. Fix: EN-low
+  clamps pull A to VDD and B to VSS.
+- **12 mV of the summing-node step lost in the auto-zero.** Symptom: the settled residue sat 12 mV off
+  with the stage-1 gates 12.5 mV away from the summing nodes. Cause: the auto-zero switches opened on EN's
+  rise, the same edge that moves the summing nodes, so part of the step was auto-zeroed. Fix: a separate
+  AZ port driven by PH1, which falls 0.25 ns before PH2 rises.
+- **Gain error at the limit (0.25 %).** Symptom: the settled residue 1.5 mV below 2·Vin at codes 11-15.
+  Cause: finite loop gain (stage 1 ~2.8, stage 2 ~8, stage 3 ~43: A ~ 840). Longer stage-3 or stage-2
+  devices raised it but rang at mid codes. Open: recorded under gain_error below.
+
+## Bias (cells/cgm_bias.spice, cells/idac4.spice)
+
+- **VB3N sagged from 0.90 to 0.73 V in the whole stage.** Symptom: stage bench at 80 MS/s, vb3n_mv = 729.
+  Cause: each EN rise charges the bank's switch gates from VB3N (about 1.4 µA on average per ringamp at
+  50 MS/s), more than the 2 µA replica stack could give. Fix: the stacks carry 20 µA in ten copies of the
+  replica devices, each at the old density (VB3N = 0.90 V at tt, start bench).
+- **VB3N 80 mV low after widening the stack.** Cause: the stage-3 copy was drawn as 2 µm fingers while the
+  ringamp's device is one 1 µm finger (narrow-width VT shift). Fix: one finger per copy.
+- From the bias block's first cut (kept from its notes): I2/I1 spread with the corner until every mirror
+  used 0.5 µm fingers; Iu1 is 7 % high at tt (DIBL at L = 2 µm), absorbed by the calibration; the start-up
+  injector leaked 37 nA at ff 125 C until it became 0.5 µm/2 µm; the start bench's reference is the bias
+  without its start-up leg (review R5).
+
+## Calibration mapping (replica, detector)
+
+- **Flag first passed two codes below the main's best code.** Symptom (dev transients at tt, identical
+  replica with the main's 200 fF load): replica error at the strobe within ±60 mV from code 5, main
+  settling error 2.7 mV at code 6 and 0.4 mV at code 7. Cause: the main's residual at the end of PH2 is
+  the tail of a ringing decaying with τ ≈ 2 ns; at half PH2 the identical replica is already inside
+  ±60 mV, and a later strobe lands on ringing zero crossings. Tried: replica bias at 0.7 of the main's
+  (second review, case 2): the replica's bank current per unit fell with it, its dead zone shrank, and its
+  flag passed at code 7 and failed at codes 8-13 (non-monotonic). Replica load 100 fF: first pass at the
+  best code + 1 with one switch size, two codes below after the MDAC's switches were enlarged. Fix: the
+  replica's switch gates get ~60 mV more drive (VB3NR/VB3PR) and its PH2 rises ~1.5 ns late, so the
+  strobe reads its first overshoot: 98, 82, 66, 54, 42 mV at codes 5-9 (dev transient), crossing 60 mV
+  between 7 and 8 with the main's best code at 7.
+- From the comparator block's first cut: the detector's low edge sat 35 mV low from reference kickback into
+  the T240 taps (8 pF there now); a NAND latch on the precharged nodes gave 19 mV of hysteresis (inverters,
+  then a NOR latch, now); the sub-ADC thresholds moved 6.5 mV from tap kickback (4 pF on T75).
+
+## Benches and tools
+
+- **`>` and `<` in ngspice control lines.** Symptom: files named `vh)` in run folders, wrong figures.
+  Cause: in `.control`, `>`/`<` are I/O redirections. Fix: `gt`/`lt` in every control line.
+- **Transient operating point failed in the whole stage.** Cause: with REP_EN low at t = 0 (before the
+  logic runs) the replica's switches are all open and its nodes float; ngspice's gmin and source stepping
+  gave up. Fix: `rshunt = 1e12` in the spice options (1 TΩ to ground on every node: 0.4 s time constants
+  on the summing nodes, 0.6 pA on a 0.6 V node).
+- **Whole-stage transients are slow.** Symptom: 15 s of CPU per 20 ns cycle at reltol 1e-4. Cause: ~620
+  PSP devices (the replica's half of them even while idle) at ~500 time points a cycle; reltol 1e-3
+  moved the residue by 1.5 mV, so it stays at 1e-4. Fix: benches hold PH2 for their final values (static,
+  cheap), count cycles from DONE (a held copy of DONE's time) rather than waiting a fixed 52 cycles, and
+  use a 0.5 ns print step.
+- From the logic block's first cut: `$ROOT` is not expanded inside d_cosim's model string (make writes the
+  model line); vlnggen exits 0 on a failed build (make tests for the library); Verilator starts flops at 0,
+  so the reset state is all zeros; Icarus's `$isunknown` on a concatenation misreports.
+
+## Rows still missed: attempts
+
+(Filled from the CI run named in the README; each row: attempt, change, figure.)
