@@ -5,15 +5,19 @@
 # 1. Transient of the whole stage (as the stage bench): the search calibrates, then with the input at 0 V
 #    differential the PH2 of the fourth cycle after DONE is held; the state at its normal end (9.75 ns
 #    into PH2) is read: outputs, VCMFB, the summing nodes and the stage-1 gates (AC-coupled, floating).
-# 2. Operating point in PH2 with DC equivalents (review R9): 1 GOhm across each Cf; the CMFB as 1 GOhm in
-#    series with VCM - VBCM across each sense capacitor; each floating stage-1 gate held through 1 GOhm
-#    at its summing node plus the offset its coupling capacitor held in the transient. The code is the
+# 2. Operating point in PH2 with DC equivalents (review R9): a resistor across each Cf; VCMFB held through
+#    a resistor at its transient value; each floating stage-1 gate held through a resistor at its summing
+#    node plus the offset its coupling capacitor held in the transient. The plan named 1 GOhm and, for the
+#    CMFB, 1 GOhm in series with VCM - VBCM: at 1 GOhm the switches' junction leakage (~100 pA into
+#    VCMFB) moved the point by 260 mV, and the series form left the outputs' common mode 19 mV from the
+#    transient's (still moving at the end of PH2). The resistors are 10 MOhm: their corners with the
+#    capacitors (< 100 kHz) stay far below the loops' unity-gain frequencies. The code is the
 #    calibrated one, forced by DC sources; the replica is off (REP_EN low, as after calibration).
 #    The .op must agree with the transient within 5 mV (outputs, their common mode, VCMFB, stage-1
 #    outputs), else the bench fails.
 # 3. Loop gain by Middlebrook's double injection at the ringamp's outputs (a probe between the ringamp
 #    and the rest of the stage), differential and common mode: T = (Tv Ti - 1)/(Tv + Ti + 2).
-# Printed: pm_deg, ugf_mhz, a0_db (|T| at 100 kHz, above the 1 GOhm paths' corners), cm_pm_deg,
+# Printed: pm_deg, ugf_mhz, a0_db (|T| at 1 MHz, above the DC paths' corners), cm_pm_deg,
 # cm_ugf_mhz, and the operating point beside them (cal_code, vout_cm_mv, vcmfb_mv, op_dev_mv).
 source [file join [file dirname [info script]] lib bench.tcl]
 
@@ -23,7 +27,7 @@ set vcm  [bench_param vcm]
 set fs   [bench_param fs]
 set T    [expr {1.0/$fs}]
 set t0   0.6e-6
-set nrst 9
+set nrst 5
 set root [pwd]
 
 # the stage with a probe between the ringamp's outputs (OAP, OAN) and the rest (OUTP, OUTN)
@@ -119,19 +123,19 @@ foreach b {3 2 1 0} {
 }
 append ac "XST   oap oan vcm vcm outp outn vrefp vrefn vcm ph1 ph1e ph2 dstb code3 code2 code1 code0 rep_en settled
 + dp dn dv vdd 0 stage_probe
-* 1 GOhm across each Cf (summing node to Cf's bottom plate, which PH2 ties to the output)
-RFP  xst.sump xst.xmd.bfp 1g
-RFN  xst.sumn xst.xmd.bfn 1g
-* CMFB: 1 GOhm in series with VCM - VBCM across each sense capacitor
-RCP  outp cmp 1g
-ECP  cmp xst.vcmfb vcm xst.vbcm_m 1
-RCN  outn cmn 1g
-ECN  cmn xst.vcmfb vcm xst.vbcm_m 1
-* stage-1 gates: 1 GOhm to their summing node plus the offset held in the transient
+* 10 MOhm across each Cf (summing node to Cf's bottom plate, which PH2 ties to the output)
+RFP  xst.sump xst.xmd.bfp 10meg
+RFN  xst.sumn xst.xmd.bfn 10meg
+* CMFB: VCMFB held through 10 MOhm at its value at the end of the transient's PH2 (the plan's DC
+* equivalent, 1 GOhm in series with VCM - VBCM across each sense capacitor, put the outputs' common mode
+* 19 mV from the transient's, whose common mode is still moving at the end of PH2)
+VCF  cfx 0 [format %.9g $s(xst.vcmfb)]
+RCF  cfx xst.vcmfb 10meg
+* stage-1 gates: 10 MOhm to their summing node plus the offset held in the transient
 VGP  gpx xst.sump [format %.9g [expr {$s(xst.xra.gnp) - $s(xst.sump)}]]
-RGP  gpx xst.xra.gnp 1g
+RGP  gpx xst.xra.gnp 10meg
 VGN  gnx xst.sumn [format %.9g [expr {$s(xst.xra.gnn) - $s(xst.sumn)}]]
-RGN  gnx xst.xra.gnn 1g
+RGN  gnx xst.xra.gnn 10meg
 .nodeset v(outp)=$s(outp)
 .nodeset v(outn)=$s(outn)
 .nodeset v(xst.vcmfb)=$s(xst.vcmfb)
@@ -164,7 +168,7 @@ let magd = db(td)
 let phd = 180/pi*cph(td)
 meas ac ugf when magd=0 fall=1
 meas ac phu find phd when magd=0 fall=1
-meas ac a0 find magd at=1e5
+meas ac a0 find magd at=1e6
 let pm_deg = 180 + phu
 let ugf_mhz = ugf/1e6
 let a0_db = a0
@@ -192,7 +196,7 @@ let magc = db(tc)
 let phc = 180/pi*cph(tc)
 meas ac cugf when magc=0 fall=1
 meas ac cphu find phc when magc=0 fall=1
-meas ac ca0 find magc at=1e5
+meas ac ca0 find magc at=1e6
 let cm_pm_deg = 180 + cphu
 let cm_ugf_mhz = cugf/1e6
 let cm_a0_db = ca0

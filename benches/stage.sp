@@ -3,13 +3,15 @@
 * Sequence (T = 1/fs; cycle n spans t0 + nT .. t0 + (n+1)T; CLK rises at t0 + nT):
 *   0 .. t0      phases idle in reset (PH1, PH1E high) while the bias settles from initial conditions at
 *                its operating state (review R13; .ic with uic: the whole stage's DC point does not solve)
-*   t0 ..        the phases run, reset held for 8.75 cycles (the CMFB refresh settles); reset is released
-*                0.76 us after t = 0, past the ~0.8 us bias start-up that the start bench shows from a 0 V
-*                supply less the supply ramp (review R5), a quarter period before an edge (edge 9)
+*   t0 ..        the phases run, reset held for 4.75 cycles (the CMFB refresh settles); reset is released
+*                0.7 us after t = 0, near the ~0.8 us bias start-up that the start bench shows from a 0 V
+*                supply less the supply ramp (review R5), a quarter period before an edge (edge 5)
 *   after DONE   counted in cycles k from the edge that raised DONE (a held copy of DONE's time):
-*                k = 2..34: ramp, 33 points 33.5 mV apart about 0 V differential, none within 15 mV of
-*                the +-150 mV thresholds (review R15); residue and D read each cycle
-*                k = 35, 36: full-scale steps, input -0.595 then +0.595 V diff (residue -0.59, +0.59 V
+*                k = 2..18: ramp, 17 points 67 mV apart about 0 V differential (+-0.536 V), none within
+*                16 mV of the +-150 mV thresholds (review R15); residue and D read each cycle. The plan's
+*                33 points cost 16 more whole-stage cycles a run in CI (review R13); 17 leave 5 to 6
+*                points in each D region for its slope
+*                k = 19, 20: full-scale steps, input -0.595 then +0.595 V diff (residue -0.59, +0.59 V
 *                from reset); the +0.59 V cycle's PH2 is held 20 T for its final value
 * Printed: cycles, cal_code, settle_err_mv, gain_err_pct (worst D region), overrange, power_mw, and
 * analog figures beside the counts (vb3n_mv, vout_cm_mv, rep_vd_mv, ...).
@@ -21,10 +23,10 @@
 
 .param tper={1/fs}
 .param t0=0.6u
-.param nrst=9
+.param nrst=5
 .param thold={20/fs}
 .param vfs=0.595
-.param vstep=33.5m
+.param vstep=67m
 
 VDD  vdd  0 {vdd}
 VRP  vrefp 0 {vrefp}
@@ -60,13 +62,13 @@ CTDH  tdh 0 1p
 BKC   kc 0 V = floor((time-{t0}-0.3n)/{tper}) - floor((v(tdh)*1e-6-{t0})/{tper})
 * h: the same count from the start of PH2 (hold window)
 BKH   kh 0 V = floor((time-{t0}-tper/2+0.1n)/{tper}) - floor((v(tdh)*1e-6-{t0})/{tper})
-BHLD  hldr 0 V = (v(done) > {vdd/2} && v(kh) > 35.5) ? 1 : 0
+BHLD  hldr 0 V = (v(done) > {vdd/2} && v(kh) > 19.5) ? 1 : 0
 RHLD  hldr hld 1k
 CHLD  hld 0 20f
 
 * ---- input: differential value by k ------------------------------------------------------------------
 BVD   vd 0 V = (v(done) < {vdd/2}) ? 0 : (v(kc) < 1.5) ? 0 :
-+ (v(kc) < 34.5) ? {vstep}*(v(kc) - 18) : (v(kc) < 35.5) ? {-vfs} : {vfs}
++ (v(kc) < 18.5) ? {vstep}*(v(kc) - 10) : (v(kc) < 19.5) ? {-vfs} : {vfs}
 * smooth the steps (0.2 ns) so the input source adds no break points of its own
 RVD   vd vds 1k
 CVD   vds 0 0.2p
@@ -83,7 +85,7 @@ XLDN  outn 0 cap_cmim w=11.55u l=11.55u
 .ic v(xst.xbia.vbn)=0.42 v(xst.xbia.vbp)=0.68 v(xst.vcmfb)=0.44 v(xst.xrep.rvcmfb)=0.44
 + v(outp)=0.6 v(outn)=0.6 v(xst.vb3n)=0.9 v(xst.vb3p)=0.26
 
-.tran 0.5n {t0+(nrst+52+37)*tper+thold} uic
+.tran 0.5n {t0+(nrst+52+21)*tper+thold} uic
 
 .control
 save v(outp) v(outn) v(dp) v(dn) v(vd) v(done) v(rep_en) v(code3) v(code2) v(code1) v(code0)
@@ -133,7 +135,7 @@ let sxy = sxy*0
 let cnt = cnt*0
 let overrange = 0
 let k = 0
-while k lt 33
+while k lt 17
   let te = tz + (kd + 2 + k + 1)*tp - 0.55e-9
   let tm = tz + (kd + 2 + k)*tp + 0.75*tp
   meas tran vr find vo at=$&te
@@ -162,32 +164,32 @@ while j lt 3
     quit 1
   end
   let slope = (cnt[$&j]*sxy[$&j] - sx[$&j]*sy[$&j])/(cnt[$&j]*sxx[$&j] - sx[$&j]*sx[$&j])
-  let ge = 100*(slope/2 - 1)
-  echo "gain_region$&j = $&ge"
-  let age = abs(ge)
+  let gerr = 100*(slope/2 - 1)
+  echo "gain_region$&j = $&gerr"
+  let age = abs(gerr)
   let agp = abs(gain_err_pct)
   if age gt agp
-    let gain_err_pct = ge
+    let gain_err_pct = gerr
   end
   let j = j + 1
 end
-* power: supply current over 16 cycles of the ramp (after DONE, replica off)
-let tp0 = tz + (kd + 6)*tp
+* power: supply current over 16 cycles of the ramp and steps (after DONE, replica off)
+let tp0 = tz + (kd + 3)*tp
 let tp1 = tp0 + 16*tp
 meas tran iavg avg i(vdd) from=$&tp0 to=$&tp1
 let power_mw = -iavg*vv*1000
-* full-scale step: the held PH2 of cycle k = 36, at the normal end of PH2 and at the end of the hold
-let tpe = tz + (kd + 37)*tp - 0.55e-9
-let tfin = tz + (kd + 36.5)*tp + 20*tp - 0.1e-9
+* full-scale step: the held PH2 of cycle k = 20, at the normal end of PH2 and at the end of the hold
+let tpe = tz + (kd + 21)*tp - 0.55e-9
+let tfin = tz + (kd + 20.5)*tp + 20*tp - 0.1e-9
 meas tran vend find vo at=$&tpe
 meas tran vfin find vo at=$&tfin
 let settle_err_mv = 1000*abs(vend - vfin)
-let tpn = tz + (kd + 36)*tp - 0.55e-9
+let tpn = tz + (kd + 20)*tp - 0.55e-9
 meas tran vneg find vo at=$&tpn
 * analog figures beside the counts
 meas tran vb3n find v(xst.vb3n) at=$&tdone
 let vb3n_mv = 1000*vb3n
-let tcm = tz + (kd + 20)*tp - 0.55e-9
+let tcm = tz + (kd + 12)*tp - 0.55e-9
 meas tran vcmp find v(outp) at=$&tcm
 meas tran vcmn find v(outn) at=$&tcm
 let vout_cm_mv = 500*(vcmp + vcmn)

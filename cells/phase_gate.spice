@@ -41,4 +41,12 @@ XE4 XE P2R VSS VSS sg13_lv_nmos w=1u l=0.13u
 XE5 RPH2 RPB VSS VSS sg13_lv_nmos w=1u l=0.13u
 * output inverter: drives the replica ringamp's EN buffer and mdac's PH2 buffer
 XE6 RPH2 RPB VDD VDD sg13_lv_pmos w=2u l=0.13u
+XD1 ND REP_EN VDD VDD sg13_lv_pmos w=1u l=0.13u
+* NAND2(DSTB, REP_EN)
+XD2 ND DSTB VDD VDD sg13_lv_pmos w=1u l=0.13u
+XD3 ND DSTB XD VSS sg13_lv_nmos w=1u l=0.13u
+XD4 XD REP_EN VSS VSS sg13_lv_nmos w=1u l=0.13u
+XD5 RDSTB ND VSS VSS sg13_lv_nmos w=2u l=0.13u
+* output inverter: drives the two detector comparators' clock (tail and precharge gates, ~30 fF)
+XD6 RDSTB ND VDD VDD sg13_lv_pmos w=4u l=0.13u
 .ends phase_gate

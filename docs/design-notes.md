@@ -60,6 +60,18 @@ recorded attempts at the end. Figures name the bench and corner that gave them.
   replica's switch gates get ~60 mV more drive (VB3NR/VB3PR) and its PH2 rises ~1.5 ns late, so the
   strobe reads its first overshoot: 98, 82, 66, 54, 42 mV at codes 5-9 (dev transient), crossing 60 mV
   between 7 and 8 with the main's best code at 7.
+- **The detector never reported settled in the whole stage.** Symptom: the search ran to its fail path
+  (code 15 after 48 cycles) at tt, while the replica's error at the strobe was -1.2 mV. Causes, in order
+  found: (1) a lost block in `phase_gate` left the detector's clock RDSTB floating at 0.61 V (restored);
+  (2) with the clock restored, the strobe's kickback from the 8 µm x 1 µm input devices pulls the replica's
+  high-impedance output by ~140 mV within the decision (replica-only transient, code 13: V(ROUTP) 0.83 ->
+  0.69 V), below the window's low edge at every code; (3) at the window edges only the two high-side input
+  devices conduct (gates near 0.84-0.9 V; the low side at 0.30-0.36 V is off), so each comparator reads
+  V(ROUTP) against one tap and the replica's output common mode, ~25 mV below VCM, doubles into the
+  threshold. Tried: 2 µm x 0.5 µm input devices cut the kick to ~10 mV but the latch no longer
+  regenerated within the strobe. Open (pending `cal_detector`): a detector with little input kick and a
+  common-mode-insensitive comparison (capacitive subtraction reset in PH1, or a preamplifier), and a
+  tighter output common mode.
 - From the comparator block's first cut: the detector's low edge sat 35 mV low from reference kickback into
   the T240 taps (8 pF there now); a NAND latch on the precharged nodes gave 19 mV of hysteresis (inverters,
   then a NOR latch, now); the sub-ADC thresholds moved 6.5 mV from tap kickback (4 pF on T75).
@@ -74,9 +86,10 @@ recorded attempts at the end. Figures name the bench and corner that gave them.
   on the summing nodes, 0.6 pA on a 0.6 V node).
 - **Whole-stage transients are slow.** Symptom: 15 s of CPU per 20 ns cycle at reltol 1e-4. Cause: ~620
   PSP devices (the replica's half of them even while idle) at ~500 time points a cycle; reltol 1e-3
-  moved the residue by 1.5 mV, so it stays at 1e-4. Fix: benches hold PH2 for their final values (static,
-  cheap), count cycles from DONE (a held copy of DONE's time) rather than waiting a fixed 52 cycles, and
-  use a 0.5 ns print step.
+  moved the residue by 1.5 mV. Fix: benches hold PH2 for their final values (static, cheap), count cycles
+  from DONE (a held copy of DONE's time) rather than waiting a fixed 52 cycles, use a 0.5 ns print step,
+  a 17-point ramp, and reltol 2e-4. Open: a whole-stage run still takes 20 to 35 minutes of one core, and
+  CI's total stays far above its 30-minute aim (README).
 - From the logic block's first cut: `$ROOT` is not expanded inside d_cosim's model string (make writes the
   model line); vlnggen exits 0 on a failed build (make tests for the library); Verilator starts flops at 0,
   so the reset state is all zeros; Icarus's `$isunknown` on a concatenation misreports.
