@@ -3,8 +3,8 @@
 #
 # One transient of the whole stage (T = 1/fs, cycle n from t0 + nT, CLK rising at t0 + nT):
 #   start        bias from initial conditions at its operating point (uic), phases from t0, reset held
-#                to t0 + 4.75T (as the stage bench)
-#   calibration  cycles = edges from the first after release (edge 5) to DONE
+#                to t0 + 3.75T (as the stage bench)
+#   calibration  cycles = edges from the first after release (edge 4) to DONE
 #   forced codes from cycle NF, one block a code k = 0..15 (force_en high, force_code = k):
 #                cycle a: main input -0.595 V diff; a+1: +0.595 V, its residue read at the end of PH2;
 #                a+2: +0.595 V again with its PH2 held 2T longer, the same step's final value (a short
@@ -23,8 +23,8 @@ set vdd  [bench_param vdd]
 set vcm  [bench_param vcm]
 set fs   [bench_param fs]
 set T    [expr {1.0/$fs}]
-set t0   0.6e-6
-set nrst 5
+set t0   0.3e-6
+set nrst 4
 set vfs  0.595
 set lim  1.2
 

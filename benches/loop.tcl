@@ -26,8 +26,8 @@ set vdd  [bench_param vdd]
 set vcm  [bench_param vcm]
 set fs   [bench_param fs]
 set T    [expr {1.0/$fs}]
-set t0   0.6e-6
-set nrst 5
+set t0   0.3e-6
+set nrst 4
 set root [pwd]
 
 # the stage with a probe between the ringamp's outputs (OAP, OAN) and the rest (OUTP, OUTN)

@@ -3,9 +3,9 @@
 * Sequence (T = 1/fs; cycle n spans t0 + nT .. t0 + (n+1)T; CLK rises at t0 + nT):
 *   0 .. t0      phases idle in reset (PH1, PH1E high) while the bias settles from initial conditions at
 *                its operating state (review R13; .ic with uic: the whole stage's DC point does not solve)
-*   t0 ..        the phases run, reset held for 4.75 cycles (the CMFB refresh settles); reset is released
-*                0.7 us after t = 0, near the ~0.8 us bias start-up that the start bench shows from a 0 V
-*                supply less the supply ramp (review R5), a quarter period before an edge (edge 5)
+*   t0 ..        the phases run, reset held for 3.75 cycles (the CMFB refresh settles); reset is released
+*                0.38 us after t = 0; the bias starts from its initial conditions, not from a 0 V supply
+*                (the start bench shows that start-up, review R5), a quarter period before edge 4
 *   after DONE   counted in cycles k from the edge that raised DONE (a held copy of DONE's time):
 *                k = 2..18: ramp, 17 points 67 mV apart about 0 V differential (+-0.536 V), none within
 *                16 mV of the +-150 mV thresholds (review R15); residue and D read each cycle. The plan's
@@ -22,8 +22,8 @@
 .include $ROOT/benches/lib/cal_logic.inc
 
 .param tper={1/fs}
-.param t0=0.6u
-.param nrst=5
+.param t0=0.3u
+.param nrst=4
 .param thold={20/fs}
 .param vfs=0.595
 .param vstep=67m

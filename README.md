@@ -91,8 +91,9 @@ code[3:0], rep_en, done, fail, settled_o (the tester's pin).
   0.7 fraction made the flag non-monotonic; design notes).
 - **Stage bench ramp:** 17 points (67 mV apart, none within 16 mV of a threshold) instead of 33, to keep
   whole-stage transients inside CI's time (review R13); each D region keeps 5 to 6 points for its slope.
-- **Loop bench DC paths:** 10 MΩ instead of 1 GΩ (at 1 GΩ junction leakage moved the operating point by
-  260 mV; design notes).
+- **Loop bench DC point:** 10 MΩ paths instead of 1 GΩ (at 1 GΩ junction leakage moved the operating point
+  by 260 mV), and VCMFB held at its transient value rather than through VCM − VBCM (that put the outputs'
+  common mode 19 mV from the transient's, which is still moving at the end of PH2); design notes.
 - **Leaf cells added:** `phase_gate` (replica phases and their delay), `strongarm_det` (the detector's
   holding copy), `subadc_logic`, `det_logic`; parent `detector`.
 

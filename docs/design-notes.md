@@ -88,7 +88,9 @@ recorded attempts at the end. Figures name the bench and corner that gave them.
   PSP devices (the replica's half of them even while idle) at ~500 time points a cycle; reltol 1e-3
   moved the residue by 1.5 mV. Fix: benches hold PH2 for their final values (static, cheap), count cycles
   from DONE (a held copy of DONE's time) rather than waiting a fixed 52 cycles, use a 0.5 ns print step,
-  a 17-point ramp, and reltol 2e-4. Open: a whole-stage run still takes 20 to 35 minutes of one core, and
+  a 17-point ramp, and reltol 1e-3 (1.7 times faster than 2e-4; residues move by up to ~1 mV against
+  1e-4, so figures within ~1 mV of a limit are not decided by this run). Open: a whole-stage run still takes
+  15 to 25 minutes of one core, and
   CI's total stays far above its 30-minute aim (README).
 - From the logic block's first cut: `$ROOT` is not expanded inside d_cosim's model string (make writes the
   model line); vlnggen exits 0 on a failed build (make tests for the library); Verilator starts flops at 0,

@@ -22,6 +22,6 @@ named run.
 | R13 CI time | benches start from nodesets, hold PH2 only where a final value is read, count from DONE; README lists run times | built; CI total above the 30-minute aim (README) |
 | R14 replica off, leaving force mode | `idac4.ib1r_off_ua` (project row `replica_off`), phase_gate; `cal.i_after_force_ua` and the REP_EN checks of the cal bench | built |
 | R15 ramp points on thresholds | `stage` bench ramp: 17 points 67 mV apart, none within 16 mV of ±150 mV (17 rather than the plan's 33, for CI time) | built |
-| R16 four-input comparators far from balance | `detector` bench: `det_lo_err_mv`, `det_hi_err_mv` under project rows `detector_low_edge`, `detector_high_edge` | built; with ideal drive (pending `r16_driven_detector`) |
+| R16 four-input comparators far from balance | `detector` bench: `det_lo_err_mv`, `det_hi_err_mv` under project rows `detector_low_edge`, `detector_high_edge` (ideal drive) | held in the whole stage: only the high-side inputs conduct at the window edges, and the strobe's kick moves the replica's output by ~140 mV; the flag never rises (pending `cal_detector`, design notes) |
 | case 1: detector result cleared on the reading edge | `cells/strongarm_det.spice` holds its decision in a latch until the next strobe; the sub-ADC copies alone return to zero | fixed; the flow's input constraint for SETTLED belongs to the flow (pending `flow_settled_constraint`) |
-| case 2: flag passes below the best code | `cal` bench per-code table | fixed at tt by another means than proposed (design notes); corners pending |
+| case 2: flag passes below the best code | `cal` bench per-code table | held in dev transients with an identical replica; the proposed 0.7 bias fraction made the flag non-monotonic; the replica's strobe and dead zone were moved instead, but the in-circuit detector (R16) does not yet report settled at any code, so the mapping is not shown on the whole stage (pending `cal_detector`) |
