@@ -39,6 +39,16 @@ RESULTS_TABLE
 Only `SIGNOFF PASS` is signed off; this first cut ends `SIGNOFF OPEN`, with every unmet item in
 `signoff/pending` (printed by CI).
 
+Status by view:
+
+| view / check | status | shown by |
+|---|---|---|
+| schematic (cells/) | every block on kit devices | `signoff run signoff/rubringamp.toml` (kind models) |
+| schematic simulation | every locked transistor row measured at every corner and sample; calibration not working (detector) | same run, `spec` |
+| logic | Icarus self-check and reset test pass; d_cosim in the stage | `make logic-sim`, `logic` bench |
+| layout, extraction, DRC, LVS | not drawn yet (next issue) | pending `core_layout` |
+| extracted simulation | not yet: every row is judged on the schematic | pending `core_layout` |
+
 ## Set-up
 
 On a fresh machine of this project's kind (the EDA tools and the IHP kit are on it), from the root:

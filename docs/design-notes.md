@@ -72,6 +72,12 @@ recorded attempts at the end. Figures name the bench and corner that gave them.
   regenerated within the strobe. Open (pending `cal_detector`): a detector with little input kick and a
   common-mode-insensitive comparison (capacitive subtraction reset in PH1, or a preamplifier), and a
   tighter output common mode.
+- **Whole-stage per-code table at tt (cal bench, CI run named in the README).** Main settling error
+  60.8, 247.9, 171.7, 11.1, 63.5, 9.1, 1.58, 0.65, 0.32 ... mV at codes 0-8 (best code 7); replica error
+  at the strobe 198, 113, -124, -134, -97, -54, -25, -9, -2 mV, so an ideal ±60 mV window would first pass
+  at code 5, two below the best; every flag read 0 (detector, above), and the search stopped at code 1 on
+  a spurious flag within its first votes (cycles = 6). The replica's strobe and dead-zone offsets need
+  retuning together with the new detector.
 - From the comparator block's first cut: the detector's low edge sat 35 mV low from reference kickback into
   the T240 taps (8 pF there now); a NAND latch on the precharged nodes gave 19 mV of hysteresis (inverters,
   then a NOR latch, now); the sub-ADC thresholds moved 6.5 mV from tap kickback (4 pF on T75).
