@@ -34,7 +34,51 @@ the logic's flow and the datasheet the one after.
 
 ## Results
 
-RESULTS_TABLE
+Every row of the locked limits and the project's own rows, from the CI run of `.ci/run` on a clean clone of commit 0deb076 (2026-12-20 03:14 UTC; `signoff run signoff/rubringamp.toml`, on the schematic, reltol 1e-3), verdict as printed by CI. Each figure is the worst over the corners and samples that the row holds, with where it occurred, as signoff printed it.
+
+| row | status | figure (worst, where) |
+|---|---|---|
+| residue_settling | fail | 584.646 mV (at most 1.2) at tt; 4 values from 0.0378 to 584.65, 3 outside |
+| gain_error | fail | 101.752 % (at least -0.25, at most 0.25) at tt; 4 values from -91.059 to 101.75, 3 outside |
+| gain_error_mismatch | fail | 71.485 % (at least -0.25, at most 0.25) at tt sample 3; 8 values from -0.40108 to 71.485, 7 outside |
+| phase_margin | error | 4 of 4 runs gave no value: at tt, the command of bench loop exited with 1: ERROR: the PH2 operating point differs from the transient's by 30.13 mV (more than 5 mV, review R9); see build/signoff/rubringamp/spec/loop/tt/command.log |
+| cal_code_error | fail | 9 codes (at least -1, at most 1) at ss_hot; 4 values from -6 to 9, 3 outside |
+| cal_code_error_mismatch | fail | 11 codes (at least -1, at most 1) at tt sample 6; 8 values from -5 to 11, 8 outside |
+| cal_cycles | pass | 48 cycles (at most 64) at ss_hot; 4 values from 6 to 48 |
+| cal_cycles_mismatch | pass | 48 cycles (at most 64) at tt sample 1; 8 values from 6 to 48 |
+| subadc_hi_error | pass | 0.55 mV (at least -40, at most 40) at ss_cold; 4 values from 0.05 to 0.55 |
+| subadc_hi_error_mismatch | pass | -21.45 mV (at least -40, at most 40) at tt sample 27; 30 values from -21.45 to 16.05 |
+| subadc_lo_error | pass | 0.05 mV (at least -40, at most 40) at tt; 4 values from 0.05 to 0.05 |
+| subadc_lo_error_mismatch | pass | 30.05 mV (at least -40, at most 40) at tt sample 8; 30 values from -17.45 to 30.05 |
+| power | pass | 0.292905 mW (at most 2.4) at tt |
+| model_residue | fail | there is no [[bench]] named model yet |
+| stage_in_range | fail | 4 points (at most 0) at tt; 4 values from 0 to 4, 1 outside |
+| start_up | pass | 100.188 % (at least 90, at most 110) at ff_cold temp=125; 8 values from 99.999 to 100.19 |
+| cm_phase_margin | error | 4 of 4 runs gave no value: at tt, the command of bench loop exited with 1: ERROR: the PH2 operating point differs from the transient's by 30.13 mV (more than 5 mV, review R9); see build/signoff/rubringamp/spec/loop/tt/command.log |
+| force_agreement | fail | 7 codes (at most 0) at tt; 4 values from 0 to 7, 3 outside |
+| force_agreement_mismatch | fail | 9 codes (at most 0) at tt sample 3; 8 values from 7 to 9, 8 outside |
+| logic_bench | fail | 1 of 1 runs gave no value: at tt, no line 'failures = number' was printed (only: reset_unknown, rtl_failures); see build/signoff/rubringamp/spec/logic/tt/command.log |
+| logic_reset | pass | 0 outputs (at most 0) at tt |
+| flow_violations | fail | there is no [[bench]] named flow yet |
+| flow_setup_slow | fail | there is no [[bench]] named flow yet |
+| flow_hold_slow | fail | there is no [[bench]] named flow yet |
+| flow_setup_fast | fail | there is no [[bench]] named flow yet |
+| flow_hold_fast | fail | there is no [[bench]] named flow yet |
+| stage_settling_tt | fail | 584.646 mV (at most 1.2) at tt |
+| stage_gain_tt | fail | 101.752 % (at least -0.25, at most 0.25) at tt |
+| cal_code_tt | fail | -6 codes (at least -1, at most 1) at tt |
+| stage_in_range_tt | fail | 4 points (at most 0) at tt |
+| stage_power_tt | pass | 0.292905 mW (at most 2.4) at tt |
+| startup_leg_off | pass | 0.0156646 uA (at most 0.2) at ff_cold temp=125; 8 values from 2.2421e-07 to 0.015665 |
+| switch_ron | fail | 12346.7 Ohm (at most 300) at ss_cold; 4 values from 496.28 to 12347, 4 outside |
+| detector_low_edge | pass | -5.05 mV (at least -10, at most 10) at ff_cold; 4 values from -5.05 to -2.55 |
+| detector_high_edge | pass | -0.05 mV (at least -10, at most 10) at tt; 4 values from -0.05 to -0.05 |
+| idac_monotonic | pass | 0.00854015 LSB (at most 0.5) at ss_cold; 4 values from 0.0033594 to 0.0085401 |
+| replica_off | pass | 0.0049361 uA (at most 0.01) at ss_hot; 4 values from 3.0144e-06 to 0.0049361 |
+| logic_rtl_selfcheck | pass | 0 checks (at most 0) at tt |
+| residue_settling_80MSps | stretch | stretch row residue_settling_80MSps, missed on the schematic: 459.978 mV (at most 1.2) at ff_cold fs=80000000.0; 4 values from 0.7474 to 459.98, 2 outside |
+| pipeline_sndr | stretch | stretch row pipeline_sndr, not measured: there is no [[bench]] named pipeline yet |
+
 
 Only `SIGNOFF PASS` is signed off; this first cut ends `SIGNOFF OPEN`, with every unmet item in
 `signoff/pending` (printed by CI).
@@ -120,4 +164,19 @@ code[3:0], rep_en, done, fail, settled_o (the tester's pin).
 
 ## Bench run times
 
-RUN_TIMES
+Wall time of each run in the CI run above (8 cores, signoff running up to 8 at once):
+
+| bench | runs | tt (min) | longest (min) |
+|---|---|---|---|
+| cal | 12 | 21.3 | 39.8 |
+| detector | 4 | 0.3 | 0.3 |
+| idac4 | 4 | 0.0 | 0.0 |
+| logic | 1 | 0.0 | 0.0 |
+| loop | 4 | 4.6 | 18.4 |
+| stage | 16 | 14.4 | 17.9 |
+| start | 8 | - | 0.0 |
+| subadc | 34 | 0.4 | 0.5 |
+| switches | 4 | 0.0 | 0.0 |
+
+CI's total was far above the plan's 30 minutes: whole-stage transients cost 15 to 25 minutes of one core each.
+
