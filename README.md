@@ -34,7 +34,7 @@ the logic's flow and the datasheet the one after.
 
 ## Results
 
-Every row of the locked limits and the project's own rows, from the CI run of `.ci/run` on a clean clone of commit 0deb076 (2026-12-20 03:14 UTC; `signoff run signoff/rubringamp.toml`, on the schematic, reltol 1e-3), verdict as printed by CI. Each figure is the worst over the corners and samples that the row holds, with where it occurred, as signoff printed it.
+Every row of the locked limits and the project's own rows, from the CI run of `.ci/run` on a clean clone of commit 0deb076 (2026-12-20 03:14 UTC; `signoff run signoff/rubringamp.toml`, on the schematic, reltol 1e-3), verdict SIGNOFF FAIL, against the provisional pending list that run carried. The committed `signoff/pending` is generated from its report with every failed item on it, so the same figures give SIGNOFF OPEN. Each figure is the worst over the corners and samples that the row holds, with where it occurred, as signoff printed it.
 
 | row | status | figure (worst, where) |
 |---|---|---|
