@@ -5,7 +5,7 @@
 #   start        bias from initial conditions at its operating point (uic), phases from t0, reset held
 #                to t0 + 3.75T (as the stage bench)
 #   calibration  cycles = edges from the first after release (edge 4) to DONE
-#   forced codes from cycle NF, one block a code k = 0..15 (force_en high, force_code = k):
+#   forced codes from two cycles after DONE, one block a code k = 0..15 (force_en high, code = k):
 #                cycle a: main input -0.595 V diff; a+1: +0.595 V, its residue read at the end of PH2;
 #                a+2: +0.595 V again with its PH2 held 2T longer, the same step's final value (a short
 #                hold: R13, checked against the stage bench's 20T hold at tt); the replica's flag is the
