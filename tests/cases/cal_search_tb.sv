@@ -1,25 +1,17 @@
-// cal_search_tb: self-checking Icarus bench of rtl/cal_search.sv (make logic-sim).
-//
-// Clock 50 MHz (T = 20 ns, rising at 10 ns + k*T). Inputs change away from the rising edge.
-// The detector is modelled as the replica's: a strobe at the falling clk (DSTB, mid amplify phase)
-// updates `settled`, held until the next strobe. It reads the code's truth (code >= thr) only from
-// the third cycle of a code on; in the first two cycles after a code change, a restart or reset it
-// lies "settled" (the bias and the replica are still moving), so a vote taken early ends the search
-// on a wrong code and fails a check.
-//
-// Sections: reset (no X, defined before any clock); settle at each code 0..15 (done on edge
-// 3(c+1), code c, rep_en high until done, low after); never settles (fail, code 15, edge 48 <= 52);
-// cal_start restart after done, mid-search and after fail; force mode after done, from reset
-// (stepping 0..15 and reading settled_o) and mid-search, each left again (rep_en low after leaving
-// a done search); asynchronous reset mid-search; a random run against a reference model written
-// from the specification. Outputs are checked for X/Z on every edge after the first reset.
-// Prints `failures = N`, `reset_unknown = N` and a last line `N passed, N failed`; exits 1 on failure.
+// ==================================================================================================
+// cal_search_tb.sv : self-checking Icarus bench of the search logic
+// ==================================================================================================
+// The detector model lies "settled" for the first NLIE cycles after every rise of rep_en (the replica
+// and its CMFB still starting) and for the first two cycles after a code change, so a vote taken in
+// the wait or early in a code ends the search on a wrong code and fails a check.
 
 `timescale 1ns / 1ps
 
 module cal_search_tb;
 
   localparam real T = 20.0;
+  localparam int  NW = 12;        // the logic's wait after a rise of rep_en (cal_search NWAIT)
+  localparam int  NLIE = 8;       // cycles after a rise of rep_en in which the detector model lies
 
   logic       clk = 1'b0;
   logic       rst_n;             // unknown at power-up; driven low at time 0 (a falling edge)
@@ -55,8 +47,10 @@ module cal_search_tb;
 
   // ---- detector model
   int thr = 16;        // first settled code (16: never)
-  bit lie = 1'b1;      // report "settled" in the first two cycles of a code
+  bit lie = 1'b1;      // report "settled" while the replica is not yet running, and early in a code
   int age = 0;         // rising edges since the code last changed (0 in the code's first cycle)
+  int rage = 0;        // rising edges since rep_en last rose (or reset was released)
+  bit rep_prev = 1'b1;
   logic [3:0] code_prev = 4'd0;
   bit restart = 1'b0, force_prev = 1'b0;
 
@@ -68,16 +62,20 @@ module cal_search_tb;
     #0.5;
     if (restart || code !== code_prev) age = 0;
     else if (age < 100) age = age + 1;
+    if (rep_en && !rep_prev) rage = 0;
+    else if (rage < 100) rage = rage + 1;
+    rep_prev = rep_en;
     code_prev = code;
   end
   always @(posedge rst_n) begin
     age = 0;
+    rage = 0;
     code_prev = code;
   end
 
   // DSTB: the strobe at the falling clk, held until the next strobe
   always @(negedge clk)
-    settled <= (lie && age < 2) ? 1'b1 : (int'(code) >= thr);
+    settled <= (lie && (age < 2 || rage < NLIE)) ? 1'b1 : (int'(code) >= thr);
 
   // ---- X/Z on the outputs after the first reset, on both edges (a reduction XOR is x when any bit
   // is x or z; Icarus 13's $isunknown on a concatenation reports known values as unknown)
@@ -120,23 +118,23 @@ module cal_search_tb;
     bit seq_ok, rep_ok;
     thr = t;
     reset_release();
-    expect_edges = (t > 15) ? 48 : 3 * (t + 1);
+    expect_edges = NW + ((t > 15) ? 48 : 3 * (t + 1));
     seq_ok = 1'b1;
     rep_ok = 1'b1;
     n = 0;
-    while (!done && n < 60) begin
+    while (!done && n < 70) begin
       @(posedge clk);
       #2;
       n = edges;
       if (!done) begin
-        if (int'(code) != n / 3) seq_ok = 1'b0;
+        if (int'(code) != ((n <= NW) ? 0 : (n - NW) / 3)) seq_ok = 1'b0;
         if (!rep_en) rep_ok = 1'b0;
       end
     end
     check(seq_ok, $sformatf("%s: code steps up one every three cycles", tag));
     check(rep_ok, $sformatf("%s: rep_en high until done", tag));
     check(n == expect_edges, $sformatf("%s: done on edge %0d, expected %0d", tag, n, expect_edges));
-    check(n <= 52, $sformatf("%s: done within 52 cycles (%0d)", tag, n));
+    check(n <= 60, $sformatf("%s: done within 60 cycles (%0d)", tag, n));
     check(int'(code) == ((t > 15) ? 15 : t), $sformatf("%s: code %0d at done", tag, code));
     check(fail == (t > 15), $sformatf("%s: fail flag", tag));
     check(!rep_en, $sformatf("%s: rep_en low after done", tag));
@@ -154,20 +152,24 @@ module cal_search_tb;
   endtask
 
   // ---- reference model, written from the specification (compared in the random section)
-  int r_code, r_cycles, r_out;
-  bit r_done, r_fail, r_rep, r_seto, r_forced;
+  int r_code, r_cycles, r_out, r_wait;
+  bit r_done, r_fail, r_rep, r_seto, r_forced, r_restart, r_waiting;
   bit ref_on = 1'b0;
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       r_code = 0; r_cycles = 0; r_done = 0; r_fail = 0; r_out = 0; r_rep = 1; r_seto = 0;
-      r_forced = 0;
+      r_forced = 0; r_wait = 0;
     end else begin
-      if (r_rep) r_seto = settled;
+      r_restart = 0;
+      r_waiting = (r_wait < NW);
       if (cal_start) begin
-        r_code = 0; r_cycles = 0; r_done = 0; r_fail = 0;
-      end else if (force_en || r_forced) begin
-        r_cycles = 0;                     // forced, or leaving force (the code changes here)
-      end else if (!r_done) begin
+        r_code = 0; r_cycles = 0; r_done = 0; r_fail = 0; r_restart = 1;
+      end else if (force_en) begin
+        r_cycles = 0;
+        r_restart = !r_forced;            // entering force mode
+      end else if (r_forced) begin
+        if (!r_done) begin r_code = 0; r_cycles = 0; r_restart = 1; end
+      end else if (!r_done && !r_waiting) begin
         r_cycles = r_cycles + 1;
         if (r_cycles == 3) begin
           r_cycles = 0;
@@ -176,6 +178,9 @@ module cal_search_tb;
           else r_code = r_code + 1;
         end
       end
+      if (r_restart || (r_waiting && r_rep)) r_seto = 0;
+      else if (r_rep) r_seto = settled;
+      r_wait = r_restart ? 0 : (r_waiting ? r_wait + 1 : r_wait);
       r_out = force_en ? int'(force_code) : r_code;
       r_rep = force_en || !r_done;
       r_forced = force_en;
@@ -212,8 +217,8 @@ module cal_search_tb;
     pulse_cal_start();
     #2;
     check(code == 0 && rep_en && !done && !fail, "cal_start after done: code 0, rep_en 1, done 0");
-    wait_done(60, n);
-    check(n == 30 && code == 9 && !fail && !rep_en, $sformatf("cal_start after done: done on edge %0d code %0d", n, code));
+    wait_done(80, n);
+    check(n == NW + 30 && code == 9 && !fail && !rep_en, $sformatf("cal_start after done: done on edge %0d code %0d", n, code));
 
     // ---- cal_start mid-search
     thr = 10;
@@ -223,8 +228,8 @@ module cal_search_tb;
     pulse_cal_start();
     #2;
     check(code == 0 && rep_en && !done, "cal_start mid-search: code 0, rep_en 1");
-    wait_done(60, n);
-    check(n == 12 && code == 3 && !fail, $sformatf("cal_start mid-search: done on edge %0d code %0d", n, code));
+    wait_done(80, n);
+    check(n == NW + 12 && code == 3 && !fail, $sformatf("cal_start mid-search: done on edge %0d code %0d", n, code));
 
     // ---- cal_start after fail clears fail
     search_from_reset(16, "fail base");
@@ -232,28 +237,33 @@ module cal_search_tb;
     pulse_cal_start();
     #2;
     check(!fail && !done && rep_en && code == 0, "cal_start after fail: fail cleared");
-    wait_done(60, n);
-    check(n == 9 && code == 2 && !fail, $sformatf("cal_start after fail: done on edge %0d code %0d", n, code));
+    wait_done(80, n);
+    check(n == NW + 9 && code == 2 && !fail, $sformatf("cal_start after fail: done on edge %0d code %0d", n, code));
 
-    // ---- force after done: enter, read the flag, leave (rep_en low again, R14)
+    // ---- force after done: enter (rep_en rises: the wait runs, the flag reads 0 though the detector
+    // model lies "settled"), read the flag, leave (rep_en low again, R14)
     search_from_reset(7, "force base");
     @(negedge clk);
     force_en = 1'b1;
-    force_code = 4'd3;
-    @(posedge clk);
-    #2;
-    check(code == 3 && rep_en && done, "force 3: code 3, rep_en 1 after one edge");
-    repeat (3) @(posedge clk);
-    #2;
-    check(!settled_o, "force 3: settled_o low on the third edge");
-    @(negedge clk);
     force_code = 4'd12;
     @(posedge clk);
     #2;
-    check(code == 12 && rep_en, "force 12: code 12");
-    repeat (3) @(posedge clk);
+    check(code == 12 && rep_en && done, "force 12: code 12, rep_en 1 after one edge");
+    k = 0;
+    repeat (NW) begin
+      @(posedge clk);
+      #2;
+      if (settled_o) k++;
+    end
+    check(k == 0, "force entered after done: settled_o held low through the wait (R29)");
+    repeat (2) @(posedge clk);
     #2;
-    check(settled_o, "force 12: settled_o high on the third edge");
+    check(settled_o, "force 12: settled_o high after the wait");
+    @(negedge clk);
+    force_code = 4'd3;
+    repeat (4) @(posedge clk);
+    #2;
+    check(code == 3 && !settled_o, "force 3: settled_o low on the third edge after the change");
     @(negedge clk);
     force_en = 1'b0;
     @(posedge clk);
@@ -267,11 +277,12 @@ module cal_search_tb;
     end
     check(k == 0, "force off: done state holds");
 
-    // ---- force from reset, stepping 0..15 (the cal bench's forced transient), then leave
+    // ---- force from reset, stepping 0..15 after the wait (the cal bench's forced sweep), then leave
     thr = 6;
     force_en = 1'b1;
     force_code = 4'd0;
     reset_release();
+    repeat (NW + 2) @(posedge clk);
     k = 0;
     for (c = 0; c < 16; c++) begin
       @(negedge clk);
@@ -289,14 +300,15 @@ module cal_search_tb;
     edges = 0;
     @(posedge clk);
     #2;
-    check(code == 0 && rep_en && !done, "force off before done: the search resumes at code 0");
-    wait_done(60, n);
-    check(n == 22 && code == 6 && !rep_en, $sformatf("force off before done: done on edge %0d code %0d", n, code));
+    check(code == 0 && rep_en && !done, "force off before done: the search starts again at code 0");
+    wait_done(80, n);
+    check(n == NW + 22 && code == 6 && !rep_en,
+          $sformatf("force off before done: done on edge %0d (expected %0d) code %0d", n, NW + 22, code));
 
-    // ---- force mid-search, then leave: resumes at its code with three fresh cycles
+    // ---- force mid-search, then leave: the search starts again from code 0 with its wait (R29)
     thr = 8;
     reset_release();
-    repeat (13) @(posedge clk);    // code 4, first cycle
+    repeat (NW + 13) @(posedge clk);    // code 4, first cycle
     @(negedge clk);
     force_en = 1'b1;
     force_code = 4'd14;
@@ -306,9 +318,10 @@ module cal_search_tb;
     edges = 0;
     @(posedge clk);
     #2;
-    check(code == 4 && rep_en && !done, "force mid-search off: back to code 4");
-    wait_done(60, n);
-    check(n == 16 && code == 8 && !fail, $sformatf("force mid-search: done on edge %0d (expected 16) code %0d", n, code));
+    check(code == 0 && rep_en && !done, "force mid-search off: back to code 0");
+    wait_done(80, n);
+    check(n == NW + 28 && code == 8 && !fail,
+          $sformatf("force mid-search: done on edge %0d (expected %0d) code %0d", n, NW + 28, code));
 
     // ---- asynchronous reset mid-search
     thr = 12;

@@ -2,11 +2,12 @@ cosim_smoke: cal_search through d_cosim/Verilator in ngspice (make cosim-smoke)
 * Needs {vdd} and {fs} (signoff's header, or the make rule's .param line) and $ROOT (signoff
 * substitutes it; make exports it). The detector is an ideal source: SETTLED = VDD when the code is
 * 6 or more (and EN_SET is high). Clock: 50 MHz at fs = 50e6, rising edges at 5 ns + k*T.
-* Timeline (T = 20 ns):
-*   reset low until 4.625 T; search 1 (expect code 6 after 21 cycles);
-*   force 3 then 9 (replica on, SETTLED_O follows the forced code), force off (back to code 6, rep_en low);
-*   cal_start pulse, search 2 (code 6 again, 21 cycles);
-*   EN_SET low, cal_start pulse, search 3 never settles (fail, code 15, 48 cycles).
+* Timeline (T = 20 ns; the logic waits NW = 12 cycles after each rise of rep_en before a flag counts):
+*   reset low until 4.625 T; search 1 (expect code 6 after 12 + 21 = 33 cycles);
+*   force 9 then 3 (replica on; SETTLED_O held low through the wait, then follows the forced code),
+*   force off (back to code 6, rep_en low);
+*   cal_start pulse, search 2 (code 6 again, 33 cycles);
+*   EN_SET low, cal_start pulse, search 3 never settles (fail, code 15, 12 + 48 = 60 cycles).
 
 .param tp = {1/fs}
 .param t0 = {0.25/fs}
@@ -14,24 +15,24 @@ vpv vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} {t0} 50p 50p {0.5/fs-50p} {1/fs})
 * reset released between edges 4 and 5, a quarter period before edge 5 (at 4.625 T)
 vrst rst_n 0 pwl(0 0 {4.625*tp} 0 {4.625*tp+50p} {vdd})
-* cal_start pulses around the edges at 46.25 T and 71.25 T
-vcal cal_start 0 pwl(0 0 {45.625*tp} 0 {45.625*tp+50p} {vdd} {46.625*tp} {vdd} {46.625*tp+50p} 0
-+ {70.625*tp} 0 {70.625*tp+50p} {vdd} {71.625*tp} {vdd} {71.625*tp+50p} 0)
-* force: on at edge 31.25 T with code 3, code 9 from edge 36.25 T, off at edge 41.25 T
-vfen force_en 0 pwl(0 0 {30.625*tp} 0 {30.625*tp+50p} {vdd} {40.625*tp} {vdd} {40.625*tp+50p} 0)
-vfc3 fc3 0 pwl(0 0 {35.625*tp} 0 {35.625*tp+50p} {vdd})
+* cal_start pulses around the edges at 65.25 T and 100.25 T
+vcal cal_start 0 pwl(0 0 {64.625*tp} 0 {64.625*tp+50p} {vdd} {65.625*tp} {vdd} {65.625*tp+50p} 0
++ {99.625*tp} 0 {99.625*tp+50p} {vdd} {100.625*tp} {vdd} {100.625*tp+50p} 0)
+* force: on at edge 40.25 T with code 9, code 3 from edge 55.25 T, off at edge 60.25 T
+vfen force_en 0 pwl(0 0 {39.625*tp} 0 {39.625*tp+50p} {vdd} {59.625*tp} {vdd} {59.625*tp+50p} 0)
+vfc3 fc3 0 pwl(0 0 {39*tp} 0 {39*tp+50p} {vdd} {54.625*tp} {vdd} {54.625*tp+50p} 0)
 vfc2 fc2 0 0
-vfc1 fc1 0 pwl(0 0 {30*tp} 0 {30*tp+50p} {vdd} {35.625*tp} {vdd} {35.625*tp+50p} 0)
-vfc0 fc0 0 pwl(0 0 {30*tp} 0 {30*tp+50p} {vdd})
-* the ideal detector is enabled until 70 T (the third search never settles)
-ven en_set 0 pwl(0 {vdd} {70*tp} {vdd} {70*tp+50p} 0)
+vfc1 fc1 0 pwl(0 0 {54.625*tp} 0 {54.625*tp+50p} {vdd})
+vfc0 fc0 0 pwl(0 0 {39*tp} 0 {39*tp+50p} {vdd})
+* the ideal detector is enabled until 99 T (the third search never settles)
+ven en_set 0 pwl(0 {vdd} {99*tp} {vdd} {99*tp+50p} 0)
 bset settled 0 V = (v(code3)*8 + v(code2)*4 + v(code1)*2 + v(code0)) > 5.5*v(vdd) && v(en_set) > 0.5*v(vdd) ? v(vdd) : 0
 
 .include $ROOT/benches/lib/cal_logic.inc
 xlogic clk rst_n cal_start force_en fc3 fc2 fc1 fc0 settled
 + code3 code2 code1 code0 rep_en done fail settled_o vdd 0 cal_logic
 
-.tran 0.1n {125*tp}
+.tran 0.1n {163*tp}
 .save v(vdd) v(clk) v(code3) v(code2) v(code1) v(code0) v(rep_en) v(done) v(fail) v(settled_o)
 
 .control
@@ -62,7 +63,7 @@ if r gt vh
   let nfail = nfail + 1
 end
 
-* ---- search 1: done with code 6 after 21 cycles, rep_en low after done
+* ---- search 1: done with code 6 after 33 cycles, rep_en low after done
 let trel = 4.625*tper
 let td1 = -1
 meas tran td1 when v(done)=$&vh rise=1
@@ -70,8 +71,8 @@ meas tran td1 when v(done)=$&vh rise=1
 let cyc1 = floor((td1 - ck)/tper) - floor((trel - ck)/tper)
 echo "cycles = $&cyc1"
 let nchk = nchk + 1
-if td1 lt 0 or cyc1 ne 21
-  echo "FAIL search 1: done after $&cyc1 cycles, expected 21"
+if td1 lt 0 or cyc1 ne 33
+  echo "FAIL search 1: done after $&cyc1 cycles, expected 33"
   let nfail = nfail + 1
 end
 let tq = td1 + 2n
@@ -101,21 +102,16 @@ if rb lt vh or ra gt vh
   let nfail = nfail + 1
 end
 
-* ---- force: code 3 then 9 with rep_en high and settled_o following; then back to code 6, rep_en low
-let tq = 35*tper
-meas tran b3 find v(code3) at=$&tq
-meas tran b2 find v(code2) at=$&tq
-meas tran b1 find v(code1) at=$&tq
-meas tran b0 find v(code0) at=$&tq
-let cf = (b3 gt vh)*8 + (b2 gt vh)*4 + (b1 gt vh)*2 + (b0 gt vh)
+* ---- force: code 9 (settled_o low through the wait, then high), then 3 (low); then back to code 6
+let tq = 46*tper
 meas tran ra find v(rep_en) at=$&tq
 meas tran rb find v(settled_o) at=$&tq
 let nchk = nchk + 1
-if cf ne 3 or ra lt vh or rb gt vh
-  echo "FAIL force 3: code $&cf, rep_en $&ra, settled_o $&rb (expected 3, high, low)"
+if ra lt vh or rb gt vh
+  echo "FAIL force wait: rep_en $&ra, settled_o $&rb (expected high, low: the flag counts only after the wait)"
   let nfail = nfail + 1
 end
-let tq = 40*tper
+let tq = 54*tper
 meas tran b3 find v(code3) at=$&tq
 meas tran b2 find v(code2) at=$&tq
 meas tran b1 find v(code1) at=$&tq
@@ -128,7 +124,20 @@ if cf ne 9 or ra lt vh or rb lt vh
   echo "FAIL force 9: code $&cf, rep_en $&ra, settled_o $&rb (expected 9, high, high)"
   let nfail = nfail + 1
 end
-let tq = 43*tper
+let tq = 59*tper
+meas tran b3 find v(code3) at=$&tq
+meas tran b2 find v(code2) at=$&tq
+meas tran b1 find v(code1) at=$&tq
+meas tran b0 find v(code0) at=$&tq
+let cf = (b3 gt vh)*8 + (b2 gt vh)*4 + (b1 gt vh)*2 + (b0 gt vh)
+meas tran ra find v(rep_en) at=$&tq
+meas tran rb find v(settled_o) at=$&tq
+let nchk = nchk + 1
+if cf ne 3 or ra lt vh or rb gt vh
+  echo "FAIL force 3: code $&cf, rep_en $&ra, settled_o $&rb (expected 3, high, low)"
+  let nfail = nfail + 1
+end
+let tq = 62*tper
 meas tran b3 find v(code3) at=$&tq
 meas tran b2 find v(code2) at=$&tq
 meas tran b1 find v(code1) at=$&tq
@@ -142,8 +151,8 @@ if cf ne 6 or ra gt vh or rb lt vh
   let nfail = nfail + 1
 end
 
-* ---- cal_start: restart (code 0, rep_en high, done low), code 6 again after 21 cycles
-let tq = 47*tper
+* ---- cal_start: restart (code 0, rep_en high, done low), code 6 again after 33 cycles
+let tq = 66*tper
 meas tran b3 find v(code3) at=$&tq
 meas tran b2 find v(code2) at=$&tq
 meas tran b1 find v(code1) at=$&tq
@@ -156,7 +165,7 @@ if cf ne 0 or ra lt vh or rb gt vh
   echo "FAIL cal_start: code $&cf, rep_en $&ra, done $&rb (expected 0, high, low)"
   let nfail = nfail + 1
 end
-let tcs = 45.625*tper
+let tcs = 64.625*tper
 let td2 = -1
 meas tran td2 when v(done)=$&vh rise=2
 let cyc2 = floor((td2 - ck)/tper) - floor((tcs - ck)/tper) - 1
@@ -169,13 +178,13 @@ meas tran b0 find v(code0) at=$&tq
 let cf = (b3 gt vh)*8 + (b2 gt vh)*4 + (b1 gt vh)*2 + (b0 gt vh)
 meas tran ra find v(rep_en) at=$&tq
 let nchk = nchk + 1
-if td2 lt 0 or cyc2 ne 21 or cf ne 6 or ra gt vh
-  echo "FAIL restart: $&cyc2 cycles from the cal_start edge, code $&cf, rep_en $&ra (expected 21, 6, low)"
+if td2 lt 0 or cyc2 ne 33 or cf ne 6 or ra gt vh
+  echo "FAIL restart: $&cyc2 cycles from the cal_start edge, code $&cf, rep_en $&ra (expected 33, 6, low)"
   let nfail = nfail + 1
 end
 
-* ---- never settles: fail, code 15, 48 cycles from the cal_start edge
-let tcs = 70.625*tper
+* ---- never settles: fail, code 15, 60 cycles from the cal_start edge
+let tcs = 99.625*tper
 let td3 = -1
 meas tran td3 when v(done)=$&vh rise=3
 let cyc3 = floor((td3 - ck)/tper) - floor((tcs - ck)/tper) - 1
@@ -189,8 +198,8 @@ let cf = (b3 gt vh)*8 + (b2 gt vh)*4 + (b1 gt vh)*2 + (b0 gt vh)
 meas tran ra find v(rep_en) at=$&tq
 meas tran rb find v(fail) at=$&tq
 let nchk = nchk + 1
-if td3 lt 0 or cyc3 ne 48 or cf ne 15 or ra gt vh or rb lt vh
-  echo "FAIL never settles: $&cyc3 cycles, code $&cf, rep_en $&ra, fail $&rb (expected 48, 15, low, high)"
+if td3 lt 0 or cyc3 ne 60 or cf ne 15 or ra gt vh or rb lt vh
+  echo "FAIL never settles: $&cyc3 cycles, code $&cf, rep_en $&ra, fail $&rb (expected 60, 15, low, high)"
   let nfail = nfail + 1
 end
 
