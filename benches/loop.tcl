@@ -1,150 +1,105 @@
 #!/usr/bin/env tclsh
-# loop bench: phase margins of the main ringamp's differential and common-mode loops at the calibrated
-# bias, in the amplify phase.
-#
-# 1. Transient of the whole stage (as the stage bench): the search calibrates, then with the input at 0 V
-#    differential the PH2 of the fourth cycle after DONE is held; the state at its normal end (9.75 ns
-#    into PH2) is read: outputs, VCMFB, the summing nodes and the stage-1 gates (AC-coupled, floating).
-# 2. Operating point in PH2 with DC equivalents (review R9): a resistor across each Cf; VCMFB held through
-#    a resistor at its transient value; each floating stage-1 gate held through a resistor at its summing
-#    node plus the offset its coupling capacitor held in the transient. The plan named 1 GOhm and, for the
-#    CMFB, 1 GOhm in series with VCM - VBCM: at 1 GOhm the switches' junction leakage (~100 pA into
-#    VCMFB) moved the point by 260 mV, and the series form left the outputs' common mode 19 mV from the
-#    transient's (still moving at the end of PH2). The resistors are 10 MOhm: their corners with the
-#    capacitors (< 100 kHz) stay far below the loops' unity-gain frequencies. The code is the
-#    calibrated one, forced by DC sources; the replica is off (REP_EN low, as after calibration).
-#    The .op must agree with the transient within 5 mV (outputs, their common mode, VCMFB, stage-1
-#    outputs), else the bench fails.
-# 3. Loop gain by Middlebrook's double injection at the ringamp's outputs (a probe between the ringamp
-#    and the rest of the stage), differential and common mode: T = (Tv Ti - 1)/(Tv + Ti + 2).
-# Printed: pm_deg, ugf_mhz, a0_db (|T| at 1 MHz, above the DC paths' corners), cm_pm_deg,
-# cm_ugf_mhz, and the operating point beside them (cal_code, vout_cm_mv, vcmfb_mv, op_dev_mv).
+# ==================================================================================================
+# loop.tcl : loop gains of the main ringamp at the calibrated code
+# ==================================================================================================
+# loop_search.sp  the search (replica loop and logic): the calibrated code
+# loop_tran.sp    the main path at that code, input 0 V: the state at the normal end of a PH2
+# loop_ac.sp      the same path in PH2 with DC equivalents (R9): a resistor across each Cf, VCMFB and
+#                 each floating gate held through a resistor at the transient's value; the .op must
+#                 agree with the transient within 5 mV, else the bench fails. Then Middlebrook's double
+#                 injection at the ringamp's outputs, differential and common mode:
+#                 T = (Tv Ti - 1)/(Tv + Ti + 2).
+# The resistors are 10 MOhm: their corners with the capacitors (< 100 kHz) sit far below the loops'
+# unity-gain frequencies; at 1 GOhm the switches' junction leakage moved the point by 260 mV.
 source [file join [file dirname [info script]] lib bench.tcl]
 
-set dir  [bench_env SIGNOFF_DIR]
-set vdd  [bench_param vdd]
-set vcm  [bench_param vcm]
-set fs   [bench_param fs]
-set T    [expr {1.0/$fs}]
-set t0   0.3e-6
-set nrst 4
-set root [pwd]
+set dir   [bench_env SIGNOFF_DIR]
+set vdd   [bench_param vdd]
+set vcm   [bench_param vcm]
+set fs    [bench_param fs]
+set T     [expr {1.0/$fs}]
+set t0    0.3e-6
+set nrst  4
+set nwait 12
+set nset  10
+set root  [pwd]
+set params ".param tper={1/fs}\n.param t0=$t0\n.param nrst=$nrst\n.param nwait=$nwait\n"
 
-# the stage with a probe between the ringamp's outputs (OAP, OAN) and the rest (OUTP, OUTN)
-set f [open [file join $root cells stage.spice] r]; set st [read $f]; close $f
+# Floating nodes of the main path in PH2 (capacitors and open switches only), each held in the DC
+# point at its transient offset from a reference node: {node reference}
+set floating {{xmp.xra.gnp xmp.sump} {xmp.xra.gnn xmp.sumn} {xmp.vcmfb 0}}
+# Nodes compared between the DC point and the transient (R9)
+set compared {outp outn xmp.vcmfb xmp.xra.o1p xmp.xra.o1n}
+
+# ---- 1. the calibrated code ------------------------------------------------------------------------
+set r [bench_search $dir loop_search]
+set code [expr {int(round([bench_get $r cal_code loop_search.sp]))}]
+
+# the main path with a probe between the ringamp's outputs (OAP, OAN) and the rest (OUTP, OUTN)
+set f [open [file join $root cells mainpath.spice] r]; set st [read $f]; close $f
 set n [regsub -line {^(XRA\s+SUMP\s+SUMN\s+)OUTP\s+OUTN\s} $st {\1OAP OAN } st]
-if {$n != 1} { bench_fail "cells/stage.spice: the main ringamp's instance line (XRA SUMP SUMN OUTP OUTN ...) was not found" }
-set n [regsub -line {^\.subckt stage } $st {.subckt stage_probe OAP OAN } st]
-if {$n != 1} { bench_fail "cells/stage.spice: .subckt stage not found" }
-set n [regsub -line {^\.ends stage\s*$} $st ".ends stage_probe" st]
-if {$n != 1} { bench_fail "cells/stage.spice: .ends stage not found" }
-set st "* the stage with the main ringamp's outputs (OAP, OAN) brought out apart from the stage's (OUTP,\n* OUTN) for a loop probe between them (generated by benches/loop.tcl from cells/stage.spice)\n$st"
-set includes "[bench_includes {subadc detector replica} 1]$st\n"
-
-set common "
-VDD  vdd  0 {vdd}
-VRP  vrefp 0 {vrefp}
-VRN  vrefn 0 {vrefn}
-VCM  vcm  0 {vcm}
-XLDP outp 0 cap_cmim w=11.55u l=11.55u
-XLDN outn 0 cap_cmim w=11.55u l=11.55u
-* loop probe (Middlebrook): series voltage and shunt current injection at the ringamp's outputs
+if {$n != 1} { bench_fail "cells/mainpath.spice: the ringamp's instance line (XRA SUMP SUMN OUTP OUTN ...) was not found" }
+set n [regsub -line {^\.subckt mainpath } $st {.subckt mainpath_probe OAP OAN } st]
+if {$n != 1} { bench_fail "cells/mainpath.spice: .subckt mainpath not found" }
+set n [regsub -line {^\.ends mainpath\s*$} $st ".ends mainpath_probe" st]
+if {$n != 1} { bench_fail "cells/mainpath.spice: .ends mainpath not found" }
+set probe "* the main path with the ringamp's outputs brought out for a loop probe (generated by benches/loop.tcl)\n$st\n"
+set top [string map {" mainpath\n" " mainpath_probe\n" "XMP  vinp" "XMP  oap oan vinp"} [bench_main_path]]
+set common "[bench_supplies]$params
 .param vzp=0 vzn=0 izp=0 izn=0
 VZP  outp oap DC 0 AC {vzp}
 VZN  outn oan DC 0 AC {vzn}
 IZP  0 outp DC 0 AC {izp}
 IZN  0 outn DC 0 AC {izn}
+VIP  vinp 0 {vcm}
+VIN  vinn 0 {vcm}
 "
+set codes ""
+foreach b {3 2 1 0} { append codes "VC$b code$b 0 [expr {(($code >> $b) & 1) ? $vdd : 0}]\n" }
 
-# ---- 1. transient ---------------------------------------------------------------------------------
-set tstop [expr {$t0 + ($nrst + 52 + 6)*$T + 2*$T}]
-set tran "* loop bench, step 1: calibration and the amplify-phase state\n$includes$common"
-append tran ".param tper={1/fs}
-.param t0=$t0
-VPH1  ph1r  0 PULSE({vdd} 0 {t0+tper/2-0.25n} 50p 50p {tper/2+0.25n-50p} {tper})
-VPH1E ph1er 0 PULSE({vdd} 0 {t0+tper/2-0.40n} 50p 50p {tper/2+0.40n-50p} {tper})
-VPH2  ph2r  0 PULSE(0 {vdd} {t0+tper/2} 50p 50p {tper/2-0.25n-50p} {tper})
-VDST  dstb  0 PULSE(0 {vdd} {t0+3*tper/4} 50p 50p {tper/4-0.25n-50p} {tper})
-VCLK  clk   0 PULSE(0 {vdd} {t0} 50p 50p {tper/2-50p} {tper})
-VRST  rstn  0 PWL(0 0 {t0+[expr {$nrst - 0.25}]*tper} 0 {t0+[expr {$nrst - 0.25}]*tper+50p} {vdd})
-XLOG  clk rstn 0 0 0 0 0 0 settled code3 code2 code1 code0 rep_en done fail settled_o vdd 0 cal_logic
-BTMU  tmu 0 V = time*1e6
-BDNB  dnb 0 V = {vdd} - v(done)
-STRK  tmu tdh dnb 0 SWT
-CTDH  tdh 0 1p
-.model SWT sw vt={vdd/2} vh=0 ron=1 roff=1e15
-BKH   kh 0 V = floor((time-{t0}-tper/2+0.1n)/{tper}) - floor((v(tdh)*1e-6-{t0})/{tper})
-BHLD  hldr 0 V = (v(done) > {vdd/2} && v(kh) > 3.5) ? 1 : 0
+# ---- 2. the amplify-phase state ------------------------------------------------------------------
+set tran "* loop bench, the amplify-phase state at code $code (generated by benches/loop.tcl)\n"
+append tran [bench_includes {subadc} 0] $probe $common [bench_clock {VPH1 VPH1E VPH2}] $codes "
+BHLD  hldr 0 V = (time > [tat $nset 0.5] + 0.1n) ? 1 : 0
 RHLD  hldr hld 1k
-CHLD  hld 0 20f
+CHLD  hld  0 20f
 BPH1  ph1  0 V = v(ph1r)*(1-v(hld))
 BPH1E ph1e 0 V = v(ph1er)*(1-v(hld))
 BPH2  ph2  0 V = max(v(ph2r), {vdd}*v(hld))
-XST   oap oan vcm vcm outp outn vrefp vrefn vcm ph1 ph1e ph2 dstb code3 code2 code1 code0 rep_en settled
-+ dp dn dv vdd 0 stage_probe
-.ic v(xst.xbia.vbn)=0.42 v(xst.xbia.vbp)=0.68 v(xst.vcmfb)=0.44 v(xst.xrep.rvcmfb)=0.44
-+ v(outp)=0.6 v(outn)=0.6 v(xst.vb3n)=0.9 v(xst.vb3p)=0.26
-.tran 0.5n [format %.6e $tstop] uic
+$top
+.tran 0.5n [tat [expr {$nset + 2}]] 0 2n uic
 .control
-save v(outp) v(outn) v(done) v(code3) v(code2) v(code1) v(code0) v(xst.vcmfb) v(xst.sump) v(xst.sumn)
-+ v(xst.xra.gnp) v(xst.xra.gnn) v(xst.xra.o1p) v(xst.xra.o1n) v(xst.vbcm_m)
 run
-let vh = [expr {$vdd/2}]
-meas tran tdone when v(done)=[expr {$vdd/2}] rise=1 from=[expr {$t0 + $nrst*$T}] to=[expr {$t0 + ($nrst + 53)*$T}]
-let kd = floor((tdone - $t0)/$T)
-let tcc = tdone + 1e-9
-meas tran c3 find v(code3) at=\$&tcc
-meas tran c2 find v(code2) at=\$&tcc
-meas tran c1 find v(code1) at=\$&tcc
-meas tran c0 find v(code0) at=\$&tcc
-let cal_code = 8*(c3 gt vh) + 4*(c2 gt vh) + 2*(c1 gt vh) + (c0 gt vh)
-let te = $t0 + (kd + 4.5)*$T + [expr {$T/2 - 0.25e-9}]
 "
-set nodes {outp outn xst.vcmfb xst.sump xst.sumn xst.xra.gnp xst.xra.gnn xst.xra.o1p xst.xra.o1n xst.vbcm_m}
-foreach nd $nodes {
+set te [tat $nset [expr {1.0 - 0.25e-9/$T}]]
+foreach nd [concat $compared [lmap p $floating {lindex $p 0}] [lmap p $floating {lindex $p 1}]] {
+    if {$nd eq "0"} continue
     set nm [string map {. _} $nd]
-    append tran "meas tran s_$nm find v($nd) at=\$&te\necho \"s_$nm = \$&s_$nm\"\n"
+    append tran "meas tran s_$nm find v($nd) at=$te\necho \"s_$nm = \$&s_$nm\"\n"
 }
-append tran "echo \"cal_code = \$&cal_code\"\necho \"run_complete = 1\"\n.endc\n.end\n"
+append tran "echo \"run_complete = 1\"\n.endc\n.end\n"
 set tranf [file join $dir loop_tran.sp]
 bench_write $tranf $tran
 set r1 [bench_run $dir $tranf]
-set code [expr {int(round([bench_get $r1 cal_code loop_tran.sp]))}]
-foreach nd $nodes {
-    set nm [string map {. _} $nd]
-    set s($nd) [bench_get $r1 s_$nm loop_tran.sp]
-}
+proc sv {r1 nd} { if {$nd eq "0"} { return 0.0 }; return [bench_get $r1 s_[string map {. _} $nd] loop_tran.sp] }
 
-# ---- 2. operating point and 3. loop gains -------------------------------------------------------
-set ac "* loop bench, steps 2 and 3: PH2 operating point with DC equivalents, loop gains\n$includes$common"
-append ac "VPH1 ph1 0 0\nVPH1E ph1e 0 0\nVPH2 ph2 0 {vdd}\nVDST dstb 0 0\nVREN rep_en 0 0\n"
-foreach b {3 2 1 0} {
-    append ac "VC$b code$b 0 [expr {(($code >> $b) & 1) ? $vdd : 0}]\n"
-}
-append ac "XST   oap oan vcm vcm outp outn vrefp vrefn vcm ph1 ph1e ph2 dstb code3 code2 code1 code0 rep_en settled
-+ dp dn dv vdd 0 stage_probe
+# ---- 3. operating point and loop gains --------------------------------------------------------------
+set ac "* loop bench, PH2 operating point with DC equivalents, loop gains at code $code (generated by benches/loop.tcl)\n"
+append ac [bench_includes {subadc} 0] $probe $common $codes "VPH1 ph1 0 0\nVPH1E ph1e 0 0\nVPH2 ph2 0 {vdd}\n" $top "
 * 10 MOhm across each Cf (summing node to Cf's bottom plate, which PH2 ties to the output)
-RFP  xst.sump xst.xmd.bfp 10meg
-RFN  xst.sumn xst.xmd.bfn 10meg
-* CMFB: VCMFB held through 10 MOhm at its value at the end of the transient's PH2 (the plan's DC
-* equivalent, 1 GOhm in series with VCM - VBCM across each sense capacitor, put the outputs' common mode
-* 19 mV from the transient's, whose common mode is still moving at the end of PH2)
-VCF  cfx 0 [format %.9g $s(xst.vcmfb)]
-RCF  cfx xst.vcmfb 10meg
-* stage-1 gates: 10 MOhm to their summing node plus the offset held in the transient
-VGP  gpx xst.sump [format %.9g [expr {$s(xst.xra.gnp) - $s(xst.sump)}]]
-RGP  gpx xst.xra.gnp 10meg
-VGN  gnx xst.sumn [format %.9g [expr {$s(xst.xra.gnn) - $s(xst.sumn)}]]
-RGN  gnx xst.xra.gnn 10meg
-.nodeset v(outp)=$s(outp)
-.nodeset v(outn)=$s(outn)
-.nodeset v(xst.vcmfb)=$s(xst.vcmfb)
-.nodeset v(xst.xbia.vbn)=0.42
-.nodeset v(xst.xbia.vbp)=0.68
-.control
-op
+RFP  xmp.sump xmp.xmd.bfp 10meg
+RFN  xmp.sumn xmp.xmd.bfn 10meg
 "
-foreach nd {outp outn xst.vcmfb xst.xra.o1p xst.xra.o1n} {
+set i 0
+foreach p $floating {
+    lassign $p nd rf
+    set off [expr {[sv $r1 $nd] - [sv $r1 $rf]}]
+    append ac "VFL$i flx$i $rf [format %.9g $off]\nRFL$i flx$i $nd 10meg\n.nodeset v($nd)=[format %.9g [sv $r1 $nd]]\n"
+    incr i
+}
+append ac ".nodeset v(outp)=[sv $r1 outp] v(outn)=[sv $r1 outn] v(xbia.vbn)=0.42 v(xbia.vbp)=0.68\n"
+append ac ".control\nop\n"
+foreach nd $compared {
     set nm [string map {. _} $nd]
     append ac "let o_$nm = v($nd)\necho \"o_$nm = \$&o_$nm\"\n"
 }
@@ -211,20 +166,18 @@ set acf [file join $dir loop_ac.sp]
 bench_write $acf $ac
 set r2 [bench_run $dir $acf]
 
-# ---- the operating point against the transient (R9) ----------------------------------------------
+# ---- the operating point against the transient (R9) ----------------------------------------------------
 set dev 0.0
-foreach nd {outp outn xst.vcmfb xst.xra.o1p xst.xra.o1n} {
+foreach nd $compared {
     set nm [string map {. _} $nd]
-    set d [expr {abs([bench_get $r2 o_$nm loop_ac.sp] - $s($nd))*1e3}]
+    set d [expr {abs([bench_get $r2 o_$nm loop_ac.sp] - [sv $r1 $nd])*1e3}]
     puts [format "op_vs_tran_%s_mv = %.3f" $nm $d]
     if {$d > $dev} { set dev $d }
 }
-set cmo [expr {([bench_get $r2 o_outp loop_ac.sp] + [bench_get $r2 o_outn loop_ac.sp])/2}]
-set cmt [expr {($s(outp) + $s(outn))/2}]
 puts "op_dev_mv = $dev"
 puts "cal_code = $code"
-puts "vout_cm_mv = [expr {$cmt*1e3}]"
-puts "vcmfb_mv = [expr {$s(xst.vcmfb)*1e3}]"
+puts "vout_cm_mv = [expr {([sv $r1 outp] + [sv $r1 outn])*500}]"
+puts "vcmfb_mv = [expr {[sv $r1 xmp.vcmfb]*1e3}]"
 foreach k {pm_deg ugf_mhz a0_db cm_pm_deg cm_ugf_mhz cm_a0_db} { puts "$k = [bench_get $r2 $k loop_ac.sp]" }
 if {$dev > 5.0} {
     bench_fail [format "the PH2 operating point differs from the transient's by %.2f mV (more than 5 mV, review R9)" $dev]

@@ -1,21 +1,12 @@
-* stage bench: the whole first stage on transistors, calibrated by the search logic in ngspice (d_cosim)
-*
-* Sequence (T = 1/fs; cycle n spans t0 + nT .. t0 + (n+1)T; CLK rises at t0 + nT):
-*   0 .. t0      phases idle in reset (PH1, PH1E high) while the bias settles from initial conditions at
-*                its operating state (review R13; .ic with uic: the whole stage's DC point does not solve)
-*   t0 ..        the phases run, reset held for 3.75 cycles (the CMFB refresh settles); reset is released
-*                0.38 us after t = 0; the bias starts from its initial conditions, not from a 0 V supply
-*                (the start bench shows that start-up, review R5), a quarter period before edge 4
-*   after DONE   counted in cycles k from the edge that raised DONE (a held copy of DONE's time):
-*                k = 2..18: ramp, 17 points 67 mV apart about 0 V differential (+-0.536 V), none within
-*                16 mV of the +-150 mV thresholds (review R15); residue and D read each cycle. The plan's
-*                33 points cost 16 more whole-stage cycles a run in CI (review R13); 17 leave 5 to 6
-*                points in each D region for its slope
-*                k = 19, 20: full-scale steps, input -0.595 then +0.595 V diff (residue -0.59, +0.59 V
-*                from reset); the +0.59 V cycle's PH2 is held 20 T for its final value
-* Printed: cycles, cal_code, settle_err_mv, gain_err_pct (worst D region), overrange, power_mw, and
-* analog figures beside the counts (vb3n_mv, vout_cm_mv, rep_vd_mv, ...).
+* ==================================================================================================
+* stage.sp : the whole stage, calibrated by the search logic
+* ==================================================================================================
+* After DONE, by k (cycles since the edge that raised DONE; the replica is off from k = 1):
+*   k = 2..12   ramp, 11 points 107 mV apart over +-0.536 V differential, none within 40 mV of the
+*               +-150 mV thresholds (R15); 3 to 4 points a D region for its slope
+*   k = 13, 14  full-scale steps, -0.595 then +0.595 V; the second PH2 is held for its final value
 .include cells/subadc.spice
+.include cells/mainpath.spice
 .include cells/detector.spice
 .include cells/replica.spice
 .include cells/stage.spice
@@ -24,88 +15,82 @@
 .param tper={1/fs}
 .param t0=0.3u
 .param nrst=4
-.param thold={20/fs}
+.param nwait=12
+.param nhold=8
 .param vfs=0.595
-.param vstep=67m
+.param vstep=0.1072
 
-VDD  vdd  0 {vdd}
+* ---- supplies and references: every source that feeds the IP is counted in its power --------------
+VDD  vdd   0 {vdd}
 VRP  vrefp 0 {vrefp}
 VRN  vrefn 0 {vrefn}
-VCM  vcm  0 {vcm}
-* parameters brought in as nodes (for the .control section)
-VPT  pt   0 {1/fs}
+VCM  vcm   0 {vcm}
+* parameters brought in as nodes for the .control section
+VPT  pt   0 {tper}
 VPV  pvdd 0 {vdd}
 VPZ  pt0  0 {t0}
 VPN  pnr  0 {nrst}
+VPW  pnw  0 {nwait}
+VPH  pnh  0 {nhold}
+VPR  pvr  0 {vrefp}
+VPM  pvm  0 {vcm}
+VPF  pvf  0 {vrefn}
 
-* ---- phases (logic level, 50 ps edges); PH1/PH1E high and PH2/DSTB low before t0 -------------------
-VPH1  ph1r  0 PULSE({vdd} 0 {t0+tper/2-0.25n} 50p 50p {tper/2+0.25n-50p} {tper})
-VPH1E ph1er 0 PULSE({vdd} 0 {t0+tper/2-0.40n} 50p 50p {tper/2+0.40n-50p} {tper})
-VPH2  ph2r  0 PULSE(0 {vdd} {t0+tper/2} 50p 50p {tper/2-0.25n-50p} {tper})
-VDST  dstb  0 PULSE(0 {vdd} {t0+3*tper/4} 50p 50p {tper/4-0.25n-50p} {tper})
-VCLK  clk   0 PULSE(0 {vdd} {t0} 50p 50p {tper/2-50p} {tper})
+* ---- phases, reset, logic, and the count after DONE ------------------------------------------------
+.include $ROOT/benches/lib/clock.inc
+.include $ROOT/benches/lib/after_done.inc
+XLOG  clk rstn 0 0 0 0 0 0 settled code3 code2 code1 code0 rep_en done fail settled_o vdd 0 cal_logic
+BHLD  hldr 0 V = (v(kh) > 13.5) ? 1 : 0
+RHLD  hldr hld 1k
+CHLD  hld  0 20f
 BPH1  ph1  0 V = v(ph1r)*(1-v(hld))
 BPH1E ph1e 0 V = v(ph1er)*(1-v(hld))
 BPH2  ph2  0 V = max(v(ph2r), {vdd}*v(hld))
+BDST  dstb 0 V = v(dstbr)*(1-v(hld))
 
-* ---- calibration logic -----------------------------------------------------------------------------
-VRST  rstn  0 PWL(0 0 {t0+(nrst-0.25)*tper} 0 {t0+(nrst-0.25)*tper+50p} {vdd})
-XLOG  clk rstn 0 0 0 0 0 0 settled code3 code2 code1 code0 rep_en done fail settled_o vdd 0 cal_logic
-
-* ---- schedule after DONE: DONE's time held on a capacitor (tracks time, in us, until DONE rises) ------
-BTMU  tmu 0 V = time*1e6
-BDNB  dnb 0 V = {vdd} - v(done)
-STRK  tmu tdh dnb 0 SWT
-CTDH  tdh 0 1p
-.model SWT sw vt={vdd/2} vh=0 ron=1 roff=1e15
-* k: cycles since the edge that raised DONE, counted 0.3 ns into each cycle (input changes during tracking)
-BKC   kc 0 V = floor((time-{t0}-0.3n)/{tper}) - floor((v(tdh)*1e-6-{t0})/{tper})
-* h: the same count from the start of PH2 (hold window)
-BKH   kh 0 V = floor((time-{t0}-tper/2+0.1n)/{tper}) - floor((v(tdh)*1e-6-{t0})/{tper})
-BHLD  hldr 0 V = (v(done) > {vdd/2} && v(kh) > 19.5) ? 1 : 0
-RHLD  hldr hld 1k
-CHLD  hld 0 20f
-
-* ---- input: differential value by k ------------------------------------------------------------------
-BVD   vd 0 V = (v(done) < {vdd/2}) ? 0 : (v(kc) < 1.5) ? 0 :
-+ (v(kc) < 18.5) ? {vstep}*(v(kc) - 10) : (v(kc) < 19.5) ? {-vfs} : {vfs}
-* smooth the steps (0.2 ns) so the input source adds no break points of its own
+* ---- input, differential, by k ---------------------------------------------------------------------
+BVD   vd 0 V = (v(kc) < 1.5) ? 0 : (v(kc) < 12.5) ? {vstep}*(v(kc) - 7) : (v(kc) < 13.5) ? {-vfs} : {vfs}
+* smoothed (0.2 ns) so that the input adds no break points of its own
 RVD   vd vds 1k
 CVD   vds 0 0.2p
 BIP   vinp 0 V = {vcm} + 0.5*v(vds)
 BIN   vinn 0 V = {vcm} - 0.5*v(vds)
 
-* ---- the stage and its load: the next stage's sampling capacitors, 200 fF a side of cap_cmim ---------
+* ---- the stage and its load: the next stage's sampling capacitors, 200 fF a side of cap_cmim -------
 XST   vinp vinn outp outn vrefp vrefn vcm ph1 ph1e ph2 dstb code3 code2 code1 code0 rep_en settled
 + dp dn dv vdd 0 stage
 XLDP  outp 0 cap_cmim w=11.55u l=11.55u
 XLDN  outn 0 cap_cmim w=11.55u l=11.55u
 
-* ---- initial state (review R13): the bias at its operating point, outputs and CM feedback at rest -----
-.ic v(xst.xbia.vbn)=0.42 v(xst.xbia.vbp)=0.68 v(xst.vcmfb)=0.44 v(xst.xrep.rvcmfb)=0.44
+* ---- initial state: the bias at its operating point, outputs and CM feedback at rest (R13) ---------
+.ic v(xst.xbia.vbn)=0.42 v(xst.xbia.vbp)=0.68 v(xst.xmp.vcmfb)=0.44 v(xst.xrep.rvcmfb)=0.44
 + v(outp)=0.6 v(outn)=0.6 v(xst.vb3n)=0.9 v(xst.vb3p)=0.26
 
-.tran 0.5n {t0+(nrst+52+21)*tper+thold} uic
+* 2 ns largest step: the held PH2 and the idle start are static
+.tran 0.5n {t0+(nrst+nwait+48+17+nhold)*tper} 0 2n uic
 
 .control
 save v(outp) v(outn) v(dp) v(dn) v(vd) v(done) v(rep_en) v(code3) v(code2) v(code1) v(code0)
-+ v(xst.xrep.routp) v(xst.xrep.routn) v(settled) v(xst.vb3n) v(pt) v(pvdd) v(pt0) v(pnr) v(kc) i(vdd)
++ v(xst.xrep.routp) v(xst.xrep.routn) v(settled) v(xst.vb3n) v(pt) v(pvdd) v(pt0) v(pnr) v(pnw) v(pnh)
++ v(pvr) v(pvm) v(pvf) i(vdd) i(vrp) i(vrn) i(vcm)
 run
 let tp = v(pt)[0]
 let vv = v(pvdd)[0]
 let vh = vv/2
 let tz = v(pt0)[0]
 let nrs = v(pnr)[0]
-* logic alive: REP_EN high during reset
+let nw = v(pnw)[0]
+let nh = v(pnh)[0]
+* ---- the logic loaded: REP_EN high in reset
 let trc = tz + tp
 meas tran repen_rst find v(rep_en) at=$&trc
 if repen_rst lt vh
   echo "ERROR: REP_EN low during reset: the calibration logic did not load"
   quit 1
 end
-* calibration: edges from the first after reset release (edge nrst) to the one that raises DONE
+* ---- calibration: edges from the logic's first (edge nrst) to the one that raised DONE
 let tdl = tz + nrs*tp
-let tdh = tz + (nrs + 53)*tp
+let tdh = tz + (nrs + nw + 49)*tp
 meas tran tdone when v(done)=$&vh rise=1 from=$&tdl to=$&tdh
 let kd = floor((tdone - tz)/tp)
 let cycles = kd - nrs + 1
@@ -121,33 +106,44 @@ if repen_after gt vh
   echo "ERROR: REP_EN still high after the search"
   quit 1
 end
-* ramp: residue at the end of PH2 (0.3 ns before PH2 falls), D in the middle of PH2
+* ---- the replica's output common mode and differential at the strobe of each vote (R17)
+let rep_cm_min_mv = 1e4
+let c = 0
+while c le cal_code
+  let tv = tz + (nrs + nw + 3*c + 1)*tp + 0.75*tp - 0.05e-9
+  meas tran rcp find v(xst.xrep.routp) at=$&tv
+  meas tran rcn find v(xst.xrep.routn) at=$&tv
+  let rcm = 500*(rcp + rcn)
+  let rvd = 1000*(rcp - rcn)
+  echo "vote at code $&c: replica output CM $&rcm mV, differential $&rvd mV"
+  if rcm lt rep_cm_min_mv
+    let rep_cm_min_mv = rcm
+  end
+  let c = c + 1
+end
+let rep_cm_vote_mv = rcm
+let rep_vd_vote_mv = rvd
+* ---- ramp: residue at the end of PH2, D in the middle of PH2; gain per D region, overrange
 let vo = v(outp) - v(outn)
-let sx = vector(3)
-let sy = vector(3)
-let sxx = vector(3)
-let sxy = vector(3)
-let cnt = vector(3)
-let sx = sx*0
-let sy = sy*0
-let sxx = sxx*0
-let sxy = sxy*0
-let cnt = cnt*0
+let sx = vector(3)*0
+let sy = vector(3)*0
+let sxx = vector(3)*0
+let sxy = vector(3)*0
+let cnt = vector(3)*0
 let overrange = 0
-let k = 0
-while k lt 17
-  let te = tz + (kd + 2 + k + 1)*tp - 0.55e-9
-  let tm = tz + (kd + 2 + k)*tp + 0.75*tp
+let k = 2
+while k le 12
+  let te = tz + (kd + k + 1)*tp - 0.55e-9
+  let tm = tz + (kd + k)*tp + 0.75*tp
   meas tran vr find vo at=$&te
   meas tran dpk find v(dp) at=$&tm
   meas tran dnk find v(dn) at=$&tm
   meas tran vdk find v(vd) at=$&tm
-  let x = vdk
   let j = 1 + (dpk gt vh) - (dnk gt vh)
-  let sx[$&j] = sx[$&j] + x
+  let sx[$&j] = sx[$&j] + vdk
   let sy[$&j] = sy[$&j] + vr
-  let sxx[$&j] = sxx[$&j] + x*x
-  let sxy[$&j] = sxy[$&j] + x*vr
+  let sxx[$&j] = sxx[$&j] + vdk*vdk
+  let sxy[$&j] = sxy[$&j] + vdk*vr
   let cnt[$&j] = cnt[$&j] + 1
   let avr = abs(vr)
   if avr gt 0.6
@@ -173,46 +169,56 @@ while j lt 3
   end
   let j = j + 1
 end
-* power: supply current over 16 cycles of the ramp and steps (after DONE, replica off)
+* ---- power: every source that feeds the IP, over ten ramp cycles after DONE (replica off, R24)
 let tp0 = tz + (kd + 3)*tp
-let tp1 = tp0 + 16*tp
-meas tran iavg avg i(vdd) from=$&tp0 to=$&tp1
-let power_mw = -iavg*vv*1000
-* full-scale step: the held PH2 of cycle k = 20, at the normal end of PH2 and at the end of the hold
-let tpe = tz + (kd + 21)*tp - 0.55e-9
-let tfin = tz + (kd + 20.5)*tp + 20*tp - 0.1e-9
+let tp1 = tp0 + 10*tp
+meas tran idd avg i(vdd) from=$&tp0 to=$&tp1
+meas tran irp avg i(vrp) from=$&tp0 to=$&tp1
+meas tran irn avg i(vrn) from=$&tp0 to=$&tp1
+meas tran icm avg i(vcm) from=$&tp0 to=$&tp1
+let vrp = v(pvr)[0]
+let vcmv = v(pvm)[0]
+let vrn = v(pvf)[0]
+let power_vdd_mw = -1000*vv*idd
+let power_ref_mw = -1000*(vrp*irp + vrn*irn + vcmv*icm)
+let power_mw = power_vdd_mw + power_ref_mw
+* ---- full-scale step: +0.59 V residue, at half PH2, at its normal end, after the held PH2 (R22)
+let tpn = tz + (kd + 14)*tp - 0.55e-9
+let thf = tz + (kd + 14.75)*tp
+let tpe = tz + (kd + 15)*tp - 0.55e-9
+let tfin = tz + (kd + 14.5 + nh)*tp
+meas tran vneg find vo at=$&tpn
+meas tran vhalf find vo at=$&thf
 meas tran vend find vo at=$&tpe
 meas tran vfin find vo at=$&tfin
 let settle_err_mv = 1000*abs(vend - vfin)
-let tpn = tz + (kd + 20)*tp - 0.55e-9
-meas tran vneg find vo at=$&tpn
-* analog figures beside the counts
+* ---- analog figures beside the counts
 meas tran vb3n find v(xst.vb3n) at=$&tdone
 let vb3n_mv = 1000*vb3n
-let tcm = tz + (kd + 12)*tp - 0.55e-9
+let tcm = tz + (kd + 8)*tp - 0.55e-9
 meas tran vcmp find v(outp) at=$&tcm
 meas tran vcmn find v(outn) at=$&tcm
 let vout_cm_mv = 500*(vcmp + vcmn)
-let tds = tdone - 0.25*tp
-meas tran rcmp find v(xst.xrep.routp) at=$&tds
-meas tran rcmn find v(xst.xrep.routn) at=$&tds
-let rep_cm_mv = 500*(rcmp + rcmn)
-let rep_vd_mv = 1000*(rcmp - rcmn)
 let vneg_mv = 1000*vneg
-let vfin_mv = 1000*vfin
+let vhalf_mv = 1000*vhalf
 let vend_mv = 1000*vend
+let vfin_mv = 1000*vfin
 echo "cycles = $&cycles"
 echo "cal_code = $&cal_code"
 echo "settle_err_mv = $&settle_err_mv"
+echo "vhalf_mv = $&vhalf_mv"
 echo "vend_mv = $&vend_mv"
 echo "vfin_mv = $&vfin_mv"
 echo "vneg_mv = $&vneg_mv"
 echo "gain_err_pct = $&gain_err_pct"
 echo "overrange = $&overrange"
 echo "power_mw = $&power_mw"
+echo "power_vdd_mw = $&power_vdd_mw"
+echo "power_ref_mw = $&power_ref_mw"
 echo "vb3n_mv = $&vb3n_mv"
 echo "vout_cm_mv = $&vout_cm_mv"
-echo "rep_cm_mv = $&rep_cm_mv"
-echo "rep_vd_mv = $&rep_vd_mv"
+echo "rep_cm_vote_mv = $&rep_cm_vote_mv"
+echo "rep_cm_min_mv = $&rep_cm_min_mv"
+echo "rep_vd_vote_mv = $&rep_vd_vote_mv"
 .endc
 .end
