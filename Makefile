@@ -3,12 +3,13 @@
 #   make stage       the main job: the whole stage at the typical corner, its results printed
 #   make check       the test command (CI runs it): logic checks, then signoff run on every configuration
 #   make sim BENCH=stage CORNER=tt    one bench at one corner
+#   make convergence CODE=n           settling and gain against the simulator's options, at tt (R25)
 SHELL := /bin/bash
 CONFIG ?= signoff/rubringamp.toml
 BENCH  ?= stage
 CORNER ?= tt
 
-.PHONY: all stage check sim clean
+.PHONY: all stage check sim convergence clean
 all: cosim
 
 include rtl/Makefile.inc
@@ -21,6 +22,10 @@ check: all
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+convergence: all
+	@test -n "$(CODE)" || { echo "make convergence needs CODE=n (the calibrated code at tt)"; exit 1; }
+	CODE=$(CODE) signoff sim benches/converge.toml converge --corner tt --samples 0
 
 clean:
 	rm -rf build

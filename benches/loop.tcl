@@ -5,8 +5,11 @@
 # loop_search.sp  the search (replica loop and logic): the calibrated code
 # loop_tran.sp    the main path at that code, input 0 V: the state at the normal end of a PH2
 # loop_ac.sp      the same path in PH2 with DC equivalents (R9): a resistor across each Cf, VCMFB and
-#                 each floating gate held through a resistor at the transient's value; the .op must
-#                 agree with the transient within 5 mV, else the bench fails. Then Middlebrook's double
+#                 each floating gate held through a resistor at the transient's value, VCMFB through
+#                 a resistor from a DC servo that puts the outputs' common mode at the transient's (the
+#                 CMFB's DC equivalent: the CM loop is still moving at the end of PH2, so a VCMFB frozen
+#                 at its transient value left the outputs' CM 17 mV away at tt); the .op must agree
+#                 with the transient within 5 mV, else the bench fails. Then Middlebrook's double
 #                 injection at the ringamp's outputs, differential and common mode:
 #                 T = (Tv Ti - 1)/(Tv + Ti + 2).
 # The resistors are 10 MOhm: their corners with the capacitors (< 100 kHz) sit far below the loops'
@@ -27,7 +30,7 @@ set params ".param tper={1/fs}\n.param t0=$t0\n.param nrst=$nrst\n.param nwait=$
 
 # Floating nodes of the main path in PH2 (capacitors and open switches only), each held in the DC
 # point at its transient offset from a reference node: {node reference}
-set floating {{xmp.xra.gnp xmp.sump} {xmp.xra.gnn xmp.sumn} {xmp.vcmfb 0}}
+set floating {{xmp.xra.gnp xmp.sump} {xmp.xra.gnn xmp.sumn}}
 # Nodes compared between the DC point and the transient (R9)
 set compared {outp outn xmp.vcmfb xmp.xra.o1p xmp.xra.o1n}
 
@@ -72,8 +75,7 @@ $top
 run
 "
 set te [tat $nset [expr {1.0 - 0.25e-9/$T}]]
-foreach nd [concat $compared [lmap p $floating {lindex $p 0}] [lmap p $floating {lindex $p 1}]] {
-    if {$nd eq "0"} continue
+foreach nd [lsort -unique [concat $compared [lmap p $floating {lindex $p 0}] [lmap p $floating {lindex $p 1}]]] {
     set nm [string map {. _} $nd]
     append tran "meas tran s_$nm find v($nd) at=$te\necho \"s_$nm = \$&s_$nm\"\n"
 }
@@ -97,6 +99,12 @@ foreach p $floating {
     append ac "VFL$i flx$i $rf [format %.9g $off]\nRFL$i flx$i $nd 10meg\n.nodeset v($nd)=[format %.9g [sv $r1 $nd]]\n"
     incr i
 }
+set cmt [expr {([sv $r1 outp] + [sv $r1 outn])/2}]
+append ac "* CMFB's DC equivalent: VCMFB through 10 MOhm from a servo on the outputs' common mode
+BCF  cfx 0 V = [format %.9g [sv $r1 xmp.vcmfb]] + 4*((v(outp) + v(outn))/2 - [format %.9g $cmt])
+RCF  cfx xmp.vcmfb 10meg
+.nodeset v(xmp.vcmfb)=[format %.9g [sv $r1 xmp.vcmfb]]
+"
 append ac ".nodeset v(outp)=[sv $r1 outp] v(outn)=[sv $r1 outn] v(xbia.vbn)=0.42 v(xbia.vbp)=0.68\n"
 append ac ".control\nop\n"
 foreach nd $compared {
