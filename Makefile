@@ -4,12 +4,13 @@
 #   make check       the test command (CI runs it): logic checks, then signoff run on every configuration
 #   make sim BENCH=stage CORNER=tt    one bench at one corner
 #   make convergence CODE=n           settling and gain against the simulator's options, at tt (R25)
+#   make corners-crossed              each block's shortest bench at the crossed corners (outside CI)
 SHELL := /bin/bash
 CONFIG ?= signoff/rubringamp.toml
 BENCH  ?= stage
 CORNER ?= tt
 
-.PHONY: all stage check sim convergence clean
+.PHONY: all stage check sim convergence corners-crossed clean
 all: cosim
 
 include rtl/Makefile.inc
@@ -26,6 +27,9 @@ sim: all
 convergence: all
 	@test -n "$(CODE)" || { echo "make convergence needs CODE=n (the calibrated code at tt)"; exit 1; }
 	CODE=$(CODE) signoff sim benches/converge.toml converge --corner tt --samples 0
+
+corners-crossed: all
+	tclsh benches/crossed/crossed.tcl -j 4
 
 clean:
 	rm -rf build

@@ -102,6 +102,16 @@ recorded attempts at the end. Figures name the bench and corner that gave them.
   model line); vlnggen exits 0 on a failed build (make tests for the library); Verilator starts flops at 0,
   so the reset state is all zeros; Icarus's `$isunknown` on a concatenation misreports.
 
+## Crossed corners (issue 5)
+
+`make corners-crossed` runs each block's shortest bench (detector, subadc, start, switches, idac4, and
+the loop bench for the ringamp, replica and search) at the crossings the specification's ranges allow
+and writes the table below, failures included.
+
+<!-- crossed corners: begin -->
+Not run yet.
+<!-- crossed corners: end -->
+
 ## Rows still missed: attempts
 
 (Filled from the CI run named in the README; each row: attempt, change, figure.)
