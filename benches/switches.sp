@@ -1,66 +1,133 @@
-* switches bench: on-resistance of the MDAC's and the CMFB's switches (review R11, project row Ron <= 300 Ohm)
-* Each switch is closed by its phase held at DC; a 10 uA test current is drawn from its capacitor-side node
-* (the node has no other DC path: capacitors and open switches), so Ron = (V(driven side) - V(node)) / 10 uA.
-* The input, flip and common-mode switches are swept over 0.3 .. 0.9 V (the signal range); the reference
-* switches are read at their own level. Printed in Ohm: ron_in_max (Cs and Cf input switches, worst over the
-* sweep), ron_flip_max (Cf to the output in PH2), ron_top (summing node to VCM), ron_refp, ron_refn,
-* ron_refcm (Cs to VREFP, VREFN, VCM), ron_cmreset (output reset to VCM in the CMFB), and ron_max_ohm, the
-* worst of the switches that carry the signal or VCM (input, flip, top, reference-to-VCM, output reset).
+* switches bench: on-resistance of the MDAC's and the CMFB's switches (reviews R11, R23; row switch_ron)
+*
+* The boosted switches work only while their boosters are clocked, so the bench runs the phases as the stage
+* does (T = 1/fs) for eight cycles and steps the level each cycle: 0.3, 0.4 .. 0.9 V (cycles 1..7; cycle 0
+* charges the boosters). A test current of 10 uA is drawn from (or pushed into) each switch's capacitor-side
+* node only while the switch's phase is high, so Ron = |V(driven side) - V(node)| / 10 uA, read 1 ns before
+* the phase falls.
+*   XS (mdac, D = 0): VINP = VINN = OUTP = OUTN = the level. PH1: the input switches (Csa, Csb, Cf; P side);
+*   PH1E: the top-plate switch (summing node to VREFN); PH2: the flip switch (Cf to OUTP) at the level, and
+*   after DV the D = 0 path: Csa to VREFP (PMOS), Csb to VREFN (NMOS), the reference switch kinds.
+*   XC (cmfb): PH1: the output reset (OUTP to VCM).
+* Printed, Ohm: ron_in_max, ron_flip_max (worst over 0.3-0.9 V), ron_top, ron_refp, ron_refn, ron_cmreset
+* (worst over the cycles), ron_max_ohm (the worst of all; every kind carries the signal or a reference that
+* sets the residue); boost_min_v, the input booster's gate drive V(G) - V(VINP) at its lowest; and
+* stress_max_v, the largest of |V_GS|, |V_GD|, |V_DS| over the input booster's devices and switch at the
+* reading instants (settled levels; limit VDD max = 1.32 V); stress_peak_v, the largest over the whole run
+* of the same voltages in all three booster kinds (input, flip, CMFB reset), switching edges included.
 .param itest=10u
+.param tper={1/fs}
+.param t0=5n
 
 VDD  vdd  0 {vdd}
 VRP  vrefp 0 {vrefp}
 VRN  vrefn 0 {vrefn}
 VCMS vcm  0 {vcm}
-VSIG vsig 0 0.6
-VHI  hi   0 {vdd}
+VBCM vbcm 0 0.44
+* phases (logic level, 50 ps edges), all low before t0 so that the boosters charge first
+VPH1  ph1  0 PULSE(0 {vdd} {t0} 50p 50p {tper/2-0.25n-50p} {tper})
+VPH1E ph1e 0 PULSE(0 {vdd} {t0} 50p 50p {tper/2-0.40n-50p} {tper})
+VPH2  ph2  0 PULSE(0 {vdd} {t0+tper/2} 50p 50p {tper/2-0.25n-50p} {tper})
+VDV   dv   0 PULSE(0 {vdd} {t0+tper/2+0.3n} 50p 50p {tper/2-0.55n-50p} {tper})
+* the level: 0.3 V in cycles 0 and 1, then +0.1 V a cycle, changed 1 ns before each PH1 rises
+VSIG  vsig 0 PWL(0 0.3 {t0+2*tper-1n} 0.3 {t0+2*tper-0.9n} 0.4 {t0+3*tper-1n} 0.4 {t0+3*tper-0.9n} 0.5
++ {t0+4*tper-1n} 0.5 {t0+4*tper-0.9n} 0.6 {t0+5*tper-1n} 0.6 {t0+5*tper-0.9n} 0.7
++ {t0+6*tper-1n} 0.7 {t0+6*tper-0.9n} 0.8 {t0+7*tper-1n} 0.8 {t0+7*tper-0.9n} 0.9)
 
-* sampling configuration: PH1, PH1E high
-XS   vsig vsig sp sn op on vrefp vcm vrefn 0 0 0 hi hi 0 vdd 0 mdac
-ISI  xs.bsp 0 {itest}
-ISF  xs.bfp 0 {itest}
-IST  sp 0 {itest}
-* amplify configuration, D = 0: PH2 high, DV high, Cs to VCM; the output driven by the sweep
-XA   vcm vcm ap an vsig vsig vrefp vcm vrefn 0 0 hi 0 0 hi vdd 0 mdac
-IAF  xa.bfp 0 {itest}
-IAC  xa.bsp 0 {itest}
-* amplify configuration, D = +1: Cs(P) to VREFP, Cs(N) to VREFN
-XD   vcm vcm dp dn dop don vrefp vcm vrefn hi 0 hi 0 0 hi vdd 0 mdac
-IDP  xd.bsp 0 {itest}
-IDN  xd.bsn 0 {-itest}
-* CMFB output reset (PH1 high): current drawn from the output through the switch to VCM
-XC   cop con cfb vcm vcm hi 0 vdd 0 cmfb
-ICO  cop 0 {itest}
+XS   vsig vsig sp sn vsig vsig vrefp vcm vrefn 0 0 dv ph1 ph1e ph2 vdd 0 mdac
+BSA  xs.bspa 0 I = {itest}*v(ph1)/{vdd}
+BSB  xs.bspb 0 I = {itest}*v(ph1)/{vdd}
+BSF  xs.bfp  0 I = {itest}*(v(ph1) + v(ph2))/{vdd}
+BST  sp      0 I = {itest}*v(ph1e)/{vdd}
+BRP  xs.bspa 0 I = {itest}*v(dv)/{vdd}
+BRN  0 xs.bspb I = {itest}*v(dv)/{vdd}
+XC   cop con cfb vcm vbcm ph1 ph2 vdd 0 cmfb
+BCO  cop 0 I = {itest}*v(ph1)/{vdd}
 
-.dc VSIG 0.3 0.9 0.01
+VPT  pt   0 {tper}
+VPZ  pt0  0 {t0}
+.tran 0.1n {t0+8*tper}
 
 .control
 run
-let ron_in = (v(vsig) - v(xs.bsp))/10e-6
-let ron_inf = (v(vsig) - v(xs.bfp))/10e-6
-let ron_flip = (v(vsig) - v(xa.bfp))/10e-6
-meas dc ron_in_a max ron_in
-meas dc ron_in_b max ron_inf
-meas dc ron_flip_max max ron_flip
-let ron_in_max = max(ron_in_a, ron_in_b)
-let ron_top = (v(vcm) - v(sp))/10e-6
-let ron_refcm = (v(vcm) - v(xa.bsp))/10e-6
-let ron_refp = (v(vrefp) - v(xd.bsp))/10e-6
-let ron_refn = (v(xd.bsn) - v(vrefn))/10e-6
-let ron_cmreset = (v(vcm) - v(cop))/10e-6
-meas dc rtop find ron_top at=0.6
-meas dc rrcm find ron_refcm at=0.6
-meas dc rrp find ron_refp at=0.6
-meas dc rrn find ron_refn at=0.6
-meas dc rcmr find ron_cmreset at=0.6
-let ron_max_ohm = max(max(max(ron_in_max, ron_flip_max), max(rtop, rrcm)), rcmr)
+let tp = v(pt)[0]
+let tz = v(pt0)[0]
+let vdd0 = v(vdd)[0]
+let vrn0 = v(vrefn)[0]
+let vrp0 = v(vrefp)[0]
+let vcm0 = v(vcm)[0]
+let it = 10e-6
+let ron_in_max = 0
+let ron_flip_max = 0
+let ron_top = 0
+let ron_refp = 0
+let ron_refn = 0
+let ron_cmreset = 0
+let boost_min_v = 10
+let stress_max_v = 0
+let k = 1
+while k lt 8
+  let t1 = tz + k*tp + tp/2 - 1.4e-9
+  let t2 = tz + k*tp + tp - 1.3e-9
+  meas tran lv find v(vsig) at=$&t1
+  meas tran vsa find v(xs.bspa) at=$&t1
+  meas tran vsb find v(xs.bspb) at=$&t1
+  meas tran vf1 find v(xs.bfp) at=$&t1
+  meas tran vtp find v(sp) at=$&t1
+  meas tran vco find v(cop) at=$&t1
+  meas tran vf2 find v(xs.bfp) at=$&t2
+  meas tran vrp find v(xs.bspa) at=$&t2
+  meas tran vrn find v(xs.bspb) at=$&t2
+  let rin = max(lv - vsa, max(lv - vsb, lv - vf1))/it
+  let rfl = (lv - vf2)/it
+  let rtp = (vrn0 - vtp)/it
+  let rrp = (vrp0 - vrp)/it
+  let rrn = (vrn - vrn0)/it
+  let rcm = (vcm0 - vco)/it
+  echo "level $&lv: in $&rin flip $&rfl top $&rtp refp $&rrp refn $&rrn cmreset $&rcm"
+  let ron_in_max = max(ron_in_max, rin)
+  let ron_flip_max = max(ron_flip_max, rfl)
+  let ron_top = max(ron_top, rtp)
+  let ron_refp = max(ron_refp, rrp)
+  let ron_refn = max(ron_refn, rrn)
+  let ron_cmreset = max(ron_cmreset, rcm)
+* input booster at the PH1 reading: gate drive, and every device's terminal voltages
+  meas tran vg find v(xs.gip) at=$&t1
+  meas tran vct find v(xs.xbip.ct) at=$&t1
+  meas tran vcb find v(xs.xbip.cb) at=$&t1
+  meas tran vx find v(xs.xbip.x) at=$&t1
+  meas tran vck find v(xs.p1) at=$&t1
+  let boost_min_v = min(boost_min_v, vg - lv)
+  let stress_max_v = max(stress_max_v, vct - vcb)
+  let stress_max_v = max(stress_max_v, vct - vx)
+  let stress_max_v = max(stress_max_v, vg - vck)
+  let stress_max_v = max(stress_max_v, vg - lv)
+  let stress_max_v = max(stress_max_v, vg - vsa)
+  let stress_max_v = max(stress_max_v, vct - vdd0)
+  let k = k + 1
+end
+let ron_max_ohm = max(max(max(ron_in_max, ron_flip_max), max(ron_top, ron_refp)), max(ron_refn, ron_cmreset))
+* transient peaks over the run: the same device voltages in all three booster kinds, edges included
+let pk = maximum(v(xs.gip)-v(xs.bspb))
+let pk = max(pk, maximum(v(xs.xbip.ct)-v(xs.xbip.x)))
+let pk = max(pk, maximum(v(xs.gip)-v(xs.p1)))
+let pk = max(pk, maximum(v(xs.xbip.ct)-v(xs.xbip.cb)))
+let pk = max(pk, maximum(v(xs.xbip.x)-v(xs.xbip.cb)))
+let pk = max(pk, maximum(v(xs.gfp)-v(xs.bfp)))
+let pk = max(pk, maximum(v(xs.gfp)-v(xs.p2)))
+let pk = max(pk, maximum(v(xs.xbfp.x)-v(xs.xbfp.cb)))
+let pk = max(pk, maximum(v(xc.gso)-v(cop)))
+let pk = max(pk, maximum(v(xc.gso)-v(xc.so)))
+let stress_peak_v = max(pk, maximum(v(xc.xbso.x)-v(xc.xbso.cb)))
 echo "ron_in_max = $&ron_in_max"
 echo "ron_flip_max = $&ron_flip_max"
-echo "ron_top = $&rtop"
-echo "ron_refp = $&rrp"
-echo "ron_refn = $&rrn"
-echo "ron_refcm = $&rrcm"
-echo "ron_cmreset = $&rcmr"
+echo "ron_top = $&ron_top"
+echo "ron_refp = $&ron_refp"
+echo "ron_refn = $&ron_refn"
+echo "ron_cmreset = $&ron_cmreset"
 echo "ron_max_ohm = $&ron_max_ohm"
+echo "boost_min_v = $&boost_min_v"
+echo "stress_max_v = $&stress_max_v"
+echo "stress_peak_v = $&stress_peak_v"
 .endc
 .end

@@ -38,9 +38,22 @@ XS2CN RBP PH2 VCMFB VSS sg13_lv_nmos w=0.3u l=0.13u
 XS2CP RBP PH2B VCMFB VDD sg13_lv_pmos w=0.6u l=0.13u
 XS2DN RBN PH2 VCMFB VSS sg13_lv_nmos w=0.3u l=0.13u
 XS2DP RBN PH2B VCMFB VDD sg13_lv_pmos w=0.6u l=0.13u
-* PH1: outputs reset to VCM (~400 fF each in a few ns; transmission gate for 0.6 V at 1.08 V)
-XSOPN OUTP PH1 VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XSOPP OUTP PH1B VCM VDD sg13_lv_pmos w=8u l=0.13u ng=4
-XSONN OUTN PH1 VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XSONP OUTN PH1B VCM VDD sg13_lv_pmos w=8u l=0.13u ng=4
+* PH1: outputs reset to VCM through NMOS switches whose gate is boosted to VCM + ~0.9 VDD (review R23:
+* a transmission gate passing 0.6 V is nearly off at 1.08 V and -40 C); booster and its clock below
+XSOPN OUTP GSO VCM VSS sg13_lv_nmos w=8u l=0.13u ng=4
+* V_GS ~0.9 VDD: <= 180 Ohm at every corner (switches bench, row 300 Ohm); ~50 ps with ~250 fF of load
+XSONN OUTN GSO VCM VSS sg13_lv_nmos w=8u l=0.13u ng=4
+* N side: as XSOPN, same boosted gate
+* ---- output-reset booster: PH1 -> SOB -> SO (booster clock) -> SOX (its complement, later) -----------
+XSOAN SOB PH1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* first inverter: small, loads the phase line lightly
+XSOAP SOB PH1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XSOBN SO SOB VSS VSS sg13_lv_nmos w=2u l=0.13u
+* SO: clocks the booster and takes its gate charge (~70 fC) as it turns off
+XSOBP SO SOB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XSOCN SOX SO VSS VSS sg13_lv_nmos w=1u l=0.13u
+* SOX: the booster's CKB, rising after SO falls (the late complement: no current from VCM, bootsw)
+XSOCP SOX SO VDD VDD sg13_lv_pmos w=1u l=0.13u
+XBSO  VCM GSO SO SOX VDD VSS bootsw
+* booster: GSO = VCM + ~0.9 VDD while PH1 is high, VSS otherwise; the two reset switches share VCM
 .ends cmfb

@@ -1,122 +1,213 @@
-* mdac: flip-around 1.5-bit MDAC of gain two, fully differential
+* mdac: flip-around 1.5-bit MDAC of gain two, fully differential, bootstrapped switches
 *
-* PH1: the bottom plates of Cs and Cf track VINP/VINN; PH1E holds the summing nodes (top plates) at VCM
-* and its fall samples them (bottom-plate sampling: PH1E falls 0.15 ns before PH1).
-* PH2: Cf's bottom plate goes to the output (flip-around), Cs's bottom plate waits, floating, until the
-* sub-ADC's decision-valid flag DV rises (review R10), then goes to VREFP, VCM or VREFN by D:
-*   D = +1 (DP): P side to VREFP, N side to VREFN;  D = -1 (DN): the reverse;  D = 0: both to VCM.
+* PH1: the bottom plates of Cs and Cf track VINP/VINN through bootstrapped NMOS switches (gate = VIN +
+* ~0.9 VDD, bootsw); PH1E holds the summing nodes (top plates) at VREFN, a level an NMOS passes with
+* VDD - 0.3 V of gate drive (stage 1 of the ringamp is AC-coupled, so the summing nodes' DC level is free).
+* Each summing node ends PH2 near VREFN (virtual ground); at the start of PH2 the input switches' turn-off
+* charge (common mode, ~-0.2 V) and the first swing (+-0.15 V) take it briefly to -0.1 .. +0.5 V, inside
+* the rails and a junction's forward drop (main-path bench at tt). PH1E's fall samples them (bottom-plate
+* sampling: PH1E falls 0.15 ns before PH1).
+* PH2: Cf's bottom plate goes to the output through a bootstrapped switch (flip-around). Cs is split into
+* two equal halves, Csa and Csb, whose bottom plates float until the sub-ADC's decision-valid flag DV
+* rises (review R10), then go to the references by D:
+*   D = +1 (DP): P side both halves to VREFP, N side both to VREFN;  D = -1 (DN): the reverse;
+*   D = 0: on each side Csa to VREFP and Csb to VREFN, whose mean is VCM: no mid-rail switch (R23).
 * Residue: V(OUTP,OUTN) = 2 V(VINP,VINN) - D (VREFP - VREFN).
-* Switches: NMOS to VREFN (0.3 V), PMOS to VREFP (0.9 V), transmission gates where the level is mid-rail.
+* Reference switches: PMOS to VREFP (0.9 V), NMOS to VREFN (0.3 V). The VCM port is kept for the
+* block's port list and is not used inside. Cs and Cf are each two 100 fF units (ratio by unit count).
 * The phases come in at logic level and are buffered here from VDD (their drive counts in the supply).
 *
 .subckt mdac VINP VINN SUMP SUMN OUTP OUTN VREFP VCM VREFN DP DN DV PH1 PH1E PH2 VDD VSS
 
-* ---- capacitors: 200 fF each (Cs = Cf), top plate on the summing node ---------------------------
-XCSP  SUMP BSP cap_cmim w=11.55u l=11.55u
-* Cs, P side: 200 fF sets kT/C (~2.8e-8 V^2 at 125 C with Cf) and the gain ratio; sigma(Cs/Cf) ~ 0.12 %
-XCFP  SUMP BFP cap_cmim w=11.55u l=11.55u
-* Cf, P side: equal to Cs for a gain of two
-XCSN  SUMN BSN cap_cmim w=11.55u l=11.55u
-XCFN  SUMN BFN cap_cmim w=11.55u l=11.55u
+* ---- capacitors: Cs = Csa + Csb = Cf = 200 fF a side, 100 fF units, top plates on the summing node ---
+XCSPA SUMP BSPA cap_cmim w=8.165u l=8.165u
+* Csa, P side: one 100 fF unit; 200 fF a side sets kT/C (~2.8e-8 V^2 at 125 C) and the gain ratio
+XCSPB SUMP BSPB cap_cmim w=8.165u l=8.165u
+* Csb, P side: Csa's twin, so that D = 0 (Csa to VREFP, Csb to VREFN) gives VCM by charge
+XCFPA SUMP BFP cap_cmim w=8.165u l=8.165u
+* Cf, P side: two units like Cs, for a gain of two set by unit count (perimeters match)
+XCFPB SUMP BFP cap_cmim w=8.165u l=8.165u
+XCSNA SUMN BSNA cap_cmim w=8.165u l=8.165u
+XCSNB SUMN BSNB cap_cmim w=8.165u l=8.165u
+XCFNA SUMN BFN cap_cmim w=8.165u l=8.165u
+XCFNB SUMN BFN cap_cmim w=8.165u l=8.165u
 
-* ---- phase buffers: two inverters each, so the switch gates see clean edges from VDD --------------
+* ---- phase buffers: PH1 -> P1B (boosters' CKB) -> P1 (boosters' CK); PH1E -> PE; PH2 -> P2B -> P2 ---
 XP1AN P1B PH1 VSS VSS sg13_lv_nmos w=1u l=0.13u
-* first inverter: small, loads the bench's phase lightly
+* first inverter: P1B is the input boosters' CKB; it rises before P1 falls, so each booster grounds its
+* bottom plate as its gate starts to fall (turn-off in ~0.15 ns, XM3's V_DS within VDD; bootsw)
 XP1AP P1B PH1 VDD VDD sg13_lv_pmos w=2u l=0.13u
-XP1BN P1 P1B VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
-* second inverter: drives ~120 fF of sampling-switch gates in ~50 ps
-XP1BP P1 P1B VDD VDD sg13_lv_pmos w=16u l=0.13u ng=8
-XP1CN P1X P1 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
-* complement for the PMOS halves of the sampling gates
-XP1CP P1X P1 VDD VDD sg13_lv_pmos w=16u l=0.13u ng=8
-XPEAN PEB PH1E VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XP1BN P1 P1B VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
+* P1: clocks the two input boosters and takes their gate charge (~2 x 130 fC) as they turn off
+XP1BP P1 P1B VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
+XPEAN PEB PH1E VSS VSS sg13_lv_nmos w=1u l=0.13u
 * PH1E: first inverter
-XPEAP PEB PH1E VDD VDD sg13_lv_pmos w=1u l=0.13u
-XPEBN PE PEB VSS VSS sg13_lv_nmos w=2u l=0.13u
-* drives the two top-plate switches (~40 fF)
-XPEBP PE PEB VDD VDD sg13_lv_pmos w=4u l=0.13u
+XPEAP PEB PH1E VDD VDD sg13_lv_pmos w=2u l=0.13u
+XPEBN PE PEB VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
+* PE: drives the two 12 um top-plate switches (~50 fF) with a ~40 ps fall, the sampling edge
+XPEBP PE PEB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
 XP2AN P2B PH2 VSS VSS sg13_lv_nmos w=1u l=0.13u
-* PH2: its complement drives the flip switches' PMOS halves, and it gates the reference decode
+* PH2: first inverter; P2B is the flip boosters' CKB (as P1B)
 XP2AP P2B PH2 VDD VDD sg13_lv_pmos w=2u l=0.13u
-XP2BN P2 P2B VSS VSS sg13_lv_nmos w=2u l=0.13u
-XP2BP P2 P2B VDD VDD sg13_lv_pmos w=4u l=0.13u
+XP2BN P2 P2B VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
+* P2: clocks the two flip boosters and gates the reference decode
+XP2BP P2 P2B VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
 
-* ---- sampling switches (PH1): transmission gates, input 0.3-0.9 V --------------------------------
-XSIPN BSP P1 VINP VSS sg13_lv_nmos w=16u l=0.13u ng=8
-* Cs input switch, NMOS half: with the PMOS half ~300 Ohm worst over 0.3-0.9 V at tt (switches bench);
-* tau ~ 0.2 ns with the 400 fF it samples through the top-plate switch
-XSIPP BSP P1X VINP VDD sg13_lv_pmos w=32u l=0.13u ng=16
-* Cs input switch, PMOS half: twice the NMOS for the mobility ratio
-XFIPN BFP P1 VINP VSS sg13_lv_nmos w=16u l=0.13u ng=8
-XFIPP BFP P1X VINP VDD sg13_lv_pmos w=32u l=0.13u ng=16
-XSINN BSN P1 VINN VSS sg13_lv_nmos w=16u l=0.13u ng=8
-XSINP BSN P1X VINN VDD sg13_lv_pmos w=32u l=0.13u ng=16
-XFINN BFN P1 VINN VSS sg13_lv_nmos w=16u l=0.13u ng=8
-XFINP BFN P1X VINN VDD sg13_lv_pmos w=32u l=0.13u ng=16
+* ---- sampling switches (PH1): bootstrapped NMOS, input 0.3-0.9 V ----------------------------------
+XBIP  VINP GIP P1 P1B VDD VSS bootsw
+* P-side input booster: one for the three switches that share VINP
+XSIPA BSPA GIP VINP VSS sg13_lv_nmos w=8u l=0.13u ng=4
+* Csa input switch: V_GS ~0.94 V at 1.08 V: <= 220 Ohm over 0.3-0.9 V at every corner (switches bench;
+* row 300 Ohm); Ron x 100 fF ~ 20 ps against ~9.5 ns of tracking
+XSIPB BSPB GIP VINP VSS sg13_lv_nmos w=8u l=0.13u ng=4
+* Csb input switch: as XSIPA
+XFIP  BFP GIP VINP VSS sg13_lv_nmos w=8u l=0.13u ng=4
+* Cf input switch: as XSIPA
+XBIN  VINN GIN P1 P1B VDD VSS bootsw
+* N-side input booster
+XSINA BSNA GIN VINN VSS sg13_lv_nmos w=8u l=0.13u ng=4
+XSINB BSNB GIN VINN VSS sg13_lv_nmos w=8u l=0.13u ng=4
+XFIN  BFN GIN VINN VSS sg13_lv_nmos w=8u l=0.13u ng=4
 
-* ---- top-plate switches (PH1E): summing nodes to VCM --------------------------------------------
-XTPN  SUMP PE VCM VSS sg13_lv_nmos w=8u l=0.13u ng=4
-* ~600 Ohm: in series with the input switch while Cs + Cf (400 fF) track the input; larger adds
-* summing-node capacitance (lower feedback factor) and charge
-XTPP  SUMP PEB VCM VDD sg13_lv_pmos w=16u l=0.13u ng=8
-XTNN  SUMN PE VCM VSS sg13_lv_nmos w=8u l=0.13u ng=4
-XTNP  SUMN PEB VCM VDD sg13_lv_pmos w=16u l=0.13u ng=8
+* ---- top-plate switches (PH1E): summing nodes to VREFN ----------------------------------------------
+XTP   SUMP PE VREFN VSS sg13_lv_nmos w=12u l=0.13u ng=6
+* V_GS = VDD - 0.3 V (0.78 V at 1.08 V): ~230 Ohm at ss, -40 C; its channel charge (~7 fC at tt) goes
+* half to the summing node when PE falls, common mode to first order (both sides alike)
+XTN   SUMN PE VREFN VSS sg13_lv_nmos w=12u l=0.13u ng=6
 
-* ---- flip switches (PH2): Cf bottom plate to the output --------------------------------------------
-XFOPN BFP P2 OUTP VSS sg13_lv_nmos w=8u l=0.13u ng=4
-* in the feedback path: ~600 Ohm with Cf's 200 fF is a zero at ~1.3 GHz, far above the loop's unity gain
-XFOPP BFP P2B OUTP VDD sg13_lv_pmos w=16u l=0.13u ng=8
-XFONN BFN P2 OUTN VSS sg13_lv_nmos w=8u l=0.13u ng=4
-XFONP BFN P2B OUTN VDD sg13_lv_pmos w=16u l=0.13u ng=8
+* ---- flip switches (PH2): Cf bottom plate to the output, bootstrapped from the output ----------------
+XBFP  OUTP GFP P2 P2B VDD VSS bootsw
+* P-side flip booster: its gate tracks OUTP (reset to VCM in PH1, so the boost starts at mid-rail); it
+* takes ~100 fC from OUTP as PH2 starts (a common-mode step that the ringamp's CM loop absorbs)
+XFOP  BFP GFP OUTP VSS sg13_lv_nmos w=8u l=0.13u ng=4
+* in the feedback path: <= 190 Ohm at every corner over 0.3-0.9 V; with Cf's 200 fF a ~40 ps lag
+XBFN  OUTN GFN P2 P2B VDD VSS bootsw
+XFON  BFN GFN OUTN VSS sg13_lv_nmos w=8u l=0.13u ng=4
 
 * ---- reference decode (PH2 and DV) ----------------------------------------------------------------
-* G = PH2 & DV; Z = !(DP | DN); A = G & DP; B = G & DN; C = G & Z (and complements AB, BB, CB)
+* G = P2 & DV; products G&DP, G&DN, G&!DP, G&!DN, each as NAND (..B, to PMOS) and AND (to NMOS)
 XGA1  GB P2 GX VSS sg13_lv_nmos w=1u l=0.13u
 * NAND2(P2, DV): logic-size devices
 XGA2  GX DV VSS VSS sg13_lv_nmos w=1u l=0.13u
 XGA3  GB P2 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XGA4  GB DV VDD VDD sg13_lv_pmos w=1u l=0.13u
-XGI1  G GB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XGI2  G GB VDD VDD sg13_lv_pmos w=1u l=0.13u
-XZO1  Z DP VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* NOR2(DP, DN)
-XZO2  Z DN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XZO3  Z DP ZX VDD sg13_lv_pmos w=2u l=0.13u
-XZO4  ZX DN VDD VDD sg13_lv_pmos w=2u l=0.13u
-XAA1  AB G AX VSS sg13_lv_nmos w=1u l=0.13u
-* NAND2(G, DP) -> AB, then A
-XAA2  AX DP VSS VSS sg13_lv_nmos w=1u l=0.13u
-XAA3  AB G VDD VDD sg13_lv_pmos w=1u l=0.13u
-XAA4  AB DP VDD VDD sg13_lv_pmos w=1u l=0.13u
-XAI1  A AB VSS VSS sg13_lv_nmos w=1u l=0.13u
-XAI2  A AB VDD VDD sg13_lv_pmos w=2u l=0.13u
-XBA1  BB G BX VSS sg13_lv_nmos w=1u l=0.13u
-* NAND2(G, DN) -> BB, then B
-XBA2  BX DN VSS VSS sg13_lv_nmos w=1u l=0.13u
-XBA3  BB G VDD VDD sg13_lv_pmos w=1u l=0.13u
-XBA4  BB DN VDD VDD sg13_lv_pmos w=1u l=0.13u
-XBI1  B BB VSS VSS sg13_lv_nmos w=1u l=0.13u
-XBI2  B BB VDD VDD sg13_lv_pmos w=2u l=0.13u
-XCA1  CB G CX VSS sg13_lv_nmos w=1u l=0.13u
-* NAND2(G, Z) -> CB, then C
-XCA2  CX Z VSS VSS sg13_lv_nmos w=1u l=0.13u
-XCA3  CB G VDD VDD sg13_lv_pmos w=1u l=0.13u
-XCA4  CB Z VDD VDD sg13_lv_pmos w=1u l=0.13u
-XCI1  C CB VSS VSS sg13_lv_nmos w=1u l=0.13u
-XCI2  C CB VDD VDD sg13_lv_pmos w=2u l=0.13u
+XGI1  G GB VSS VSS sg13_lv_nmos w=1u l=0.13u
+* G: drives four NAND2 inputs
+XGI2  G GB VDD VDD sg13_lv_pmos w=2u l=0.13u
+XDPI1 DPB DP VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* DP inverter
+XDPI2 DPB DP VDD VDD sg13_lv_pmos w=1u l=0.13u
+XDNI1 DNB DN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* DN inverter
+XDNI2 DNB DN VDD VDD sg13_lv_pmos w=1u l=0.13u
+XKA1  K1B G K1X VSS sg13_lv_nmos w=2u l=0.13u
+* K1 = G & DP: NAND2 (drives a 20 um PMOS gate, ~35 fF) and inverter (drives a 12 um NMOS)
+XKA2  K1X DP VSS VSS sg13_lv_nmos w=2u l=0.13u
+XKA3  K1B G VDD VDD sg13_lv_pmos w=2u l=0.13u
+XKA4  K1B DP VDD VDD sg13_lv_pmos w=2u l=0.13u
+XKI1  K1 K1B VSS VSS sg13_lv_nmos w=2u l=0.13u
+XKI2  K1 K1B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XLA1  K2B G K2X VSS sg13_lv_nmos w=2u l=0.13u
+* K2 = G & DN
+XLA2  K2X DN VSS VSS sg13_lv_nmos w=2u l=0.13u
+XLA3  K2B G VDD VDD sg13_lv_pmos w=2u l=0.13u
+XLA4  K2B DN VDD VDD sg13_lv_pmos w=2u l=0.13u
+XLI1  K2 K2B VSS VSS sg13_lv_nmos w=2u l=0.13u
+XLI2  K2 K2B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XMA1  K3B G K3X VSS sg13_lv_nmos w=2u l=0.13u
+* K3 = G & !DP
+XMA2  K3X DPB VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMA3  K3B G VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMA4  K3B DPB VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMI1  K3 K3B VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMI2  K3 K3B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XNA1  K4B G K4X VSS sg13_lv_nmos w=2u l=0.13u
+* K4 = G & !DN
+XNA2  K4X DNB VSS VSS sg13_lv_nmos w=2u l=0.13u
+XNA3  K4B G VDD VDD sg13_lv_pmos w=2u l=0.13u
+XNA4  K4B DNB VDD VDD sg13_lv_pmos w=2u l=0.13u
+XNI1  K4 K4B VSS VSS sg13_lv_nmos w=2u l=0.13u
+XNI2  K4 K4B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
-* ---- reference switches: Cs bottom plates --------------------------------------------------------
-XRPP  BSP AB VREFP VDD sg13_lv_pmos w=12u l=0.13u ng=6
-* P side to VREFP when D = +1: PMOS passes 0.9 V; ~200 Ohm, tau ~ 50 ps with Cs in series with the rest
-XRPN  BSP B VREFN VSS sg13_lv_nmos w=6u l=0.13u ng=3
-* P side to VREFN when D = -1: NMOS passes 0.3 V
-XRPCN BSP C VCM VSS sg13_lv_nmos w=6u l=0.13u ng=3
-* P side to VCM when D = 0: transmission gate for 0.6 V
-XRPCP BSP CB VCM VDD sg13_lv_pmos w=12u l=0.13u ng=6
-XRNP  BSN BB VREFP VDD sg13_lv_pmos w=12u l=0.13u ng=6
-* N side to VREFP when D = -1
-XRNN  BSN A VREFN VSS sg13_lv_nmos w=6u l=0.13u ng=3
-* N side to VREFN when D = +1
-XRNCN BSN C VCM VSS sg13_lv_nmos w=6u l=0.13u ng=3
-XRNCP BSN CB VCM VDD sg13_lv_pmos w=12u l=0.13u ng=6
+* ---- reference switches: Cs half-plates (on only while G = PH2 & DV) --------------------------------
+XRPAP BSPA K4B VREFP VDD sg13_lv_pmos w=20u l=0.13u ng=10
+* P side, Csa to VREFP for D = +1 or 0 (G & !DN): V_GS = -0.9 V, ~210 Ohm at ss, 125 C (worst)
+XRPAN BSPA K2 VREFN VSS sg13_lv_nmos w=12u l=0.13u ng=6
+* P side, Csa to VREFN for D = -1 (G & DN): V_GS = VDD - 0.3 V, ~235 Ohm at ss, -40 C (worst)
+XRPBP BSPB K1B VREFP VDD sg13_lv_pmos w=20u l=0.13u ng=10
+* P side, Csb to VREFP for D = +1 (G & DP)
+XRPBN BSPB K3 VREFN VSS sg13_lv_nmos w=12u l=0.13u ng=6
+* P side, Csb to VREFN for D = -1 or 0 (G & !DP)
+XRNAP BSNA K3B VREFP VDD sg13_lv_pmos w=20u l=0.13u ng=10
+* N side, Csa to VREFP for D = -1 or 0 (G & !DP)
+XRNAN BSNA K1 VREFN VSS sg13_lv_nmos w=12u l=0.13u ng=6
+* N side, Csa to VREFN for D = +1 (G & DP)
+XRNBP BSNB K2B VREFP VDD sg13_lv_pmos w=20u l=0.13u ng=10
+* N side, Csb to VREFP for D = -1 (G & DN)
+XRNBN BSNB K4 VREFN VSS sg13_lv_nmos w=12u l=0.13u ng=6
+* N side, Csb to VREFN for D = +1 or 0 (G & !DN)
 .ends mdac
+
+* mdac_rep: the replica's lean copy of mdac, D fixed at +1 (review R26)
+*
+* Same capacitors, phase buffers, bootstrapped input and flip switches and top-plate switches as mdac;
+* no decode and no D = 0 path: in PH2 Cs(P) goes to VREFP and Cs(N) to VREFN (the main's D = +1 drive:
+* its two half-plate switches in parallel), from PH2's rise (the replica's DV is always high).
+*
+.subckt mdac_rep VINP VINN SUMP SUMN OUTP OUTN VREFP VREFN PH1 PH1E PH2 VDD VSS
+
+* ---- capacitors: as mdac (Csa and Csb share one bottom plate here) ----------------------------------
+XCSPA SUMP BSP cap_cmim w=8.165u l=8.165u
+* Cs, P side: two 100 fF units, as the main's
+XCSPB SUMP BSP cap_cmim w=8.165u l=8.165u
+XCFPA SUMP BFP cap_cmim w=8.165u l=8.165u
+* Cf, P side: two units
+XCFPB SUMP BFP cap_cmim w=8.165u l=8.165u
+XCSNA SUMN BSN cap_cmim w=8.165u l=8.165u
+XCSNB SUMN BSN cap_cmim w=8.165u l=8.165u
+XCFNA SUMN BFN cap_cmim w=8.165u l=8.165u
+XCFNB SUMN BFN cap_cmim w=8.165u l=8.165u
+
+* ---- phase buffers: as mdac -------------------------------------------------------------------------
+XP1AN P1B PH1 VSS VSS sg13_lv_nmos w=1u l=0.13u
+XP1AP P1B PH1 VDD VDD sg13_lv_pmos w=2u l=0.13u
+XP1BN P1 P1B VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
+XP1BP P1 P1B VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
+XPEAN PEB PH1E VSS VSS sg13_lv_nmos w=1u l=0.13u
+XPEAP PEB PH1E VDD VDD sg13_lv_pmos w=2u l=0.13u
+XPEBN PE PEB VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
+XPEBP PE PEB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
+XP2AN P2B PH2 VSS VSS sg13_lv_nmos w=1u l=0.13u
+XP2AP P2B PH2 VDD VDD sg13_lv_pmos w=2u l=0.13u
+XP2BN P2 P2B VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
+* P2: clocks the flip boosters and drives the 24 um NMOS reference switch
+XP2BP P2 P2B VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
+XP2CN P2X P2 VSS VSS sg13_lv_nmos w=2u l=0.13u
+* P2X: the active-low gate of the 40 um PMOS reference switch
+XP2CP P2X P2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+
+* ---- sampling switches (PH1): bootstrapped, as mdac (Cs's two switches merged) ----------------------
+XBIP  VINP GIP P1 P1B VDD VSS bootsw
+XSIP  BSP GIP VINP VSS sg13_lv_nmos w=16u l=0.13u ng=8
+* Cs input switch: the main's two 8 um half-plate switches in one
+XFIP  BFP GIP VINP VSS sg13_lv_nmos w=8u l=0.13u ng=4
+XBIN  VINN GIN P1 P1B VDD VSS bootsw
+XSIN  BSN GIN VINN VSS sg13_lv_nmos w=16u l=0.13u ng=8
+XFIN  BFN GIN VINN VSS sg13_lv_nmos w=8u l=0.13u ng=4
+
+* ---- top-plate switches (PH1E): summing nodes to VREFN, as mdac -------------------------------------
+XTP   SUMP PE VREFN VSS sg13_lv_nmos w=12u l=0.13u ng=6
+XTN   SUMN PE VREFN VSS sg13_lv_nmos w=12u l=0.13u ng=6
+
+* ---- flip switches (PH2): as mdac --------------------------------------------------------------------
+XBFP  OUTP GFP P2 P2B VDD VSS bootsw
+XFOP  BFP GFP OUTP VSS sg13_lv_nmos w=8u l=0.13u ng=4
+XBFN  OUTN GFN P2 P2B VDD VSS bootsw
+XFON  BFN GFN OUTN VSS sg13_lv_nmos w=8u l=0.13u ng=4
+
+* ---- reference switches (PH2), D = +1 -----------------------------------------------------------------
+XRP   BSP P2X VREFP VDD sg13_lv_pmos w=40u l=0.13u ng=20
+* Cs(P) to VREFP: the main's two 20 um half-plate switches in one
+XRN   BSN P2 VREFN VSS sg13_lv_nmos w=24u l=0.13u ng=12
+* Cs(N) to VREFN: the main's two 12 um half-plate switches in one
+.ends mdac_rep

@@ -1,0 +1,41 @@
+* bootsw: gate booster for bootstrapped NMOS switches (gate = IN + VDD)
+*
+* While CK is low, Cb charges to VDD (CB at VSS through XM1, CT at VDD through XM2) and G is held at VSS.
+* While CK is high, Cb stands between IN and G: CB goes to IN through XM4, CT drives G through XM5, so
+* G = IN + k VDD (k = Cb / (Cb + load), ~0.88 with three 8 um switches) and the switches that G drives
+* keep V_GS ~ k VDD over the whole signal range. Every device sees at most VDD across any two terminals
+* once the nodes settle (X follows CB, XM3's source is CK, which is at VDD while G is boosted).
+* CKB is CK's complement, from the parent. Where IN may take a brief current (a signal, or an output whose
+* value has been sampled) CKB should be the EARLY complement (the inverter that drives CK's buffer): XM1
+* then grounds CB as G starts to fall, CT and G follow it down, and the turn-off takes ~0.15 ns with XM3's
+* V_DS within VDD (IN gives ~30 fC through XM4 meanwhile). Where IN is a reference (VCM), CKB should be
+* the LATE complement (an inverter after CK): no current from IN, but G lags CK by ~0.3 V as it falls, so
+* XM3 sees ~VDD + 0.1 V for some 20 ps and CB dips ~0.1 V below VSS (switches bench notes).
+* XM3 discharges G into CK's driver. The PMOS wells of XM2 and XM5 sit on CT, the highest node.
+*
+.subckt bootsw IN G CK CKB VDD VSS
+
+* ---- the boosting capacitor -----------------------------------------------------------------------
+XCB   CT CB cap_cmim w=16.3u l=16.3u
+* Cb ~400 fF: ~7x the gate load of three 8 um switches and the cell's own devices: k ~ 0.88
+
+* ---- precharge (CK low) ----------------------------------------------------------------------------
+XM1   CB CKB VSS VSS sg13_lv_nmos w=2u l=0.13u
+* CB to VSS: pulls Cb's bottom plate down in ~50 ps at the end of the on phase, so CT drops back to VDD
+XM2   CT G VDD CT sg13_lv_pmos w=1u l=0.13u
+* CT to VDD while G is low: recharges Cb in the 10 ns off phase; off once G ~ CT (gate and source equal)
+XM3   G VDD CK VSS sg13_lv_nmos w=6u l=0.13u
+* discharges G into CK (low); while CK is high its source sits at VDD, so V_DS = G - VDD < VDD
+
+* ---- boost (CK high) --------------------------------------------------------------------------------
+XM4   CB G IN VSS sg13_lv_nmos w=3u l=0.13u
+* CB to IN: carries the charge that lifts G (~100 fC) from IN; gate boosted like the switches it serves
+XM5   G X CT CT sg13_lv_pmos w=8u l=0.13u
+* CT to G: ~500 Ohm at ss, -40 C: G reaches IN + 0.8 VDD ~0.2 ns after CK at ss, -40 C (0.1 ns at tt)
+XM6   X CK CB VSS sg13_lv_nmos w=2u l=0.13u
+* X to CB when CK rises: turns XM5 on (CB is still near VSS)
+XM7   X G CB VSS sg13_lv_nmos w=0.5u l=0.13u
+* X to CB once G is high: X follows CB above VDD - Vt, so XM5 sees V_GS = CT - CB = k VDD, not more
+XM8   X CK VDD VDD sg13_lv_pmos w=1u l=0.13u
+* X to VDD while CK is low: XM5 off (its source CT is at VDD then)
+.ends bootsw
