@@ -7,8 +7,10 @@
 * the phase falls.
 *   XS (mdac, D = 0): VINP = VINN = OUTP = OUTN = the level. PH1: the input switches (Csa, Csb, Cf; P side);
 *   PH1E: the top-plate switch (summing node to VREFN); PH2: the flip switch (Cf to OUTP) at the level, and
-*   after DV the D = 0 path: Csa to VREFP (PMOS), Csb to VREFN (NMOS), the reference switch kinds.
+*   after DV the D = 0 path: Csa to VREFP (PMOS), Csb to VREFN (NMOS), the two reference switch kinds (the
+*   D = +-1 switches are the same kinds at the same sizes).
 *   XC (cmfb): PH1: the output reset (OUTP to VCM).
+* About 17 s of CPU a corner.
 * Printed, Ohm: ron_in_max, ron_flip_max (worst over 0.3-0.9 V), ron_top, ron_refp, ron_refn, ron_cmreset
 * (worst over the cycles), ron_max_ohm (the worst of all; every kind carries the signal or a reference that
 * sets the residue); boost_min_v, the input booster's gate drive V(G) - V(VINP) at its lowest; and
