@@ -29,7 +29,8 @@ XM3   G VDD CK VSS sg13_lv_nmos w=6u l=0.13u
 
 * ---- boost (CK high) --------------------------------------------------------------------------------
 XM4   CB G IN VSS sg13_lv_nmos w=3u l=0.13u
-* CB to IN: carries the charge that lifts G (~100 fC) from IN; gate boosted like the switches it serves
+* CB to IN: gate boosted like the switches it serves; the switches' gate charge returns through their
+* channels, so IN gives only ~20 fC as the boost starts (tt)
 XM5   G X CT CT sg13_lv_pmos w=8u l=0.13u
 * CT to G: ~500 Ohm at ss, -40 C: G reaches IN + 0.8 VDD ~0.2 ns after CK at ss, -40 C (0.1 ns at tt)
 XM6   X CK CB VSS sg13_lv_nmos w=2u l=0.13u

@@ -78,7 +78,7 @@ XTN   SUMN PE VREFN VSS sg13_lv_nmos w=12u l=0.13u ng=6
 * ---- flip switches (PH2): Cf bottom plate to the output, bootstrapped from the output ----------------
 XBFP  OUTP GFP P2 P2B VDD VSS bootsw
 * P-side flip booster: its gate tracks OUTP (reset to VCM in PH1, so the boost starts at mid-rail); it
-* takes ~100 fC from OUTP as PH2 starts (a common-mode step that the ringamp's CM loop absorbs)
+* takes ~20 fC from OUTP as PH2 starts, and ~35 fC as PH2 ends (after the next stage has sampled)
 XFOP  BFP GFP OUTP VSS sg13_lv_nmos w=8u l=0.13u ng=4
 * in the feedback path: <= 190 Ohm at every corner over 0.3-0.9 V; with Cf's 200 fF a ~40 ps lag
 XBFN  OUTN GFN P2 P2B VDD VSS bootsw
