@@ -8,10 +8,13 @@
 * CKB is CK's complement, from the parent. Where IN may take a brief current (a signal, or an output whose
 * value has been sampled) CKB should be the EARLY complement (the inverter that drives CK's buffer): XM1
 * then grounds CB as G starts to fall, CT and G follow it down, and the turn-off takes ~0.15 ns with XM3's
-* V_DS within VDD (IN gives ~30 fC through XM4 meanwhile). Where IN is a reference (VCM), CKB should be
-* the LATE complement (an inverter after CK): no current from IN, but G lags CK by ~0.3 V as it falls, so
-* XM3 sees ~VDD + 0.1 V for some 20 ps and CB dips ~0.1 V below VSS (switches bench notes).
+* V_DS <= 1.31 V (IN gives ~35 fC through XM4 meanwhile). Where IN is a reference (VCM), CKB should be
+* the LATE complement (an inverter after CK): no current from IN, but CB dips ~0.1 V below VSS as G
+* falls, so X - CB reaches ~1.4 V for some 20 ps at ff, -40 C (switches bench, stress_peak_v); with a
+* signal IN the late order also leaves XM3 at ~1.4 V as CK falls ahead of G.
 * XM3 discharges G into CK's driver. The PMOS wells of XM2 and XM5 sit on CT, the highest node.
+* A DC operating point with CK held high does not boost G (there is no charge pump at DC): a bench that
+* takes an .op or .ac with a booster's phase held high must set G itself.
 *
 .subckt bootsw IN G CK CKB VDD VSS
 
