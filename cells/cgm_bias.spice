@@ -4,21 +4,25 @@
 * With K = 4 and square-law devices gm(MN1) = 1/Rref; simulated, gm(MN1) Rref = 0.94 to 1.0 over the
 * corners. The current follows 1/(mu Cox Rref^2): 9.8 uA at tt 27 C, 6.0 uA at ss -40 C, 17 uA at ff 125 C.
 * The PMOS diode MP2 carries MN2's current; MP1 returns it to MN1. Every PMOS output (IREF, the VB3N
-* stack) is a copy of MP2, every NMOS sink (the VB3P stack) a copy of MN1.
-* At tt, 1.2 V, 27 C: 10 uA a branch, IREF 9.8 uA, 20 uA in each main stack and 10 uA in each replica
-* stack: about 90 uA from the supply with the leg's bleed (budget 100).
-* VB3N/VB3P: stacked diode replicas of the ringamp's stage-3 device and one switch-bank unit (ten of
-* each in parallel, at 20 uA: 2 uA a copy): VB3N = 0.90 V, VB3P = 0.26 V at tt, 1.2 V. The ten-fold
-* current makes the outputs stiff against the switch gates' charge (design notes).
+* legs) is a copy of MP2, every NMOS sink (the VB3P legs) a copy of MN1.
+* VB3N/VB3P: the ringamp's stage-3 gate levels in reset (they were switch-bank gate biases in the first
+*   cut). Each is ONE diode of 100 parallel copies of a stage-3 device (same finger, same L) at one
+*   constant-Gm branch current, so a stage-3 device whose gate sits there carries I3 = Icgm/100 (about
+*   0.1 uA at tt), and its gm tracks the constant-Gm value. One V_GS from a rail each (review R20):
+*   VB3N = 0.28 V, VB3P = VDD - 0.34 V at tt; at 1.08 V, -40 C the PMOS source of the VB3N leg and the
+*   NMOS sink of the VB3P leg keep > 0.6 V of V_DS.
+* VB3NR/VB3PR: the same legs for the replica ringamp, its extra stage-3 current set by one knob (XMP5).
+* At tt, 1.2 V, 27 C: 10 uA a core branch, IREF 10 uA, 10 uA in each main leg, 15 in each replica leg: ~80 uA
+* from the supply with the start-up leg's bleed (budget 100).
 *
 * cgm_bias = cgm_core + start-up leg (devices XSU*). The core is its own subcircuit so that the start
 * bench can take the operating point of the bias with its start-up leg removed (review R5).
 *
 * Ports of cgm_bias:
 *   IREF  out  PMOS mirror output SOURCING Iref (10 uA at tt) into idac4's NMOS diode
-*   VB3N  out  gate bias of the ringamp's stage-2 NMOS switch resistor (stacked NMOS replicas from VSS)
-*   VB3P  out  gate bias of the ringamp's stage-2 PMOS switch resistor (stacked PMOS replicas from VDD)
-*   VB3NR, VB3PR  out  the same for the replica ringamp, with about 60 mV more switch drive
+*   VB3N  out  reset level of the main ringamp's stage-3 NMOS gates (an NMOS diode from VSS)
+*   VB3P  out  reset level of the main ringamp's stage-3 PMOS gates (a PMOS diode from VDD)
+*   VB3NR, VB3PR  out  the same for the replica ringamp, at krep (XMP5) times the stage-3 current
 *   VDD, VSS   supply
 
 .subckt cgm_core IREF VB3N VB3P VB3NR VB3PR VBN VBP VDD VSS
@@ -36,41 +40,29 @@ XMP2 VBP VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=4
 * ---- reference output ----
 XMP3 IREF VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=4
 *    1:1 copy of MP2: IREF = 10 uA at tt into idac4's diode
-* ---- VB3N: stacked NMOS diodes fed by a PMOS copy ----
-XMP4 VB3N VBP VDD VDD sg13_lv_pmos w=16u l=1u ng=8
-*    2:1 copy of MP2: the replicas' current I3R = 20 uA, ten times the ~2 uA that the two ringamps' switch
-*    gates draw on average (charged from VB3N at each EN rise), so VB3N sags by < 10 mV under that load
-XMN3R N3M N3M VSS VSS sg13_lv_nmos w=10u l=0.26u ng=10
-*    ten copies of the ringamp's stage-3 NMOS (1u/0.26u, one finger each: the same narrow-width VT)
-*    at I3R: each at 2 uA, the density that sets
-*    VB3N = 0.90 V at tt (the stage-2 switch gate level at which the settled stage 3 sits just inside its
-*    dead zone)
-XMNSR VB3N VB3N N3M VSS sg13_lv_nmos w=5u l=0.13u ng=10
-*    ten copies of one stage-2 switch-bank NMOS unit (0.5u/0.13u), source at N3M as in the ringamp
-* ---- VB3P: stacked PMOS diodes drained by an NMOS copy ----
-XMP3R P3M P3M VDD VDD sg13_lv_pmos w=20u l=0.26u ng=10
-*    ten copies of the ringamp's stage-3 PMOS (2u/0.26u)
-XMPSR VB3P VB3P P3M VDD sg13_lv_pmos w=10u l=0.13u ng=10
-*    ten copies of one stage-2 switch-bank PMOS unit (1u/0.13u)
-XMN4 VB3P VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=2
-*    2:1 copy of MN1: drains I3R = 20 uA from the PMOS stack (VB3P = VDD - 0.94 V at tt)
-* ---- VB3NR/VB3PR: the replica ringamp's switch gates, a narrower dead zone (review R3) ----
-* Three copies of each device at 10 uA (3.3 uA a copy, 1.7 times the main's density): VB3NR = 0.96 V,
-* VB3PR = VDD - 1.0 V at tt, about 60 mV more switch drive than the main's. The replica then rings harder
-* than the main at the same code, and its first overshoot, which the detector reads, falls steadily with
-* the code (cal bench; design notes).
-XMP5 VB3NR VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=4
-*    1:1 copy of MP2: 10 uA into the replica's NMOS stack
-XMN3RR N3R N3R VSS VSS sg13_lv_nmos w=3u l=0.26u ng=3
-*    three copies of the stage-3 NMOS
-XMNSRR VB3NR VB3NR N3R VSS sg13_lv_nmos w=1.5u l=0.13u ng=3
-*    three copies of a switch-bank NMOS unit
-XMP3RR P3R P3R VDD VDD sg13_lv_pmos w=6u l=0.26u ng=3
-*    three copies of the stage-3 PMOS
-XMPSRR VB3PR VB3PR P3R VDD sg13_lv_pmos w=3u l=0.13u ng=3
-*    three copies of a switch-bank PMOS unit
-XMN5 VB3PR VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1
-*    1:1 copy of MN1: drains 10 uA from the replica's PMOS stack
+* ---- dead zone: stage-3 quiescent current I3 = Icgm / 100 (the main's knob: the copy counts below) ---
+XMP4 VB3N VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=4
+*    1:1 copy of MP2: Icgm into the NMOS leg; V_DS = VDD - VB3N > 0.6 V at every corner
+XMN3R VB3N VB3N VSS VSS sg13_lv_nmos w=50u l=0.26u ng=100
+*    100 copies of the stage-3 NMOS (0.5u/0.26u, one finger each: the same narrow-width VT) at Icgm:
+*    ~0.1 uA a copy, in weak inversion; a stage-3 NMOS whose gate sits at VB3N carries that. 25 copies
+*    (4x I3) settled faster at tt but rang through PH2 at ss -40 C even at code 15 (dev runs)
+XMP3R VB3P VB3P VDD VDD sg13_lv_pmos w=100u l=0.26u ng=100
+*    100 copies of the stage-3 PMOS (1u/0.26u)
+XMN4 VB3P VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+*    1:1 copy of MN1: drains Icgm from the PMOS leg; V_DS = VB3P > 0.6 V at every corner
+* ---- VB3NR/VB3PR: the replica's legs, krep times the main's stage-3 current -----------------------
+* REPLICA KNOB: XMP5 alone. Its width over MP2's (now 12u/8u: krep = 1.5) sets the replica NMOS leg's
+* current; XMN5, a copy of that leg's diodes with its gate on VB3NR, carries the same current out of
+* the PMOS leg, so both replica gate levels follow the one line. The replica helper tunes XMP5.
+XMP5 VB3NR VBP VDD VDD sg13_lv_pmos w=12u l=1u ng=6
+*    krep = 1.5 (6 of MP2's 2 um fingers against 4): the replica's stage 3 at 1.5 x I3
+XMN3RR VB3NR VB3NR VSS VSS sg13_lv_nmos w=50u l=0.26u ng=100
+*    100 copies of the stage-3 NMOS, as the main's leg
+XMN5 VB3PR VB3NR VSS VSS sg13_lv_nmos w=50u l=0.26u ng=100
+*    a copy of XMN3RR: carries XMP5's current out of the PMOS leg (V_DS = VB3PR > 0.6 V)
+XMP3RR VB3PR VB3PR VDD VDD sg13_lv_pmos w=100u l=0.26u ng=100
+*    100 copies of the stage-3 PMOS, as the main's leg
 .ends cgm_core
 
 .subckt cgm_bias IREF VB3N VB3P VB3NR VB3PR VDD VSS

@@ -1,15 +1,20 @@
 * cmfb: switched-capacitor common-mode feedback of the ringamp
 *
-* Sense capacitors CS tie OUTP and OUTN to VCMFB, the gate of the stage-1 NMOS tail, in both phases.
-* Refresh capacitors CR are charged to VCM - VBCM in PH1 (VBCM: idac4's diode copy of that tail at I1,
-* review R8) and put in parallel with CS in PH2, so that over a few cycles the sense capacitors hold
-* VCM - VBCM: the outputs' common mode lands on VCM with the tail at I1. VCMFB is never forced, so the
-* tail keeps the bias of the last amplify phase while the outputs are reset.
+* Sense capacitors CS tie OUTP and OUTN to VCMFB, the gates of the ringamp's two CM steering devices
+* (XMCP/XMCN, which draw current from the stage-1 outputs), in both phases. Refresh capacitors CR are
+* charged to VCM - VBCM in PH1 (VBCM: idac4's diode copy of a steering device at its balance current
+* I1pin/2, review R8) and put in parallel with CS in PH2, so that over a few cycles the sense capacitors
+* hold VCM - VBCM: the outputs' common mode lands on VCM with the steering devices at balance. VCMFB is
+* never forced, so the steering keeps the bias of the last amplify phase while the outputs are reset.
 * In PH1 the outputs are also reset to VCM (architecture, timing table: the ringamp's reset).
+* With every ringamp stage auto-zeroed, each side's own loop already returns its summing node to its
+* reset level; this loop only trims the output common mode. From a cold start it takes about 12 cycles
+* to converge (CR is a quarter of CS): a bench must run that many cycles before it measures.
 *
 .subckt cmfb OUTP OUTN VCMFB VCM VBCM PH1 PH2 VDD VSS
 XCSP  OUTP VCMFB cap_cmim w=4.5u l=4.5u
-* CS, 30 fF: with CR, 40 fF a side (plan budget); with the tail's ~60 fF gate the CM error reaches VCMFB at ~0.5
+* CS, 30 fF: with CR, 40 fF a side (plan budget); against CR and the two steering gates (~10 fF) the CM error
+* reaches VCMFB at ~0.7
 XCSN  OUTN VCMFB cap_cmim w=4.5u l=4.5u
 * CS, matched to XCSP
 XCRP  RTP RBP cap_cmim w=2.6u l=2.6u
