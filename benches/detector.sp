@@ -1,97 +1,173 @@
-* detector bench: the settling detector's two window edges (review R16)
-* Ideal VREFP/VREFN feed ref_ladder and the detector's high edge; T240P/T240N (ladder) its low edge. DSTB is high
-* from T/2+T/4 to T-0.25 ns (50 ps edges); the strobe is its rise (ts_k = k*T + 3T/4 + 25 ps). The difference
-* Vd = V(VOP)-V(VON) about CM = vcm + dcm ramps one step a cycle through window A about 480 mV (cycles 1..N),
-* then window B about 600 mV (N+1..2N), 0.2 mV off the nominal edges. Pass 1: 2 mV steps, +-30 mV; pass 2
-* (alterparam, same sample): 0.5 mV steps over 7 mV about each pass-1 crossing. SETTLED (held by the detector's
-* SR latches) rises once in window A and falls once in window B; each is measured inside a from/to range, so
-* an edge outside its window voids the run.
-* Printed: det_lo_mv (should be 480), det_hi_mv (600), det_lo_err_mv, det_hi_err_mv, det_delay_ps (DSTB rise
-* to the low-edge comparator's decision at ~2.25 mV overdrive).
+* detector bench: the settling detector's two window edges through the replica's output impedance
+* (reviews R16, R18), three output common modes at once, the kick on the driving nodes.
+*
+* Drive: each output (VOP, VON) is a Thevenin model of the replica near settled: an ideal source behind
+* C = 350 fF and R = 2.4 kOhm in parallel (VOP = source + what the detector injects). C is the replica's
+* output node (200 fF load; Cf in series with Cs and the ringamp's input, ~120 fF; the CMFB's 30 fF).
+* R = 1/(w C) at the replica's ringing frequency (period ~2.7-3 ns at tt, dev runs): above it the loop
+* no longer holds its output, which looks like C; below it the loop pulls a disturbance back within
+* ~1/w. Near settled stage 3 sits in its dead zone, so on the kick's time scale (~0.1 ns) only C acts.
+* As the replica, the sources sit at VCM in PH1 and step in PH2 to VCM + dcm +- Vd/2 (0.2 ns edge), with
+* dcm = -50, 0, +50 mV on three detector instances (review R18: +-50 mV of output common mode).
+* Phases (T = 1/fs; the stage's, gated in the replica): PH1E high 0 .. T/2-0.4 ns, PH2 T/2 .. T-0.25 ns,
+* DSTB2 3T/4-0.65 ns .. 3T/4+0.35 ns, DSTB 3T/4+0.65 ns .. T-0.25 ns (50 ps edges), REP_EN high.
+* Vd steps once a cycle: cycles 0..22 from 469.25 mV up in 1 mV steps (low edge, 0.48 V), cycles 23..45
+* from 589.25 mV (high edge, 0.60 V): +-11 mV about each edge (an edge outside voids the run). SETTLED
+* rises once in the first window and falls once in the second. Each edge is the mean of the actual
+* V(VOP,VON) at the first decision (DSTB2's rise) in the two cycles about SETTLED's change: the drive's
+* own recovery from the front end's reference step leaves VOP a few mV from its source at the decision.
+* Printed: det_lo_err_mv, det_hi_err_mv (worst over the three CM values, against 480 and 600 mV),
+* det_lo_mv_cm<i>, det_hi_mv_cm<i> (i = 0, 1, 2 for dcm = -50, 0, +50 mV), kick_mv (worst excursion of
+* VOP during a decision from its value at the strobe, dcm = 0), kick_diff_mv (the same, differential),
+* xin_mv and xin_cm_mv (the low comparator's differential input and its common mode at the first
+* decision of the cycle at the edge), xin_kick_mv (swing of its input nodes during a decision),
+* det_delay_ps (DSTB2's rise to the low comparator's decision at the edge, 0.5 mV from it).
 .include cells/detector.spice
 
-.param va=450.2m vb=570.2m st=2m nw=30 dcm=0
 .param tper={1/fs}
-.param tsoff={0.75/fs+25p}
+.param nw=23
 
 VDD  vdd  0 {vdd}
-VSS  vss  0 0
 VRP  vrefp 0 {vrefp}
 VRN  vrefn 0 {vrefn}
+VCM  vcm  0 {vcm}
 VPT  pt   0 {1/fs}
 VPV  pvdd 0 {vdd}
+VREN rep_en 0 {vdd}
 
-XLAD vrefp vrefn t75p t75n t285p t285n t240p t240n vdd vss ref_ladder
+VPE   ph1e  0 PULSE({vdd} 0 {tper/2-0.40n} 50p 50p {tper/2+0.40n-50p} {tper})
+VP2   ph2   0 PULSE(0 {vdd} {tper/2} 50p 50p {tper/2-0.25n-50p} {tper})
+VDS2  dstb2 0 PULSE(0 {vdd} {0.75*tper-0.65n} 50p 50p 0.9n {tper})
+VDS   dstb  0 PULSE(0 {vdd} {0.75*tper+0.65n} 50p 50p {tper/4-0.9n-50p} {tper})
+* s: 0 in reset, 1 in the amplify phase (the replica's output step, smoothed)
+VS    sr    0 PULSE(0 1 {tper/2} 50p 50p {tper/2-0.25n-50p} {tper})
+RS    sr    s 1k
+CS    s     0 0.2p
+* Vd of cycle n (n counted from 0.3 ns into the cycle)
+BNC   nc 0 V = floor((time-0.3n)/{tper})
+BVD   vd 0 V = (v(nc) < {nw-0.5}) ? 0.46925 + 1m*v(nc) : 0.58925 + 1m*(v(nc)-{nw})
 
-* DSTB: high T/2+T/4 .. T-0.25 ns
-VDS  dstb 0 PULSE(0 {vdd} {0.75/fs} 50p 50p {0.25/fs-0.25n-50p} {1/fs})
+* three drives: dcm = -50, 0, +50 mV
+BP0 sp0 0 V = {vcm} + v(s)*(-0.05 + 0.5*v(vd))
+BN0 sn0 0 V = {vcm} + v(s)*(-0.05 - 0.5*v(vd))
+BP1 sp1 0 V = {vcm} + v(s)*(0.5*v(vd))
+BN1 sn1 0 V = {vcm} + v(s)*(-0.5*v(vd))
+BP2 sp2 0 V = {vcm} + v(s)*(0.05 + 0.5*v(vd))
+BN2 sn2 0 V = {vcm} + v(s)*(0.05 - 0.5*v(vd))
+* the source side of each C is the source itself: a disturbance at opX is what the detector injected
+CP0 sp0 op0 350f
+RP0 sp0 op0 2.4k
+CN0 sn0 on0 350f
+RN0 sn0 on0 2.4k
+CP1 sp1 op1 350f
+RP1 sp1 op1 2.4k
+CN1 sn1 on1 350f
+RN1 sn1 on1 2.4k
+CP2 sp2 op2 350f
+RP2 sp2 op2 2.4k
+CN2 sn2 on2 350f
+RN2 sn2 on2 2.4k
 
-VDR  vdr 0 PWL(0 {va-st*(tper+tsoff)/tper}
-+  {nw*tper+tsoff} {va+st*(nw-1)}
-+  {(nw+1)*tper+0.5n} {va+st*(nw-1)+st*(tper-tsoff+0.5n)/tper}
-+  {(nw+1)*tper+2.5n} {vb-st*(tsoff-2.5n)/tper}
-+  {2*nw*tper+tsoff} {vb+st*(nw-1)}
-+  {(2*nw+10)*tper} {vb+st*(nw-1)})
-BOP  vop 0 V = {vcm+dcm} + 0.5*V(vdr)
-BON  von 0 V = {vcm+dcm} - 0.5*V(vdr)
+X0 op0 on0 vrefp vrefn vcm ph1e ph2 dstb dstb2 rep_en set0 vdd 0 detector
+X1 op1 on1 vrefp vrefn vcm ph1e ph2 dstb dstb2 rep_en set1 vdd 0 detector
+X2 op2 on2 vrefp vrefn vcm ph1e ph2 dstb dstb2 rep_en set2 vdd 0 detector
+CL0 set0 0 10f
+CL1 set1 0 10f
+CL2 set2 0 10f
 
-XDUT vop von t240p t240n vrefp vrefn dstb settled vdd vss detector
-CLS  settled 0 10f
-
-.tran 1n {(2*nw+1)/fs} 0 2n
-
+.tran 0.5n {2*nw*tper} 0 2n
 .control
-save v(dstb) v(settled) v(xdut.xclo.oa) v(pt) v(pvdd)
+save v(set0) v(set1) v(set2) v(op0) v(on0) v(op1) v(on1) v(op2) v(on2) v(x1.xlp) v(x1.xln) v(dstb2) v(x1.xclo.ob) v(pt) v(pvdd)
 run
 let tp = v(pt)[0]
 let vh = v(pvdd)[0]/2
-let tso = 0.75*tp + 25e-12
-let nw = 30
-let fa = 1*tp + tso + 3.5e-9
-let ta = (nw+1)*tp
-meas tran tlo1 when v(settled)=$&vh rise=1 from=$&fa to=$&ta
-let fb = (nw+1)*tp + tso + 3.5e-9
-let tb = (2*nw+1)*tp
-meas tran thi1 when v(settled)=$&vh fall=1 from=$&fb to=$&tb
-* pass-2 windows start 1 mV below the last pass-1 point on the near side of each edge
-let aprev = 450.2e-3 + 2e-3*(floor(tlo1/tp) - 2) - 1e-3
-let bprev = 570.2e-3 + 2e-3*(floor(thi1/tp) - nw - 2) - 1e-3
-set va2s = $&aprev
-set vb2s = $&bprev
-alterparam va = $va2s
-alterparam vb = $vb2s
-alterparam st = 0.5m
-alterparam nw = 14
-reset
-run
-let tp = v(pt)[0]
-let vh = v(pvdd)[0]/2
-let tso = 0.75*tp + 25e-12
-let va2 = $va2s
-let vb2 = $vb2s
-let nw = 14
-let fa = 1*tp + tso + 3.5e-9
-let ta = (nw+1)*tp
-meas tran tlo when v(settled)=$&vh rise=1 from=$&fa to=$&ta
-let fb = (nw+1)*tp + tso + 3.5e-9
-let tb = (2*nw+1)*tp
-meas tran thi when v(settled)=$&vh fall=1 from=$&fb to=$&tb
-let kl = floor(tlo/tp)
-let kh = floor(thi/tp)
-let det_lo = va2 + 0.5e-3*(kl-1) - 0.25e-3
-let det_hi = vb2 + 0.5e-3*(kh-nw-1) - 0.25e-3
-let det_lo_mv = det_lo*1000
-let det_hi_mv = det_hi*1000
-let det_lo_err_mv = det_lo_mv - 480
-let det_hi_err_mv = det_hi_mv - 600
-let td1 = (kl+4)*tp
-* SETTLED is held, so the decision time is read on the low-edge comparator's falling precharged node
-meas tran dd1 trig v(dstb) val=$&vh rise=1 td=$&td1 targ v(xdut.xclo.oa) val=$&vh fall=1 td=$&td1
-let det_delay_ps = 1e12*dd1
-echo "det_lo_mv = $&det_lo_mv"
-echo "det_hi_mv = $&det_hi_mv"
-echo "det_lo_err_mv = $&det_lo_err_mv"
-echo "det_hi_err_mv = $&det_hi_err_mv"
+let nw = 23
+let ta0 = tp
+let ta1 = nw*tp
+let tb0 = nw*tp + 0.5*tp
+let tb1 = 2*nw*tp
+let wlo = 0
+let whi = 0
+let wlo_set = 0
+let whi_set = 0
+foreach i 0 1 2
+  let vdi = v(op$i) - v(on$i)
+  meas tran tl$i when v(set$i)=$&vh rise=1 from=$&ta0 to=$&ta1
+  meas tran th$i when v(set$i)=$&vh fall=1 from=$&tb0 to=$&tb1
+  let kl = floor(tl$i/tp)
+  let kh = floor(th$i/tp)
+  let t1 = (kl-1)*tp + 0.75*tp - 0.65e-9
+  let t2 = kl*tp + 0.75*tp - 0.65e-9
+  meas tran la find vdi at=$&t1
+  meas tran lb find vdi at=$&t2
+  let t1 = (kh-1)*tp + 0.75*tp - 0.65e-9
+  let t2 = kh*tp + 0.75*tp - 0.65e-9
+  meas tran ha find vdi at=$&t1
+  meas tran hb find vdi at=$&t2
+  let lo = 500*(la + lb)
+  let hi = 500*(ha + hb)
+  echo "det_lo_mv_cm$i = $&lo"
+  echo "det_hi_mv_cm$i = $&hi"
+  if abs(lo - 480) gt abs(wlo)
+    let wlo = lo - 480
+  end
+  if abs(hi - 600) gt abs(whi)
+    let whi = hi - 600
+  end
+end
+echo "det_lo_err_mv = $&wlo"
+echo "det_hi_err_mv = $&whi"
+* kick: cycles near the low edge, both decisions; excursion from the value at each strobe's rise
+let dp = v(op1)
+let dd = v(op1) - v(on1)
+let kmax = 0
+let kdmax = 0
+let xkmax = 0
+foreach c 8 11 14
+  foreach s -0.65 0.65
+    let ts = $c*tp + 0.75*tp + $s*1e-9
+    let te = ts + 0.6e-9
+    meas tran p0 find dp at=$&ts
+    meas tran d0 find dd at=$&ts
+    meas tran kp max dp from=$&ts to=$&te
+    meas tran kn min dp from=$&ts to=$&te
+    meas tran dk1 max dd from=$&ts to=$&te
+    meas tran dk2 min dd from=$&ts to=$&te
+    meas tran xa max v(x1.xlp) from=$&ts to=$&te
+    meas tran xb min v(x1.xlp) from=$&ts to=$&te
+    let k1 = max(abs(kp - p0), abs(kn - p0))
+    let k2 = max(abs(dk1 - d0), abs(dk2 - d0))
+    let k3 = xa - xb
+    if k1 gt kmax
+      let kmax = k1
+    end
+    if k2 gt kdmax
+      let kdmax = k2
+    end
+    if k3 gt xkmax
+      let xkmax = k3
+    end
+  end
+end
+let kick_mv = 1000*kmax
+let kick_diff_mv = 1000*kdmax
+let xin_kick_mv = 1000*xkmax
+echo "kick_mv = $&kick_mv"
+echo "kick_diff_mv = $&kick_diff_mv"
+echo "xin_kick_mv = $&xin_kick_mv"
+* the low comparator's input at the first decision of the cycle where SETTLED rose (dcm = 0)
+let kl = floor(tl1/tp)
+let tx = kl*tp + 0.75*tp - 0.65e-9
+meas tran xp find v(x1.xlp) at=$&tx
+meas tran xn find v(x1.xln) at=$&tx
+let xin_mv = 1000*(xp - xn)
+let xin_cm_mv = 500*(xp + xn)
+echo "xin_mv = $&xin_mv"
+echo "xin_cm_mv = $&xin_cm_mv"
+* decision time: DSTB2's rise to the low comparator's OB falling (its A side won: Vd above the edge)
+let td = kl*tp + 0.5*tp
+meas tran dly trig v(dstb2) val=$&vh rise=1 td=$&td targ v(x1.xclo.ob) val=$&vh fall=1 td=$&td
+let det_delay_ps = 1e12*dly
 echo "det_delay_ps = $&det_delay_ps"
 .endc
 .end

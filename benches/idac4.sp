@@ -5,7 +5,10 @@
 * vdd decoded from v(cs) (bench only). REP_EN is an ideal source at vdd, then at 0.
 * Prints at codes 0, 7, 15: ib1m_ua, ib2m_ua, vbcm_m, ib1r_ua, ib2r_ua, vbcm_r (suffix _cN); over all 16
 * codes: iu1_ua (endpoint slope), inl_lsb, dnl_lsb of I1 (endpoint fit, in units), ib2_ratio = I2/I1 and
-* rep_ratio = I1R/I1 at code 15, vbcm_err_mv = worst |VBCM_M - VGS of the ringamp's CM steering device
+* rep_ratio = I1R/I1 at code 15 (the replica's bias fraction, 0.5 by design), rep_ratio_c0 at code 0,
+* sat_ratio = I1 at code 15 with the IB1/IB2 pins at 0.16 V (where the ringamp's PMOS diode leaves them at
+* ss_hot, review R21) over I1 at VDD - 0.5 V (1 when the outputs stay saturated), sat_ratio_250 the same
+* at 0.25 V, vbcm_err_mv = worst |VBCM_M - VGS of the ringamp's CM steering device
 * (1u/0.5u) at its balance current I1pin/2|, idd_on_ua = the DAC's own current from VDD at code 15; with REP_EN low at code 15:
 * ib1r_off_ua, ib2r_off_ua, vbcmr_branch_off_ua (drain current of the VBCM_R diode), idd_off_ua.
 
@@ -33,7 +36,7 @@ btail vddtail vtail i = -0.5 * i(vl1m)
 XMTAIL vtail vtail 0 0 sg13_lv_nmos w=1u l=0.5u
 
 .option method=gear reltol=1e-4
-.save i(vl1m) i(vl2m) i(vl1r) i(vl2r) i(vsup) v(vbcm_m) v(vbcm_r) v(vtail) v(pvdd) @n.xdac.xncmr.nsg13_lv_nmos[ids]
+.save i(vl1m) i(vl2m) i(vl1r) i(vl2r) i(vsup) v(vbcm_m) v(vbcm_r) v(vtail) v(pvdd) @n.xdac.xncr.nsg13_lv_nmos[ids]
 
 .control
 dc vcs 0 15 1
@@ -66,6 +69,7 @@ let inl_lsb = vecmax(abs(inl))
 let dnl_lsb = vecmax(abs(dnl))
 let ib2_ratio = i2[15] / i1[15]
 let rep_ratio = i1r[15] / i1[15]
+let rep_ratio_c0 = i1r[0] / i1[0]
 let vbcm_err_mv = 1000 * vecmax(abs(vbm - v(vtail)))
 let idd_on_ua = -1e6 * i(vsup)[15]
 echo "iu1_ua = $&lsb"
@@ -73,14 +77,40 @@ echo "inl_lsb = $&inl_lsb"
 echo "dnl_lsb = $&dnl_lsb"
 echo "ib2_ratio = $&ib2_ratio"
 echo "rep_ratio = $&rep_ratio"
+echo "rep_ratio_c0 = $&rep_ratio_c0"
 echo "vbcm_err_mv = $&vbcm_err_mv"
 echo "idd_on_ua = $&idd_on_ua"
+* outputs at 0.16 V, code 15 (review R21)
+let i15 = i1[15]
+let i15r = i1r[15]
+let vlv = v(pvdd)[0] - 0.5
+set vlvs = "$&vlv"
+alter vl1m dc = 0.16
+alter vl2m dc = 0.16
+alter vl1r dc = 0.16
+alter vl2r dc = 0.16
+dc vcs 15 15 1
+let i15low = -1e6 * i(vl1m)
+let sat_ratio = i15low / dc1.i15
+let i15rlow = -1e6 * i(vl1r)
+let sat_ratio_r = i15rlow / dc1.i15r
+echo "sat_ratio = $&sat_ratio"
+echo "sat_ratio_r = $&sat_ratio_r"
+alter vl1m dc = 0.25
+alter vl1r dc = 0.25
+dc vcs 15 15 1
+let sat_ratio_250 = -1e6 * i(vl1m) / dc1.i15
+echo "sat_ratio_250 = $&sat_ratio_250"
+alter vl1m dc = $vlvs
+alter vl2m dc = $vlvs
+alter vl1r dc = $vlvs
+alter vl2r dc = $vlvs
 * REP_EN low, code 15: every replica branch off
 alter vrep dc = 0
 dc vcs 15 15 1
 let ib1r_off = -1e6 * i(vl1r)
 let ib2r_off = -1e6 * i(vl2r)
-let icr_off = 1e6 * abs(@n.xdac.xncmr.nsg13_lv_nmos[ids])
+let icr_off = 1e6 * abs(@n.xdac.xncr.nsg13_lv_nmos[ids])
 let idd_off = -1e6 * i(vsup)
 echo "ib1r_off_ua = $&ib1r_off"
 echo "ib2r_off_ua = $&ib2r_off"

@@ -1,10 +1,18 @@
-* detector (parent, included by decks): the replica's settling window, checked at the DSTB rise.
-* Low edge: VOP - VON > T240P - T240N (0.48 V);  high edge: VOP - VON < VREFP - VREFN (0.60 V).
-* SETTLED = both; each strongarm_det latches its decision, so SETTLED holds until the next DSTB decision.
-.subckt detector VOP VON T240P T240N VREFP VREFN DSTB SETTLED VDD VSS
-* low-edge comparator: Q = 1 when Vd > 0.48 V
-XCLO VOP VON T240P T240N DSTB LOK QBLO VDD VSS strongarm_det
-* high-edge comparator: QB = 1 when Vd < 0.60 V
-XCHI VOP VON VREFP VREFN DSTB QHI HOK VDD VSS strongarm_det
-XLOG LOK HOK SETTLED VDD VSS det_logic
+* detector (parent, included by decks): the replica's settling window, judged on its envelope.
+*
+* A capacitive-subtraction front end (det_frontend) feeds two two-input clocked comparators
+* (strongarm_det) at a fixed common mode (review R18): low edge V(VOP,VON) > 0.8 (VREFP - VREFN) = 0.48 V,
+* high edge V(VOP,VON) < VREFP - VREFN = 0.60 V, both set by capacitor ratios. Both comparators decide on
+* DSTB2 and again on DSTB, a quarter of the replica's ringing period later, centred on half the amplify
+* phase (review R28); SETTLED = both decisions inside the window, held until the next pair, cleared
+* while REP_EN is low (det_logic).
+* Ports: VOP VON (replica outputs) VREFP VREFN VCM (references) PH1E PH2 DSTB DSTB2 (the replica's gated
+* phases) REP_EN SETTLED VDD VSS.
+.subckt detector VOP VON VREFP VREFN VCM PH1E PH2 DSTB DSTB2 REP_EN SETTLED VDD VSS
+XFE  VOP VON VREFP VREFN VCM PH1E PH2 XLP XLN XHP XHN VDD VSS det_frontend
+* low edge: XLP - XLN = k (Vd - 0.48 V); LOK = 1 when Vd > 0.48 V
+XCLO XLP XLN CK CKB LOK LOB VDD VSS strongarm_det
+* high edge: XHP - XHN = k (Vd - 0.60 V); HOK = 1 when Vd < 0.60 V (inputs swapped)
+XCHI XHN XHP CK CKB HOK HOB VDD VSS strongarm_det
+XLOG LOK HOK DSTB DSTB2 REP_EN CK CKB SETTLED VDD VSS det_logic
 .ends detector

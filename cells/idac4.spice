@@ -1,217 +1,170 @@
-* idac4: 4-bit binary current DAC for the ringamp's stage-1/2 bias (IHP SG13G2, 1.2 V devices)
+* idac4: 4-bit binary current DAC for the ringamp's stage-1/2 bias, main and replica outputs
 *
-* One NMOS diode takes Iref (10 uA at tt, sourced in by cgm_bias) as 4 units of 2.5 uA. Every output is a
-* set of unit mirrors at that gate: one always-on unit plus binary groups of 1, 2, 4, 8 units, each group
-* switched at its SOURCE by an NMOS whose gate is the code bit (logic at VDD). A source switch leaves the
-* output the whole headroom above one saturation voltage (about 0.2 V), where the ringamp's PMOS diode
-* holds the pin at VDD - 0.5 V; each switch is sized in proportion to its group (1u/0.13u per unit, drop
-* about 2 mV) and the diode has the same always-on switch, so the drops cancel in the ratio.
+* One NMOS diode takes Iref (10 uA at tt, sourced in by cgm_bias) as 4 units of 2.5 uA. Each output
+* is a set of unit mirrors at that gate: one always-on group plus binary groups of 1, 2, 4, 8 units.
+* All three main outputs of a group (IB1M unit, IB2M half unit, the VBCM copy's half unit) share ONE
+* source switch, gated by the code bit, sized in proportion to the group's current (1u per 2.5 uA), so
+* every switch drops the same ~2 mV, as the diode's always-on switch does: the drops cancel in the ratio.
+* The replica's mirrors (a fraction FR = 1/2 of the main's, review R19) have their own source switches
+* (same drop at half the width) over one common REP_EN switch, and their own gate line GR, tied to the
+* diode's gate through a pass switch while REP_EN is high and pulled to VSS while it is low: REP_EN low
+* cuts every replica branch twice over (gate at VSS and source open, so the off leakage is that of a
+* stack, review R14), with no switch in the main's paths, so the main's currents do not move with REP_EN.
 *
-*   I1pin = (code + 1) * Iu1, Iu1 = Iref / 4 = 2.5 uA     (2.5 uA at code 0 ... 40 uA at code 15; the
-*           outputs at VDD - 0.5 V against the diode at 0.4 V add about 7 % at tt, as DIBL at L = 2u)
-*   I2pin = I1pin / 2                                      (half-width units, 1.25 uA)
-*   VBCM  = VGS of a diode copy of the NMOS device that the ringamp's VCMFB drives, at the density it
-*           carries at the CMFB's balance, fed through a PMOS mirror from a half-unit copy of the DAC, so
-*           VBCM tracks the code (review R8).
-*   Replica outputs (R): the same DAC at the same sizes, the replica biased as the main (a first cut
-*   scaled them by 0.7 as the second review's case 2 proposed; that shrank the replica's dead zone with its
-*   current and made its flag non-monotonic in the code: design notes). A second series source switch
-*   on REP_EN in every branch, so REP_EN low cuts IB1R, IB2R and the VBCM_R branch (review R14). Two
-*   series switches of twice the width keep the main's source drop.
+*   I1pin = (code + 1) * Iu1, Iu1 = Iref / 4 = 2.5 uA      (2.5 ... 40 uA)
+*   I2pin = I1pin / 2
+*   VBCM  = VGS of a diode copy of the ringamp's CM steering device at the density it carries at the
+*           CMFB's balance, fed through a PMOS mirror from the half-unit copy, so it tracks the code (R8)
+*   Replica: I1R = FR * I1pin, I2R = I1R / 2, VBCM_R from a copy at FR * I1pin / 2 into a steering copy
+*           of the main's size (the replica ringamp's steering device at FR of the main's current)
+* Headroom (review R21): units are 4u/2u (W/L = 2, four times the first cut's 1u/2u), moderate
+* inversion at 2.5 uA: Vdsat ~0.16 V at tt, ~0.2 V at 125 C (the first cut's needed ~0.3 V). That is
+* still above the ~0.155 V that the ringamp's PMOS diode (2u/0.5u at 40 uA) leaves the IB1 pin at
+* ss_hot, code 15: no DAC output saturates there (weak inversion alone needs ~4 UT = 0.14 V at 125 C);
+* the ringamp's diode must leave >= 0.25 V (report to the lead). L = 2u for the output resistance: at
+* L = 1u the current moved 23 % between 0.25 and 0.7 V at the pin (dev run), at 2u a few %.
+* Fingers of 0.5u everywhere (one narrow-width VT in every ratio).
 *
 * Ports:
 *   CODE3..CODE0 in   code bits, logic levels at VDD (CODE3 the MSB)
 *   REP_EN       in   logic high: replica outputs on; low: every replica branch off
-*   IREF         in   Iref sourced INTO this pin by cgm_bias (NMOS diode, about 0.40 V at tt)
-*   IB1M, IB1R   out  SINK I1pin from the ringamp's PMOS diode at its IB1 pin
-*   IB2M, IB2R   out  SINK I2pin = I1pin/2 from the ringamp's IB2 pin
+*   IREF         in   Iref sourced INTO this pin by cgm_bias (NMOS diode, ~0.35 V at tt)
+*   IB1M, IB1R   out  SINK I1pin (FR * I1pin) from the ringamp's PMOS diode at its IB1 pin
+*   IB2M, IB2R   out  SINK I1pin/2 (FR * I1pin/2) from the ringamp's IB2 pin
 *   VBCM_M       out  CMFB reference voltage of the main ringamp (VGS of its CM steering copy)
-*   VBCM_R       out  the same for the replica; pulled to VSS when REP_EN is low
-*   VDD, VSS          supply (VDD feeds only the VBCM mirrors)
-* Current from VDD: I1pin/2 + I1pin/4 main (30 uA at code 15), as much again for the replica.
+*   VBCM_R       out  the same for the replica; falls to ~VSS when REP_EN is low (no current)
+*   VDD, VSS          supply (VDD feeds the VBCM mirrors and the REP_EN inverter)
+* Current from VDD: I1pin/2 + I1pin/4 main (30 uA at code 15), FR times that for the replica.
 
 .subckt idac4 CODE3 CODE2 CODE1 CODE0 REP_EN IREF IB1M IB2M VBCM_M IB1R IB2R VBCM_R VDD VSS
 
-* ---- input diode ----
-XND IREF IREF SD VSS sg13_lv_nmos w=4u l=2u ng=8
-*    4 units of 1u/2u (8 fingers of 0.5u, the one finger width of every mirror here, so the narrow-width
-*    shift of VT cancels in every ratio): 2.5 uA a unit at Iref = 10 uA; L = 2u for matching and rout
-XSD SD VDD VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
-*    always-on copy of the output switches (1u/0.13u a unit), so the source drop cancels in the ratio
+* ---- input diode ----------------------------------------------------------------------------------
+XND  IREF IREF SD VSS sg13_lv_nmos w=16u l=2u ng=32
+* 4 units of 4u/2u: 2.5 uA a unit at Iref = 10 uA
+XSD  SD VDD VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+* always-on copy of the output switches (1u per 2.5 uA), so the source drop cancels in the ratio
 
-* ---- IB1M: 1 + code units of 2.5 uA ----
-XN1U IB1M IREF S1U VSS sg13_lv_nmos w=1u l=2u ng=2
-*    always-on unit (2 fingers of 0.5u): the code-0 current Iu1
-XS1U S1U VDD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-*    always-on switch, one unit wide
-XN1B0 IB1M IREF S1B0 VSS sg13_lv_nmos w=1u l=2u ng=2
-*    bit 0: 1 unit
-XS1B0 S1B0 CODE0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-*    bit 0 switch, 1 unit wide
-XN1B1 IB1M IREF S1B1 VSS sg13_lv_nmos w=2u l=2u ng=4
-*    bit 1: 2 units
-XS1B1 S1B1 CODE1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-*    bit 1 switch, 2 units wide
-XN1B2 IB1M IREF S1B2 VSS sg13_lv_nmos w=4u l=2u ng=8
-*    bit 2: 4 units
-XS1B2 S1B2 CODE2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
-*    bit 2 switch, 4 units wide
-XN1B3 IB1M IREF S1B3 VSS sg13_lv_nmos w=8u l=2u ng=16
-*    bit 3: 8 units
-XS1B3 S1B3 CODE3 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
-*    bit 3 switch, 8 units wide
+* ---- main group switches (one per group, shared by IB1M, IB2M and the VBCM copy: 2 Iu1 a unit) ------
+XSMU SMU VDD  VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+* always-on group: 5 uA, 2u
+XSM0 SM0 CODE0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+* bit 0: 5 uA, 2u
+XSM1 SM1 CODE1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+* bit 1: 10 uA, 4u
+XSM2 SM2 CODE2 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
+* bit 2: 20 uA, 8u
+XSM3 SM3 CODE3 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8
+* bit 3: 40 uA, 16u
 
-* ---- IB2M: 1 + code half units of 1.25 uA ----
-XN2U IB2M IREF S2U VSS sg13_lv_nmos w=0.5u l=2u ng=1
-*    half-width unit: Iu1/2
-XS2U S2U VDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-*    always-on switch, half a unit wide (same drop as the 1u switch at half the current)
-XN2B0 IB2M IREF S2B0 VSS sg13_lv_nmos w=0.5u l=2u ng=1
-*    bit 0: 1 half unit
-XS2B0 S2B0 CODE0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-*    bit 0 switch
-XN2B1 IB2M IREF S2B1 VSS sg13_lv_nmos w=1u l=2u ng=2
-*    bit 1: 2 half units
-XS2B1 S2B1 CODE1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-*    bit 1 switch
-XN2B2 IB2M IREF S2B2 VSS sg13_lv_nmos w=2u l=2u ng=4
-*    bit 2: 4 half units
-XS2B2 S2B2 CODE2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-*    bit 2 switch
-XN2B3 IB2M IREF S2B3 VSS sg13_lv_nmos w=4u l=2u ng=8
-*    bit 3: 8 half units
-XS2B3 S2B3 CODE3 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
-*    bit 3 switch
+* ---- IB1M: (1 + code) units -------------------------------------------------------------------------
+XN1U IB1M IREF SMU VSS sg13_lv_nmos w=4u l=2u ng=8
+* always-on unit: Iu1
+XN10 IB1M IREF SM0 VSS sg13_lv_nmos w=4u l=2u ng=8
+* bit 0: 1 unit
+XN11 IB1M IREF SM1 VSS sg13_lv_nmos w=8u l=2u ng=16
+* bit 1: 2 units
+XN12 IB1M IREF SM2 VSS sg13_lv_nmos w=16u l=2u ng=32
+* bit 2: 4 units
+XN13 IB1M IREF SM3 VSS sg13_lv_nmos w=32u l=2u ng=64
+* bit 3: 8 units
 
-* ---- VBCM_M: half-unit DAC copy -> PMOS mirror 2:1 -> tail copy diode ----
-XNCU PCM IREF SCU VSS sg13_lv_nmos w=0.5u l=2u ng=1
-*    always-on half unit: the copy carries I1pin/2
-XSCU SCU VDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-*    always-on switch
-XNCB0 PCM IREF SCB0 VSS sg13_lv_nmos w=0.5u l=2u ng=1
-*    bit 0: 1 half unit
-XSCB0 SCB0 CODE0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-*    bit 0 switch
-XNCB1 PCM IREF SCB1 VSS sg13_lv_nmos w=1u l=2u ng=2
-*    bit 1: 2 half units
-XSCB1 SCB1 CODE1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-*    bit 1 switch
-XNCB2 PCM IREF SCB2 VSS sg13_lv_nmos w=2u l=2u ng=4
-*    bit 2: 4 half units
-XSCB2 SCB2 CODE2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-*    bit 2 switch
-XNCB3 PCM IREF SCB3 VSS sg13_lv_nmos w=4u l=2u ng=8
-*    bit 3: 8 half units
-XSCB3 SCB3 CODE3 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
-*    bit 3 switch
+* ---- IB2M: (1 + code) half units --------------------------------------------------------------------
+XN2U IB2M IREF SMU VSS sg13_lv_nmos w=2u l=2u ng=4
+* half-width unit: Iu1/2
+XN20 IB2M IREF SM0 VSS sg13_lv_nmos w=2u l=2u ng=4
+* bit 0: 1 half unit
+XN21 IB2M IREF SM1 VSS sg13_lv_nmos w=4u l=2u ng=8
+* bit 1: 2 half units
+XN22 IB2M IREF SM2 VSS sg13_lv_nmos w=8u l=2u ng=16
+* bit 2: 4 half units
+XN23 IB2M IREF SM3 VSS sg13_lv_nmos w=16u l=2u ng=32
+* bit 3: 8 half units
+
+* ---- VBCM_M: half-unit DAC copy -> PMOS mirror 2:1 -> tail copy diode --------------------------------
+XNCU PCM IREF SMU VSS sg13_lv_nmos w=2u l=2u ng=4
+* always-on half unit: the copy carries I1pin/2
+XNC0 PCM IREF SM0 VSS sg13_lv_nmos w=2u l=2u ng=4
+* bit 0
+XNC1 PCM IREF SM1 VSS sg13_lv_nmos w=4u l=2u ng=8
+* bit 1
+XNC2 PCM IREF SM2 VSS sg13_lv_nmos w=8u l=2u ng=16
+* bit 2
+XNC3 PCM IREF SM3 VSS sg13_lv_nmos w=16u l=2u ng=32
+* bit 3
 XPCD PCM PCM VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-*    PMOS diode at I1pin/2 (1.25 to 20 uA): VSG about 0.5 V at 20 uA leaves the DAC copy 0.5 V at 1.08 V
+* PMOS diode at I1pin/2 (1.25 to 20 uA): VSG ~0.5 V at 20 uA leaves the DAC copy ~0.5 V at 1.08 V
 XPCO VBCM_M PCM VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-*    half of the diode: sources I1pin/4 into the tail copy
+* half of the diode: sources I1pin/4 into the tail copy
 XNCM VBCM_M VBCM_M VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
-*    copy of the ringamp's CM steering device (1u/0.5u at I1pin/2 a side at balance) at half size and
-*    half current: VBCM is the VCMFB at which stage 1 carries its share, so the outputs sit at VCM
+* copy of the ringamp's CM steering device (1u/0.5u at I1pin/2 a side at balance) at half size and
+* half current: VBCM is the VCMFB at which stage 1 carries its share, so the outputs sit at VCM
 
-* ---- IB1R: replica of IB1M, mirrors , every branch through REP_EN ----
-XN1RU IB1R IREF T1RU VSS sg13_lv_nmos w=1u l=2u ng=2
-*    always-on unit, as the main's
-XE1RU T1RU REP_EN S1RU VSS sg13_lv_nmos w=2u l=0.13u ng=1
-*    REP_EN switch, twice the main switch (two in series keep the main's drop)
-XS1RU S1RU VDD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-*    always-on switch, twice the main's
-XN1RB0 IB1R IREF T1RB0 VSS sg13_lv_nmos w=1u l=2u ng=2
-*    bit 0: 1 unit 
-XE1RB0 T1RB0 REP_EN S1RB0 VSS sg13_lv_nmos w=2u l=0.13u ng=1
-*    REP_EN switch
-XS1RB0 S1RB0 CODE0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-*    bit 0 switch
-XN1RB1 IB1R IREF T1RB1 VSS sg13_lv_nmos w=2u l=2u ng=4
-*    bit 1: 2 units 
-XE1RB1 T1RB1 REP_EN S1RB1 VSS sg13_lv_nmos w=4u l=0.13u ng=1
-*    REP_EN switch
-XS1RB1 S1RB1 CODE1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
-*    bit 1 switch
-XN1RB2 IB1R IREF T1RB2 VSS sg13_lv_nmos w=4u l=2u ng=8
-*    bit 2: 4 units 
-XE1RB2 T1RB2 REP_EN S1RB2 VSS sg13_lv_nmos w=8u l=0.13u ng=2
-*    REP_EN switch
-XS1RB2 S1RB2 CODE2 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
-*    bit 2 switch
-XN1RB3 IB1R IREF T1RB3 VSS sg13_lv_nmos w=8u l=2u ng=16
-*    bit 3: 8 units 
-XE1RB3 T1RB3 REP_EN S1RB3 VSS sg13_lv_nmos w=16u l=0.13u ng=4
-*    REP_EN switch
-XS1RB3 S1RB3 CODE3 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
-*    bit 3 switch
+* ---- replica gate line: GR = IREF while REP_EN is high, VSS while low ---------------------------------
+XRI1 REB REP_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* REP_EN inverter (logic size)
+XRI2 REB REP_EN VDD VDD sg13_lv_pmos w=1u l=0.13u
+XRP  GR REP_EN IREF VSS sg13_lv_nmos w=2u l=0.13u
+* pass switch: no DC current, it only holds GR at the diode's gate (Vgs ~0.7 V at 1.08 V); turns off on
+* REP_EN's fall one inverter delay before the pull-down turns on, so GR never pulls IREF down
+XRK  GR REB VSS VSS sg13_lv_nmos w=1u l=0.13u
+* pull-down: every replica mirror off while REP_EN is low (review R14)
 
-* ---- IB2R: replica of IB2M ----
-XN2RU IB2R IREF T2RU VSS sg13_lv_nmos w=0.5u l=2u ng=1
-*    always-on half unit 
-XE2RU T2RU REP_EN S2RU VSS sg13_lv_nmos w=1u l=0.13u ng=1
-*    REP_EN switch
-XS2RU S2RU VDD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-*    always-on switch
-XN2RB0 IB2R IREF T2RB0 VSS sg13_lv_nmos w=0.5u l=2u ng=1
-*    bit 0: 1 half unit 
-XE2RB0 T2RB0 REP_EN S2RB0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-*    REP_EN switch
-XS2RB0 S2RB0 CODE0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-*    bit 0 switch
-XN2RB1 IB2R IREF T2RB1 VSS sg13_lv_nmos w=1u l=2u ng=2
-*    bit 1: 2 half units 
-XE2RB1 T2RB1 REP_EN S2RB1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
-*    REP_EN switch
-XS2RB1 S2RB1 CODE1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-*    bit 1 switch
-XN2RB2 IB2R IREF T2RB2 VSS sg13_lv_nmos w=2u l=2u ng=4
-*    bit 2: 4 half units 
-XE2RB2 T2RB2 REP_EN S2RB2 VSS sg13_lv_nmos w=4u l=0.13u ng=1
-*    REP_EN switch
-XS2RB2 S2RB2 CODE2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
-*    bit 2 switch
-XN2RB3 IB2R IREF T2RB3 VSS sg13_lv_nmos w=4u l=2u ng=8
-*    bit 3: 8 half units 
-XE2RB3 T2RB3 REP_EN S2RB3 VSS sg13_lv_nmos w=8u l=0.13u ng=2
-*    REP_EN switch
-XS2RB3 S2RB3 CODE3 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
-*    bit 3 switch
+* ---- replica group switches: half the main's width at half the current (same drop) -----------------
+XSRU SRU VDD  SRE VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* always-on group: 2.5 uA, 1u
+XSR0 SR0 CODE0 SRE VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* bit 0
+XSR1 SR1 CODE1 SRE VSS sg13_lv_nmos w=2u l=0.13u ng=1
+* bit 1
+XSR2 SR2 CODE2 SRE VSS sg13_lv_nmos w=4u l=0.13u ng=2
+* bit 2
+XSR3 SR3 CODE3 SRE VSS sg13_lv_nmos w=8u l=0.13u ng=4
+* bit 3
+XSRE SRE REP_EN VSS VSS sg13_lv_nmos w=32u l=0.13u ng=16
+* common REP_EN switch: <= 40 uA at code 15 (all replica branches) drops < 1 mV, ~1 % of the replica's
+* current at the top code and less below
 
-* ---- VBCM_R: replica of the VBCM branch (DAC copy , same PMOS mirror and tail copy) ----
-XNCRU PCR IREF TCRU VSS sg13_lv_nmos w=0.5u l=2u ng=1
-*    always-on half unit 
-XECRU TCRU REP_EN SCRU VSS sg13_lv_nmos w=1u l=0.13u ng=1
-*    REP_EN switch
-XSCRU SCRU VDD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-*    always-on switch
-XNCRB0 PCR IREF TCRB0 VSS sg13_lv_nmos w=0.5u l=2u ng=1
-*    bit 0: 1 half unit 
-XECRB0 TCRB0 REP_EN SCRB0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-*    REP_EN switch
-XSCRB0 SCRB0 CODE0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-*    bit 0 switch
-XNCRB1 PCR IREF TCRB1 VSS sg13_lv_nmos w=1u l=2u ng=2
-*    bit 1: 2 half units 
-XECRB1 TCRB1 REP_EN SCRB1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
-*    REP_EN switch
-XSCRB1 SCRB1 CODE1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-*    bit 1 switch
-XNCRB2 PCR IREF TCRB2 VSS sg13_lv_nmos w=2u l=2u ng=4
-*    bit 2: 4 half units 
-XECRB2 TCRB2 REP_EN SCRB2 VSS sg13_lv_nmos w=4u l=0.13u ng=1
-*    REP_EN switch
-XSCRB2 SCRB2 CODE2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
-*    bit 2 switch
-XNCRB3 PCR IREF TCRB3 VSS sg13_lv_nmos w=4u l=2u ng=8
-*    bit 3: 8 half units 
-XECRB3 TCRB3 REP_EN SCRB3 VSS sg13_lv_nmos w=8u l=0.13u ng=2
-*    REP_EN switch
-XSCRB3 SCRB3 CODE3 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
-*    bit 3 switch
-XPCRD PCR PCR VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-*    PMOS diode, as the main's
-XPCRO VBCM_R PCR VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-*    half of the diode, as the main's
-XNCMR VBCM_R VBCM_R VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
-*    steering-device copy, as the main's
+* ---- IB1R: FR = 1/2 of IB1M (half-width units, 4 fingers of 0.5u) ------------------------------------
+XR1U IB1R GR SRU VSS sg13_lv_nmos w=2u l=2u ng=4
+* always-on: Iu1/2
+XR10 IB1R GR SR0 VSS sg13_lv_nmos w=2u l=2u ng=4
+* bit 0
+XR11 IB1R GR SR1 VSS sg13_lv_nmos w=4u l=2u ng=8
+* bit 1
+XR12 IB1R GR SR2 VSS sg13_lv_nmos w=8u l=2u ng=16
+* bit 2
+XR13 IB1R GR SR3 VSS sg13_lv_nmos w=16u l=2u ng=32
+* bit 3
+
+* ---- IB2R: half of IB1R ------------------------------------------------------------------------------
+XR2U IB2R GR SRU VSS sg13_lv_nmos w=1u l=2u ng=2
+* always-on: Iu1/4
+XR20 IB2R GR SR0 VSS sg13_lv_nmos w=1u l=2u ng=2
+* bit 0
+XR21 IB2R GR SR1 VSS sg13_lv_nmos w=2u l=2u ng=4
+* bit 1
+XR22 IB2R GR SR2 VSS sg13_lv_nmos w=4u l=2u ng=8
+* bit 2
+XR23 IB2R GR SR3 VSS sg13_lv_nmos w=8u l=2u ng=16
+* bit 3
+
+* ---- VBCM_R: copy at FR * I1pin / 2, same mirror, steering copy at FR of the main's width --------------
+XRCU PCR GR SRU VSS sg13_lv_nmos w=1u l=2u ng=2
+* always-on
+XRC0 PCR GR SR0 VSS sg13_lv_nmos w=1u l=2u ng=2
+* bit 0
+XRC1 PCR GR SR1 VSS sg13_lv_nmos w=2u l=2u ng=4
+* bit 1
+XRC2 PCR GR SR2 VSS sg13_lv_nmos w=4u l=2u ng=8
+* bit 2
+XRC3 PCR GR SR3 VSS sg13_lv_nmos w=8u l=2u ng=16
+* bit 3
+XPRD PCR PCR VDD VDD sg13_lv_pmos w=4u l=1u ng=2
+* PMOS diode, as the main's (at half its current)
+XPRO VBCM_R PCR VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+* half of the diode: FR * I1pin / 4 into the steering copy
+XNCR VBCM_R VBCM_R VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+* steering copy, the main's size at FR of its current: the VGS of the replica ringamp's steering device
+* at the replica's balance current
 
 .ends idac4

@@ -1,42 +1,65 @@
-* strongarm_det: four-input StrongARM for the replica's settling detector (offset sigma <= 4 mV, review R7),
-* with an SR latch that HOLDS the decision from the strobe until the next decision (second review,
-* case 1: the logic reads SETTLED at the next CLK edge, after the strobe has fallen).
-* Decision: Q = 1 when (V(INP) - V(INN)) - (V(REFP) - V(REFN)) > 0, else QB = 1; QB = NOT Q.
-* CLK (= DSTB) low: precharge, latch holds; CLK high: evaluate, the latch takes the new decision.
-* At the detector's window edges (0.48 and 0.60 V diff about 0.6 V) the gates at 0.30-0.36 V are near off, so
-* only two of the four input devices carry gm and set the offset: sigma_in ~ 2*sqrt(2)*sigma_Vt.
-.subckt strongarm_det INP INN REFP REFN CLK Q QB VDD VSS
-* tail switch: 4 um for the larger input devices' drain capacitance
-XMT  TAIL CLK VSS  VSS sg13_lv_nmos w=4u l=0.13u ng=1
-* input and reference pairs: W*L = 8 um^2, sigma_Vt = 3.9/sqrt(8) = 1.4 mV, ~3.9 mV at the window edges;
-* W/L = 8 keeps gm/C at the strobe; CLK low leaves them source-floating, so the replica sees mostly overlap C
-XM1  XA INP  TAIL VSS sg13_lv_nmos w=8u l=1u ng=1
-XM4  XA REFN TAIL VSS sg13_lv_nmos w=8u l=1u ng=1
-XM2  XB INN  TAIL VSS sg13_lv_nmos w=8u l=1u ng=1
-XM3  XB REFP TAIL VSS sg13_lv_nmos w=8u l=1u ng=1
-* cross-coupled latch: L = 0.3 um for matching (sigma_Vt ~3.6 mV N, 2 mV P, divided by the input stage's gain)
-XM5  OA OB XA VSS sg13_lv_nmos w=3u l=0.3u ng=1
-XM6  OB OA XB VSS sg13_lv_nmos w=3u l=0.3u ng=1
-XM7  OA OB VDD VDD sg13_lv_pmos w=3u l=0.3u ng=1
-XM8  OB OA VDD VDD sg13_lv_pmos w=3u l=0.3u ng=1
-* precharge switches: 2 um resets the ~40 fF drain nodes in < 0.3 ns (DSTB is low for ~15 ns)
-XM9  OA CLK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XM10 OB CLK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XM11 XA CLK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XM12 XB CLK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-* output inverters on the precharged nodes: both sides see the same load in every cycle (a NAND latch hung on
-* OA/OB loads them by its held state and gave ~19 mV of hysteresis); S = 1 when side A wins
-XM13 S  OA VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XM14 S  OA VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XM15 R  OB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XM16 R  OB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-* NOR SR latch (S = R = 0 in precharge: hold): Q = NOR(R, QB), QB = NOR(S, Q); series PMOS 2 um for the rise
-XM17 Q   R   VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XM18 Q   QB  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XM19 PQ  R   VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XM20 Q   QB  PQ  VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XM21 QB  S   VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XM22 QB  Q   VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XM23 PQB S   VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XM24 QB  Q   PQB VDD sg13_lv_pmos w=2u l=0.13u ng=1
+* strongarm_det: the settling detector's clocked comparator (double-tail, PMOS input), with an SR latch
+*
+* Reads the detector front end's two nodes, reset at VREFN (0.3 V, a fixed common mode), so PMOS inputs
+* (2.2 mV.um of threshold mismatch in this kit against the NMOS's 3.9) sit well inside their range at
+* 1.08 V. Decision: Q = 1 when V(INP) > V(INN), QB = NOT Q.
+* Two tails (Schinkel's double-tail form, mirrored for PMOS inputs): in evaluation (CK high, CKB low)
+* the input pair charges DA/DB from VSS at rates set by the inputs; DA/DB release the latch's outputs
+* OA/OB, precharged high by PMOS devices, and the latch (its own NMOS tail) pulls the side released
+* first low. The input stage integrates to ~0.7 V before the latch acts, a gain of ~(gm/I) x 0.35 ~ 5-8
+* at the input pair's moderate inversion, so the latch's offset is divided by that. A single StrongARM
+* charged its input-pair drains to the rail within 0.2 ns and gave the latch too little gain to
+* resolve in the 0.55 ns strobe (dev run, design notes).
+* CK/CKB come from det_logic (one clock for both comparators, so their decisions are simultaneous).
+* Offset budget (review R7, <= 4 mV at the window edge through the front end's gain of ~0.44): input
+* pair sigma_Vt = 2.2/sqrt(4.8) = 1.0 mV each, 1.42 mV the pair; the latch's ~5 mV / ~6 gain ~ 0.8 mV;
+* ~1.6 mV at the input, ~3.7 mV at the edge.
+
+.subckt strongarm_det INP INN CK CKB Q QB VDD VSS
+
+* ---- first stage: PMOS input pair, integrating on DA/DB --------------------------------------------
+XMT  TAIL CKB VDD  VDD sg13_lv_pmos w=4u l=0.13u ng=2
+* tail switch: ~100 uA into the pair at tt; DA/DB (~20 fF) reach the latch's trip in ~0.2 ns
+XM1  DA INP  TAIL VDD sg13_lv_pmos w=12u l=0.4u ng=6
+* input device, A side: W*L = 4.8 um^2 for the offset budget; W/L = 30 keeps it near weak inversion at
+* ~50 uA (high gm/I, the integrator's gain); ~35 fF of gate against the front end's 150 fF caps
+XM2  DB INN  TAIL VDD sg13_lv_pmos w=12u l=0.4u ng=6
+* input device, B side, matched to XM1 (its own instance: independent mismatch)
+XM3  DA CKB VSS VSS sg13_lv_nmos w=1u l=0.13u
+* DA/DB reset to VSS while CKB is high (no memory of the last decision)
+XM4  DB CKB VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* ---- second stage: latch released by DA/DB -----------------------------------------------------------
+XM5  OA DA VDD VDD sg13_lv_pmos w=1u l=0.13u
+* hold OA high while DA is low (precharge); as DA rises it releases OA. DA rises faster when INP is
+* lower (more current in XM1), so OA falls and OB wins when INP < INN
+XM6  OB DB VDD VDD sg13_lv_pmos w=1u l=0.13u
+XM7  OA OB VDD VDD sg13_lv_pmos w=2u l=0.13u
+* cross-coupled inverters, 2u each: the latch's own gate load dominates OA/OB, so its regeneration
+* (tau ~ 40 ps at tt, ~0.1 ns at ss -40 C, where it starts near both thresholds) is set by the devices
+XM8  OB OA VDD VDD sg13_lv_pmos w=2u l=0.13u
+XM9  OA OB LT VSS sg13_lv_nmos w=2u l=0.13u
+XM10 OB OA LT VSS sg13_lv_nmos w=2u l=0.13u
+XM11 LT CK VSS VSS sg13_lv_nmos w=4u l=0.13u
+* latch tail: on in evaluation only, so the precharged latch draws no static current
+
+* ---- output: inverters on both sides (equal load every cycle), then a NOR SR latch -----------------
+XM12 S  OB VSS VSS sg13_lv_nmos w=1u l=0.13u
+* S = NOT OB: high when OB falls (INP > INN: set). Low-threshold inverter (strong NMOS, weak long PMOS,
+* trip ~0.3 V): both latch outputs fall together by up to ~half the supply before the latch separates
+* them, and a mid-supply trip let S and R rise together and the SR latch take the wrong side (high edge
+* 20 mV off in a dev run)
+XM13 S  OB VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+XM14 R  OA VSS VSS sg13_lv_nmos w=1u l=0.13u
+* R = NOT OA: high when OA falls (reset); as XM12/XM13
+XM15 R  OA VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+* NOR SR latch (S = R = 0 in precharge: hold): Q = NOR(R, QB), QB = NOR(S, Q); series PMOS 2u
+XM16 Q   R   VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XM17 Q   QB  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XM18 PQ  R   VDD VDD sg13_lv_pmos w=2u l=0.13u
+XM19 Q   QB  PQ  VDD sg13_lv_pmos w=2u l=0.13u
+XM20 QB  S   VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XM21 QB  Q   VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XM22 PQB S   VDD VDD sg13_lv_pmos w=2u l=0.13u
+XM23 QB  Q   PQB VDD sg13_lv_pmos w=2u l=0.13u
 .ends strongarm_det
