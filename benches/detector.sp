@@ -11,11 +11,12 @@
 * dcm = -50, 0, +50 mV on three detector instances (review R18: +-50 mV of output common mode).
 * Phases (T = 1/fs; the stage's, gated in the replica): PH1E high 0 .. T/2-0.4 ns, PH2 T/2 .. T-0.25 ns,
 * DSTB2 3T/4-0.65 ns .. 3T/4+0.35 ns, DSTB 3T/4+0.65 ns .. T-0.25 ns (50 ps edges), REP_EN high.
-* Vd steps once a cycle: cycles 0..22 from 469.25 mV up in 1 mV steps (low edge, 0.48 V), cycles 23..45
-* from 589.25 mV (high edge, 0.60 V): +-11 mV about each edge (an edge outside voids the run). SETTLED
-* rises once in the first window and falls once in the second. Each edge is the mean of the actual
-* V(VOP,VON) at the first decision (DSTB2's rise) in the two cycles about SETTLED's change: the drive's
-* own recovery from the front end's reference step leaves VOP a few mV from its source at the decision.
+* Vd steps once a cycle: cycles 0..20 from 462.25 mV up in 2 mV steps (low edge, 0.48 V), cycles 21..41
+* from 582.25 mV (high edge, 0.60 V). SETTLED rises once in the first window and falls once in the
+* second (an edge outside its window voids the run). Each edge is the mean of the actual V(VOP,VON) at
+* the first decision (DSTB2's rise) in the two cycles about SETTLED's change (+-1 mV): the drive's own
+* recovery from the front end's reference step (its plates swing 0.6 V at PH2's rise) leaves V(VOP,VON)
+* ~10 mV below its source at the decision, as the replica's own loop would still be settling it.
 * Printed: det_lo_err_mv, det_hi_err_mv (worst over the three CM values, against 480 and 600 mV),
 * det_lo_mv_cm<i>, det_hi_mv_cm<i> (i = 0, 1, 2 for dcm = -50, 0, +50 mV), kick_mv (worst excursion of
 * VOP during a decision from its value at the strobe, dcm = 0), kick_diff_mv (the same, differential),
@@ -25,7 +26,7 @@
 .include cells/detector.spice
 
 .param tper={1/fs}
-.param nw=23
+.param nw=21
 
 VDD  vdd  0 {vdd}
 VRP  vrefp 0 {vrefp}
@@ -45,7 +46,7 @@ RS    sr    s 1k
 CS    s     0 0.2p
 * Vd of cycle n (n counted from 0.3 ns into the cycle)
 BNC   nc 0 V = floor((time-0.3n)/{tper})
-BVD   vd 0 V = (v(nc) < {nw-0.5}) ? 0.46925 + 1m*v(nc) : 0.58925 + 1m*(v(nc)-{nw})
+BVD   vd 0 V = (v(nc) < {nw-0.5}) ? 0.46225 + 2m*v(nc) : 0.58225 + 2m*(v(nc)-{nw})
 
 * three drives: dcm = -50, 0, +50 mV
 BP0 sp0 0 V = {vcm} + v(s)*(-0.05 + 0.5*v(vd))
@@ -68,9 +69,9 @@ RP2 sp2 op2 2.4k
 CN2 sn2 on2 350f
 RN2 sn2 on2 2.4k
 
-X0 op0 on0 vrefp vrefn vcm ph1e ph2 dstb dstb2 rep_en set0 vdd 0 detector
-X1 op1 on1 vrefp vrefn vcm ph1e ph2 dstb dstb2 rep_en set1 vdd 0 detector
-X2 op2 on2 vrefp vrefn vcm ph1e ph2 dstb dstb2 rep_en set2 vdd 0 detector
+X0 op0 on0 vrefp vrefn ph1e ph2 dstb dstb2 rep_en set0 vdd 0 detector
+X1 op1 on1 vrefp vrefn ph1e ph2 dstb dstb2 rep_en set1 vdd 0 detector
+X2 op2 on2 vrefp vrefn ph1e ph2 dstb dstb2 rep_en set2 vdd 0 detector
 CL0 set0 0 10f
 CL1 set1 0 10f
 CL2 set2 0 10f
@@ -81,7 +82,7 @@ save v(set0) v(set1) v(set2) v(op0) v(on0) v(op1) v(on1) v(op2) v(on2) v(x1.xlp)
 run
 let tp = v(pt)[0]
 let vh = v(pvdd)[0]/2
-let nw = 23
+let nw = 21
 let ta0 = tp
 let ta1 = nw*tp
 let tb0 = nw*tp + 0.5*tp
