@@ -5,7 +5,9 @@
 * CMFB settles, review R17), then NB cycles a code; figures from the last cycle of each block.
 * Phases (T = 1/fs): PH1 0 .. T/2-0.25 ns, PH1E 0 .. T/2-0.40 ns, PH2 T/2 .. T-0.25 ns,
 * DSTB2 3T/4-TQ/2 .. 3T/4+TQ/2-0.3 ns, DSTB 3T/4+TQ/2 .. T-0.25 ns (TQ: the strobe spacing, 1.3 ns).
-* VB3NR/VB3PR: cgm_bias's (vbsel = 0) or ideal sources at vbnr/vbpr (vbsel = 1), to try dead zones.
+* VB3NR/VB3PR: cgm_bias's (vbsel = 0), or by default (vbsel = 1) ideal sources that follow the main's
+* VB3N/VB3P with dvb less switch drive (VB3N - dvb, VB3P + dvb; dvb = 45 mV restores the replica's
+* dead zone at half the bank current), until cgm_bias makes those levels itself.
 * Printed per code k: rep_e1_mv<k>, rep_e2_mv<k> (V(ROUTP,ROUTN) - 0.54 V at the DSTB2 and DSTB rises),
 * flag<k> (SETTLED at 0.97 T of the block's last cycle), rep_cm_mv<k> (output CM at the DSTB rise),
 * rep_dz_mv<k> (the replica ringamp's stage-2 drains A - B at the end of PH2: its dead zone),
@@ -20,9 +22,8 @@
 .param nw=6
 .param nb=4
 .param tq=1.3n
-.param vbsel=0
-.param vbnr=0.96
-.param vbpr=0.20
+.param vbsel=1
+.param dvb=0.045
 
 VDD  vdd  0 {vdd}
 VRP  vrefp 0 {vrefp}
@@ -53,8 +54,8 @@ XDAC code3 code2 code1 code0 rep_en iref ib1m ib2m vbcm_m ib1r ib2r vbcm_r vdd 0
 XDM1 ib1m ib1m vdd vdd sg13_lv_pmos w=2u l=0.5u
 XDM2 ib2m ib2m vdd vdd sg13_lv_pmos w=2u l=0.5u
 * VB3NR/VB3PR: cgm_bias's or ideal
-VNR  vbnri 0 {vbnr}
-VPR  vbpri 0 {vbpr}
+BNR  vbnri 0 V = v(vb3n) - {dvb}
+BPR  vbpri 0 V = v(vb3p) + {dvb}
 RNA  vb3nrc vb3nr {1m + 1e12*vbsel}
 RNB  vbnri vb3nr {1e12*(1-vbsel) + 1m}
 RPA  vb3prc vb3pr {1m + 1e12*vbsel}
