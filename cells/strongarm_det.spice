@@ -11,9 +11,11 @@
 * charged its input-pair drains to the rail within 0.2 ns and gave the latch too little gain to
 * resolve in the 0.55 ns strobe (dev run, design notes).
 * CK/CKB come from det_logic (one clock for both comparators, so their decisions are simultaneous).
-* Offset budget (review R7, <= 4 mV at the window edge through the front end's gain of ~0.44): input
-* pair sigma_Vt = 2.2/sqrt(4.8) = 1.0 mV each, 1.42 mV the pair; the latch's ~5 mV / ~6 gain ~ 0.8 mV;
-* ~1.6 mV at the input, ~3.7 mV at the edge.
+* Offset budget (review R7, <= 4 mV at the window edge through the front end's gain of ~0.67): input
+* pair sigma_Vt = 2.2/sqrt(4.8) = 1.0 mV each, 1.42 mV the pair; the latch and release devices (minimum
+* L, 4-8 mV each) divided by the first stage's gain. OPEN: the first mismatch samples (detector bench,
+* tt) moved the edges by more than 10 mV, so that division is far smaller than assumed; longer latch and
+* release devices and a lower-overdrive input pair are the next step (report).
 
 .subckt strongarm_det INP INN CK CKB Q QB VDD VSS
 
