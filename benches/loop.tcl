@@ -30,9 +30,10 @@ set params ".param tper={1/fs}\n.param t0=$t0\n.param nrst=$nrst\n.param nwait=$
 
 # Floating nodes of the main path in PH2 (capacitors and open switches only), each held in the DC
 # point at its transient offset from a reference node: {node reference}
-set floating {{xmp.xra.gnp xmp.sump} {xmp.xra.gnn xmp.sumn}}
+set floating {{xmp.xra.gnp xmp.sump} {xmp.xra.gnn xmp.sumn} {xmp.xra.g2p xmp.xra.o1p} {xmp.xra.g2n xmp.xra.o1n}
+    {xmp.xra.gpp xmp.xra.xp} {xmp.xra.gnp3 xmp.xra.xp} {xmp.xra.gpn xmp.xra.xn} {xmp.xra.gnn3 xmp.xra.xn}}
 # Nodes compared between the DC point and the transient (R9)
-set compared {outp outn xmp.vcmfb xmp.xra.o1p xmp.xra.o1n}
+set compared {outp outn xmp.vcmfb xmp.xra.o1p xmp.xra.o1n xmp.xra.xp xmp.xra.xn}
 
 # ---- 1. the calibrated code ------------------------------------------------------------------------
 set r [bench_search $dir loop_search]
@@ -91,6 +92,9 @@ append ac [bench_includes {subadc} 0] $probe $common $codes "VPH1 ph1 0 0\nVPH1E
 * 10 MOhm across each Cf (summing node to Cf's bottom plate, which PH2 ties to the output)
 RFP  xmp.sump xmp.xmd.bfp 10meg
 RFN  xmp.sumn xmp.xmd.bfn 10meg
+* the flip switches' boosted gates, which a DC point cannot charge: the booster's level over the output
+VGFP xmp.xmd.gfp outp DC {0.88*vdd}
+VGFN xmp.xmd.gfn outn DC {0.88*vdd}
 "
 set i 0
 foreach p $floating {

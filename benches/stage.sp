@@ -47,6 +47,7 @@ BPH1  ph1  0 V = v(ph1r)*(1-v(hld))
 BPH1E ph1e 0 V = v(ph1er)*(1-v(hld))
 BPH2  ph2  0 V = max(v(ph2r), {vdd}*v(hld))
 BDST  dstb 0 V = v(dstbr)*(1-v(hld))
+BDST2 dstb2 0 V = v(dstb2r)*(1-v(hld))
 
 * ---- input, differential, by k ---------------------------------------------------------------------
 BVD   vd 0 V = (v(kc) < 1.5) ? 0 : (v(kc) < 12.5) ? {vstep}*(v(kc) - 7) : (v(kc) < 13.5) ? {-vfs} : {vfs}
@@ -57,14 +58,14 @@ BIP   vinp 0 V = {vcm} + 0.5*v(vds)
 BIN   vinn 0 V = {vcm} - 0.5*v(vds)
 
 * ---- the stage and its load: the next stage's sampling capacitors, 200 fF a side of cap_cmim -------
-XST   vinp vinn outp outn vrefp vrefn vcm ph1 ph1e ph2 dstb code3 code2 code1 code0 rep_en settled
+XST   vinp vinn outp outn vrefp vrefn vcm ph1 ph1e ph2 dstb dstb2 code3 code2 code1 code0 rep_en settled
 + dp dn dv vdd 0 stage
 XLDP  outp 0 cap_cmim w=11.55u l=11.55u
 XLDN  outn 0 cap_cmim w=11.55u l=11.55u
 
 * ---- initial state: the bias at its operating point, outputs and CM feedback at rest (R13) ---------
 .ic v(xst.xbia.vbn)=0.42 v(xst.xbia.vbp)=0.68 v(xst.xmp.vcmfb)=0.44 v(xst.xrep.rvcmfb)=0.44
-+ v(outp)=0.6 v(outn)=0.6 v(xst.vb3n)=0.9 v(xst.vb3p)=0.26
++ v(outp)=0.6 v(outn)=0.6
 
 * 2 ns largest step: the held PH2 and the idle start are static
 .tran 0.5n {t0+(nrst+nwait+48+17+nhold)*tper} 0 2n uic

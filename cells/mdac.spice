@@ -147,67 +147,3 @@ XRNBP BSNB K2B VREFP VDD sg13_lv_pmos w=20u l=0.13u ng=10
 XRNBN BSNB K4 VREFN VSS sg13_lv_nmos w=12u l=0.13u ng=6
 * N side, Csb to VREFN for D = +1 or 0 (G & !DN)
 .ends mdac
-
-* mdac_rep: the replica's lean copy of mdac, D fixed at +1 (review R26)
-*
-* Same capacitors, phase buffers, bootstrapped input and flip switches and top-plate switches as mdac;
-* no decode and no D = 0 path: in PH2 Cs(P) goes to VREFP and Cs(N) to VREFN (the main's D = +1 drive:
-* its two half-plate switches in parallel), from PH2's rise (the replica's DV is always high).
-*
-.subckt mdac_rep VINP VINN SUMP SUMN OUTP OUTN VREFP VREFN PH1 PH1E PH2 VDD VSS
-
-* ---- capacitors: as mdac (Csa and Csb share one bottom plate here) ----------------------------------
-XCSPA SUMP BSP cap_cmim w=8.165u l=8.165u
-* Cs, P side: two 100 fF units, as the main's
-XCSPB SUMP BSP cap_cmim w=8.165u l=8.165u
-XCFPA SUMP BFP cap_cmim w=8.165u l=8.165u
-* Cf, P side: two units
-XCFPB SUMP BFP cap_cmim w=8.165u l=8.165u
-XCSNA SUMN BSN cap_cmim w=8.165u l=8.165u
-XCSNB SUMN BSN cap_cmim w=8.165u l=8.165u
-XCFNA SUMN BFN cap_cmim w=8.165u l=8.165u
-XCFNB SUMN BFN cap_cmim w=8.165u l=8.165u
-
-* ---- phase buffers: as mdac -------------------------------------------------------------------------
-XP1AN P1B PH1 VSS VSS sg13_lv_nmos w=1u l=0.13u
-XP1AP P1B PH1 VDD VDD sg13_lv_pmos w=2u l=0.13u
-XP1BN P1 P1B VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
-XP1BP P1 P1B VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
-XPEAN PEB PH1E VSS VSS sg13_lv_nmos w=1u l=0.13u
-XPEAP PEB PH1E VDD VDD sg13_lv_pmos w=2u l=0.13u
-XPEBN PE PEB VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
-XPEBP PE PEB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
-XP2AN P2B PH2 VSS VSS sg13_lv_nmos w=1u l=0.13u
-XP2AP P2B PH2 VDD VDD sg13_lv_pmos w=2u l=0.13u
-XP2BN P2 P2B VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
-* P2: clocks the flip boosters and drives the 24 um NMOS reference switch
-XP2BP P2 P2B VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
-XP2CN P2X P2 VSS VSS sg13_lv_nmos w=2u l=0.13u
-* P2X: the active-low gate of the 40 um PMOS reference switch
-XP2CP P2X P2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-
-* ---- sampling switches (PH1): bootstrapped, as mdac (Cs's two switches merged) ----------------------
-XBIP  VINP GIP P1 P1B VDD VSS bootsw
-XSIP  BSP GIP VINP VSS sg13_lv_nmos w=16u l=0.13u ng=8
-* Cs input switch: the main's two 8 um half-plate switches in one
-XFIP  BFP GIP VINP VSS sg13_lv_nmos w=8u l=0.13u ng=4
-XBIN  VINN GIN P1 P1B VDD VSS bootsw
-XSIN  BSN GIN VINN VSS sg13_lv_nmos w=16u l=0.13u ng=8
-XFIN  BFN GIN VINN VSS sg13_lv_nmos w=8u l=0.13u ng=4
-
-* ---- top-plate switches (PH1E): summing nodes to VREFN, as mdac -------------------------------------
-XTP   SUMP PE VREFN VSS sg13_lv_nmos w=12u l=0.13u ng=6
-XTN   SUMN PE VREFN VSS sg13_lv_nmos w=12u l=0.13u ng=6
-
-* ---- flip switches (PH2): as mdac --------------------------------------------------------------------
-XBFP  OUTP GFP P2 P2B VDD VSS bootsw
-XFOP  BFP GFP OUTP VSS sg13_lv_nmos w=8u l=0.13u ng=4
-XBFN  OUTN GFN P2 P2B VDD VSS bootsw
-XFON  BFN GFN OUTN VSS sg13_lv_nmos w=8u l=0.13u ng=4
-
-* ---- reference switches (PH2), D = +1 -----------------------------------------------------------------
-XRP   BSP P2X VREFP VDD sg13_lv_pmos w=40u l=0.13u ng=20
-* Cs(P) to VREFP: the main's two 20 um half-plate switches in one
-XRN   BSN P2 VREFN VSS sg13_lv_nmos w=24u l=0.13u ng=12
-* Cs(N) to VREFN: the main's two 12 um half-plate switches in one
-.ends mdac_rep
