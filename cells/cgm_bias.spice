@@ -11,7 +11,7 @@
 *   0.1 uA at tt), and its gm tracks the constant-Gm value. One V_GS from a rail each (review R20):
 *   VB3N = 0.28 V, VB3P = VDD - 0.34 V at tt; at 1.08 V, -40 C the PMOS source of the VB3N leg and the
 *   NMOS sink of the VB3P leg keep > 0.6 V of V_DS.
-* VB3NR/VB3PR: the same legs for the replica ringamp, its extra stage-3 current set by one knob (XMP5).
+* VB3NR/VB3PR: the same legs for the replica ringamp at 100/17 times the main's density (the knob).
 * At tt, 1.2 V, 27 C: 10 uA a core branch, IREF 10 uA, 10 uA in each main leg, 15 in each replica leg: ~80 uA
 * from the supply with the start-up leg's bleed (budget 100).
 *
@@ -22,7 +22,7 @@
 *   IREF  out  PMOS mirror output SOURCING Iref (10 uA at tt) into idac4's NMOS diode
 *   VB3N  out  reset level of the main ringamp's stage-3 NMOS gates (an NMOS diode from VSS)
 *   VB3P  out  reset level of the main ringamp's stage-3 PMOS gates (a PMOS diode from VDD)
-*   VB3NR, VB3PR  out  the same for the replica ringamp, at krep (XMP5) times the stage-3 current
+*   VB3NR, VB3PR  out  the same for the replica ringamp, at krep = 100/17 times the stage-3 current
 *   VDD, VSS   supply
 
 .subckt cgm_core IREF VB3N VB3P VB3NR VB3PR VBN VBP VDD VSS
@@ -51,18 +51,20 @@ XMP3R VB3P VB3P VDD VDD sg13_lv_pmos w=100u l=0.26u ng=100
 *    100 copies of the stage-3 PMOS (1u/0.26u)
 XMN4 VB3P VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 *    1:1 copy of MN1: drains Icgm from the PMOS leg; V_DS = VB3P > 0.6 V at every corner
-* ---- VB3NR/VB3PR: the replica's legs, krep times the main's stage-3 current -----------------------
-* REPLICA KNOB: XMP5 alone. Its width over MP2's (now 12u/8u: krep = 1.5) sets the replica NMOS leg's
-* current; XMN5, a copy of that leg's diodes with its gate on VB3NR, carries the same current out of
-* the PMOS leg, so both replica gate levels follow the one line. The replica helper tunes XMP5.
-XMP5 VB3NR VBP VDD VDD sg13_lv_pmos w=12u l=1u ng=6
-*    krep = 1.5 (6 of MP2's 2 um fingers against 4): the replica's stage 3 at 1.5 x I3
-XMN3RR VB3NR VB3NR VSS VSS sg13_lv_nmos w=50u l=0.26u ng=100
-*    100 copies of the stage-3 NMOS, as the main's leg
-XMN5 VB3PR VB3NR VSS VSS sg13_lv_nmos w=50u l=0.26u ng=100
-*    a copy of XMN3RR: carries XMP5's current out of the PMOS leg (V_DS = VB3PR > 0.6 V)
-XMP3RR VB3PR VB3PR VDD VDD sg13_lv_pmos w=100u l=0.26u ng=100
-*    100 copies of the stage-3 PMOS, as the main's leg
+* ---- VB3NR/VB3PR: the replica's legs, krep = 6 times the main's stage-3 current density ------------
+* REPLICA KNOB: the copy count of XMN3RR, XMN5 and XMP3RR (17 against the main's 100) at the main's leg
+* current: each replica stage-3 device sits at 100/17 = 5.9 times the main's density, so its stage 3 is
+* stronger near lock (cal bench per-code table: with the replica's I1/I2 at 1/4 of the main's, krep 3 to
+* 5 put the first flag at code 6, krep 6 at 10, at tt; design notes). Fewer copies, not more current:
+* the legs draw what the main's do.
+XMP5 VB3NR VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=4
+*    1:1 copy of MP2: Icgm into the replica's NMOS leg
+XMN3RR VB3NR VB3NR VSS VSS sg13_lv_nmos w=8.5u l=0.26u ng=17
+*    17 copies of the stage-3 NMOS (0.5u/0.26u, one finger each)
+XMN5 VB3PR VB3NR VSS VSS sg13_lv_nmos w=8.5u l=0.26u ng=17
+*    a copy of XMN3RR: carries the leg's current out of the PMOS leg (V_DS = VB3PR > 0.6 V)
+XMP3RR VB3PR VB3PR VDD VDD sg13_lv_pmos w=17u l=0.26u ng=17
+*    17 copies of the stage-3 PMOS (1u/0.26u)
 .ends cgm_core
 
 .subckt cgm_bias IREF VB3N VB3P VB3NR VB3PR VDD VSS

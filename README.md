@@ -4,94 +4,33 @@ The first stage of the 10-bit current-sense ADC of an automotive motor-control c
 devices): a fully differential 1.5-bit switched-capacitor MDAC of gain two, driven by a three-stage ring
 amplifier whose first two stages are biased by a 4-bit current DAC that a calibration search sets. A
 constant-Gm beta multiplier holds the third stage; the search steps the code up until a replica ringamp's
-settling detector (two StrongARM comparators) reports the replica within ±60 mV of its target at half the
-amplify phase. Target: residue settled to 1.2 mV at 50 MS/s from -40 to 125 C on 1.08 to 1.32 V, over
-corners and mismatch, with its core drawn and extracted.
-
-This is the first cut (issue 2): every block on transistors, the search running in ngspice through
-d_cosim and Verilator, and a bench for every transistor row of the specification, run by `signoff` at
-every corner and in the mismatch runs. Corners, mismatch and the drawn core are the next issue; the model,
-the logic's flow and the datasheet the one after.
+settling detector (two StrongARM comparators behind a capacitive front end) reports the replica within
+±60 mV of its target at two instants around half the amplify phase. Target: residue settled to 1.2 mV at
+50 MS/s from -40 to 125 C on 1.08 to 1.32 V, over corners and mismatch, with its core drawn and extracted.
 
 ## Block diagram
 
 ```
- VINP/VINN ─┬───────────► mdac (Cs = Cf = 200 fF a side) ◄── VREFP VCM VREFN (bench)
-            │               │ SUMP/SUMN      ▲ OUTP/OUTN ──────────► residue (bench: 200 fF a side)
-            │               ▼                │
-            │          ringamp (main) ◄── cmfb ◄── VBCM_M
-            │               ▲ IB1M IB2M       ▲ VB3N/VB3P (filtered in each ringamp)
- ref_ladder ┼─► subadc: strongarm ×2 ─► DP DN DV ─► mdac
- (rppd)     │
-            │   cgm_bias ─► IREF ─► idac4 ─► IB1/IB2/VBCM for main and replica
-            │   (beta multiplier,     ▲ CODE<3:0>, REP_EN
-            │    start-up leg)        │
-            │                   cal_search (SystemVerilog, d_cosim + Verilator in ngspice)
-            │                         ▲ SETTLED
-            └─► replica: ringamp + cmfb + mdac + 200 fF ─► detector (strongarm_det ×2)
-                (VB3NR/VB3PR, PH2 1.5 ns late; phase_gate stops it with REP_EN low)
+ VINP/VINN ─┬─► mainpath: subadc (strongarm ×2) ─► DP DN DV ─► mdac (Cs = Cf = 200 fF a side,
+            │             bootstrapped switches, bootsw) ◄── VREFP VREFN
+            │             mdac ⇄ ringamp (main) ◄── cmfb ◄── VBCM_M      OUTP/OUTN ──► residue
+            │                        ▲ IB1M IB2M, VB3N/VB3P                      (bench: 200 fF a side)
+ ref_ladder ┼─► T75 (sub-ADC), T285 (replica input)
+ (rppd)     │   cgm_bias ─► IREF ─► idac4 ─► IB1/IB2/VBCM for main and replica
+            │   (beta multiplier,      ▲ CODE<3:0>, REP_EN
+            │    start-up leg)         │
+            │                    cal_search (SystemVerilog; d_cosim + Verilator in ngspice)
+            │                          ▲ SETTLED
+            └─► replica: phase_gate, ringamp + cmfb + mdac_rep + load ─► detector:
+                det_frontend (capacitive subtraction) ─► strongarm_det ×2 ─► det_logic (two decisions)
 ```
 
 ## Results
 
-Every row of the locked limits and the project's own rows, from the CI run of `.ci/run` on a clean clone of commit 0deb076 (2026-12-20 03:14 UTC; `signoff run signoff/rubringamp.toml`, on the schematic, reltol 1e-3), verdict SIGNOFF FAIL, against the provisional pending list that run carried. The committed `signoff/pending` is generated from its report with every failed item on it, so the same figures give SIGNOFF OPEN. Each figure is the worst over the corners and samples that the row holds, with where it occurred, as signoff printed it.
+RESULTS
 
-| row | status | figure (worst, where) |
-|---|---|---|
-| residue_settling | fail | 584.646 mV (at most 1.2) at tt; 4 values from 0.0378 to 584.65, 3 outside |
-| gain_error | fail | 101.752 % (at least -0.25, at most 0.25) at tt; 4 values from -91.059 to 101.75, 3 outside |
-| gain_error_mismatch | fail | 71.485 % (at least -0.25, at most 0.25) at tt sample 3; 8 values from -0.40108 to 71.485, 7 outside |
-| phase_margin | error | 4 of 4 runs gave no value: at tt, the command of bench loop exited with 1: ERROR: the PH2 operating point differs from the transient's by 30.13 mV (more than 5 mV, review R9); see build/signoff/rubringamp/spec/loop/tt/command.log |
-| cal_code_error | fail | 9 codes (at least -1, at most 1) at ss_hot; 4 values from -6 to 9, 3 outside |
-| cal_code_error_mismatch | fail | 11 codes (at least -1, at most 1) at tt sample 6; 8 values from -5 to 11, 8 outside |
-| cal_cycles | pass | 48 cycles (at most 64) at ss_hot; 4 values from 6 to 48 |
-| cal_cycles_mismatch | pass | 48 cycles (at most 64) at tt sample 1; 8 values from 6 to 48 |
-| subadc_hi_error | pass | 0.55 mV (at least -40, at most 40) at ss_cold; 4 values from 0.05 to 0.55 |
-| subadc_hi_error_mismatch | pass | -21.45 mV (at least -40, at most 40) at tt sample 27; 30 values from -21.45 to 16.05 |
-| subadc_lo_error | pass | 0.05 mV (at least -40, at most 40) at tt; 4 values from 0.05 to 0.05 |
-| subadc_lo_error_mismatch | pass | 30.05 mV (at least -40, at most 40) at tt sample 8; 30 values from -17.45 to 30.05 |
-| power | pass | 0.292905 mW (at most 2.4) at tt |
-| model_residue | fail | there is no [[bench]] named model yet |
-| stage_in_range | fail | 4 points (at most 0) at tt; 4 values from 0 to 4, 1 outside |
-| start_up | pass | 100.188 % (at least 90, at most 110) at ff_cold temp=125; 8 values from 99.999 to 100.19 |
-| cm_phase_margin | error | 4 of 4 runs gave no value: at tt, the command of bench loop exited with 1: ERROR: the PH2 operating point differs from the transient's by 30.13 mV (more than 5 mV, review R9); see build/signoff/rubringamp/spec/loop/tt/command.log |
-| force_agreement | fail | 7 codes (at most 0) at tt; 4 values from 0 to 7, 3 outside |
-| force_agreement_mismatch | fail | 9 codes (at most 0) at tt sample 3; 8 values from 7 to 9, 8 outside |
-| logic_bench | fail | 1 of 1 runs gave no value: at tt, no line 'failures = number' was printed (only: reset_unknown, rtl_failures); see build/signoff/rubringamp/spec/logic/tt/command.log |
-| logic_reset | pass | 0 outputs (at most 0) at tt |
-| flow_violations | fail | there is no [[bench]] named flow yet |
-| flow_setup_slow | fail | there is no [[bench]] named flow yet |
-| flow_hold_slow | fail | there is no [[bench]] named flow yet |
-| flow_setup_fast | fail | there is no [[bench]] named flow yet |
-| flow_hold_fast | fail | there is no [[bench]] named flow yet |
-| stage_settling_tt | fail | 584.646 mV (at most 1.2) at tt |
-| stage_gain_tt | fail | 101.752 % (at least -0.25, at most 0.25) at tt |
-| cal_code_tt | fail | -6 codes (at least -1, at most 1) at tt |
-| stage_in_range_tt | fail | 4 points (at most 0) at tt |
-| stage_power_tt | pass | 0.292905 mW (at most 2.4) at tt |
-| startup_leg_off | pass | 0.0156646 uA (at most 0.2) at ff_cold temp=125; 8 values from 2.2421e-07 to 0.015665 |
-| switch_ron | fail | 12346.7 Ohm (at most 300) at ss_cold; 4 values from 496.28 to 12347, 4 outside |
-| detector_low_edge | pass | -5.05 mV (at least -10, at most 10) at ff_cold; 4 values from -5.05 to -2.55 |
-| detector_high_edge | pass | -0.05 mV (at least -10, at most 10) at tt; 4 values from -0.05 to -0.05 |
-| idac_monotonic | pass | 0.00854015 LSB (at most 0.5) at ss_cold; 4 values from 0.0033594 to 0.0085401 |
-| replica_off | pass | 0.0049361 uA (at most 0.01) at ss_hot; 4 values from 3.0144e-06 to 0.0049361 |
-| logic_rtl_selfcheck | pass | 0 checks (at most 0) at tt |
-| residue_settling_80MSps | stretch | stretch row residue_settling_80MSps, missed on the schematic: 459.978 mV (at most 1.2) at ff_cold fs=80000000.0; 4 values from 0.7474 to 459.98, 2 outside |
-| pipeline_sndr | stretch | stretch row pipeline_sndr, not measured: there is no [[bench]] named pipeline yet |
-
-
-Only `SIGNOFF PASS` is signed off; this first cut ends `SIGNOFF OPEN`, with every unmet item in
+Only `SIGNOFF PASS` is signed off; this stage ends `SIGNOFF OPEN`, with every unmet item in
 `signoff/pending` (printed by CI).
-
-Status by view:
-
-| view / check | status | shown by |
-|---|---|---|
-| schematic (cells/) | every block on kit devices | `signoff run signoff/rubringamp.toml` (kind models) |
-| schematic simulation | every locked transistor row measured at every corner and sample; calibration not working (detector) | same run, `spec` |
-| logic | Icarus self-check and reset test pass; d_cosim in the stage | `make logic-sim`, `logic` bench |
-| layout, extraction, DRC, LVS | not drawn yet (next issue) | pending `core_layout` |
-| extracted simulation | not yet: every row is judged on the schematic | pending `core_layout` |
 
 ## Set-up
 
@@ -100,7 +39,9 @@ On a fresh machine of this project's kind (the EDA tools and the IHP kit are on 
     make stage     # the main job: builds the logic's d_cosim library, runs the whole stage at tt
     make check     # the tests: logic bench, d_cosim smoke test, signoff run on every configuration
 
-`make check` is what `.ci/run` calls. `make sim BENCH=cal CORNER=ss_hot` runs one bench at one corner.
+`make check` is what `.ci/run` calls. `make sim BENCH=cal CORNER=ss_hot` runs one bench at one corner;
+`make convergence CODE=n` runs the convergence study (R25); `make corners-crossed` runs each block's
+shortest bench at the crossed corners and writes its table into the design notes.
 
 ## Tools the project needs
 
@@ -117,66 +58,60 @@ On a fresh machine of this project's kind (the EDA tools and the IHP kit are on 
 | VINP, VINN | in | analog | differential input, 1.2 Vpp full scale about VCM |
 | OUTP, OUTN | out | analog | residue, 2·Vin − D·(VREFP − VREFN), valid at the end of PH2 |
 | VREFP, VREFN, VCM | in | reference | 0.9, 0.3, 0.6 V from the bench |
-| PH1, PH1E, PH2, DSTB | in | logic | phases (architecture, timing): track, sample, amplify, detector strobe |
+| PH1, PH1E, PH2 | in | logic | phases: track, sample, amplify |
+| DSTB, DSTB2 | in | logic | the detector's two strobes around half the amplify phase (replica only) |
 | CODE3..0 | in | logic | bias code from the search logic (or forced by the tester through it) |
 | REP_EN | in | logic | replica and its bias on (calibration, forced mode) |
-| SETTLED | out | logic | detector's flag, held from strobe to strobe |
+| SETTLED | out | logic | detector's flag: both decisions inside the window, held to the next pair |
 | DP, DN, DV | out | logic | sub-ADC decision and its valid flag, zero in PH1 |
 | VDD, VSS | supply | | 1.08 to 1.32 V |
 
 The search logic (`rtl/cal_search.sv`): clk, rst_n, cal_start, force_en, force_code[3:0], settled →
-code[3:0], rep_en, done, fail, settled_o (the tester's pin).
+code[3:0], rep_en, done, fail, settled_o (the tester's pin). After every rise of rep_en (reset release,
+cal_start, entering force mode) it waits 12 cycles before a flag counts; three cycles a code; done on
+edge 60 at the worst.
 
 ## Where the design departs from the plan
 
-- **Stage 1.** The plan's stage 1 stacks a PMOS current-source tail, CMOS inverters and an NMOS tail on
-  VCMFB; with the CM loop open in reset nothing defines the node between the two current sources, and the
-  stage-1 outputs ran to a rail, then into a common-mode limit cycle. Stage 1 is now a pair of NMOS
-  inverters, each loaded by a PMOS current source from IB1 (I1/2 a side), AC-coupled from the summing
-  nodes and auto-zeroed (gate to drain) while PH1 is high. There is no stack, so no bias enhancement is
-  needed; VCMFB steers the common mode through two small NMOS devices on the stage-1 outputs. The ringamp
-  gained a port AZ (PH1): the auto-zero must end before PH2 moves the summing nodes.
-- **Stage 2** has no PMOS input device under its current source (it added gate load and no gm).
-- **CMFB.** Sense capacitors always on, refresh capacitors charged to VCM − VBCM in PH1, outputs reset to
-  VCM in PH1 by the CMFB's own switches. VBCM is a diode copy of the CM steering device (review R8).
-- **Replica.** Two design quantities (review R3) differ from the main: ~60 mV more switch-gate drive
-  (VB3NR/VB3PR, from cgm_bias, which gained two outputs) and a PH2 that rises 1.5 ns late (phase_gate), so
-  the detector reads the replica's first overshoot. The replica's bias is the main's (the second review's
-  0.7 fraction made the flag non-monotonic; design notes).
-- **Stage bench ramp:** 17 points (67 mV apart, none within 16 mV of a threshold) instead of 33, to keep
-  whole-stage transients inside CI's time (review R13); each D region keeps 5 to 6 points for its slope.
-- **Loop bench DC point:** 10 MΩ paths instead of 1 GΩ (at 1 GΩ junction leakage moved the operating point
-  by 260 mV), and VCMFB held at its transient value rather than through VCM − VBCM (that put the outputs'
-  common mode 19 mV from the transient's, which is still moving at the end of PH2); design notes.
-- **Leaf cells added:** `phase_gate` (replica phases and their delay), `strongarm_det` (the detector's
-  holding copy), `subadc_logic`, `det_logic`; parent `detector`.
+- **Ringamp (R1, R20).** No CMOS-switch resistor bank: each side is three stages, every one reset at its
+  own level while PH1 is high (stages 1 and 2 auto-zeroed, AC-coupled from the stage before), and stage 3's
+  gates AC-coupled from stage 2 and reset to VB3N/VB3P, the gate levels at which a 100-fold replica in
+  cgm_bias carries the constant-Gm current. Once settled every stage returns to its reset level, so stage
+  3's quiescent current (and the dead zone) does not follow the code and no V_GS is stacked on another at
+  1.08 V. The ringamp's CODE pins are kept in its port list and unused inside (I1 and I2 follow the code
+  through IB1/IB2). VB3N/VB3P are stage-3 gate levels now, not switch-gate biases.
+- **MDAC (R23).** Bootstrapped NMOS input and flip switches (leaf `bootsw`), summing nodes reset to VREFN
+  (the ringamp is AC-coupled), D = 0 by a split Cs (one half to each reference, no mid-rail switch); the
+  MDAC's VCM port is unused. The replica has its own lean copy, `mdac_rep` (D fixed at +1).
+- **Detector (R16, R18, R28).** A capacitive-subtraction front end (`det_frontend`) whose reference plates
+  swap between VREFP and VREFN, so each window edge is a capacitor ratio times the reference span and
+  the ladder's T240 taps are no longer used; two-input double-tail comparators (a StrongARM latch behind
+  a separate input stage) at a fixed common mode; two decisions, on a new strobe DSTB2 (3T/4 - 0.65 ns)
+  and on DSTB (now 3T/4 + 0.65 ns), SETTLED only when both pass.
+- **Replica (R2, R19).** Half the main's I1/I2 from idac4, stage-3 reset levels at 1.5 times the main's
+  current, and no load beyond the detector's front end (with the main's 200 fF the flags passed only at
+  codes 1 and 2 at tt; design notes). Its phases have no added delay.
+- **Search logic (R17, R29).** A 12-cycle wait after every rise of rep_en; done on edge 60 at the worst.
+- **Benches (R13, R26).** The stage bench's ramp has 11 points (3 to 4 a D region) and a PH2 held 8 T;
+  the cal bench runs three transients that each hold only the blocks that act (the search on the replica
+  loop with the logic; the flags on the replica loop with the code forced by the bench at the logic's
+  timing, the force pins being the logic bench's to test; the main's table on the main path); the loop
+  bench takes its code from the search and its DC point from servos described in its header.
+- **Simulator options (R25).** Trapezoidal integration, reltol 1e-3, trtol 1 in every deck (the
+  convergence table in the design notes).
+
 
 ## Files
 
 | folder | what |
 |---|---|
-| `cells/` | one block a file: ringamp, cmfb, mdac, cgm_bias, idac4, strongarm, strongarm_det, subadc_logic, det_logic, ref_ladder, phase_gate; parents subadc, detector, replica, stage |
+| `cells/` | one block a file: ringamp, cmfb, mdac (and mdac_rep), bootsw, cgm_bias, idac4, strongarm, strongarm_det, det_frontend, det_logic, subadc_logic, ref_ladder, phase_gate; parents subadc, detector, replica, mainpath, stage |
 | `rtl/` | cal_search.sv, its d_cosim top, `Makefile.inc` (Verilator build, logic tests) |
-| `benches/` | stage, loop (Tcl), cal (Tcl), subadc, start, switches, detector, idac4; `lib/` shared bench code |
+| `benches/` | stage, subadc, start, switches, detector, idac4 (decks); cal, loop (Tcl); logic; `lib/` shared deck pieces and Tcl; `converge.tcl` (R25) and `crossed/` (issue 5), outside CI |
 | `signoff/` | `rubringamp.limits.toml` (locked copy), `rubringamp.toml` (benches, cells, project rows, faults), `pending` |
 | `tests/` | `check.sh` (the test command), `cases/` (logic bench, d_cosim smoke deck), `faults/` (planted faults) |
-| `docs/` | design notes, review table; `doc/design_review.rst` (second review's cases) |
+| `doc/` | design notes, review table, second review's cases |
 
-## Bench run times
+## CPU budget and bench run times
 
-Wall time of each run in the CI run above (8 cores, signoff running up to 8 at once):
-
-| bench | runs | tt (min) | longest (min) |
-|---|---|---|---|
-| cal | 12 | 21.3 | 39.8 |
-| detector | 4 | 0.3 | 0.3 |
-| idac4 | 4 | 0.0 | 0.0 |
-| logic | 1 | 0.0 | 0.0 |
-| loop | 4 | 4.6 | 18.4 |
-| stage | 16 | 14.4 | 17.9 |
-| start | 8 | - | 0.0 |
-| subadc | 34 | 0.4 | 0.5 |
-| switches | 4 | 0.0 | 0.0 |
-
-CI's total was far above the plan's 30 minutes: whole-stage transients cost 15 to 25 minutes of one core each.
-
+BUDGET

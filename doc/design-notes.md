@@ -1,9 +1,204 @@
 # Design notes
 
 Each design failure met while building the stage: symptom, cause, fix. Rows still missed carry their
-recorded attempts at the end. Figures name the bench and corner that gave them.
+recorded attempts at the end. Figures name the bench and corner that gave them; "dev run" means a
+design-time deck run at one corner outside CI, whose deck is not kept.
 
-## Ringamp (cells/ringamp.spice)
+## Second cut: ringamp (R20, R21, R22)
+
+The first cut's stage 2 was sized as a ratio of stage 1 (its trip point set by that ratio) and its
+dead zone by stacked V_GS in cgm_bias; both failed at 1.08 V, -40 C (R20). Every stage is now
+auto-zeroed at its own level and stage 3's gates are AC-coupled and reset to constant-Gm levels.
+
+- **Residue 25 mV off, with the sign of D.** Symptom: tt code 7 read 614.7 mV against 590 mV, the
+  summing node 12 mV differential (dev run). Cause: stage 2's auto-zero opened on EN, the edge that steps
+  the summing node, so part of the step was stored. Fix: stage 2's auto-zero opens on AZ, before PH2.
+- **Auto-zero incomplete at ss_cold.** Symptom: the stage-1 gate ended PH1 150 mV from its drain, the
+  summing node 16 mV off (dev run). Cause: a 0.5u/0.5u transmission gate near 0.6 V is 74-150 kOhm at
+  ss, 1.08 V, -40 C. Fix: 2u NMOS and 4u PMOS halves (~18 kOhm), settled within PH1.
+- **Ringing through the whole PH2 at ss_cold, code 15.** Symptom: X swung rail to rail with a ~2 ns
+  period (dev run). Cause: stage 3 too strong against P1 and P2 when cold. Fix: I3 = Icgm/100 (was /25),
+  stage 3 at half width, stage-1 and stage-2 sources at 16u; settling then falls with the code from 5 up.
+- **Stage-3 PMOS gate above VDD + VT at 1.32 V (open).** Symptom: gain error -0.35 % after a held PH2 at
+  ff_cold (dev run). Cause: the gate, level-shifted above X, rises 0.41 V over VDD and turns its reset
+  PMOS on, losing the stored level. Tried: a 12 fF divider to VDD on each PMOS gate: ff_cold -0.16 %, but
+  ss_cold code 15 then settled to 1.15 mV and ss_hot went non-monotonic; not kept.
+- **Creep in the held PH2 (R22, open).** 0.5-0.77 mV at ss_hot codes 3-11 and up to 0.35 mV at tt codes
+  13-15 (dev runs at gear, reltol 1e-3; see the convergence note: those options move residues by up to
+  1.3 mV). With I3 this small, stage 3 is slow once locked.
+- **A slow crawl after the slew.** Symptom: the replica, identical to the main, slewed to within 200 mV
+  of its 0.54 V target in 2.3 ns, then crawled at ~20 mV/ns until the detector's first strobe kicked it
+  (tt, code 9, dev run). Its response at half the amplify phase is then the same at every code. Cause:
+  after the slew, stage 3 is held near its reset levels while the stages before it recover; open (see the
+  calibration mapping below).
+
+Rest levels and stage currents in reset, per side (dev run, gear, reltol 1e-3):
+
+| corner/code | O1 (V) | X (V) | VB3P (V) | VB3N (V) | VBCM (V) | IB1 pin (V) | I1/2 (uA) | I2 (uA) | I3 N/P (nA) | A1 / A2 / A3 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt 0 | 0.419 | 0.426 | 0.864 | 0.279 | 0.324 | 0.774 | 11.2 | 11.2 | 147/119 | 9.2 / 13.1 / 44 |
+| tt 7 | 0.528 | 0.540 | 0.864 | 0.279 | 0.468 | 0.594 | 83.0 | 82.9 | 147/119 | 9.3 / 14.2 / 44 |
+| tt 15 | 0.580 | 0.595 | 0.864 | 0.279 | 0.544 | 0.491 | 159.7 | 159.4 | 147/119 | 9.5 / 14.9 / 44 |
+| ss_cold 0 | 0.499 | 0.505 | 0.658 | 0.386 | 0.403 | 0.603 | 6.4 | 6.4 | 78/66 | 12.9 / 18.0 / 54 |
+| ss_cold 7 | 0.582 | 0.592 | 0.658 | 0.386 | 0.505 | 0.476 | 47.6 | 47.4 | 78/66 | 11.1 / 17.1 / 54 |
+| ss_cold 15 | 0.622 | 0.634 | 0.658 | 0.386 | 0.559 | 0.405 | 91.6 | 91.3 | 78/66 | 10.9 / 17.2 / 54 |
+| ss_hot 0 | 0.410 | 0.419 | 0.782 | 0.256 | 0.322 | 0.662 | 11.9 | 11.8 | 169/125 | 8.8 / 11.9 / 35 |
+| ss_hot 7 | 0.533 | 0.547 | 0.782 | 0.256 | 0.509 | 0.440 | 87.7 | 87.4 | 169/125 | 8.6 / 12.4 / 35 |
+| ss_hot 15 | 0.591 | 0.607 | 0.782 | 0.256 | 0.608 | 0.317 | 166.5 | 165.9 | 169/125 | 8.1 / 11.6 / 35 |
+| ff_cold 0 | 0.412 | 0.418 | 0.983 | 0.276 | 0.310 | 0.911 | 11.9 | 11.9 | 145/130 | 9.3 / 14.5 / 54 |
+| ff_cold 7 | 0.515 | 0.526 | 0.983 | 0.276 | 0.433 | 0.753 | 88.1 | 87.9 | 145/130 | 9.7 / 16.4 / 54 |
+| ff_cold 15 | 0.564 | 0.579 | 0.983 | 0.276 | 0.499 | 0.661 | 169.8 | 169.5 | 145/130 | 10.0 / 17.3 / 54 |
+
+Headroom (V_DS - V_DSAT): at ss_cold at least 236 mV on every ringamp device, 528 mV on the cgm_bias
+legs; the least anywhere is 112 mV (stage-2 source, ss_hot code 15) and 66 mV on idac4's IB1 output at
+ss_hot code 15. Stage 3 at rest carries 147/119 nA (N/P) and gm3 = 7.2 uS at all 16 codes at tt
+(78/66 nA, 5.3 uS at ss_cold, R1); locked after a held PH2 its current drifts about 1.6:1 across codes.
+DC gain at code 8 (offsets stored on the coupling capacitors, one input swept; the capacitive division
+at the couplings, ~2-3 dB, left out): 73-77 dB at tt, 69-72 dB at ss_hot, 78-81 dB at ss_cold, 77-81 dB
+at ff_cold over outputs of 0.3-0.9 V (dev run).
+
+## Second cut: MDAC switches (R23)
+
+Input and flip switches are bootstrapped NMOS (`bootsw`, gate = IN + ~0.88 VDD), the summing nodes reset
+to VREFN, D = 0 by a split Cs (one half to each reference), the CMFB's output reset boosted from VCM:
+the worst switch is 235 Ohm at ss_cold (12.3 kOhm in the first cut).
+
+- **Booster's discharge device stressed at turn-off.** Symptom: 1.39-1.42 V across it at ff_cold and
+  ss_cold (switches bench). Cause: CK fell faster than the boosted gate, still fed from the capacitor.
+  Fix: the early complement grounds the capacitor's bottom plate as the gate starts to fall (1.29-1.31
+  V). A weaker CK pull-down (turn-off 0.65 ns at ss_cold) and a local discharge node (35 mV less boost)
+  were tried and dropped. The CMFB's booster keeps the late complement (no current from VCM): its edge
+  peak is 1.41 V for ~20 ps, over 1.32 V (open, `switches.stress_peak_v`).
+- **Held residue error grew from 1.06 to 1.74 mV at tt, code 10.** Cause: the summing-node reset became a
+  single NMOS. Fix: a 16 um PMOS half on PEB, which passes little at 0.3 V but cancels the NMOS's charge:
+  1.25 mV, the output CM 601 instead of 614 mV (dev run).
+- **ff_cold codes 10-12 rang with the first-cut ringamp and the new MDAC.** The bootstrapped input
+  switches leave -35 mV (differential) on the summing nodes at the start of PH2 where the transmission
+  gates left +105 mV; the first-cut ringamp had little phase margin there. Not rerun on the new ringamp.
+
+## Second cut: detector and replica (R16, R18, R19, R28)
+
+A capacitive-subtraction front end feeds two two-input double-tail comparators at a fixed common mode;
+each window edge is a capacitor ratio times the reference span (plates swapped between VREFP and VREFN
+at PH2's rise); the comparators decide twice (DSTB2, then DSTB 1.3 ns later) and SETTLED needs both.
+
+- **A single-StrongARM PMOS comparator never resolved.** Symptom: 1 mV undecided after 0.55 ns at tt.
+  Cause: the input pair charged its drains to the rail within 0.2 ns, leaving the latch no gain. Fix:
+  double-tail form.
+- **Reference plates on the T240 taps pulled the low edge to 462 mV.** Cause: the plates drew ~2 uA a tap
+  from the ladder. Fix: plates on VREFP/VREFN, edges by capacitor ratio.
+- **Shared plates flipped the other comparator.** Symptom: the high edge's second decision wrong at 0.58 V.
+  Cause: one comparator's kick reached the other through the shared plates. Fix: one plate pair an edge.
+- **VCM transmission gates shrank the window at ss_cold** (edges near 0.44 and 0.50 V). Cause: the gates
+  barely conduct at 1.08 V, -40 C. Fix: plates only at VREFP or VREFN.
+- **Detector bench edges left the sweep window at ss_hot.** Cause: the drive, recovering from the plates'
+  0.6 V swing, sat ~10 mV low at the decision. Fix: 2 mV steps over +-20 mV, edges taken against the
+  drive's actual value at the decision.
+- **Mismatch (R7, open).** In four mismatch samples at tt every sample had an edge more than 10 mV off
+  (dev run): the latch and release devices at minimum length and a lower first-stage gain than assumed.
+- **'Timestep too small' at the second decision**, twice in dev runs (0.25 ns after DSTB); not seen since
+  the front end's last change.
+
+## Second cut: calibration mapping (R3, R19, R28)
+
+The per-code tables at tt on the integrated second cut (cal bench decks, trapezoidal, reltol 1e-3,
+trtol 1; main table `cal_main.sp`, flags `cal_flags.sp` with the replica varied in dev runs of the same
+deck): the main first meets 1.2 mV at code 8 (main error 52.0, 13.8, 1.26, 3.74, 3.36, 2.79, 1.87, 1.53,
+0.97, 0.56, 0.59, 0.26, 0.31, 0.23, 0.10, 0.04 mV at codes 0-15).
+
+| replica (bias fraction, extra load a side) | flags, codes 0-15 | first pass | main best |
+|---|---|---|---|
+| 1/2, 200 fF (the detector helper's choice on the first-cut ringamp) | 0 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 | 1 | 8 |
+| 1/2, 100 fF | 0 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 | 1 | 8 |
+| 1/2, 50 fF | 0 0 1 1 1 0 0 0 0 0 0 0 0 1 1 1 | 2 | 8 |
+| 1/2, none (kept) | 0 0 1 1 1 1 0 0 1 1 1 1 1 1 1 1 | 2 | 8 |
+| 1 (identical), 200 fF | all 0 | never | 8 |
+| 1, 100 fF | 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 | 0 | 8 |
+| 1, 50 fF | 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 | 0 | 8 |
+
+- **The flag does not map the code on the second-cut ringamp.** Symptom: the first pass is at code 0 to 2
+  in every variant, six or more codes below the best, or never. Cause (waveforms of the replica at every
+  code, tt and ss_hot): at half the amplify phase the response is set by the slew and the crawl after it
+  (R20's fix leaves stage 3 at its constant-Gm rest current near lock), which do not depend on the code;
+  at low codes the replica, slower in its first two stages, lands near its target early and settles
+  smoothly, while the main's failure there is a slow tail of 2-4 mV at the end of PH2 that no +-60 mV
+  window at half PH2 can see. Higher codes make the early response slower, not faster. Open: the fix
+  belongs in the ringamp (a final approach whose speed follows the code); more stage-3 current in the
+  replica (below) gave monotonic flags but no setting that lands on 8 or 9.
+- **More stage-3 current in the replica makes its flags monotonic.** With the replica's stage 3 at
+  krep times the main's density (cgm_bias's replica legs) the crawl near lock shortens and the flags
+  rise once; the bias fraction then moves the first pass (dev runs of `cal_flags.sp`, tt, no extra load):
+
+  | bias fraction | krep | flags, codes 0-15 | first pass |
+  |---|---|---|---|
+  | 1/2 | 1.5 | 0 0 1 1 1 1 0 0 1 1 1 1 1 1 1 1 | 2 |
+  | 1/2 | 3 | 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 | 3 |
+  | 1/2 | 6 | 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 | 5 |
+  | 1/2 | 10 | 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 | 5 |
+  | 3/8 | 3 | 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 | 4 |
+  | 3/8 | 6, 8, 10 | 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 | 7 |
+  | 1/4 | 3, 4, 4.5 | 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 | 6 |
+  | 1/4 | 5 | 0 0 0 0 0 0 1 1 0 1 1 1 1 1 1 1 | 6 |
+  | 1/4 | 6 (kept) | 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 | 10 |
+
+  No setting tried puts the first pass on 8 or 9; the pass jumps from 6 to 10 between krep 5 and 6 at
+  a quarter of the bias, so the mapping is sensitive and will scatter over corners and mismatch. The
+  replica ships at 1/4 and krep = 100/17 (as fewer diode copies at the main's leg current, not more
+  current): its first pass at tt is two codes above the best, where the main settles (0.59 mV), rather
+  than one below (1/4 and 3/8 at krep 6 give 10 and 7), where it does not (1.53 mV).
+- **The detector's strobes kick the replica.** The first decision moves the replica's output CM by
+  ~70 mV and its differential by tens of mV within 1 ns (waveforms, tt, code 9), so the second decision
+  reads a disturbed response (R18 is met on the detector bench's 2.4 kOhm drive, not on the replica).
+
+## Second cut: benches and the simulator (R25, R26)
+
+- **The residue moved by 1.3 mV with ngspice's default trtol.** Symptom: at tt, code 9 (first-cut
+  ringamp), the main path's settling error read 1.35 mV at gear, reltol 1e-3 against 0.0004 mV at
+  reltol 1e-5 (`make convergence CODE=9`). Cause: decks without XSPICE devices run at trtol 7, which lets
+  the step grow past the ringing; the decks with d_cosim run at trtol 1. Fix: `[spice]` sets
+  trtol = 1 for every deck, and trapezoidal integration (table below).
+- **Time points cluster on the phase edges.** A 20 ns cycle of the replica loop takes ~300 time points,
+  ~50 at each edge pair of break points (the clock's, PH2's, the strobes'), few in between (profile of
+  the search deck, tt). Fix: the clock and the strobes are left out of decks that have no logic or no
+  detector (`bench_clock`), and the largest step is 2 ns so held phases cost little.
+- **The loop bench's DC point missed the transient by 17 mV.** Cause: the CM loop is still moving at the
+  end of PH2, so VCMFB frozen at its transient value put the outputs' CM elsewhere. Fix: VCMFB through
+  10 MOhm from a DC servo on the outputs' CM; every AC-coupled gate held at its transient offset; the
+  boosted flip-switch gates, which a DC point cannot charge, forced to the booster's level over the output.
+
+Convergence at tt, first-cut ringamp at code 9, main path, a ramp in the D = +1 region and a held full-
+scale step (`make convergence CODE=9`, commit 95c7976):
+
+| options | settling (mV) | gain error (%) | against gear 1e-5 (mV, %) | wall (s) |
+|---|---|---|---|---|
+| gear, reltol 1e-3 (trtol 7) | 1.3547 | -0.1782 | +1.354, +0.025 | 35 |
+| gear, reltol 1e-3, trtol 1 | 0.2898 | -0.2335 | +0.289, -0.030 | 55 |
+| trap, reltol 1e-3 (trtol 7) | 1.6435 | +0.1513 | +1.643, +0.355 | 31 |
+| trap, reltol 1e-3, trtol 1 | 0.0958 | -0.2010 | +0.095, +0.002 | 52 |
+| gear, reltol 1e-4, trtol 1 | 0.0257 | -0.2118 | +0.025, -0.009 | 126 |
+| trap, reltol 1e-4, trtol 1 | 0.0083 | -0.2053 | +0.008, -0.002 | 115 |
+| gear, reltol 1e-5, trtol 1 | 0.0004 | -0.2032 | reference | 246 |
+
+Trapezoidal at reltol 1e-3 with trtol 1 moved settling by 0.088 mV and gain by 0.004 % against the same
+method 10x tighter on the first-cut ringamp, inside R25's 0.1 mV and 0.02 %: those became the sign-off
+options. The same run on the second cut, at code 8, the best code at tt (`make convergence CODE=8`; every
+set inherits trtol 1 from `[spice]`):
+
+| options (trtol 1) | settling (mV) | gain error (%) | against gear 1e-5 (mV, %) |
+|---|---|---|---|
+| gear, reltol 1e-3 | 1.5912 | -0.6132 | +1.008, -0.130 |
+| trap, reltol 1e-3 (sign-off) | 1.0369 | -0.4465 | +0.454, +0.037 |
+| gear, reltol 1e-4 | 0.8337 | -0.4850 | +0.250, -0.002 |
+| trap, reltol 1e-4 | 0.6378 | -0.4766 | +0.054, +0.007 |
+| gear, reltol 1e-5 | 0.5834 | -0.4832 | reference |
+
+- **The sign-off options do not meet R25 on the second-cut ringamp (open).** Trapezoidal at reltol 1e-3
+  sits 0.40 mV and 0.031 % from the same method at 1e-4; only reltol 1e-4 meets 0.1 mV and 0.02 %, at
+  about twice the CPU, which would put CI past its 120 minutes. The options stay, and every settling
+  figure within ~0.5 mV of 1.2 mV (and gain within ~0.04 % of 0.25 %) is undecided by this run; at code
+  8 the settling passes at the reference (0.58 mV) and the gain fails at every tolerance (-0.48 %).
+
+## First cut: ringamp
 
 - **Switch-bank resistor pulled the PMOS gate bias to 1.1 V.** Symptom: in the first transient VB3P
   (filtered) rose from 0.35 to 1.05 V during PH2, 73 µA flowing into its source. Cause: the bank's unit
@@ -34,7 +229,7 @@ recorded attempts at the end. Figures name the bench and corner that gave them.
   Cause: finite loop gain (stage 1 ~2.8, stage 2 ~8, stage 3 ~43: A ~ 840). Longer stage-3 or stage-2
   devices raised it but rang at mid codes. Open: recorded under gain_error below.
 
-## Bias (cells/cgm_bias.spice, cells/idac4.spice)
+## First cut: bias
 
 - **VB3N sagged from 0.90 to 0.73 V in the whole stage.** Symptom: stage bench at 80 MS/s, vb3n_mv = 729.
   Cause: each EN rise charges the bank's switch gates from VB3N (about 1.4 µA on average per ringamp at
@@ -47,7 +242,7 @@ recorded attempts at the end. Figures name the bench and corner that gave them.
   injector leaked 37 nA at ff 125 C until it became 0.5 µm/2 µm; the start bench's reference is the bias
   without its start-up leg (review R5).
 
-## Calibration mapping (replica, detector)
+## First cut: calibration mapping
 
 - **Flag first passed two codes below the main's best code.** Symptom (dev transients at tt, identical
   replica with the main's 200 fF load): replica error at the strobe within ±60 mV from code 5, main
@@ -82,7 +277,7 @@ recorded attempts at the end. Figures name the bench and corner that gave them.
   the T240 taps (8 pF there now); a NAND latch on the precharged nodes gave 19 mV of hysteresis (inverters,
   then a NOR latch, now); the sub-ADC thresholds moved 6.5 mV from tap kickback (4 pF on T75).
 
-## Benches and tools
+## First cut: benches and tools
 
 - **`>` and `<` in ngspice control lines.** Symptom: files named `vh)` in run folders, wrong figures.
   Cause: in `.control`, `>`/`<` are I/O redirections. Fix: `gt`/`lt` in every control line.
