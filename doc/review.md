@@ -8,14 +8,14 @@ the README's results table and in the run it names.
 | finding | answered by | status |
 |---|---|---|
 | R1 stage 3 leaves its bias as the code steps I2 | `cells/ringamp.spice`: stage 3's gates AC-coupled and reset to the constant-Gm levels VB3N/VB3P in every reset, so its quiescent current does not follow the code; per-code main settling in the `cal` bench (`main_err_mv<k>`) | see the design notes' ringamp table; a per-code print of stage 3's current in a CI bench is pending (`r1_stage3_table`) |
-| R2 replica load | `cells/replica.spice`: the main's load, 200 fF a side of cap_cmim, less what the detector's front end adds | built |
+| R2 replica load | `cells/replica.spice`: the replica's load is a design quantity (R19); with the main's 200 fF a side its flags passed only at codes 1 and 2 at tt, so it carries the detector's front end alone (design notes, calibration mapping) | departs; `cal` per-code table |
 | R3 detector criterion vs residue row | `cal` bench: per code `main_err_mv<k>`, `flag<k>`, `rep_err_mv<k>`, then `best_code`, `code_err`; `stage` bench settles at the calibrated code | printed |
 | R4 cycles to done | `rtl/cal_search.sv` (12-cycle wait, three cycles a code, done on edge 60 at the worst); `cal.cycles`, `stage.cycles`; `make logic-sim` | printed |
 | R5 start-up leg and reset timing | `start` bench: reference without the leg, `startup_leg_ua` under `startup_leg_off`; the planted fault `tests/faults/startup_leg_stuck.patch` | built |
 | R6 enable kicks the stage-3 bias | `cells/ringamp.spice`: VB3N/VB3P filtered in each ringamp; `stage.settle_err_mv` measured after DONE with the replica off; `stage.vb3n_mv` | printed |
 | R7 main-to-replica spread, detector offset | detector comparators sized for sigma <= 4 mV; the cal mismatch rows print each sample's per-code table | printed |
 | R8 VBCM | `cells/idac4.spice`: diode copy of the CM steering device at its balance density; `stage.vout_cm_mv`, `loop.vout_cm_mv` | printed |
-| R9 loop bench DC point | `benches/loop.tcl`: 10 MOhm across Cf and from each floating gate, VCMFB from a DC servo on the outputs' common mode; fails when the .op differs from the transient by more than 5 mV (`op_dev_mv`) | printed |
+| R9 loop bench DC point | `benches/loop.tcl`: each summing node at its offset from Cf's bottom plate, VCMFB and every AC-coupled gate held through 10 MOhm at the transient's values 2.5 T into a held PH2, the stage-1 offsets from a first DC point that servos each output; fails when the .op differs from the transient by more than 5 mV at the outputs, VCMFB and the stage-1 and stage-2 outputs (`op_dev_mv`) | printed |
 | R10 stale D, short time to PH2 | `strongarm` returns to zero in PH1; `mdac` waits for DV; `subadc.dv_delay_ps` | printed |
 | R11 switches at VCM, stage-1 headroom | `switches` bench (`ron_max_ohm`, project row `switch_ron`) | printed |
 | R12 SNDR budget | the model's issue (pipeline_sndr) | pending (`pipeline_sndr`) |
@@ -25,16 +25,16 @@ the README's results table and in the run it names.
 | R16 four-input comparators far from balance | replaced: capacitive subtraction into two-input StrongARMs (`cells/det_frontend.spice`); `detector` bench | printed |
 | R17 the search votes before the replica runs | `rtl/cal_search.sv`: a 12-cycle wait after every rise of rep_en, the held flag cleared; the logic bench (`make logic-sim`, lying detector model for 8 cycles after each rise); `stage` and `cal` print the replica's output CM at every vote | printed |
 | R18 the detector kicks the replica and reads its CM | `cells/det_frontend.spice` (capacitive subtraction, fixed CM); `detector` bench: edges through the replica's output impedance with +-50 mV of CM, `kick_mv` | printed |
-| R19 the flag's mapping rests on an RC delay | `cells/phase_gate.spice` has no delay; the replica's design quantities in `cells/replica.spice`, `cells/cgm_bias.spice`; `cal` per-code table at every corner and sample | printed |
-| R20 the ringamp fails at 1.08 V, -40 C | `cells/ringamp.spice`: every stage auto-zeroed at its own level, no stacked V_GS; rest-level table in the design notes; `stage` at ss_cold | see results |
+| R19 the flag's mapping rests on an RC delay | `cells/phase_gate.spice` has no delay; the replica's design quantities (a quarter of the bias from `idac4`, stage 3 at 5.9 times the main's density from `cgm_bias`, no extra load); `cal` per-code table at every corner and sample | printed; the mapping misses (pending `cal_code_error`, `cal_mapping`) |
+| R20 the ringamp fails at 1.08 V, -40 C | `cells/ringamp.spice`: every stage reset at its own level, no stacked V_GS; the rest-level table in the design notes; `stage` at ss_cold | built; see the results |
 | R21 no gain margin | `loop.a0_db`; the gain rows | printed |
 | R22 creep after lock | `stage` prints the residue at half PH2 (`vhalf_mv`), at its end (`vend_mv`) and after the hold (`vfin_mv`) | printed |
 | R23 switches at mid-rail | `cells/mdac.spice`, `cells/bootsw.spice`: bootstrapped switches; `switches` bench | printed |
 | R24 power leaves out the references | `stage.power_mw`: V·I over VDD, VREFP, VREFN, VCM after DONE at the calibrated code (`power_vdd_mw`, `power_ref_mw` beside it) | printed |
-| R25 the residue figure is not converged | `benches/converge.tcl` (`make convergence CODE=n`): the convergence table in the design notes chose `[spice]` | recorded |
+| R25 the residue figure is not converged | `benches/converge.tcl` (`make convergence CODE=n`): the convergence tables in the design notes chose `[spice]` on the first cut; on the second cut the options miss R25 (pending `convergence_r25`) | recorded |
 | R26 CI's CPU time | README: budget, then each bench's measured CPU-minutes; transients hold only the blocks that act (`cal`: search, flags, main table; `loop`: main path) | recorded |
 | R27 no phase margin | `loop.pm_deg`, `loop.cm_pm_deg` at the calibrated code at every corner | printed |
-| R28 one instant does not map the code | `det_logic`: two decisions of the same comparators, SETTLED only when both pass; `cal.flag_reversals` | printed |
+| R28 one instant does not map the code | `det_logic`: two decisions of the same comparators (DSTB2, DSTB 1.3 ns apart), SETTLED only when both pass; `cal.flag_reversals` | printed |
 | R29 force mode skips the wait | `rtl/cal_search.sv`: entering force mode runs the wait, leaving it before done restarts the search; logic bench cases; `cal_flags.sp` reads each forced code only after the wait | printed |
 | case 1: detector result cleared on the reading edge | the detector holds its decision until the next pair of decisions; only the sub-ADC's comparators return to zero | fixed; the flow's input constraint for SETTLED is pending (`flow_settled_constraint`) |
 | case 2: flag passes below the best code | `cal` per-code table and `code_err` | see results |
