@@ -309,4 +309,18 @@ Not run yet.
 
 ## Rows still missed: attempts
 
-(Filled from the CI run named in the README; each row: attempt, change, figure.)
+Each row still missed, with the attempts recorded so far (change, figure, run).
+
+- **cal_code_error (and its mismatch run, cal_code_tt, force agreement).** (1) First cut: identical
+  replica with a 1.5 ns late PH2 and more switch drive: calibrated at code 1 against best 7 (CI run,
+  commit 0deb076). (2) Second cut, replica at half bias with the main's load: first flag at code 1 against
+  best 8. (3) Half bias, no extra load: code 2. (4) A quarter of the bias, stage 3 at 5.9 times the main's
+  density: code 10, flags monotonic (all at tt, the calibration-mapping tables above). Three recorded
+  attempts on the second cut miss; the analysis there puts the fix in the ringamp's final approach.
+- **gain_error (and its mismatch run, stage_gain_tt).** (1) First cut: -0.252 % at code 7, tt. (2) Second
+  cut, helper's bench with ideal MDAC switches: -0.148 % at code 7 (gear, reltol 1e-3, trtol 7, which
+  the convergence run shows off by up to 1.3 mV). (3) Second cut with the bootstrapped MDAC at code 8:
+  -0.48 % at every tolerance (convergence table). The ramp points fall short by the slow final approach.
+- **residue_settling at the corners.** Second cut's main table (dev runs of `cal_main.sp`): ss_hot
+  first meets 1.2 mV at code 3 with 1.09-1.28 mV at codes 4-7; ss_cold first at code 14 (1.20 mV);
+  ff_cold only at code 3 (1.02 mV), ringing at 10-52 mV from code 9 up. One attempt at each corner.
