@@ -28,7 +28,7 @@ mismatch and the drawn core are still open; every unmet row is on the pending li
             │    start-up leg)         │
             │                    cal_search (SystemVerilog; d_cosim + Verilator in ngspice)
             │                          ▲ SETTLED
-            └─► replica: phase_gate, ringamp + cmfb + mdac_rep + load ─► detector:
+            └─► replica: phase_gate, ringamp + cmfb + mdac_rep (¼ bias) ─► detector:
                 det_frontend (capacitive subtraction) ─► strongarm_det ×2 ─► det_logic (two decisions)
 ```
 
