@@ -5,7 +5,7 @@
 *   summing node, auto-zeroed (gate to drain) while AZ (PH1) is high: O1 rests at its own V_GS.
 * Stage 2: NMOS inverter, PMOS current source (IB2 mirror); AC-coupled from O1, auto-zeroed while AZ is
 *   high: X rests at stage 2's own trip point, whatever share of I1 stage 1 carries (review R20).
-* Stage 3: output inverter, each gate AC-coupled from X. While EN is low the PMOS gate is held at VB3P
+* Stage 3: output inverter, each gate AC-coupled from X. While AZ is high the PMOS gate is held at VB3P
 *   and the NMOS gate at VB3N: the levels at which cgm_bias's replicas of these devices carry the
 *   stage-3 quiescent current I3 = Icgm/100. Settled, every stage returns to its reset level, so stage 3
 *   runs at I3 (gm3 = I3/(n UT)) at every code (review R1); I3 alone sets the dead zone, and no gate
@@ -16,8 +16,9 @@
 *   diode copy of them at their balance current I1pin/2 (unchanged).
 * CODE3..CODE0 are not used inside (I1 and I2 follow the code through IB1/IB2, I3 does not); the pins
 *   stay so that the port list is unchanged.
-* Timing: AZ falls 0.25 ns before EN rises, so stages 1 and 2 hold their offsets before the summing nodes
-*   step; the stage-3 gates are released by EN itself.
+* Timing: AZ falls 0.25 ns before EN rises, so all three stages hold their levels before the summing nodes
+*   step. Released on EN, the stage-3 gates were still joined to VB3N/VB3P while X had begun to swing, and
+*   kept a step-dependent part of it: -0.53 % of gain at tt (design notes). EN is not used inside.
 *
 * Per-side current at code c: I1/2 = I2 = (c + 1) x 10 uA (I1pin x 4, I2pin x 8); I3 ~0.1 uA at tt.
 *
@@ -39,9 +40,10 @@ XMT2N XN IB2 VDD VDD sg13_lv_pmos w=16u l=0.5u ng=8
 * stage-2 current source, INN side
 
 * ---- stage 1 ---------------------------------------------------------------------------------------
-XCNP  INP GNP cap_cmim w=8.2u l=8.2u
-* 100 fF coupling to the NMOS gate: ~4x the gate with its Miller part, a 0.1 V summing-node step reaches it
-XCNN  INN GNN cap_cmim w=8.2u l=8.2u
+XCNP  INP GNP cap_cmim w=11.55u l=11.55u
+* 200 fF coupling to the NMOS gate: ~4x the gate with its Miller part; at 100 fF the division cost loop gain
+* (-0.23 % against -0.15 % of gain at tt, dev runs)
+XCNN  INN GNN cap_cmim w=11.55u l=11.55u
 XM1NP O1P GNP VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
 * stage-1 NMOS, INP side: minimum L for speed; 8 um keeps O1 (its V_GS) near 0.6 V at 160 uA, ss 125 C
 XDLP  O1P O1P VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -54,7 +56,7 @@ XMCP  O1P VCMFB VSS VSS sg13_lv_nmos w=1u l=0.5u
 XMCN  O1N VCMFB VSS VSS sg13_lv_nmos w=1u l=0.5u
 * CM steering, INN side: its own instance
 XIZ1N AZB AZ VSS VSS sg13_lv_nmos w=1u l=0.13u
-* AZ inverter: drives the eight auto-zero switches of stages 1 and 2 (~20 fF)
+* AZ inverter: drives the auto-zero switches of stages 1 and 2 and the stage-3 gate resets (~25 fF)
 XIZ1P AZB AZ VDD VDD sg13_lv_pmos w=2u l=0.13u
 XSGNP GNP AZ O1P VSS sg13_lv_nmos w=2u l=0.13u ng=2
 * stage-1 auto-zero (AZ high), gate to drain: a transmission gate at 0.5-0.65 V, where at ss, 1.08 V,
@@ -65,9 +67,9 @@ XSGNN GNN AZ O1N VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XSGQN GNN AZB O1N VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
 * ---- stage 2 ---------------------------------------------------------------------------------------
-XC2P  O1P G2P cap_cmim w=8.2u l=8.2u
-* 100 fF coupling O1 -> stage-2 gate: ~4x the gate with its Miller part
-XC2N  O1N G2N cap_cmim w=8.2u l=8.2u
+XC2P  O1P G2P cap_cmim w=11.55u l=11.55u
+* 200 fF coupling O1 -> stage-2 gate: ~4x the gate with its Miller part (as XCNP)
+XC2N  O1N G2N cap_cmim w=11.55u l=11.55u
 XM2NP XP G2P VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
 * stage-2 NMOS: auto-zeroed at I2, so its size sets only gm2, the load on O1 and X's rest (its V_GS:
 * 0.56-0.65 V, leaving the current source > 0.4 V); 4 um rang more at ss -40 C (dev runs)
@@ -80,12 +82,13 @@ XS2NN G2N AZ XN VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XS2QN G2N AZB XN VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
 * ---- stage 3 ---------------------------------------------------------------------------------------
-XC3PP XP GPP cap_cmim w=6.3u l=6.3u
-* 60 fF X -> stage-3 PMOS gate: >10x the gate, so X's swing reaches it whole
-XC3NP XP GNP3 cap_cmim w=6.3u l=6.3u
+XC3PP XP GPP cap_cmim w=8.95u l=8.95u
+* 120 fF X -> stage-3 PMOS gate: >20x the gate; X swings to the rails in the slew and the gate's reset
+* switch then leaks, so the stored level moves by Q/C: twice the first 60 fF halves that
+XC3NP XP GNP3 cap_cmim w=8.95u l=8.95u
 * 60 fF X -> stage-3 NMOS gate
-XC3PN XN GPN cap_cmim w=6.3u l=6.3u
-XC3NN XN GNN3 cap_cmim w=6.3u l=6.3u
+XC3PN XN GPN cap_cmim w=8.95u l=8.95u
+XC3NN XN GNN3 cap_cmim w=8.95u l=8.95u
 XM3PP OUTP GPP VDD VDD sg13_lv_pmos w=1u l=0.26u
 * stage-3 PMOS: fully on it slews the ~350 fF output 0.6 V in ~1.5 ns at ss -40 C; half the first cut's
 * width (twice as wide rang longer at ss -40 C); L = 0.26 um for its weak-inversion gain (~90)
@@ -93,24 +96,21 @@ XM3NP OUTP GNP3 VSS VSS sg13_lv_nmos w=0.5u l=0.26u
 * stage-3 NMOS: half the PMOS width for mobility; one finger, as its 100 replicas in cgm_bias
 XM3PN OUTN GPN VDD VDD sg13_lv_pmos w=1u l=0.26u
 XM3NN OUTN GNN3 VSS VSS sg13_lv_nmos w=0.5u l=0.26u
-XIE1N ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* EN inverter: ENB high in reset; drives the four gate-reset NMOS halves (~4 fF)
-XIE1P ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
-XR3AP GPP ENB VB3PF VSS sg13_lv_nmos w=1u l=0.13u
-* gate reset (EN low): each stage-3 gate to its replica level through a transmission gate (0.28-0.98 V
-* over the corners; 1u/2u: ~40 kOhm at 0.65 V, ss -40 C, tau ~3 ns on 70 fF)
-XR3BP GPP EN VB3PF VDD sg13_lv_pmos w=2u l=0.13u
-XR3CP GNP3 ENB VB3NF VSS sg13_lv_nmos w=1u l=0.13u
-XR3DP GNP3 EN VB3NF VDD sg13_lv_pmos w=2u l=0.13u
-XR3AN GPN ENB VB3PF VSS sg13_lv_nmos w=1u l=0.13u
-XR3BN GPN EN VB3PF VDD sg13_lv_pmos w=2u l=0.13u
-XR3CN GNN3 ENB VB3NF VSS sg13_lv_nmos w=1u l=0.13u
-XR3DN GNN3 EN VB3NF VDD sg13_lv_pmos w=2u l=0.13u
+XR3AP GPP AZ VB3PF VSS sg13_lv_nmos w=1u l=0.13u
+* gate reset (AZ high): each stage-3 gate to its replica level through a transmission gate (0.28-0.98 V
+* over the corners; 1u/2u: ~40 kOhm at 0.65 V, ss -40 C, tau ~5 ns on 130 fF, ~9.5 ns of PH1)
+XR3BP GPP AZB VB3PF VDD sg13_lv_pmos w=2u l=0.13u
+XR3CP GNP3 AZ VB3NF VSS sg13_lv_nmos w=1u l=0.13u
+XR3DP GNP3 AZB VB3NF VDD sg13_lv_pmos w=2u l=0.13u
+XR3AN GPN AZ VB3PF VSS sg13_lv_nmos w=1u l=0.13u
+XR3BN GPN AZB VB3PF VDD sg13_lv_pmos w=2u l=0.13u
+XR3CN GNN3 AZ VB3NF VSS sg13_lv_nmos w=1u l=0.13u
+XR3DN GNN3 AZB VB3NF VDD sg13_lv_pmos w=2u l=0.13u
 
 * ---- gate-level filter: local RC on VB3N/VB3P (review R6) -----------------------------------------
 XRFN  VB3N VB3NF VSS rppd w=0.5u l=20u
-* ~10 kOhm; with 2 pF a 20 ns filter: 14x the four gates it reloads each reset (~140 fF), which settled
-* have moved by a few mV, so the level moves by well under 1 mV
+* ~10 kOhm; with 2 pF a 20 ns filter: 4x the two gates on each line it reloads each reset (~250 fF),
+* which settled have moved by a few mV, so the level moves by about 1 mV and is restored in ~2 cycles
 XCFN  VB3NF VSS cap_cmim w=36u l=36u
 * 2 pF
 XRFP  VB3P VB3PF VSS rppd w=0.5u l=20u
