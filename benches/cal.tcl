@@ -17,15 +17,11 @@ source [file join [file dirname [info script]] lib bench.tcl]
 set dir   [bench_env SIGNOFF_DIR]
 set vdd   [bench_param vdd]
 set fs    [bench_param fs]
-set T     [expr {1.0/$fs}]
-set t0    0.3e-6
-set nrst  4
-set nwait 12
 set vfs   0.595
 set lim   1.2
 set root  [pwd]
 
-set params ".param tper={1/fs}\n.param t0=$t0\n.param nrst=$nrst\n.param nwait=$nwait\n"
+set params [bench_timing]
 
 # ---- 1. the search ---------------------------------------------------------------------------------
 set r [bench_search $dir cal_search]

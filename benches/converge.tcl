@@ -11,13 +11,9 @@ source [file join [file dirname [info script]] lib bench.tcl]
 set dir   [bench_env SIGNOFF_DIR]
 set vdd   [bench_param vdd]
 set fs    [bench_param fs]
-set T     [expr {1.0/$fs}]
-set t0    0.3e-6
-set nrst  4
-set nwait 12
 set code  [bench_env CODE]
 if {![string is integer -strict $code] || $code < 0 || $code > 15} { bench_fail "CODE = '$code' is not a code 0..15" }
-set params ".param tper={1/fs}\n.param t0=$t0\n.param nrst=$nrst\n.param nwait=$nwait\n"
+set params [bench_timing]
 set sets {
     {gear_r3     "method=gear reltol=1e-3"}
     {gear_r3_t1  "method=gear reltol=1e-3 trtol=1"}

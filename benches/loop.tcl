@@ -24,13 +24,9 @@ set dir   [bench_env SIGNOFF_DIR]
 set vdd   [bench_param vdd]
 set vcm   [bench_param vcm]
 set fs    [bench_param fs]
-set T     [expr {1.0/$fs}]
-set t0    0.3e-6
-set nrst  4
-set nwait 12
 set nset  10
 set root  [pwd]
-set params ".param tper={1/fs}\n.param t0=$t0\n.param nrst=$nrst\n.param nwait=$nwait\n"
+set params [bench_timing]
 
 # Floating nodes of the main path in PH2 (capacitors and open switches only), each held in the DC
 # point at its transient offset from a reference node: {node reference}

@@ -11,6 +11,7 @@ run() {
 }
 run logic-sim make --no-print-directory logic-sim
 run cosim-smoke make --no-print-directory cosim-smoke
+run bench-timing bash tests/bench_timing.sh
 mkdir -p build
 for cfg in signoff/*.toml; do
   case "$cfg" in *.limits.toml) continue ;; esac

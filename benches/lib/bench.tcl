@@ -70,6 +70,26 @@ proc bench_includes {parents {logic 1}} {
     return $s
 }
 
+# The search's timing, shared by the command benches: t0 (the first phase edge), nrst (the logic's first
+# edge after reset) and nwait (the logic's start-up wait, read from rtl/cal_search.sv, so that a bench
+# and the logic cannot disagree); sets them as globals with T and returns the decks' .param lines
+proc bench_timing {} {
+    global t0 nrst nwait T
+    set T    [expr {1.0/[bench_param fs]}]
+    set t0   0.3e-6
+    set nrst 4
+    set nwait [bench_rtl_nwait]
+    return ".param tper={1/fs}\n.param t0=$t0\n.param nrst=$nrst\n.param nwait=$nwait\n"
+}
+
+proc bench_rtl_nwait {} {
+    set path [file join [pwd] rtl cal_search.sv]
+    if {[catch {set f [open $path r]} msg]} { bench_fail "cannot read $path: $msg" }
+    set text [read $f]; close $f
+    if {![regexp {parameter\s+int\s+NWAIT\s*=\s*([0-9]+)} $text -> n]} { bench_fail "no NWAIT parameter in $path" }
+    return $n
+}
+
 # A time n cycles (and a fraction) after t0, for the decks
 proc tat {n {frac 0.0}} { global t0 T; return [format %.6e [expr {$t0 + ($n + $frac)*$T}]] }
 
