@@ -4,6 +4,23 @@ Each design failure met while building the stage: symptom, cause, fix. Rows stil
 recorded attempts at the end. Figures name the bench and corner that gave them; "dev run" means a
 design-time deck run at one corner outside CI, whose deck is not kept.
 
+## Third cut: ringamp accuracy (gain error, R22)
+
+- **Gain error -0.48 % at tt at every tolerance.** Symptom: on the second cut at code 8 the held
+  residue of a 0.536 V input sat 3.9 mV short (slope of two held points: -0.53 %), while the same MDAC
+  around an ideal amplifier of gain 10^4 gave -0.057 % (dev runs of the main path, trapezoidal, reltol
+  1e-4). Cause: the stage-3 gates were released on EN, the edge on which the summing nodes step; X had
+  already swung by 0.25 V while the gate-reset switches were still closing, and when X then reached a
+  rail (0.02 V) the NMOS gate, AC-coupled 0.27 V below it, was clamped near 0 V through its reset switch:
+  the stored gate-to-X offsets moved from 0.312/-0.271 V to 0.449/-0.018 V within 0.2 ns, by an amount
+  that follows the step, so the loop had to hold X 70 mV off its rest and its effective gain fell to
+  ~450. Fix: the stage-3 gates are released on AZ with stages 1 and 2, before PH2 (-0.226 %, held);
+  the coupling capacitors doubled where their division cost loop gain (stages 1 and 2, 100 -> 200 fF)
+  and where a leaking reset switch's charge is divided (stage 3, 60 -> 120 fF): -0.153 % held and
+  -0.170 % on the stage bench at tt (calibrated code 12; settling 0.157 mV; PM 65.3 deg, CM PM 53.3 deg,
+  loop bench). The main's per-code table at tt became monotonic from code 3: 72.0, 7.60, 6.44, 2.84,
+  1.17, 0.30, 0.07, 0.19 ... 0.10 mV at codes 0-15 (cal bench, tt, dev run).
+
 ## Second cut: ringamp (R20, R21, R22)
 
 The first cut's stage 2 was sized as a ratio of stage 1 (its trip point set by that ratio) and its
