@@ -1,0 +1,432 @@
+# core.tcl: the ringamp (main and replica) and the cmfb, drawn in Magic
+#
+# Run from the project root (make layout):
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
+# Writes build/layout/{ringamp,cmfb,core}.mag and one .mag per device size (the kit's generators).
+#
+# Devices come from the kit's own Tcl generators (sg13g2::sg13_lv_nmos_draw, _pmos_draw, cap_cmim_draw,
+# rppd_draw); rings from its guard-ring procedures. Everything else is painted here by hand:
+#   M1  gate bars and stubs, rings        M2  vertical stubs from each source/drain strip and gate
+#   M3  horizontal tracks, one a net       M4  vertical spines between channels and to the capacitors
+#   M5  capacitor bottom plates and tabs   TM1 capacitor top plates and their straps
+# Each transistor row has its source/drain tracks on the side facing the other row and its gate tracks
+# on the far side; the tracks' heights and the spines' x are fixed by hand in the tables below.
+
+# ==== sizes: one line a device (change a size here when the schematic moves) ==========================
+# name  {kind W L fingers}     (W total, as in the schematic; each finger is W/fingers)
+# name  {cap w l} / {res w l}
+array set SIZE {
+    XMB1  {p 4    0.5  2}   XMT1  {p 16   0.5  8}   XMB2  {p 2    0.5  1}   XMT2  {p 16   0.5  8}
+    XM1N  {n 8    0.13 4}   XDL   {n 0.3  0.13 1}   XMC   {n 1    0.5  1}   XIZ1N {n 1    0.13 1}
+    XIZ1P {p 2    0.13 1}   XSGN  {n 2    0.13 2}   XSGQ  {p 4    0.13 2}   XM2N  {n 8    0.13 4}
+    XS2N  {n 2    0.13 2}   XS2Q  {p 4    0.13 2}   XM3P  {p 1    0.26 1}   XM3N  {n 0.5  0.26 1}
+    XR3A  {n 1    0.13 1}   XR3B  {p 2    0.13 1}   XR3C  {n 1    0.13 1}   XR3D  {p 2    0.13 1}
+    XCN   {cap 11.55 11.55} XC2   {cap 11.55 11.55} XC3P  {cap 8.95 8.95}   XC3N  {cap 8.95 8.95}
+    XCF   {cap 36 36}       XRF   {res 0.5 20}
+}
+# cmfb (and its bootsw)
+array set SIZE {
+    XCS   {cap 4.5 4.5}     XCR   {cap 2.6 2.6}
+    XIPN  {n 0.5 0.13 1}    XIPP  {p 1 0.13 1}      XSWN  {n 0.3 0.13 1}   XSWP  {p 0.6 0.13 1}
+    XSON  {n 8 0.13 4}      XSOAN {n 0.5 0.13 1}    XSOAP {p 1 0.13 1}     XSOBN {n 2 0.13 1}
+    XSOBP {p 4 0.13 2}      XSOCN {n 1 0.13 1}      XSOCP {p 1 0.13 1}
+    XCB   {cap 16.3 16.3}   XBM1  {n 2 0.13 1}      XBM2  {p 1 0.13 1}     XBM3  {n 6 0.13 1}
+    XBM4  {n 3 0.13 1}      XBM5  {p 8 0.13 1}      XBM6  {n 2 0.13 1}     XBM7  {n 0.5 0.13 1}
+    XBM8  {p 1 0.13 1}
+}
+
+set OUT build/layout
+file mkdir $OUT
+cd $OUT
+units microns
+drc off
+snap internal
+
+# ==== drawing helpers (Magic commands only) ===========================================================
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {set t $x1; set x1 $x2; set x2 $t}
+    if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+proc via {layer x y {h 0.15}} { rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
+proc port_label {name layer x y idx} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port $name make $idx
+}
+
+# A MOS device cell from the kit's generator: one cell a size, origin at the gate's centre line.
+# Gate contacts on one side only (botc), gates joined, source/drain vias to M2 on every strip.
+proc moscell {kind w l nf} {
+    set type [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+    global OUT
+    set name [string map {. p} "${kind}mos_w${w}_l${l}_f${nf}"]
+    if {[lsearch [cellname list allcells] $name] < 0} {
+        cellname create $name
+        pushstack $name
+        sg13g2::${type}_draw [dict merge [sg13g2::${type}_defaults] \
+                   [dict create w $w l $l nf $nf guard 0 topc 0 botc 1 conn_gates 1 viagate 0]]
+        popstack
+    }
+    return $name
+}
+
+proc capcell {w l} {
+    global OUT
+    set name [string map {. p} "cmim_w${w}_l${l}"]
+    if {[lsearch [cellname list allcells] $name] < 0} {
+        cellname create $name
+        pushstack $name
+        sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [dict create w $w l $l]]
+        popstack
+    }
+    return $name
+}
+proc rescell {w l} {
+    global OUT
+    set name [string map {. p} "rppd_w${w}_l${l}"]
+    if {[lsearch [cellname list allcells] $name] < 0} {
+        cellname create $name
+        pushstack $name
+        sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] [dict create w $w l $l bar 0 guard 1]]
+        popstack
+        # Magic's GDS has no EXTBlock (111/0) over an rppd: it is given as a mask hint, the resistor's
+        # poly (body and heads) grown 0.18 um. This Magic saves the hint empty, so fixhints writes it
+        # into the saved .mag (in 5 nm units there) after writeall.
+        set hx [expr {round(($w/2.0 + 0.18)/0.005)}]
+        set hy [expr {round(($l/2.0 + 0.43 + 0.18)/0.005)}]
+        set ::HINTS($name) "-$hx -$hy $hx $hy"
+
+    }
+    return $name
+}
+
+# Place one MOS: device key, x of its centre, row edge y (diffusion bottom for an up row, top for a down
+# row), dir up/down (which way its gates face: "up" row = gates below, strips rise; "down" = mirrored),
+# mirror 0/1 (left-right). Records its strips and gate in ::DEV(inst).
+set OUT build/layout
+proc mos {inst key x yedge dir mirror} {
+    global SIZE DEV OUT
+    lassign $SIZE($key) kind W L nf
+    set w [expr {double($W)/$nf}]
+    set cell [moscell $kind [format %g $w] $L $nf]
+    set yc 0.095
+    set orient [expr {$dir eq "up" ? ($mirror ? "h" : "0") : ($mirror ? "180" : "v")}]
+    if {$dir eq "up"} {set oy [expr {$yedge - $yc + $w/2.0}]; set sy 1} else {set oy [expr {$yedge + $yc - $w/2.0}]; set sy -1}
+    set sx [expr {$mirror ? -1 : 1}]
+    box values ${x}um ${oy}um ${x}um ${oy}um
+    if {$orient eq "0"} {getcell $cell child 0 0} else {getcell $cell $orient child 0 0}
+    set pitch [expr {$L + 0.38}]
+    set hs [expr {max($w/2.0 - 0.075, 0.1) + 0.045}]
+    # strip end on the channel side (top for up, bottom for down), in absolute y
+    set yend [expr {$oy + $sy*($yc + $hs)}]
+    set D {}; set S {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xs [expr {$x + $sx*($k - $nf/2.0)*$pitch}]
+        if {$k % 2 == 0} {lappend D $xs} else {lappend S $xs}
+    }
+    set gy [expr {$oy + $sy*($yc - $w/2.0 - 0.22)}]
+    set DEV($inst) [dict create D $D S $S yend $yend gx $x gy $gy sy $sy half [expr {$nf*$pitch/2.0}]]
+}
+
+# Source/drain strips of a device to a track: an M2 stub from each strip's end to y, via2 there.
+proc sd {inst term y net} {
+    global DEV TRK
+    set d $DEV($inst)
+    foreach xs [dict get $d $term] {
+        rect m2 [expr {$xs-0.1}] [dict get $d yend] [expr {$xs+0.1}] $y
+        via via2 $xs $y
+        lappend TRK($net,$y) $xs
+    }
+}
+# Source/drain strips to a ring (power): M2 stub to the ring line at y, via1 onto it.
+proc sdring {inst term y} {
+    global DEV
+    set d $DEV($inst)
+    foreach xs [dict get $d $term] {
+        rect m2 [expr {$xs-0.1}] [dict get $d yend] [expr {$xs+0.1}] $y
+        via via1 $xs $y
+    }
+}
+# Gate to a track: M1 stub out of the gate bar, via1 0.43 um out, M2 to the track, via2.
+proc gate {inst y net} {
+    global DEV TRK
+    set d $DEV($inst)
+    set gx [dict get $d gx]; set gy [dict get $d gy]; set sy [dict get $d sy]
+    set yv [expr {$gy - $sy*0.43}]
+    rect m1 [expr {$gx-0.15}] [expr {$gy}] [expr {$gx+0.15}] $yv
+    via via1 $gx $yv
+    rect m2 [expr {$gx-0.15}] $yv [expr {$gx+0.15}] $y
+    via via2 $gx $y
+    lappend TRK($net,$y) $gx
+}
+# Gate straight onto a ring line (dummies): M1 from the gate bar to y.
+proc gatering {inst y} {
+    global DEV
+    set d $DEV($inst)
+    set gx [dict get $d gx]; set gy [dict get $d gy]
+    rect m1 [expr {$gx-0.15}] $gy [expr {$gx+0.15}] $y
+}
+# Diode: gate bar joined to the drain strip in M1 (the first drain strip).
+proc diode {inst} {
+    global DEV
+    set d $DEV($inst)
+    set xd [lindex [dict get $d D] 0]
+    set gy [dict get $d gy]; set sy [dict get $d sy]
+    rect m1 [expr {$xd-0.15}] [expr {$gy - $sy*0.08}] [expr {$xd+0.15}] [expr {$gy + $sy*0.45}]
+}
+# A spine (M4) of a net at x, joining its tracks at the given heights (via3) and reaching extra points.
+proc spine {net x ys {extra {}}} {
+    global TRK
+    set all [concat $ys $extra]
+    set lo [tcl::mathfunc::min {*}$all]; set hi [tcl::mathfunc::max {*}$all]
+    rect m4 [expr {$x-0.15}] [expr {$lo-0.15}] [expr {$x+0.15}] [expr {$hi+0.15}]
+    foreach y $ys { via via3 $x $y; lappend TRK($net,$y) $x }
+}
+# Draw every track (M3) from its leftmost to its rightmost tap.
+proc tracks {} {
+    global TRK
+    foreach key [array names TRK] {
+        lassign [split $key ,] net y
+        set xs $TRK($key)
+        rect m3 [expr {[tcl::mathfunc::min {*}$xs]-0.15}] [expr {$y-0.15}] [expr {[tcl::mathfunc::max {*}$xs]+0.15}] [expr {$y+0.15}]
+    }
+    array unset TRK
+}
+# A cap_cmim from the kit's generator, centred at (cx, bottom edge yb of its M5 plate + half).
+# Bottom plate: an M5 tab below the plate at xb, via4 at yb-0.8. Top plate: a TM1 strap down past the
+# plate at xt, TopVia1 onto an M5 island, via4 at yb-1.75 (xt "" leaves the top plate unstrapped).
+proc cap {key cx yb xb xt} {
+    global SIZE OUT
+    lassign $SIZE($key) kind w l
+    set name [capcell $w $l]
+    set hm [expr {$l/2.0 + 0.6}]
+    set cy [expr {$yb + $hm}]
+    box values ${cx}um ${cy}um ${cx}um ${cy}um
+    getcell $name child 0 0
+    if {$xb ne ""} {
+        rect m5 [expr {$xb-0.5}] [expr {$yb-1.2}] [expr {$xb+0.5}] [expr {$yb+0.3}]
+        via via4 $xb [expr {$yb-0.8}]
+    }
+    if {$xt ne ""} {
+        rect m6 [expr {$xt-0.9}] [expr {$yb-2.55}] [expr {$xt+0.9}] [expr {$yb+1.8}]
+        rect m5 [expr {$xt-0.75}] [expr {$yb-2.5}] [expr {$xt+0.75}] [expr {$yb-1.0}]
+        via via5 $xt [expr {$yb-1.75}] 0.45
+        via via4 $xt [expr {$yb-1.75}]
+    }
+    return [list $cx $cy]
+}
+# An rppd from the kit's generator (no bar, with its substrate ring), vertical, centred at (cx, cy).
+proc res {key cx cy} {
+    global SIZE OUT
+    lassign $SIZE($key) kind w l
+    set name [rescell $w $l]
+    box values ${cx}um ${cy}um ${cx}um ${cy}um
+    getcell $name child 0 0
+}
+proc fixhints {} {
+    foreach name [array names ::HINTS] {
+        set f [open $name.mag r]; set t [read $f]; close $f
+        if {[string first "MASKHINTS_EXTBLOCK" $t] < 0} {
+            set t [string map [list "<< end >>" "<< properties >>\nstring MASKHINTS_EXTBLOCK $::HINTS($name)\n<< end >>"] $t]
+        } else {
+            regsub {string MASKHINTS_EXTBLOCK[^\n]*} $t "string MASKHINTS_EXTBLOCK $::HINTS($name)" t
+        }
+        set f [open $name.mag w]; puts -nonewline $f $t; close $f
+    }
+}
+proc width {key} {
+    global SIZE
+    lassign $SIZE($key) kind W L nf
+    return [expr {$nf*($L+0.38) + 0.3}]
+}
+
+# ==== ringamp ========================================================================================
+# Floor plan (um): NMOS row (gates down) on y = 0, PMOS row (gates up) with its diffusion top at 20.5;
+# between them the NMOS source/drain channel (from 3.5) and the PMOS one (from 10.4); gate channels
+# below the NMOS row (from -2.2 down) and above the PMOS row (from 22.9 up). The INP half (P nets) is
+# on the left, the INN half mirrored on the right; the input pair sits common-centroid on the centre line.
+# Coupling capacitors above in two rows, the 2 pF filter capacitors on top, the filter resistors beside.
+proc yG {i} {expr {-2.2 - 0.6*$i}}
+proc yN {i} {expr {3.5 + 0.6*$i}}
+proc yP {i} {expr {10.4 + 0.6*$i}}
+proc yT {i} {expr {22.9 + 0.6*$i}}
+# track indices: bottom gate channel, NMOS s/d channel, PMOS s/d channel, top gate channel
+array set G {GNP 0 GNN 1 AZ 2 VCMFB 3 G2 4 GN3 5}
+array set N {VB3NF 0 VB3PF 1 AZB 2 O1P 3 O1N 4 GN 5 X 6 G2 7 OUT 8 GP 9 GN3 10}
+array set P {O1 0 X 1 GN 2 G2 3 OUT 4 GP 5 GN3 6 VB3PF 7 VB3NF 8 IB1 9 IB2 10 AZB 11}
+array set T {IB1 0 IB2 1 AZB 2 AZ 3 GP 4}
+set RING_X 29.85
+set NRING {-1.3 2.7}
+set PRING {17.75 21.85}
+set YN_ROW 0.0
+set YP_ROW 20.5
+set GAP 0.6
+# spines (x of the INP half; the INN half mirrors them)
+array set SPX {GN -10.375 G2 -24.625 O1 -18.625 GP -8.075 X -4.075 GN3 -19.725 OUT -14.0}
+set CAPA_Y 28.0
+set CAPB_Y 44.35
+set CAPF_Y 57.5
+
+load ringamp -force
+box values 0 0 0 0
+# every device cell first (the kit's generators), each in its own cell
+set SIZE(XM1F) [list n [expr {[lindex $SIZE(XM1N) 1]/[lindex $SIZE(XM1N) 3]}] [lindex $SIZE(XM1N) 2] 1]
+foreach key [array names SIZE] {
+    lassign $SIZE($key) kind a b nf
+    switch $kind {
+        n - p { moscell $kind [format %g [expr {double($a)/$nf}]] $b $nf }
+        cap { capcell $a $b }
+        res { rescell $a $b }
+    }
+}
+set vss_ring [lindex $NRING 0]
+set vss_top  [lindex $NRING 1]
+set vdd_bot  [lindex $PRING 0]
+
+# ---- NMOS row: the input pair, common-centroid, dummies at both ends ----------------------------------
+# slot pattern (left to right): dummy A B A B | B A B A dummy (A = XM1NP, INP side; B = XM1NN)
+set CC {D A B A B B A B A D}
+set SLOT [expr {[width XM1F] + $GAP}]
+for {set j -5} {$j < 5} {incr j} {
+    set kind [lindex $CC [expr {$j+5}]]
+    set x [expr {($j+0.5)*$SLOT}]
+    set inst "cc$j"
+    mos $inst XM1F $x $YN_ROW up [expr {$j >= 0}]
+    sdring $inst S $vss_top
+    switch $kind {
+        D { sdring $inst D $vss_top; gatering $inst $vss_ring }
+        A { sd $inst D [yN $N(O1P)] O1P; gate $inst [yG $G(GNP)] GNP }
+        B { sd $inst D [yN $N(O1N)] O1N; gate $inst [yG $G(GNN)] GNN }
+    }
+}
+set ccedge [expr {5*$SLOT - $GAP/2.0}]
+
+# ---- the two halves ----------------------------------------------------------------------------------
+# s: net suffix (P or N), m: mirror, sign: -1 left, +1 right
+foreach {s m sign} {P 0 -1 N 1 1} {
+    set O1 O1$s; set GNx GN$s; set Xx X$s; set G2x G2$s; set OUTx OUT$s; set GPx GP$s; set GN3x GN${s}3
+    # NMOS row, from the pair outwards
+    set cur $ccedge
+    foreach key {XDL XMC XSGN XM2N XS2N XM3N XR3A XR3C} {
+        set wd [width $key]
+        set XPOS($key) [expr {$sign*($cur + $wd/2.0)}]
+        mos $key$s $key $XPOS($key) $YN_ROW up $m
+        set cur [expr {$cur + $wd + $GAP}]
+    }
+    set nedge($s) $cur
+    sd XDL$s D [yN $N($O1)] $O1; sdring XDL$s S $vss_top; diode XDL$s
+    sd XMC$s D [yN $N($O1)] $O1; sdring XMC$s S $vss_top; gate XMC$s [yG $G(VCMFB)] VCMFB
+    sd XSGN$s D [yN $N(GN)] $GNx; sd XSGN$s S [yN $N($O1)] $O1; gate XSGN$s [yG $G(AZ)] AZ
+    sd XM2N$s D [yN $N(X)] $Xx; sdring XM2N$s S $vss_top; gate XM2N$s [yG $G(G2)] $G2x
+    sd XS2N$s D [yN $N(G2)] $G2x; sd XS2N$s S [yN $N(X)] $Xx; gate XS2N$s [yG $G(AZ)] AZ
+    sd XM3N$s D [yN $N(OUT)] $OUTx; sdring XM3N$s S $vss_top; gate XM3N$s [yG $G(GN3)] $GN3x
+    sd XR3A$s D [yN $N(GP)] $GPx; sd XR3A$s S [yN $N(VB3PF)] VB3PF; gate XR3A$s [yG $G(AZ)] AZ
+    sd XR3C$s D [yN $N(GN3)] $GN3x; sd XR3C$s S [yN $N(VB3NF)] VB3NF; gate XR3C$s [yG $G(AZ)] AZ
+
+    # PMOS row, from the shared diode XMB1 outwards
+    set cur [expr {[width XMB1]/2.0 + $GAP}]
+    foreach key {XMT1 XMT2 XSGQ XS2Q XM3P XR3B XR3D} {
+        set wd [width $key]
+        set XPOS($key) [expr {$sign*($cur + $wd/2.0)}]
+        mos $key$s $key $XPOS($key) $YP_ROW down $m
+        set cur [expr {$cur + $wd + $GAP}]
+    }
+    set pedge($s) $cur
+    sd XMT1$s D [yP $P(O1)] $O1; sdring XMT1$s S $vdd_bot; gate XMT1$s [yT $T(IB1)] IB1
+    sd XMT2$s D [yP $P(X)] $Xx; sdring XMT2$s S $vdd_bot; gate XMT2$s [yT $T(IB2)] IB2
+    sd XSGQ$s D [yP $P(GN)] $GNx; sd XSGQ$s S [yP $P(O1)] $O1; gate XSGQ$s [yT $T(AZB)] AZB
+    sd XS2Q$s D [yP $P(G2)] $G2x; sd XS2Q$s S [yP $P(X)] $Xx; gate XS2Q$s [yT $T(AZB)] AZB
+    sd XM3P$s D [yP $P(OUT)] $OUTx; sdring XM3P$s S $vdd_bot; gate XM3P$s [yT $T(GP)] $GPx
+    sd XR3B$s D [yP $P(GP)] $GPx; sd XR3B$s S [yP $P(VB3PF)] VB3PF; gate XR3B$s [yT $T(AZB)] AZB
+    sd XR3D$s D [yP $P(GN3)] $GN3x; sd XR3D$s S [yP $P(VB3NF)] VB3NF; gate XR3D$s [yT $T(AZB)] AZB
+
+    # spines of this half's nets
+    spine $GNx  [expr {$sign*-$SPX(GN)}] [list [yG [expr {$s eq "P" ? $G(GNP) : $G(GNN)}]] [yN $N(GN)] [yP $P(GN)]] [list [expr {$CAPA_Y-0.8}]]
+    spine $G2x  [expr {$sign*-$SPX(G2)}]  [list [yG $G(G2)] [yN $N(G2)] [yP $P(G2)]] [list [expr {$CAPA_Y-0.8}]]
+    spine $O1   [expr {$sign*-$SPX(O1)}]  [list [yN $N($O1)] [yP $P(O1)]] [list [expr {$CAPA_Y-1.75}]]
+    spine $GPx  [expr {$sign*-$SPX(GP)}]  [list [yN $N(GP)] [yP $P(GP)] [yT $T(GP)]] [list [expr {$CAPB_Y-0.8}]]
+    spine $Xx   [expr {$sign*-$SPX(X)}]   [list [yN $N(X)] [yP $P(X)]] [list [expr {$CAPB_Y-1.75}]]
+    spine $GN3x [expr {$sign*-$SPX(GN3)}] [list [yG $G(GN3)] [yN $N(GN3)] [yP $P(GN3)]] [list [expr {$CAPB_Y-0.8}]]
+    spine $OUTx [expr {$sign*-$SPX(OUT)}] [list [yN $N(OUT)] [yP $P(OUT)]]
+
+    # coupling capacitors: the top plate (first terminal in the schematic) is the TM1 plate
+    cap XCN [expr {$sign*7.375}]  $CAPA_Y [expr {$sign*-$SPX(GN)}] ""
+    cap XC2 [expr {$sign*21.625}] $CAPA_Y [expr {$sign*-$SPX(G2)}] [expr {$sign*-$SPX(O1)}]
+    cap XC3P [expr {$sign*6.075}]  $CAPB_Y [expr {$sign*-$SPX(GP)}] [expr {$sign*-$SPX(X)}]
+    cap XC3N [expr {$sign*17.725}] $CAPB_Y [expr {$sign*-$SPX(GN3)}] ""
+    # the two stage-3 capacitors share their top plate (X): one TM1 strap across
+    set cyb [expr {$CAPB_Y + [lindex $SIZE(XC3P) 2]/2.0 + 0.6}]
+    rect m6 [expr {$sign*6.075}] [expr {$cyb-1.0}] [expr {$sign*17.725}] [expr {$cyb+1.0}]
+}
+# shared PMOS: the IB1 diode at the centre, the IB2 diode and the AZ inverter at the left end
+mos XMB1 XMB1 0 $YP_ROW down 0
+sd XMB1 D [yP $P(IB1)] IB1; sdring XMB1 S $vdd_bot; gate XMB1 [yT $T(IB1)] IB1
+set cur $pedge(P)
+foreach key {XMB2 XIZ1P} {
+    set wd [width $key]
+    set XPOS($key) [expr {-($cur + $wd/2.0)}]
+    mos $key $key $XPOS($key) $YP_ROW down 0
+    set cur [expr {$cur + $wd + $GAP}]
+}
+set pedge(P) $cur
+sd XMB2 D [yP $P(IB2)] IB2; sdring XMB2 S $vdd_bot; gate XMB2 [yT $T(IB2)] IB2
+sd XIZ1P D [yP $P(AZB)] AZB; sdring XIZ1P S $vdd_bot; gate XIZ1P [yT $T(AZ)] AZ
+set cur $nedge(P)
+set XPOS(XIZ1N) [expr {-($cur + [width XIZ1N]/2.0)}]
+mos XIZ1N XIZ1N $XPOS(XIZ1N) $YN_ROW up 0
+sd XIZ1N D [yN $N(AZB)] AZB; sdring XIZ1N S $vss_top; gate XIZ1N [yG $G(AZ)] AZ
+puts "ringamp rows: nmos to [expr {$cur + [width XIZ1N]}] um, pmos to $pedge(P) um, ring at $RING_X"
+
+# shared spines
+spine AZB -1.5 [list [yN $N(AZB)] [yP $P(AZB)] [yT $T(AZB)]]
+spine AZ   1.5 [list [yG $G(AZ)] [yT $T(AZ)]]
+spine IB1  0.5 [list [yP $P(IB1)] [yT $T(IB1)]]
+spine IB2 -27.0 [list [yP $P(IB2)] [yT $T(IB2)]]
+spine VB3NF -26.0 [list [yN $N(VB3NF)] [yP $P(VB3NF)]] [list [expr {$CAPF_Y-1.75}]]
+spine VB3PF  26.0 [list [yN $N(VB3PF)] [yP $P(VB3PF)]] [list [expr {$CAPF_Y-1.75}]]
+# supplies: stacks onto the rings, spines up to the filter capacitors' bottom plates
+foreach {xs ys} [list -29.0 $vss_top 29.0 $vdd_bot] {
+    via via1 $xs $ys; via via2 $xs $ys; via via3 $xs $ys
+    rect m4 [expr {$xs-0.15}] [expr {$ys-0.15}] [expr {$xs+0.15}] [expr {$CAPF_Y-0.65}]
+}
+# filter capacitors: VB3NF over VSS on the left, VB3PF over VDD on the right
+cap XCF -19.35 $CAPF_Y -29.0 -26.0
+cap XCF  19.35 $CAPF_Y  29.0  26.0
+# filter resistors beside the rows; their substrate rings strapped to the NMOS ring (VSS)
+set RY [expr {[yN $N(VB3NF)] - 1.5 + 10.24}]
+foreach {xr net trk} [list -34.0 VB3NF [yN $N(VB3NF)] 34.0 VB3PF [yN $N(VB3PF)]] {
+    res XRF $xr $RY
+    set yt [expr {$RY - 10.24}]
+    rect m2 [expr {$xr-0.15}] [expr {$yt-0.15}] [expr {$xr+0.15}] $trk
+    via via2 $xr $trk
+    lappend TRK($net,$trk) $xr
+    set sg [expr {$xr < 0 ? 1 : -1}]
+    rect m1 [expr {$xr + $sg*0.73}] [expr {$yt-0.4}] [expr {-$sg*$RING_X}] [expr {$yt-0.1}]
+    rect m2 [expr {$xr-0.18}] [expr {$RY+10.1}] [expr {$xr+0.18}] [expr {$RY+10.9}]
+}
+tracks
+
+# ---- rings -------------------------------------------------------------------------------------------
+box values [expr {-$RING_X}]um [lindex $NRING 0]um ${RING_X}um [lindex $NRING 1]um
+sg13g2::subconn_guard_draw
+box values [expr {-$RING_X}]um [lindex $PRING 0]um ${RING_X}um [lindex $PRING 1]um
+sg13g2::nwell_draw
+
+# ---- ports, in the subcircuit's order ----------------------------------------------------------------
+set i 0
+set ay [expr {$CAPA_Y + 6.375}]
+foreach {name layer px py} [list \
+    INP m6 -7.375 $ay   INN m6 7.375 $ay   OUTP m4 $SPX(OUT) [yN $N(OUT)]   OUTN m4 [expr {-$SPX(OUT)}] [yN $N(OUT)] \
+    EN m3 -24.0 -7.0   AZ m4 1.5 10.0   CODE3 m3 -22.0 -7.0   CODE2 m3 -20.0 -7.0   CODE1 m3 -18.0 -7.0   CODE0 m3 -16.0 -7.0 \
+    VCMFB m3 $XPOS(XMC) [yG $G(VCMFB)]   IB1 m4 0.5 20.0   IB2 m4 -27.0 20.0 \
+    VB3N m2 -34.0 [expr {$RY+10.5}]   VB3P m2 34.0 [expr {$RY+10.5}] \
+    VDD m1 0 [lindex $PRING 1]   VSS m1 0 [lindex $NRING 0]] {
+    if {$layer eq "m3" && $py == -7.0} { rect m3 [expr {$px-0.5}] -7.2 [expr {$px+0.5}] -6.8 }
+    if {$layer eq "m6"} { rect m6 [expr {$px-1.0}] [expr {$py-1.0}] [expr {$px+1.0}] [expr {$py+1.0}] }
+    port_label $name $layer $px $py [incr i]
+}
+writeall force
+fixhints
+puts "ringamp written"
