@@ -38,6 +38,8 @@ array set SIZE {
 set OUT build/layout
 file mkdir $OUT
 cd $OUT
+# the script owns this folder: start from no cell, so that no stale cell is read back
+foreach f [glob -nocomplain *.mag *.ext *.gds] { file delete $f }
 units microns
 drc off
 snap internal
@@ -127,6 +129,12 @@ proc mos {inst key x yedge dir mirror} {
         if {$k % 2 == 0} {lappend D $xs} else {lappend S $xs}
     }
     set gy [expr {$oy + $sy*($yc - $w/2.0 - 0.22)}]
+    # a narrow device's strips hold too little M1 (M1.d): lengthen them toward the channel
+    if {$w < 0.45} {
+        foreach xs [concat $D $S] {
+            rect m1 [expr {$xs-0.15}] [expr {$yend - $sy*(2*$hs - 0.05)}] [expr {$xs+0.15}] [expr {$yend + $sy*0.15}]
+        }
+    }
     set DEV($inst) [dict create D $D S $S yend $yend gx $x gy $gy sy $sy half [expr {$nf*$pitch/2.0}]]
 }
 
@@ -301,7 +309,7 @@ for {set j -5} {$j < 5} {incr j} {
         B { sd $inst D [yN $N(O1N)] O1N; gate $inst [yG $G(GNN)] GNN }
     }
 }
-set ccedge [expr {5*$SLOT - $GAP/2.0}]
+set ccedge [expr {5*$SLOT + $GAP/2.0}]
 
 # ---- the two halves ----------------------------------------------------------------------------------
 # s: net suffix (P or N), m: mirror, sign: -1 left, +1 right
@@ -389,6 +397,7 @@ spine VB3PF  26.0 [list [yN $N(VB3PF)] [yP $P(VB3PF)]] [list [expr {$CAPF_Y-1.75
 # supplies: stacks onto the rings, spines up to the filter capacitors' bottom plates
 foreach {xs ys} [list -29.0 $vss_top 29.0 $vdd_bot] {
     via via1 $xs $ys; via via2 $xs $ys; via via3 $xs $ys
+    via m2 $xs $ys 0.25; via m3 $xs $ys 0.25
     rect m4 [expr {$xs-0.15}] [expr {$ys-0.15}] [expr {$xs+0.15}] [expr {$CAPF_Y-0.65}]
 }
 # filter capacitors: VB3NF over VSS on the left, VB3PF over VDD on the right
