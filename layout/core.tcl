@@ -24,14 +24,15 @@ array set SIZE {
     XCN   {cap 11.55 11.55} XC2   {cap 11.55 11.55} XC3P  {cap 8.95 8.95}   XC3N  {cap 8.95 8.95}
     XCF   {cap 36 36}       XRF   {res 0.5 20}
 }
-# cmfb (and its bootsw)
+# cmfb (and its bootsw, flattened: XBMn is bootsw's XMn). Where the schematic has one finger wider than
+# 2 um (XBM3, XBM4, XBM5) the layout folds it into fingers of the same total width (LVS merges them).
 array set SIZE {
     XCS   {cap 4.5 4.5}     XCR   {cap 2.6 2.6}
     XIPN  {n 0.5 0.13 1}    XIPP  {p 1 0.13 1}      XSWN  {n 0.3 0.13 1}   XSWP  {p 0.6 0.13 1}
     XSON  {n 8 0.13 4}      XSOAN {n 0.5 0.13 1}    XSOAP {p 1 0.13 1}     XSOBN {n 2 0.13 1}
     XSOBP {p 4 0.13 2}      XSOCN {n 1 0.13 1}      XSOCP {p 1 0.13 1}
-    XCB   {cap 16.3 16.3}   XBM1  {n 2 0.13 1}      XBM2  {p 1 0.13 1}     XBM3  {n 6 0.13 1}
-    XBM4  {n 3 0.13 1}      XBM5  {p 8 0.13 1}      XBM6  {n 2 0.13 1}     XBM7  {n 0.5 0.13 1}
+    XCB   {cap 16.3 16.3}   XBM1  {n 2 0.13 1}      XBM2  {p 1 0.13 1}     XBM3  {n 6 0.13 3}
+    XBM4  {n 3 0.13 2}      XBM5  {p 8 0.13 4}      XBM6  {n 2 0.13 1}     XBM7  {n 0.5 0.13 1}
     XBM8  {p 1 0.13 1}
 }
 
@@ -427,7 +428,7 @@ sg13g2::nwell_draw
 set i 0
 set ay [expr {$CAPA_Y + 6.375}]
 foreach {name layer px py} [list \
-    INP m6 -7.375 $ay   INN m6 7.375 $ay   OUTP m4 $SPX(OUT) [yN $N(OUT)]   OUTN m4 [expr {-$SPX(OUT)}] [yN $N(OUT)] \
+    INP m6 -7.375 $ay   INN m6 7.375 $ay   OUTP m4 $SPX(OUT) [expr {[yN $N(OUT)]+0.3}]   OUTN m4 [expr {-$SPX(OUT)}] [expr {[yN $N(OUT)]+0.3}] \
     EN m3 -24.0 -7.0   AZ m4 1.5 10.0   CODE3 m3 -22.0 -7.0   CODE2 m3 -20.0 -7.0   CODE1 m3 -18.0 -7.0   CODE0 m3 -16.0 -7.0 \
     VCMFB m3 $XPOS(XMC) [yG $G(VCMFB)]   IB1 m4 0.5 20.0   IB2 m4 -27.0 20.0 \
     VB3N m2 -34.0 [expr {$RY+10.5}]   VB3P m2 34.0 [expr {$RY+10.5}] \
@@ -436,6 +437,170 @@ foreach {name layer px py} [list \
     if {$layer eq "m6"} { rect m6 [expr {$px-1.0}] [expr {$py-1.0}] [expr {$px+1.0}] [expr {$py+1.0}] }
     port_label $name $layer $px $py [incr i]
 }
+puts "ringamp drawn"
+
+# ==== cmfb (with the booster bootsw flattened in) =====================================================
+# Same plan as the ringamp: NMOS row (gates down) on y = 0, PMOS row (gates up) at 27.7 in two wells:
+# VDD (inverters, transmission gates, XBM8) and, at the right end, the booster's CT well (XBM2, XBM5,
+# body CT). Capacitors above: the two sense capacitors (bottom plates joined: VCMFB), the two refresh
+# capacitors and the booster's Cb.
+load cmfb -force
+box values 0 0 0 0
+set C_NRING {-1.3 2.7}
+set C_PRING {24.95 29.05}
+set C_YN 0.0
+set C_YP 27.7
+proc cG {i} {expr {-2.2 - 0.6*$i}}
+proc cN {i} {expr {3.5 + 0.6*$i}}
+proc cP {i} {expr {14.0 + 0.6*$i}}
+proc cT {i} {expr {30.1 + 0.6*$i}}
+array set CG {PH1 0 PH2 1 GSO 2 SOB 3 SO 4 SOX 5 VDD 6}
+array set CN {PH1B 0 PH2B 1 SOB 2 SO 3 SOX 4 RTP 5 RTN 6 RBP 7 RBN 8 VCM 9 VBCM 10 OUTP 11 OUTN 12 VCMFB 13 CB 14 GSO 15 X 16}
+array set CP {PH1B 0 PH2B 1 SOB 2 SO 3 SOX 4 RTP 5 RTN 6 RBP 7 RBN 8 VCM 9 VBCM 10 OUTP 11 OUTN 12 VCMFB 13 X 14 GSO 15 VDD 16}
+array set CT {PH1 0 PH2 1 PH1B 2 PH2B 3 SOB 4 SO 5 X 6 GSO 7}
+set cvss_ring [lindex $C_NRING 0]
+set cvss_top  [lindex $C_NRING 1]
+set cvdd_bot  [lindex $C_PRING 0]
+
+# NMOS row: {instance size-key drain gate source}; a net "VSS" on a strip goes to the ring
+set NROW {
+    XIPN  XIPN  PH1B PH1  VSS     XIQN  XIPN  PH2B PH2  VSS     XSOAN XSOAN SOB  PH1  VSS
+    XSOBN XSOBN SO   SOB  VSS     XSOCN XSOCN SOX  SO   VSS
+    XS1AN XSWN  RTP  PH1  VCM     XS2AN XSWN  RTP  PH2  OUTP    XSOPN XSON  OUTP GSO  VCM
+    XS1CN XSWN  RBP  PH1  VBCM    XS2CN XSWN  RBP  PH2  VCMFB   XS2DN XSWN  RBN  PH2  VCMFB
+    XS1DN XSWN  RBN  PH1  VBCM    XSONN XSON  OUTN GSO  VCM     XS2BN XSWN  RTN  PH2  OUTN
+    XS1BN XSWN  RTN  PH1  VCM
+    XBM1  XBM1  CB   SOX  VSS     XBM3  XBM3  GSO  VDD  SO      XBM4  XBM4  CB   GSO  VCM
+    XBM6  XBM6  X    SO   CB      XBM7  XBM7  X    GSO  CB
+}
+set PROW {
+    XIPP  XIPP  PH1B PH1  VDD     XIQP  XIPP  PH2B PH2  VDD     XSOAP XSOAP SOB  PH1  VDD
+    XSOBP XSOBP SO   SOB  VDD     XSOCP XSOCP SOX  SO   VDD
+    XS1AP XSWP  RTP  PH1B VCM     XS2AP XSWP  RTP  PH2B OUTP    XS1CP XSWP  RBP  PH1B VBCM
+    XS2CP XSWP  RBP  PH2B VCMFB   XS2DP XSWP  RBN  PH2B VCMFB   XS1DP XSWP  RBN  PH1B VBCM
+    XS2BP XSWP  RTN  PH2B OUTN    XS1BP XSWP  RTN  PH1B VCM
+    XBM8  XBM8  X    SO   VDD
+}
+set CTROW {
+    XBM2  XBM2  CT   GSO  VDD     XBM5  XBM5  GSO  X    CT
+}
+set cur 0.0
+foreach {inst key d g sn} $NROW {
+    set wd [width $key]
+    mos $inst $key [expr {$cur + $wd/2.0}] $C_YN up 0
+    set cur [expr {$cur + $wd + $GAP}]
+    foreach {term net} [list D $d S $sn] {
+        if {$net eq "VSS"} { sdring $inst $term $cvss_top } else { sd $inst $term [cN $CN($net)] $net }
+    }
+    gate $inst [cG $CG($g)] $g
+}
+set c_nright $cur
+set cur 0.0
+foreach {inst key d g sn} $PROW {
+    set wd [width $key]
+    mos $inst $key [expr {$cur + $wd/2.0}] $C_YP down 0
+    set cur [expr {$cur + $wd + $GAP}]
+    foreach {term net} [list D $d S $sn] {
+        if {$net eq "VDD"} { sdring $inst $term $cvdd_bot } else { sd $inst $term [cP $CP($net)] $net }
+    }
+    gate $inst [cT $CT($g)] $g
+}
+set c_pright $cur
+# the CT well: its own ring (tied to CT), 2.5 um of space to the VDD well
+set ct_x0 [expr {$cur + 1.5}]
+set cur [expr {$ct_x0 + 1.2}]
+foreach {inst key d g sn} $CTROW {
+    set wd [width $key]
+    mos $inst $key [expr {$cur + $wd/2.0}] $C_YP down 0
+    set cur [expr {$cur + $wd + $GAP}]
+    foreach {term net} [list D $d S $sn] {
+        if {$net eq "CT"} { sdring $inst $term $cvdd_bot } else { sd $inst $term [cP $CP($net)] $net }
+    }
+    gate $inst [cT $CT($g)] $g
+}
+set ct_x1 [expr {$cur + 0.6}]
+set c_x0 -1.2
+set c_x1 [expr {max($c_nright, $ct_x1) + 0.6}]
+puts "cmfb rows: nmos to $c_nright, pmos to $c_pright, CT well $ct_x0 .. $ct_x1"
+
+# capacitors: XCSP, XCSN (plates joined), XCRP, XCRN, XCB, from c1 rightwards
+set c1 3.0
+set CAPY 36.5
+set CX(XCSP) $c1
+set CX(XCSN) [expr {$c1 + 6.7}]
+set CX(XCRP) [expr {$c1 + 12.45}]
+set CX(XCRN) [expr {$c1 + 17.25}]
+set CX(XCB)  [expr {$c1 + 28.9}]
+array set SP [list \
+    VCMFB [expr {$CX(XCSP)-1.5}] OUTP [expr {$CX(XCSP)+1.0}] OUTN [expr {$CX(XCSN)+1.0}] \
+    RBP [expr {$CX(XCRP)-1.2}] RTP [expr {$CX(XCRP)+0.6}] RBN [expr {$CX(XCRN)-1.2}] RTN [expr {$CX(XCRN)+0.6}] \
+    CB [expr {$CX(XCB)-5.0}] CT [expr {$CX(XCB)+5.0}]]
+cap XCS $CX(XCSP) $CAPY $SP(VCMFB) $SP(OUTP)
+cap XCS $CX(XCSN) $CAPY "" $SP(OUTN)
+rect m5 $CX(XCSP) [expr {$CAPY+1.0}] $CX(XCSN) [expr {$CAPY+2.0}]
+cap XCR $CX(XCRP) $CAPY $SP(RBP) $SP(RTP)
+cap XCR $CX(XCRN) $CAPY $SP(RBN) $SP(RTN)
+cap XCB $CX(XCB)  $CAPY $SP(CB) $SP(CT)
+# the other spines, on free columns
+set free {}
+for {set xs [expr {$c_x0 + 0.8}]} {$xs < $c_x1 - 0.5} {set xs [expr {$xs + 0.8}]} {
+    set ok 1
+    foreach n [array names SP] { if {abs($xs - $SP($n)) < 0.75} {set ok 0} }
+    if {$ok} {lappend free $xs}
+}
+foreach n {PH1 PH2 PH1B PH2B VCM VBCM SOB SO SOX GSO X VDD} {
+    set SP($n) [lindex $free 0]; set free [lrange $free 1 end]
+}
+set ytopA [expr {$CAPY-0.8}]; set ytopT [expr {$CAPY-1.75}]
+spine PH1  $SP(PH1)  [list [cG $CG(PH1)] [cT $CT(PH1)]]
+spine PH2  $SP(PH2)  [list [cG $CG(PH2)] [cT $CT(PH2)]]
+spine PH1B $SP(PH1B) [list [cN $CN(PH1B)] [cP $CP(PH1B)] [cT $CT(PH1B)]]
+spine PH2B $SP(PH2B) [list [cN $CN(PH2B)] [cP $CP(PH2B)] [cT $CT(PH2B)]]
+spine RTP  $SP(RTP)  [list [cN $CN(RTP)] [cP $CP(RTP)]] [list $ytopT]
+spine RTN  $SP(RTN)  [list [cN $CN(RTN)] [cP $CP(RTN)]] [list $ytopT]
+spine RBP  $SP(RBP)  [list [cN $CN(RBP)] [cP $CP(RBP)]] [list $ytopA]
+spine RBN  $SP(RBN)  [list [cN $CN(RBN)] [cP $CP(RBN)]] [list $ytopA]
+spine VCM  $SP(VCM)  [list [cN $CN(VCM)] [cP $CP(VCM)]]
+spine VBCM $SP(VBCM) [list [cN $CN(VBCM)] [cP $CP(VBCM)]]
+spine OUTP $SP(OUTP) [list [cN $CN(OUTP)] [cP $CP(OUTP)]] [list $ytopT]
+spine OUTN $SP(OUTN) [list [cN $CN(OUTN)] [cP $CP(OUTN)]] [list $ytopT]
+spine VCMFB $SP(VCMFB) [list [cN $CN(VCMFB)] [cP $CP(VCMFB)]] [list $ytopA]
+spine SOB  $SP(SOB)  [list [cN $CN(SOB)] [cP $CP(SOB)] [cG $CG(SOB)] [cT $CT(SOB)]]
+spine SO   $SP(SO)   [list [cN $CN(SO)] [cP $CP(SO)] [cG $CG(SO)] [cT $CT(SO)]]
+spine SOX  $SP(SOX)  [list [cN $CN(SOX)] [cP $CP(SOX)] [cG $CG(SOX)]]
+spine CB   $SP(CB)   [list [cN $CN(CB)]] [list $ytopA]
+spine GSO  $SP(GSO)  [list [cN $CN(GSO)] [cP $CP(GSO)] [cG $CG(GSO)] [cT $CT(GSO)]]
+spine X    $SP(X)    [list [cN $CN(X)] [cP $CP(X)] [cT $CT(X)]]
+# VDD: a stack on the VDD ring's lower line, a jog in M3, the spine down to XBM3's gate track
+set xv [expr {$c_x0 + 0.6}]
+via via1 $xv $cvdd_bot; via via2 $xv $cvdd_bot; via m2 $xv $cvdd_bot 0.25
+rect m3 [expr {min($xv,$SP(VDD))-0.15}] [expr {$cvdd_bot-0.15}] [expr {max($xv,$SP(VDD))+0.15}] [expr {$cvdd_bot+0.15}]
+spine VDD $SP(VDD) [list [cG $CG(VDD)] [cP $CP(VDD)] $cvdd_bot]
+# CT: a stack on the CT ring's upper line, a jog in M3 to the spine up to Cb's top plate
+set ytop [lindex $C_PRING 1]
+set xc [expr {$ct_x0 + 0.5}]
+via via1 $xc $ytop; via via2 $xc $ytop; via m2 $xc $ytop 0.25
+rect m3 [expr {min($xc,$SP(CT))-0.15}] [expr {$ytop-0.15}] [expr {max($xc,$SP(CT))+0.15}] [expr {$ytop+0.15}]
+spine CT $SP(CT) [list $ytop] [list $ytopT]
+tracks
+
+box values ${c_x0}um [lindex $C_NRING 0]um ${c_x1}um [lindex $C_NRING 1]um
+sg13g2::subconn_guard_draw
+box values ${c_x0}um [lindex $C_PRING 0]um ${c_pright}um [lindex $C_PRING 1]um
+sg13g2::nwell_draw
+box values ${ct_x0}um [lindex $C_PRING 0]um ${ct_x1}um [lindex $C_PRING 1]um
+sg13g2::nwell_draw
+
+set i 0
+foreach {name layer px py} [list \
+    OUTP m4 $SP(OUTP) [expr {[cN $CN(OUTP)]+0.3}]   OUTN m4 $SP(OUTN) [expr {[cN $CN(OUTN)]+0.3}] \
+    VCMFB m4 $SP(VCMFB) [expr {[cN $CN(VCMFB)]+0.3}]   VCM m4 $SP(VCM) [expr {[cN $CN(VCM)]+0.3}] \
+    VBCM m4 $SP(VBCM) [expr {[cN $CN(VBCM)]+0.3}]   PH1 m4 $SP(PH1) [expr {[cG $CG(PH1)]+0.3}] \
+    PH2 m4 $SP(PH2) [expr {[cG $CG(PH2)]+0.3}]   VDD m1 [expr {$c_pright/2.0}] [lindex $C_PRING 1] \
+    VSS m1 [expr {$c_nright/2.0}] [lindex $C_NRING 0]] {
+    port_label $name $layer $px $py [incr i]
+}
+puts "cmfb drawn"
 writeall force
 fixhints
-puts "ringamp written"
+puts "layout written"
