@@ -136,7 +136,7 @@ proc mos {inst key x yedge dir mirror} {
             rect m1 [expr {$xs-0.15}] [expr {$yend - $sy*(2*$hs - 0.05)}] [expr {$xs+0.15}] [expr {$yend + $sy*0.15}]
         }
     }
-    set DEV($inst) [dict create D $D S $S yend $yend gx $x gy $gy sy $sy half [expr {$nf*$pitch/2.0}]]
+    set DEV($inst) [dict create D $D S $S yend $yend len [expr {2*$hs}] gx $x gy $gy sy $sy half [expr {$nf*$pitch/2.0}]]
 }
 
 # Source/drain strips of a device to a track: an M2 stub from each strip's end to y, via2 there.
@@ -145,6 +145,18 @@ proc sd {inst term y net} {
     set d $DEV($inst)
     foreach xs [dict get $d $term] {
         rect m2 [expr {$xs-0.1}] [dict get $d yend] [expr {$xs+0.1}] $y
+        via via2 $xs $y
+        lappend TRK($net,$y) $xs
+    }
+}
+# The same from the strips' far end (the gate side), past the gate bar, to a gate-channel track.
+proc sdfar {inst term y net} {
+    global DEV TRK
+    set d $DEV($inst)
+    set sy [dict get $d sy]
+    foreach xs [dict get $d $term] {
+        set yf [expr {[dict get $d yend] - $sy*[dict get $d len]}]
+        rect m2 [expr {$xs-0.1}] $yf [expr {$xs+0.1}] $y
         via via2 $xs $y
         lappend TRK($net,$y) $xs
     }
@@ -258,25 +270,32 @@ proc width {key} {
 # on the left, the INN half mirrored on the right; the input pair sits common-centroid on the centre line.
 # Coupling capacitors above in two rows, the 2 pF filter capacitors on top, the filter resistors beside.
 proc yG {i} {expr {-2.2 - 0.6*$i}}
-proc yN {i} {expr {3.5 + 0.6*$i}}
-proc yP {i} {expr {10.4 + 0.6*$i}}
-proc yT {i} {expr {22.9 + 0.6*$i}}
+# source/drain channels: signal tracks 1.2 um apart with a grounded shield track between each two
+# (VSS in the NMOS channel, VDD in the PMOS one): without them, tracks of nodes in phase around the
+# loop (GN next to X, G2 next to OUT) coupled 4 fF and the extracted loop rang (design notes)
+set NCH 3.5
+set PCH 14.0
+proc yN {i} {expr {$::NCH + 1.2*$i}}
+proc yP {i} {expr {$::PCH + 1.2*$i}}
+proc yT {i} {expr {30.7 + 0.6*$i}}
 # track indices: bottom gate channel, NMOS s/d channel, PMOS s/d channel, top gate channel
-array set G {GNP 0 GNN 1 AZ 2 VCMFB 3 G2 4 GN3 5}
-array set N {VB3NF 0 VB3PF 1 AZB 2 O1P 3 O1N 4 GN 5 X 6 G2 7 OUT 8 GP 9 GN3 10}
-array set P {O1 0 X 1 GN 2 G2 3 OUT 4 GP 5 GN3 6 VB3PF 7 VB3NF 8 IB1 9 IB2 10 AZB 11}
-array set T {IB1 0 IB2 1 AZB 2 AZ 3 GP 4}
+# The auto-zero switches' drains (GN, G2) leave on the gate side, away from their sources (O1, X), so
+# that no stub of a stage's input runs beside one of its output; the busiest nets sit next to the rows.
+array set G {GNP 0 AZ 1 GNN 2 VCMFB 3 G2 4 GN3 5}
+array set N {O1P 0 O1N 1 X 2 OUT 3 GP 4 GN3 5 AZB 6 VB3PF 7 VB3NF 8}
+array set P {AZB 0 IB2 1 IB1 2 VB3NF 3 VB3PF 4 GN3 5 GP 6 OUT 7 X 8 O1 9}
+array set T {IB1 0 IB2 1 GN 2 AZB 3 G2 4 AZ 5 GP 6}
 set RING_X 29.85
 set NRING {-1.3 2.7}
-set PRING {17.75 21.85}
+set PRING {25.55 29.65}
 set YN_ROW 0.0
-set YP_ROW 20.5
+set YP_ROW 28.3
 set GAP 0.6
 # spines (x of the INP half; the INN half mirrors them)
-array set SPX {GN -10.375 G2 -24.625 O1 -18.625 GP -8.075 X -4.075 GN3 -19.725 OUT -14.0}
-set CAPA_Y 28.0
-set CAPB_Y 44.35
-set CAPF_Y 57.5
+array set SPX {GN -24.0 G2 -12.5 O1 -9.0 GP -2.2 X -4.5 GN3 -14.5 OUT -3.35}
+set CAPA_Y 37.0
+set CAPB_Y [expr {$CAPA_Y + 16.35}]
+set CAPF_Y [expr {$CAPB_Y + 13.15}]
 
 load ringamp -force
 box values 0 0 0 0
@@ -318,7 +337,7 @@ foreach {s m sign} {P 0 -1 N 1 1} {
     set O1 O1$s; set GNx GN$s; set Xx X$s; set G2x G2$s; set OUTx OUT$s; set GPx GP$s; set GN3x GN${s}3
     # NMOS row, from the pair outwards
     set cur $ccedge
-    foreach key {XDL XMC XSGN XM2N XS2N XM3N XR3A XR3C} {
+    foreach key {XDL XSGN XMC XM2N XS2N XM3N XR3A XR3C} {
         set wd [width $key]
         set XPOS($key) [expr {$sign*($cur + $wd/2.0)}]
         mos $key$s $key $XPOS($key) $YN_ROW up $m
@@ -327,16 +346,16 @@ foreach {s m sign} {P 0 -1 N 1 1} {
     set nedge($s) $cur
     sd XDL$s D [yN $N($O1)] $O1; sdring XDL$s S $vss_top; diode XDL$s
     sd XMC$s D [yN $N($O1)] $O1; sdring XMC$s S $vss_top; gate XMC$s [yG $G(VCMFB)] VCMFB
-    sd XSGN$s D [yN $N(GN)] $GNx; sd XSGN$s S [yN $N($O1)] $O1; gate XSGN$s [yG $G(AZ)] AZ
+    sdfar XSGN$s D [yG [expr {$s eq "P" ? $G(GNP) : $G(GNN)}]] $GNx; sd XSGN$s S [yN $N($O1)] $O1; gate XSGN$s [yG $G(AZ)] AZ
     sd XM2N$s D [yN $N(X)] $Xx; sdring XM2N$s S $vss_top; gate XM2N$s [yG $G(G2)] $G2x
-    sd XS2N$s D [yN $N(G2)] $G2x; sd XS2N$s S [yN $N(X)] $Xx; gate XS2N$s [yG $G(AZ)] AZ
+    sdfar XS2N$s D [yG $G(G2)] $G2x; sd XS2N$s S [yN $N(X)] $Xx; gate XS2N$s [yG $G(AZ)] AZ
     sd XM3N$s D [yN $N(OUT)] $OUTx; sdring XM3N$s S $vss_top; gate XM3N$s [yG $G(GN3)] $GN3x
     sd XR3A$s D [yN $N(GP)] $GPx; sd XR3A$s S [yN $N(VB3PF)] VB3PF; gate XR3A$s [yG $G(AZ)] AZ
     sd XR3C$s D [yN $N(GN3)] $GN3x; sd XR3C$s S [yN $N(VB3NF)] VB3NF; gate XR3C$s [yG $G(AZ)] AZ
 
     # PMOS row, from the shared diode XMB1 outwards
     set cur [expr {[width XMB1]/2.0 + $GAP}]
-    foreach key {XMT1 XMT2 XSGQ XS2Q XM3P XR3B XR3D} {
+    foreach key {XMT1 XSGQ XS2Q XMT2 XM3P XR3B XR3D} {
         set wd [width $key]
         set XPOS($key) [expr {$sign*($cur + $wd/2.0)}]
         mos $key$s $key $XPOS($key) $YP_ROW down $m
@@ -345,15 +364,15 @@ foreach {s m sign} {P 0 -1 N 1 1} {
     set pedge($s) $cur
     sd XMT1$s D [yP $P(O1)] $O1; sdring XMT1$s S $vdd_bot; gate XMT1$s [yT $T(IB1)] IB1
     sd XMT2$s D [yP $P(X)] $Xx; sdring XMT2$s S $vdd_bot; gate XMT2$s [yT $T(IB2)] IB2
-    sd XSGQ$s D [yP $P(GN)] $GNx; sd XSGQ$s S [yP $P(O1)] $O1; gate XSGQ$s [yT $T(AZB)] AZB
-    sd XS2Q$s D [yP $P(G2)] $G2x; sd XS2Q$s S [yP $P(X)] $Xx; gate XS2Q$s [yT $T(AZB)] AZB
+    sdfar XSGQ$s D [yT $T(GN)] $GNx; sd XSGQ$s S [yP $P(O1)] $O1; gate XSGQ$s [yT $T(AZB)] AZB
+    sdfar XS2Q$s D [yT $T(G2)] $G2x; sd XS2Q$s S [yP $P(X)] $Xx; gate XS2Q$s [yT $T(AZB)] AZB
     sd XM3P$s D [yP $P(OUT)] $OUTx; sdring XM3P$s S $vdd_bot; gate XM3P$s [yT $T(GP)] $GPx
     sd XR3B$s D [yP $P(GP)] $GPx; sd XR3B$s S [yP $P(VB3PF)] VB3PF; gate XR3B$s [yT $T(AZB)] AZB
     sd XR3D$s D [yP $P(GN3)] $GN3x; sd XR3D$s S [yP $P(VB3NF)] VB3NF; gate XR3D$s [yT $T(AZB)] AZB
 
     # spines of this half's nets
-    spine $GNx  [expr {$sign*-$SPX(GN)}] [list [yG [expr {$s eq "P" ? $G(GNP) : $G(GNN)}]] [yN $N(GN)] [yP $P(GN)]] [list [expr {$CAPA_Y-0.8}]]
-    spine $G2x  [expr {$sign*-$SPX(G2)}]  [list [yG $G(G2)] [yN $N(G2)] [yP $P(G2)]] [list [expr {$CAPA_Y-0.8}]]
+    spine $GNx  [expr {$sign*-$SPX(GN)}] [list [yG [expr {$s eq "P" ? $G(GNP) : $G(GNN)}]] [yT $T(GN)]] [list [expr {$CAPA_Y-0.8}]]
+    spine $G2x  [expr {$sign*-$SPX(G2)}]  [list [yG $G(G2)] [yT $T(G2)]] [list [expr {$CAPA_Y-0.8}]]
     spine $O1   [expr {$sign*-$SPX(O1)}]  [list [yN $N($O1)] [yP $P(O1)]] [list [expr {$CAPA_Y-1.75}]]
     spine $GPx  [expr {$sign*-$SPX(GP)}]  [list [yN $N(GP)] [yP $P(GP)] [yT $T(GP)]] [list [expr {$CAPB_Y-0.8}]]
     spine $Xx   [expr {$sign*-$SPX(X)}]   [list [yN $N(X)] [yP $P(X)]] [list [expr {$CAPB_Y-1.75}]]
@@ -361,8 +380,10 @@ foreach {s m sign} {P 0 -1 N 1 1} {
     spine $OUTx [expr {$sign*-$SPX(OUT)}] [list [yN $N(OUT)] [yP $P(OUT)]]
 
     # coupling capacitors: the top plate (first terminal in the schematic) is the TM1 plate
-    cap XCN [expr {$sign*7.375}]  $CAPA_Y [expr {$sign*-$SPX(GN)}] ""
-    cap XC2 [expr {$sign*21.625}] $CAPA_Y [expr {$sign*-$SPX(G2)}] [expr {$sign*-$SPX(O1)}]
+    # row A: XC2 (bottom plate G2) inside, so that the stage-3 spines (GP, X) pass under a plate of
+    # opposite phase; XCN (G1) outside; XC3N's spine (GN3) in the gap between them
+    cap XC2 [expr {$sign*7.375}]  $CAPA_Y [expr {$sign*-$SPX(G2)}] [expr {$sign*-$SPX(O1)}]
+    cap XCN [expr {$sign*21.625}] $CAPA_Y [expr {$sign*-$SPX(GN)}] ""
     cap XC3P [expr {$sign*6.075}]  $CAPB_Y [expr {$sign*-$SPX(GP)}] [expr {$sign*-$SPX(X)}]
     cap XC3N [expr {$sign*17.725}] $CAPB_Y [expr {$sign*-$SPX(GN3)}] ""
     # the two stage-3 capacitors share their top plate (X): one TM1 strap across
@@ -389,7 +410,7 @@ sd XIZ1N D [yN $N(AZB)] AZB; sdring XIZ1N S $vss_top; gate XIZ1N [yG $G(AZ)] AZ
 puts "ringamp rows: nmos to [expr {$cur + [width XIZ1N]}] um, pmos to $pedge(P) um, ring at $RING_X"
 
 # shared spines
-spine AZB -1.5 [list [yN $N(AZB)] [yP $P(AZB)] [yT $T(AZB)]]
+spine AZB -0.9 [list [yN $N(AZB)] [yP $P(AZB)] [yT $T(AZB)]]
 spine AZ   1.5 [list [yG $G(AZ)] [yT $T(AZ)]]
 spine IB1  0.5 [list [yP $P(IB1)] [yT $T(IB1)]]
 spine IB2 -27.0 [list [yP $P(IB2)] [yT $T(IB2)]]
@@ -401,6 +422,18 @@ foreach {xs ys} [list -29.0 $vss_top 29.0 $vdd_bot] {
     via m2 $xs $ys 0.25; via m3 $xs $ys 0.25
     rect m4 [expr {$xs-0.15}] [expr {$ys-0.15}] [expr {$xs+0.15}] [expr {$CAPF_Y-0.65}]
 }
+# shields: between each two signal tracks, VSS in the NMOS channel, VDD in the PMOS one
+for {set i 0} {$i < 8} {incr i} {
+    set ys [expr {[yN $i] + 0.6}]
+    rect m3 -29.15 [expr {$ys-0.15}] 28.6 [expr {$ys+0.15}]
+    via via3 -29.0 $ys
+}
+for {set i 0} {$i < 9} {incr i} {
+    set ys [expr {[yP $i] + 0.6}]
+    rect m3 -28.6 [expr {$ys-0.15}] 29.15 [expr {$ys+0.15}]
+    via via3 29.0 $ys
+}
+rect m4 28.85 [expr {[yP 0] + 0.45}] 29.15 $vdd_bot
 # filter capacitors: VB3NF over VSS on the left, VB3PF over VDD on the right
 cap XCF -19.35 $CAPF_Y -29.0 -26.0
 cap XCF  19.35 $CAPF_Y  29.0  26.0
@@ -428,9 +461,9 @@ sg13g2::nwell_draw
 set i 0
 set ay [expr {$CAPA_Y + 6.375}]
 foreach {name layer px py} [list \
-    INP m6 -7.375 $ay   INN m6 7.375 $ay   OUTP m4 $SPX(OUT) [expr {[yN $N(OUT)]+0.3}]   OUTN m4 [expr {-$SPX(OUT)}] [expr {[yN $N(OUT)]+0.3}] \
+    INP m6 -21.625 $ay   INN m6 21.625 $ay   OUTP m4 $SPX(OUT) [expr {[yN $N(OUT)]+0.3}]   OUTN m4 [expr {-$SPX(OUT)}] [expr {[yN $N(OUT)]+0.3}] \
     EN m3 -24.0 -7.0   AZ m4 1.5 10.0   CODE3 m3 -22.0 -7.0   CODE2 m3 -20.0 -7.0   CODE1 m3 -18.0 -7.0   CODE0 m3 -16.0 -7.0 \
-    VCMFB m3 $XPOS(XMC) [yG $G(VCMFB)]   IB1 m4 0.5 20.0   IB2 m4 -27.0 20.0 \
+    VCMFB m3 $XPOS(XMC) [yG $G(VCMFB)]   IB1 m4 0.5 [expr {[yT $T(IB1)]-0.3}]   IB2 m4 -27.0 [expr {[yT $T(IB2)]-0.3}] \
     VB3N m2 -34.0 [expr {$RY+10.5}]   VB3P m2 34.0 [expr {$RY+10.5}] \
     VDD m1 0 [lindex $PRING 1]   VSS m1 0 [lindex $NRING 0]] {
     if {$layer eq "m3" && $py == -7.0} { rect m3 [expr {$px-0.5}] -7.2 [expr {$px+0.5}] -6.8 }
