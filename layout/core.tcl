@@ -294,6 +294,8 @@ set GAP 0.6
 # spines (x of the INP half; the INN half mirrors them)
 array set SPX {GN -24.0 G2 -12.5 O1 -9.0 GP -2.2 X -4.5 GN3 -14.5 OUT -3.35}
 set CAPA_Y 37.0
+# lower edge: where the outputs and VCMFB end for the level above
+set YEDGE -8.0
 set CAPB_Y [expr {$CAPA_Y + 16.35}]
 set CAPF_Y [expr {$CAPB_Y + 13.15}]
 
@@ -377,7 +379,8 @@ foreach {s m sign} {P 0 -1 N 1 1} {
     spine $GPx  [expr {$sign*-$SPX(GP)}]  [list [yN $N(GP)] [yP $P(GP)] [yT $T(GP)]] [list [expr {$CAPB_Y-0.8}]]
     spine $Xx   [expr {$sign*-$SPX(X)}]   [list [yN $N(X)] [yP $P(X)]] [list [expr {$CAPB_Y-1.75}]]
     spine $GN3x [expr {$sign*-$SPX(GN3)}] [list [yG $G(GN3)] [yN $N(GN3)] [yP $P(GN3)]] [list [expr {$CAPB_Y-0.8}]]
-    spine $OUTx [expr {$sign*-$SPX(OUT)}] [list [yN $N(OUT)] [yP $P(OUT)]]
+    # the outputs also reach the cell's lower edge (the cmfb joins them there in the core)
+    spine $OUTx [expr {$sign*-$SPX(OUT)}] [list [yN $N(OUT)] [yP $P(OUT)]] [list $YEDGE]
 
     # coupling capacitors: the top plate (first terminal in the schematic) is the TM1 plate
     # row A: XC2 (bottom plate G2) inside, so that the stage-3 spines (GP, X) pass under a plate of
@@ -412,6 +415,7 @@ puts "ringamp rows: nmos to [expr {$cur + [width XIZ1N]}] um, pmos to $pedge(P) 
 # shared spines
 spine AZB -0.9 [list [yN $N(AZB)] [yP $P(AZB)] [yT $T(AZB)]]
 spine AZ   1.5 [list [yG $G(AZ)] [yT $T(AZ)]]
+spine VCMFB -6.5 [list [yG $G(VCMFB)]] [list $YEDGE]
 spine IB1  0.5 [list [yP $P(IB1)] [yT $T(IB1)]]
 spine IB2 -27.0 [list [yP $P(IB2)] [yT $T(IB2)]]
 spine VB3NF -26.0 [list [yN $N(VB3NF)] [yP $P(VB3NF)]] [list [expr {$CAPF_Y-1.75}]]
@@ -463,11 +467,12 @@ set ay [expr {$CAPA_Y + 6.375}]
 foreach {name layer px py} [list \
     INP m6 -21.625 $ay   INN m6 21.625 $ay   OUTP m4 $SPX(OUT) [expr {[yN $N(OUT)]+0.3}]   OUTN m4 [expr {-$SPX(OUT)}] [expr {[yN $N(OUT)]+0.3}] \
     EN m3 -24.0 -7.0   AZ m4 1.5 10.0   CODE3 m3 -22.0 -7.0   CODE2 m3 -20.0 -7.0   CODE1 m3 -18.0 -7.0   CODE0 m3 -16.0 -7.0 \
-    VCMFB m3 $XPOS(XMC) [yG $G(VCMFB)]   IB1 m4 0.5 [expr {[yT $T(IB1)]-0.3}]   IB2 m4 -27.0 [expr {[yT $T(IB2)]-0.3}] \
+    VCMFB m4 -6.5 [expr {$YEDGE+0.3}]   IB1 m4 0.5 [expr {[yT $T(IB1)]-0.3}]   IB2 m4 -27.0 [expr {[yT $T(IB2)]-0.3}] \
     VB3N m2 -34.0 [expr {$RY+10.5}]   VB3P m2 34.0 [expr {$RY+10.5}] \
     VDD m1 0 [lindex $PRING 1]   VSS m1 0 [lindex $NRING 0]] {
     if {$layer eq "m3" && $py == -7.0} { rect m3 [expr {$px-0.5}] -7.2 [expr {$px+0.5}] -6.8 }
     if {$layer eq "m6"} { rect m6 [expr {$px-1.0}] [expr {$py-1.0}] [expr {$px+1.0}] [expr {$py+1.0}] }
+    lappend RPORTS $name $layer $px $py
     port_label $name $layer $px $py [incr i]
 }
 puts "ringamp drawn"
@@ -631,9 +636,95 @@ foreach {name layer px py} [list \
     VBCM m4 $SP(VBCM) [expr {[cN $CN(VBCM)]+0.3}]   PH1 m4 $SP(PH1) [expr {[cG $CG(PH1)]+0.3}] \
     PH2 m4 $SP(PH2) [expr {[cG $CG(PH2)]+0.3}]   VDD m1 [expr {$c_pright/2.0}] [lindex $C_PRING 1] \
     VSS m1 [expr {$c_nright/2.0}] [lindex $C_NRING 0]] {
+    lappend CPORTS $name $layer $px $py
     port_label $name $layer $px $py [incr i]
 }
 puts "cmfb drawn"
+
+# ==== core: the main ringamp, its replica beside it (same orientation), the cmfb below the main ======
+# The cmfb is turned upside down so that its rows face the main ringamp's lower edge, where the main's
+# OUTP, OUTN and VCMFB end; three M5 wires join them (M5 is free over both cells' rows and channels).
+load ringamp
+select top cell
+lassign [box values] rx0 ry0 rx1 ry1
+load cmfb
+select top cell
+lassign [box values] cx0 cy0 cx1 cy1
+load core -force
+box values 0 0 0 0
+getcell ringamp child 0 0
+set xrep [expr {$rx1 - $rx0 + 4.0}]
+box values ${xrep}um 0um ${xrep}um 0um
+getcell ringamp child 0 0
+# the cmfb, turned over (y -> -y): its OUTP spine under the main's OUTP pin
+set xo [expr {$SPX(OUT) - $SP(OUTP)}]
+set yo [expr {$YEDGE - 4.0 + $cy0}]
+box values ${xo}um ${yo}um ${xo}um ${yo}um
+getcell cmfb v child 0 0
+foreach {net xm} [list VCMFB -6.5 OUTP $SPX(OUT) OUTN [expr {-$SPX(OUT)}]] {
+    set xc [expr {$xo + $SP($net)}]
+    set yc [expr {$yo - [cN $CN($net)] - 0.3}]
+    set yj [expr {$YEDGE - 2.0}]
+    via via4 $xm [expr {$YEDGE + 0.15}]
+    via via4 $xc $yc
+    rect m5 [expr {$xm-0.25}] [expr {$YEDGE + 0.4}] [expr {$xm+0.25}] [expr {$yj-0.25}]
+    rect m5 [expr {min($xm,$xc)-0.25}] [expr {$yj-0.25}] [expr {max($xm,$xc)+0.25}] [expr {$yj+0.25}]
+    rect m5 [expr {$xc-0.25}] [expr {$yj+0.25}] [expr {$xc+0.25}] [expr {$yc-0.15}]
+}
+# supplies: the replica's VSS and VDD spines strapped to the main's in M5 over the rows; the cmfb's VDD
+# spine to the main's VDD spine
+foreach {xs ys} {-29.0 22.0 29.0 16.0} {
+    via via4 $xs $ys; via via4 [expr {$xs + $xrep}] $ys
+    rect m5 [expr {$xs-0.25}] [expr {$ys-0.25}] [expr {$xs+$xrep+0.25}] [expr {$ys+0.25}]
+}
+set xcv [expr {$xo + $SP(VDD)}]
+set ycv [expr {$yo - [cG $CG(VDD)] - 0.3}]
+set yj [expr {$YEDGE - 3.0}]
+via via4 $xcv $ycv
+rect m5 [expr {$xcv-0.25}] [expr {$ycv-0.15}] [expr {$xcv+0.25}] [expr {$yj+0.25}]
+rect m5 [expr {$xcv-0.25}] [expr {$yj-0.25}] 29.25 [expr {$yj+0.25}]
+rect m5 28.75 [expr {$yj-0.25}] 29.25 16.0
+# VSS: the cmfb's NMOS ring (its corner) to the main's VSS spine, in M5 round the main's left side
+set xs [expr {$xo + $c_x0}]
+set ys [expr {$yo - [lindex $C_NRING 0]}]
+via via1 $xs $ys; via via2 $xs $ys; via via3 $xs $ys; via via4 $xs $ys
+via m2 $xs $ys 0.25; via m3 $xs $ys 0.25; via m4 $xs $ys 0.25
+set yv [expr {$YEDGE - 4.5}]
+rect m5 [expr {$xs-0.25}] [expr {$ys-0.25}] [expr {$xs+0.25}] [expr {$yv+0.25}]
+rect m5 -31.25 [expr {$yv-0.25}] [expr {$xs+0.25}] [expr {$yv+0.25}]
+rect m5 -31.25 [expr {$yv-0.25}] -30.75 5.25
+rect m5 -31.25 4.75 -28.75 5.25
+via via4 -29.0 5.0
+puts "core: cmfb VDD spine at x = $xcv (must lie right of the main's OUTN pin at [expr {-$SPX(OUT)}])"
+# ports: each instance's ports labelled again on a patch of the same metal in the core (replica: R_)
+set i 0
+proc patch {layer x y} {
+    set h [expr {$layer eq "m6" ? 1.0 : ($layer eq "m1" ? 0.07 : 0.1)}]
+    rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+}
+foreach {name layer px py} $RPORTS {
+    if {$name in {VDD VSS}} continue
+    patch $layer $px $py
+    port_label $name $layer $px $py [incr i]
+}
+foreach {name layer px py} $RPORTS {
+    if {$name in {VDD VSS}} continue
+    set x [expr {$px + $xrep}]
+    patch $layer $x $py
+    port_label R_$name $layer $x $py [incr i]
+}
+foreach {name layer px py} $CPORTS {
+    if {$name ni {VCM VBCM PH1 PH2}} continue
+    set x [expr {$xo + $px}]; set y [expr {$yo - $py}]
+    patch $layer $x $y
+    port_label $name $layer $x $y [incr i]
+}
+foreach {name layer px py} $RPORTS {
+    if {$name ni {VDD VSS}} continue
+    patch $layer $px $py
+    port_label $name $layer $px $py [incr i]
+}
+puts "core drawn"
 writeall force
 fixhints
 puts "layout written"
