@@ -1,8 +1,9 @@
 # core.tcl: the ringamp (main and replica) and the cmfb, drawn in Magic
 #
-# Run from the project root (make layout):
+# Run from the project root: make layout, or
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
-# Writes build/layout/{ringamp,cmfb,core}.mag and one .mag per device size (the kit's generators).
+# Writes build/layout/{ringamp,cmfb,core}.mag, one .mag per device size (the kit's generators) and
+# build/layout/core.gds (for the picture only). LVS of core compares it with layout/core.spice.
 #
 # Devices come from the kit's own Tcl generators (sg13g2::sg13_lv_nmos_draw, _pmos_draw, cap_cmim_draw,
 # rppd_draw); rings from its guard-ring procedures. Everything else is painted here by hand:
@@ -727,4 +728,8 @@ foreach {name layer px py} $RPORTS {
 puts "core drawn"
 writeall force
 fixhints
+# a GDS of the core for the picture (signoff writes its own from the .mag files)
+load core
+gds write core
 puts "layout written"
+quit -noprompt
