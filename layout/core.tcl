@@ -114,6 +114,8 @@ proc mos {inst key x yedge dir mirror} {
     global SIZE DEV OUT
     lassign $SIZE($key) kind W L nf
     set w [expr {double($W)/$nf}]
+    # the rows and rings are drawn for fingers of at most 2 um: fold a wider device into more fingers
+    if {$w > 2.0001} { error "$inst: fingers of $w um; give $key more fingers in SIZE" }
     set cell [moscell $kind [format %g $w] $L $nf]
     set yc 0.095
     set orient [expr {$dir eq "up" ? ($mirror ? "h" : "0") : ($mirror ? "180" : "v")}]
@@ -297,8 +299,23 @@ array set SPX {GN -24.0 G2 -12.5 O1 -9.0 GP -2.2 X -4.5 GN3 -14.5 OUT -3.35}
 set CAPA_Y 37.0
 # lower edge: where the outputs and VCMFB end for the level above
 set YEDGE -8.0
-set CAPB_Y [expr {$CAPA_Y + 16.35}]
-set CAPF_Y [expr {$CAPB_Y + 13.15}]
+# capacitor plates (M5) are the MIM's side + 1.2 um; rows 3.6 and 3.0 um apart (the top-plate straps
+# need 1.64 um of TM1 space); plates 1.5 um apart in a row, 2 um across the centre line
+proc plate {key} { expr {[lindex $::SIZE($key) 2] + 1.2} }
+set CAPB_Y [expr {$CAPA_Y + max([plate XC2], [plate XCN]) + 3.6}]
+set CAPF_Y [expr {$CAPB_Y + max([plate XC3P], [plate XC3N]) + 3.0}]
+set CXA(XC2)  [expr {1.0 + [plate XC2]/2.0}]
+set CXA(XCN)  [expr {1.0 + [plate XC2] + 1.5 + [plate XCN]/2.0}]
+set CXA(XC3P) [expr {1.0 + [plate XC3P]/2.0}]
+set CXA(XC3N) [expr {1.0 + [plate XC3P] + 1.5 + [plate XC3N]/2.0}]
+set CXA(XCF)  [expr {0.75 + [plate XCF]/2.0}]
+# each capacitor terminal must lie on its own plate: a bottom-plate tab (1 um of M5) within it, a
+# top-plate strap (1.8 um of TM1) well over the top plate
+foreach {key net in} {XC2 G2 0.5 XC2 O1 1.0 XCN GN 0.5 XC3P GP 0.5 XC3P X 1.0 XC3N GN3 0.5} {
+    if {abs(-$SPX($net) - $CXA($key)) > [plate $key]/2.0 - $in} {
+        error "the $net spine (x = $SPX($net)) misses the plate of $key: move it in SPX"
+    }
+}
 
 load ringamp -force
 box values 0 0 0 0
@@ -386,13 +403,13 @@ foreach {s m sign} {P 0 -1 N 1 1} {
     # coupling capacitors: the top plate (first terminal in the schematic) is the TM1 plate
     # row A: XC2 (bottom plate G2) inside, so that the stage-3 spines (GP, X) pass under a plate of
     # opposite phase; XCN (G1) outside; XC3N's spine (GN3) in the gap between them
-    cap XC2 [expr {$sign*7.375}]  $CAPA_Y [expr {$sign*-$SPX(G2)}] [expr {$sign*-$SPX(O1)}]
-    cap XCN [expr {$sign*21.625}] $CAPA_Y [expr {$sign*-$SPX(GN)}] ""
-    cap XC3P [expr {$sign*6.075}]  $CAPB_Y [expr {$sign*-$SPX(GP)}] [expr {$sign*-$SPX(X)}]
-    cap XC3N [expr {$sign*17.725}] $CAPB_Y [expr {$sign*-$SPX(GN3)}] ""
+    cap XC2  [expr {$sign*$CXA(XC2)}]  $CAPA_Y [expr {$sign*-$SPX(G2)}] [expr {$sign*-$SPX(O1)}]
+    cap XCN  [expr {$sign*$CXA(XCN)}]  $CAPA_Y [expr {$sign*-$SPX(GN)}] ""
+    cap XC3P [expr {$sign*$CXA(XC3P)}] $CAPB_Y [expr {$sign*-$SPX(GP)}] [expr {$sign*-$SPX(X)}]
+    cap XC3N [expr {$sign*$CXA(XC3N)}] $CAPB_Y [expr {$sign*-$SPX(GN3)}] ""
     # the two stage-3 capacitors share their top plate (X): one TM1 strap across
     set cyb [expr {$CAPB_Y + [lindex $SIZE(XC3P) 2]/2.0 + 0.6}]
-    rect m6 [expr {$sign*6.075}] [expr {$cyb-1.0}] [expr {$sign*17.725}] [expr {$cyb+1.0}]
+    rect m6 [expr {$sign*$CXA(XC3P)}] [expr {$cyb-1.0}] [expr {$sign*$CXA(XC3N)}] [expr {$cyb+1.0}]
 }
 # shared PMOS: the IB1 diode at the centre, the IB2 diode and the AZ inverter at the left end
 mos XMB1 XMB1 0 $YP_ROW down 0
@@ -412,6 +429,9 @@ set XPOS(XIZ1N) [expr {-($cur + [width XIZ1N]/2.0)}]
 mos XIZ1N XIZ1N $XPOS(XIZ1N) $YN_ROW up 0
 sd XIZ1N D [yN $N(AZB)] AZB; sdring XIZ1N S $vss_top; gate XIZ1N [yG $G(AZ)] AZ
 puts "ringamp rows: nmos to [expr {$cur + [width XIZ1N]}] um, pmos to $pedge(P) um, ring at $RING_X"
+if {max($cur + [width XIZ1N], $pedge(P), $pedge(N), $nedge(N)) > $RING_X - 0.6} {
+    error "the ringamp's rows no longer fit in the rings (RING_X = $RING_X): widen RING_X and the spines beyond it"
+}
 
 # shared spines
 spine AZB -0.9 [list [yN $N(AZB)] [yP $P(AZB)] [yT $T(AZB)]]
@@ -440,8 +460,8 @@ for {set i 0} {$i < 9} {incr i} {
 }
 rect m4 28.85 [expr {[yP 0] + 0.45}] 29.15 $vdd_bot
 # filter capacitors: VB3NF over VSS on the left, VB3PF over VDD on the right
-cap XCF -19.35 $CAPF_Y -29.0 -26.0
-cap XCF  19.35 $CAPF_Y  29.0  26.0
+cap XCF [expr {-$CXA(XCF)}] $CAPF_Y -29.0 -26.0
+cap XCF $CXA(XCF) $CAPF_Y  29.0  26.0
 # filter resistors beside the rows; their substrate rings strapped to the NMOS ring (VSS)
 set RY [expr {[yN $N(VB3NF)] - 1.5 + 10.24}]
 foreach {xr net trk} [list -34.0 VB3NF [yN $N(VB3NF)] 34.0 VB3PF [yN $N(VB3PF)]] {
@@ -464,9 +484,9 @@ sg13g2::nwell_draw
 
 # ---- ports, in the subcircuit's order ----------------------------------------------------------------
 set i 0
-set ay [expr {$CAPA_Y + 6.375}]
+set ay [expr {$CAPA_Y + [plate XCN]/2.0}]
 foreach {name layer px py} [list \
-    INP m6 -21.625 $ay   INN m6 21.625 $ay   OUTP m4 $SPX(OUT) [expr {[yN $N(OUT)]+0.3}]   OUTN m4 [expr {-$SPX(OUT)}] [expr {[yN $N(OUT)]+0.3}] \
+    INP m6 [expr {-$CXA(XCN)}] $ay   INN m6 $CXA(XCN) $ay   OUTP m4 $SPX(OUT) [expr {[yN $N(OUT)]+0.3}]   OUTN m4 [expr {-$SPX(OUT)}] [expr {[yN $N(OUT)]+0.3}] \
     EN m3 -24.0 -7.0   AZ m4 1.5 10.0   CODE3 m3 -22.0 -7.0   CODE2 m3 -20.0 -7.0   CODE1 m3 -18.0 -7.0   CODE0 m3 -16.0 -7.0 \
     VCMFB m4 -6.5 [expr {$YEDGE+0.3}]   IB1 m4 0.5 [expr {[yT $T(IB1)]-0.3}]   IB2 m4 -27.0 [expr {[yT $T(IB2)]-0.3}] \
     VB3N m2 -34.0 [expr {$RY+10.5}]   VB3P m2 34.0 [expr {$RY+10.5}] \
