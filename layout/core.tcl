@@ -583,17 +583,21 @@ set c_x1 [expr {max($c_nright, $ct_x1) + 0.6}]
 puts "cmfb rows: nmos to $c_nright, pmos to $c_pright, CT well $ct_x0 .. $ct_x1"
 
 # capacitors: XCSP, XCSN (plates joined), XCRP, XCRN, XCB, from c1 rightwards
+# plates 1 um apart; each terminal's spine: the bottom-plate tab 0.6 um inside the plate's left edge,
+# the top-plate strap 1.3 um inside its right edge
 set c1 3.0
 set CAPY 36.5
 set CX(XCSP) $c1
-set CX(XCSN) [expr {$c1 + 6.7}]
-set CX(XCRP) [expr {$c1 + 12.45}]
-set CX(XCRN) [expr {$c1 + 17.25}]
-set CX(XCB)  [expr {$c1 + 28.9}]
+set CX(XCSN) [expr {$c1 + [plate XCS] + 1.0}]
+set CX(XCRP) [expr {$CX(XCSN) + [plate XCS]/2.0 + 1.0 + [plate XCR]/2.0}]
+set CX(XCRN) [expr {$CX(XCRP) + [plate XCR] + 1.0}]
+set CX(XCB)  [expr {$CX(XCRN) + [plate XCR]/2.0 + 1.0 + [plate XCB]/2.0}]
+proc tab {key cx} { expr {$cx - [plate $key]/2.0 + 0.6} }
+proc strap {key cx} { expr {$cx + [plate $key]/2.0 - 1.3} }
 array set SP [list \
-    VCMFB [expr {$CX(XCSP)-1.5}] OUTP [expr {$CX(XCSP)+1.0}] OUTN [expr {$CX(XCSN)+1.0}] \
-    RBP [expr {$CX(XCRP)-1.2}] RTP [expr {$CX(XCRP)+0.6}] RBN [expr {$CX(XCRN)-1.2}] RTN [expr {$CX(XCRN)+0.6}] \
-    CB [expr {$CX(XCB)-5.0}] CT [expr {$CX(XCB)+5.0}]]
+    VCMFB [tab XCS $CX(XCSP)] OUTP [strap XCS $CX(XCSP)] OUTN [strap XCS $CX(XCSN)] \
+    RBP [tab XCR $CX(XCRP)] RTP [strap XCR $CX(XCRP)] RBN [tab XCR $CX(XCRN)] RTN [strap XCR $CX(XCRN)] \
+    CB [tab XCB $CX(XCB)] CT [strap XCB $CX(XCB)]]
 cap XCS $CX(XCSP) $CAPY $SP(VCMFB) $SP(OUTP)
 cap XCS $CX(XCSN) $CAPY "" $SP(OUTN)
 rect m5 $CX(XCSP) [expr {$CAPY+1.0}] $CX(XCSN) [expr {$CAPY+2.0}]
@@ -686,6 +690,8 @@ foreach {net xm} [list VCMFB -6.5 OUTP $SPX(OUT) OUTN [expr {-$SPX(OUT)}]] {
     set xc [expr {$xo + $SP($net)}]
     set yc [expr {$yo - [cN $CN($net)] - 0.3}]
     set yj [expr {$YEDGE - 2.0}]
+    # the three wires run side by side: a jog longer than this would cross its neighbour
+    if {abs($xc - $xm) > 1.5} { error "core: the cmfb's $net spine lies [expr {$xc - $xm}] um off the main's pin" }
     via via4 $xm [expr {$YEDGE + 0.15}]
     via via4 $xc $yc
     rect m5 [expr {$xm-0.25}] [expr {$YEDGE + 0.4}] [expr {$xm+0.25}] [expr {$yj-0.25}]
@@ -716,7 +722,7 @@ rect m5 -31.25 [expr {$yv-0.25}] [expr {$xs+0.25}] [expr {$yv+0.25}]
 rect m5 -31.25 [expr {$yv-0.25}] -30.75 5.25
 rect m5 -31.25 4.75 -28.75 5.25
 via via4 -29.0 5.0
-puts "core: cmfb VDD spine at x = $xcv (must lie right of the main's OUTN pin at [expr {-$SPX(OUT)}])"
+if {$xcv < -$SPX(OUT) + 1.0} { error "core: the cmfb's VDD spine (x = $xcv) would cross the OUTN wire" }
 # ports: each instance's ports labelled again on a patch of the same metal in the core (replica: R_)
 set i 0
 proc patch {layer x y} {
