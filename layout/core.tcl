@@ -11,7 +11,10 @@
 #   M3  horizontal tracks, one a net       M4  vertical spines between channels and to the capacitors
 #   M5  capacitor bottom plates and tabs   TM1 capacitor top plates and their straps
 # Each transistor row has its source/drain tracks on the side facing the other row and its gate tracks
-# on the far side; the tracks' heights and the spines' x are fixed by hand in the tables below.
+# on the far side; the tracks' heights and the spines' x are fixed by hand in the tables below, so
+# that no track or spine of a node runs beside one in phase with it further round the loop (the ringamp's
+# channels also carry a grounded shield between each two tracks).
+# A size change is one line of SIZE; the script stops with a message where the plan no longer fits.
 
 # ==== sizes: one line a device (change a size here when the schematic moves) ==========================
 # name  {kind W L fingers}     (W total, as in the schematic; each finger is W/fingers)
@@ -64,7 +67,6 @@ proc port_label {name layer x y idx} {
 # Gate contacts on one side only (botc), gates joined, source/drain vias to M2 on every strip.
 proc moscell {kind w l nf} {
     set type [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
-    global OUT
     set name [string map {. p} "${kind}mos_w${w}_l${l}_f${nf}"]
     if {[lsearch [cellname list allcells] $name] < 0} {
         cellname create $name
@@ -77,7 +79,6 @@ proc moscell {kind w l nf} {
 }
 
 proc capcell {w l} {
-    global OUT
     set name [string map {. p} "cmim_w${w}_l${l}"]
     if {[lsearch [cellname list allcells] $name] < 0} {
         cellname create $name
@@ -88,7 +89,6 @@ proc capcell {w l} {
     return $name
 }
 proc rescell {w l} {
-    global OUT
     set name [string map {. p} "rppd_w${w}_l${l}"]
     if {[lsearch [cellname list allcells] $name] < 0} {
         cellname create $name
@@ -101,7 +101,6 @@ proc rescell {w l} {
         set hx [expr {round(($w/2.0 + 0.18)/0.005)}]
         set hy [expr {round(($l/2.0 + 0.43 + 0.18)/0.005)}]
         set ::HINTS($name) "-$hx -$hy $hx $hy"
-
     }
     return $name
 }
@@ -109,9 +108,10 @@ proc rescell {w l} {
 # Place one MOS: device key, x of its centre, row edge y (diffusion bottom for an up row, top for a down
 # row), dir up/down (which way its gates face: "up" row = gates below, strips rise; "down" = mirrored),
 # mirror 0/1 (left-right). Records its strips and gate in ::DEV(inst).
-set OUT build/layout
+# The generator's geometry (gate contacts below only): the diffusion centred 0.095 um above the origin,
+# strips L + 0.38 um apart, the gate bar 0.22 um below the diffusion.
 proc mos {inst key x yedge dir mirror} {
-    global SIZE DEV OUT
+    global SIZE DEV
     lassign $SIZE($key) kind W L nf
     set w [expr {double($W)/$nf}]
     # the rows and rings are drawn for fingers of at most 2 um: fold a wider device into more fingers
@@ -222,7 +222,7 @@ proc tracks {} {
 # Bottom plate: an M5 tab below the plate at xb, via4 at yb-0.8. Top plate: a TM1 strap down past the
 # plate at xt, TopVia1 onto an M5 island, via4 at yb-1.75 (xt "" leaves the top plate unstrapped).
 proc cap {key cx yb xb xt} {
-    global SIZE OUT
+    global SIZE
     lassign $SIZE($key) kind w l
     set name [capcell $w $l]
     set hm [expr {$l/2.0 + 0.6}]
@@ -243,7 +243,7 @@ proc cap {key cx yb xb xt} {
 }
 # An rppd from the kit's generator (no bar, with its substrate ring), vertical, centred at (cx, cy).
 proc res {key cx cy} {
-    global SIZE OUT
+    global SIZE
     lassign $SIZE($key) kind w l
     set name [rescell $w $l]
     box values ${cx}um ${cy}um ${cx}um ${cy}um
@@ -267,9 +267,9 @@ proc width {key} {
 }
 
 # ==== ringamp ========================================================================================
-# Floor plan (um): NMOS row (gates down) on y = 0, PMOS row (gates up) with its diffusion top at 20.5;
-# between them the NMOS source/drain channel (from 3.5) and the PMOS one (from 10.4); gate channels
-# below the NMOS row (from -2.2 down) and above the PMOS row (from 22.9 up). The INP half (P nets) is
+# Floor plan (um): NMOS row (gates down) on y = 0, PMOS row (gates up) with its diffusion top at 28.3;
+# between them the NMOS source/drain channel (from 3.5) and the PMOS one (from 14.0); gate channels
+# below the NMOS row (from -2.2 down) and above the PMOS row (from 30.7 up). The INP half (P nets) is
 # on the left, the INN half mirrored on the right; the input pair sits common-centroid on the centre line.
 # Coupling capacitors above in two rows, the 2 pF filter capacitors on top, the filter resistors beside.
 proc yG {i} {expr {-2.2 - 0.6*$i}}
@@ -316,6 +316,12 @@ foreach {key net in} {XC2 G2 0.5 XC2 O1 1.0 XCN GN 0.5 XC3P GP 0.5 XC3P X 1.0 XC
         error "the $net spine (x = $SPX($net)) misses the plate of $key: move it in SPX"
     }
 }
+# the GN3 spine rises between the two row-A plates; the filter plates must reach the supply spines
+set gap0 [expr {1.0 + [plate XC2]}]
+if {-$SPX(GN3) < $gap0 + 0.6 || -$SPX(GN3) > $gap0 + 1.5 - 0.6} {
+    error "the GN3 spine (x = $SPX(GN3)) no longer lies between XC2 and XCN: move it in SPX"
+}
+if {0.75 + [plate XCF] < 29.0 + 0.5 + 0.6} { error "XCF's plate no longer reaches the supply spines at 29 um" }
 
 load ringamp -force
 box values 0 0 0 0
