@@ -276,11 +276,13 @@ proc yG {i} {expr {-2.2 - 0.6*$i}}
 # source/drain channels: signal tracks 1.2 um apart with a grounded shield track between each two
 # (VSS in the NMOS channel, VDD in the PMOS one): without them, tracks of nodes in phase around the
 # loop (GN next to X, G2 next to OUT) coupled 4 fF and the extracted loop rang (design notes)
+set TP 1.2
 set NCH 3.5
-set PCH 14.0
-proc yN {i} {expr {$::NCH + 1.2*$i}}
-proc yP {i} {expr {$::PCH + 1.2*$i}}
-proc yT {i} {expr {30.7 + 0.6*$i}}
+set PCH [expr {$NCH + 8*$TP + 0.9}]
+proc yN {i} {expr {$::NCH + $::TP*$i}}
+proc yP {i} {expr {$::PCH + $::TP*$i}}
+set PTOP [expr {$PCH + 9*$TP}]
+proc yT {i} {expr {$::PTOP + 0.75 + 4.1 + 1.05 + 0.6*$i}}
 # track indices: bottom gate channel, NMOS s/d channel, PMOS s/d channel, top gate channel
 # The auto-zero switches' drains (GN, G2) leave on the gate side, away from their sources (O1, X), so
 # that no stub of a stage's input runs beside one of its output; the busiest nets sit next to the rows.
@@ -290,13 +292,13 @@ array set P {AZB 0 IB2 1 IB1 2 VB3NF 3 VB3PF 4 GN3 5 GP 6 OUT 7 X 8 O1 9}
 array set T {IB1 0 IB2 1 GN 2 AZB 3 G2 4 AZ 5 GP 6}
 set RING_X 29.85
 set NRING {-1.3 2.7}
-set PRING {25.55 29.65}
+set PRING [list [expr {$PTOP + 0.75}] [expr {$PTOP + 0.75 + 4.1}]]
 set YN_ROW 0.0
-set YP_ROW 28.3
+set YP_ROW [expr {$PTOP + 0.75 + 2.75}]
 set GAP 0.6
 # spines (x of the INP half; the INN half mirrors them)
 array set SPX {GN -24.0 G2 -12.5 O1 -9.0 GP -2.2 X -4.5 GN3 -14.5 OUT -3.35}
-set CAPA_Y 37.0
+set CAPA_Y [expr {[yT 6] + 2.7}]
 # lower edge: where the outputs and VCMFB end for the level above
 set YEDGE -8.0
 # capacitor plates (M5) are the MIM's side + 1.2 um; rows 3.6 and 3.0 um apart (the top-plate straps
@@ -455,12 +457,12 @@ foreach {xs ys} [list -29.0 $vss_top 29.0 $vdd_bot] {
 }
 # shields: between each two signal tracks, VSS in the NMOS channel, VDD in the PMOS one
 for {set i 0} {$i < 8} {incr i} {
-    set ys [expr {[yN $i] + 0.6}]
+    set ys [expr {[yN $i] + $TP/2.0}]
     rect m3 -29.15 [expr {$ys-0.15}] 28.6 [expr {$ys+0.15}]
     via via3 -29.0 $ys
 }
 for {set i 0} {$i < 9} {incr i} {
-    set ys [expr {[yP $i] + 0.6}]
+    set ys [expr {[yP $i] + $TP/2.0}]
     rect m3 -28.6 [expr {$ys-0.15}] 29.15 [expr {$ys+0.15}]
     via via3 29.0 $ys
 }
@@ -706,7 +708,7 @@ foreach {net xm} [list VCMFB -6.5 OUTP $SPX(OUT) OUTN [expr {-$SPX(OUT)}]] {
 }
 # supplies: the replica's VSS and VDD spines strapped to the main's in M5 over the rows; the cmfb's VDD
 # spine to the main's VDD spine
-foreach {xs ys} {-29.0 22.0 29.0 16.0} {
+foreach {xs ys} [list -29.0 [yP 3] 29.0 [yP 1]] {
     via via4 $xs $ys; via via4 [expr {$xs + $xrep}] $ys
     rect m5 [expr {$xs-0.25}] [expr {$ys-0.25}] [expr {$xs+$xrep+0.25}] [expr {$ys+0.25}]
 }
@@ -716,7 +718,7 @@ set yj [expr {$YEDGE - 3.0}]
 via via4 $xcv $ycv
 rect m5 [expr {$xcv-0.25}] [expr {$ycv-0.15}] [expr {$xcv+0.25}] [expr {$yj+0.25}]
 rect m5 [expr {$xcv-0.25}] [expr {$yj-0.25}] 29.25 [expr {$yj+0.25}]
-rect m5 28.75 [expr {$yj-0.25}] 29.25 16.0
+rect m5 28.75 [expr {$yj-0.25}] 29.25 [yP 1]
 # VSS: the cmfb's NMOS ring (its corner) to the main's VSS spine, in M5 round the main's left side
 set xs [expr {$xo + $c_x0}]
 set ys [expr {$yo - [lindex $C_NRING 0]}]
