@@ -40,6 +40,10 @@ array set SIZE {
     XBM8  {p 1 0.13 1}
 }
 
+# devices whose every source is on a supply ring (their source strips carry no via, see moscell)
+array set RAIL {XM1F 1 XDL 1 XMC 1 XM2N 1 XM3N 1 XIZ1N 1 XMT1 1 XMT2 1 XM3P 1 XMB1 1 XMB2 1 XIZ1P 1
+                XIPN 1 XSOAN 1 XSOBN 1 XSOCN 1 XBM1 1 XIPP 1 XSOAP 1 XSOBP 1 XSOCP 1 XBM8 1}
+
 set OUT build/layout
 file mkdir $OUT
 cd $OUT
@@ -65,14 +69,17 @@ proc port_label {name layer x y idx} {
 
 # A MOS device cell from the kit's generator: one cell a size, origin at the gate's centre line.
 # Gate contacts on one side only (botc), gates joined, source/drain vias to M2 on every strip.
-proc moscell {kind w l nf} {
+# A device whose sources go to a supply ring (rail 1) has no vias on its source strips: they reach the
+# ring in M1, and its drain strips see M1 only beside them, not M1 and M2 (less drain capacitance).
+proc moscell {kind w l nf {rail 0}} {
     set type [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
-    set name [string map {. p} "${kind}mos_w${w}_l${l}_f${nf}"]
+    set name [string map {. p} "${kind}mos_w${w}_l${l}_f${nf}[expr {$rail ? {_r} : {}}]"]
     if {[lsearch [cellname list allcells] $name] < 0} {
         cellname create $name
         pushstack $name
         sg13g2::${type}_draw [dict merge [sg13g2::${type}_defaults] \
-                   [dict create w $w l $l nf $nf guard 0 topc 0 botc 1 conn_gates 1 viagate 0]]
+                   [dict create w $w l $l nf $nf guard 0 topc 0 botc 1 conn_gates 1 viagate 0 \
+                        viasrc [expr {$rail ? 0 : 100}]]]
         popstack
     }
     return $name
@@ -116,7 +123,8 @@ proc mos {inst key x yedge dir mirror} {
     set w [expr {double($W)/$nf}]
     # the rows and rings are drawn for fingers of at most 2 um: fold a wider device into more fingers
     if {$w > 2.0001} { error "$inst: fingers of $w um; give $key more fingers in SIZE" }
-    set cell [moscell $kind [format %g $w] $L $nf]
+    set rail [expr {[info exists ::RAIL($key)] && $::RAIL($key)}]
+    set cell [moscell $kind [format %g $w] $L $nf $rail]
     set yc 0.095
     set orient [expr {$dir eq "up" ? ($mirror ? "h" : "0") : ($mirror ? "180" : "v")}]
     if {$dir eq "up"} {set oy [expr {$yedge - $yc + $w/2.0}]; set sy 1} else {set oy [expr {$yedge + $yc - $w/2.0}]; set sy -1}
@@ -139,7 +147,7 @@ proc mos {inst key x yedge dir mirror} {
             rect m1 [expr {$xs-0.15}] [expr {$yend - $sy*(2*$hs - 0.05)}] [expr {$xs+0.15}] [expr {$yend + $sy*0.15}]
         }
     }
-    set DEV($inst) [dict create D $D S $S yend $yend len [expr {2*$hs}] gx $x gy $gy sy $sy half [expr {$nf*$pitch/2.0}]]
+    set DEV($inst) [dict create rail $rail D $D S $S yend $yend len [expr {2*$hs}] gx $x gy $gy sy $sy half [expr {$nf*$pitch/2.0}]]
 }
 
 # Source/drain strips of a device to a track: an M2 stub from each strip's end to y, via2 there.
@@ -168,9 +176,15 @@ proc sdfar {inst term y net} {
 proc sdring {inst term y} {
     global DEV
     set d $DEV($inst)
+    set sy [dict get $d sy]
     foreach xs [dict get $d $term] {
-        rect m2 [expr {$xs-0.1}] [dict get $d yend] [expr {$xs+0.1}] $y
-        via via1 $xs $y
+        if {$term eq "S" && [dict get $d rail]} {
+            # M1 from the top of the strip's own M1 to the ring line
+            rect m1 [expr {$xs-0.15}] [expr {[dict get $d yend] - $sy*0.1}] [expr {$xs+0.15}] $y
+        } else {
+            rect m2 [expr {$xs-0.1}] [dict get $d yend] [expr {$xs+0.1}] $y
+            via via1 $xs $y
+        }
     }
 }
 # Gate to a track: M1 stub out of the gate bar, via1 0.43 um out, M2 to the track, via2.
@@ -332,7 +346,7 @@ set SIZE(XM1F) [list n [expr {[lindex $SIZE(XM1N) 1]/[lindex $SIZE(XM1N) 3]}] [l
 foreach key [array names SIZE] {
     lassign $SIZE($key) kind a b nf
     switch $kind {
-        n - p { moscell $kind [format %g [expr {double($a)/$nf}]] $b $nf }
+        n - p { moscell $kind [format %g [expr {double($a)/$nf}]] $b $nf [expr {[info exists RAIL($key)] && $RAIL($key)}] }
         cap { capcell $a $b }
         res { rescell $a $b }
     }
