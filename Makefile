@@ -5,6 +5,7 @@
 #   make sim BENCH=stage CORNER=tt    one bench at one corner
 #   make convergence CODE=n           settling and gain against the simulator's options, at tt (R25)
 #   make corners-crossed              each block's shortest bench at the crossed corners (outside CI)
+#   make layout                       the drawn core (Magic) into build/layout/, read by signoff/core.toml
 SHELL := /bin/bash
 CONFIG ?= signoff/rubringamp.toml
 BENCH  ?= stage
@@ -14,11 +15,12 @@ CORNER ?= tt
 all: cosim
 
 include rtl/Makefile.inc
+include layout/Makefile.inc
 
 stage: all
 	signoff sim $(CONFIG) stage --corner tt --samples 0
 
-check: all
+check: all layout
 	bash tests/check.sh
 
 sim: all

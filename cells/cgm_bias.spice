@@ -6,13 +6,13 @@
 * The PMOS diode MP2 carries MN2's current; MP1 returns it to MN1. Every PMOS output (IREF, the VB3N
 * legs) is a copy of MP2, every NMOS sink (the VB3P legs) a copy of MN1.
 * VB3N/VB3P: the ringamp's stage-3 gate levels in reset (they were switch-bank gate biases in the first
-*   cut). Each is ONE diode of 100 parallel copies of a stage-3 device (same finger, same L) at one
-*   constant-Gm branch current, so a stage-3 device whose gate sits there carries I3 = Icgm/100 (about
-*   0.1 uA at tt), and its gm tracks the constant-Gm value. One V_GS from a rail each (review R20):
+*   cut). Each is ONE diode of 150 parallel copies of a stage-3 device (same finger, same L) at one
+*   constant-Gm branch current, so a stage-3 device whose gate sits there carries I3 = Icgm/150 (about
+*   0.07 uA at tt), and its gm tracks the constant-Gm value. One V_GS from a rail each (review R20):
 *   VB3N = 0.28 V, VB3P = VDD - 0.34 V at tt; at 1.08 V, -40 C the PMOS source of the VB3N leg and the
 *   NMOS sink of the VB3P leg keep > 0.6 V of V_DS.
-* VB3NR/VB3PR: the same legs for the replica ringamp at 100/17 times the main's density (the knob).
-* At tt, 1.2 V, 27 C: 10 uA a core branch, IREF 10 uA, 10 uA in each main leg, 15 in each replica leg: ~80 uA
+* VB3NR/VB3PR: the same legs for the replica ringamp, at the main's density.
+* At tt, 1.2 V, 27 C: 10 uA a core branch, IREF 10 uA, 10 uA in each main and replica leg: ~80 uA
 * from the supply with the start-up leg's bleed (budget 100).
 *
 * cgm_bias = cgm_core + start-up leg (devices XSU*). The core is its own subcircuit so that the start
@@ -22,7 +22,7 @@
 *   IREF  out  PMOS mirror output SOURCING Iref (10 uA at tt) into idac4's NMOS diode
 *   VB3N  out  reset level of the main ringamp's stage-3 NMOS gates (an NMOS diode from VSS)
 *   VB3P  out  reset level of the main ringamp's stage-3 PMOS gates (a PMOS diode from VDD)
-*   VB3NR, VB3PR  out  the same for the replica ringamp, at krep = 100/17 times the stage-3 current
+*   VB3NR, VB3PR  out  the same for the replica ringamp (its own legs, the main's density)
 *   VDD, VSS   supply
 
 .subckt cgm_core IREF VB3N VB3P VB3NR VB3PR VBN VBP VDD VSS
@@ -40,31 +40,32 @@ XMP2 VBP VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=4
 * ---- reference output ----
 XMP3 IREF VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=4
 *    1:1 copy of MP2: IREF = 10 uA at tt into idac4's diode
-* ---- dead zone: stage-3 quiescent current I3 = Icgm / 100 (the main's knob: the copy counts below) ---
+* ---- dead zone: stage-3 quiescent current I3 = Icgm / 150 (the main's knob: the copy counts below) ---
 XMP4 VB3N VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=4
 *    1:1 copy of MP2: Icgm into the NMOS leg; V_DS = VDD - VB3N > 0.6 V at every corner
-XMN3R VB3N VB3N VSS VSS sg13_lv_nmos w=50u l=0.26u ng=100
-*    100 copies of the stage-3 NMOS (0.5u/0.26u, one finger each: the same narrow-width VT) at Icgm:
-*    ~0.1 uA a copy, in weak inversion; a stage-3 NMOS whose gate sits at VB3N carries that. 25 copies
-*    (4x I3) settled faster at tt but rang through PH2 at ss -40 C even at code 15 (dev runs)
-XMP3R VB3P VB3P VDD VDD sg13_lv_pmos w=100u l=0.26u ng=100
-*    100 copies of the stage-3 PMOS (1u/0.26u)
+XMN3R VB3N VB3N VSS VSS sg13_lv_nmos w=75u l=0.26u ng=150
+*    150 copies of the stage-3 NMOS (0.5u/0.26u, one finger each: the same narrow-width VT) at Icgm:
+*    ~0.07 uA a copy, in weak inversion; a stage-3 NMOS whose gate sits at VB3N carries that. 25 copies
+*    (4x I3) rang through PH2 at ss -40 C even at code 15; 100 left the main's mid-size steps ringing at
+*    the code where a full-scale step first settles (gain -0.83 % at tt code 4, -0.13 % at 150 copies
+*    and code 6; 200 copies put the best code at 8; dev runs, design notes)
+XMP3R VB3P VB3P VDD VDD sg13_lv_pmos w=150u l=0.26u ng=150
+*    150 copies of the stage-3 PMOS (1u/0.26u)
 XMN4 VB3P VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 *    1:1 copy of MN1: drains Icgm from the PMOS leg; V_DS = VB3P > 0.6 V at every corner
-* ---- VB3NR/VB3PR: the replica's legs, krep = 6 times the main's stage-3 current density ------------
-* REPLICA KNOB: the copy count of XMN3RR, XMN5 and XMP3RR (17 against the main's 100) at the main's leg
-* current: each replica stage-3 device sits at 100/17 = 5.9 times the main's density, so its stage 3 is
-* stronger near lock (cal bench per-code table: with the replica's I1/I2 at 1/4 of the main's, krep 3 to
-* 5 put the first flag at code 6, krep 6 at 10, at tt; design notes). Fewer copies, not more current:
-* the legs draw what the main's do.
+* ---- VB3NR/VB3PR: the replica's legs, the main's density ------------------------------------------
+* Copies of the main's legs, kept apart so that the replica's gate resets do not disturb the main's
+* levels. Stage 3 at 5.9 times the main's density (17 copies) put the first flag at code 12 once the
+* stage-3 gates were released on AZ; at the main's density the flags pass at code 4 or 5 (cal bench
+* per-code tables, tt; design notes).
 XMP5 VB3NR VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=4
 *    1:1 copy of MP2: Icgm into the replica's NMOS leg
-XMN3RR VB3NR VB3NR VSS VSS sg13_lv_nmos w=8.5u l=0.26u ng=17
-*    17 copies of the stage-3 NMOS (0.5u/0.26u, one finger each)
-XMN5 VB3PR VB3NR VSS VSS sg13_lv_nmos w=8.5u l=0.26u ng=17
+XMN3RR VB3NR VB3NR VSS VSS sg13_lv_nmos w=75u l=0.26u ng=150
+*    150 copies of the stage-3 NMOS, as XMN3R
+XMN5 VB3PR VB3NR VSS VSS sg13_lv_nmos w=75u l=0.26u ng=150
 *    a copy of XMN3RR: carries the leg's current out of the PMOS leg (V_DS = VB3PR > 0.6 V)
-XMP3RR VB3PR VB3PR VDD VDD sg13_lv_pmos w=17u l=0.26u ng=17
-*    17 copies of the stage-3 PMOS (1u/0.26u)
+XMP3RR VB3PR VB3PR VDD VDD sg13_lv_pmos w=150u l=0.26u ng=150
+*    150 copies of the stage-3 PMOS, as XMP3R
 .ends cgm_core
 
 .subckt cgm_bias IREF VB3N VB3P VB3NR VB3PR VDD VSS

@@ -10,11 +10,11 @@
 * 0.48 V < V(ROUTP,ROUTN) < 0.60 V (review R28), held to the next pair, cleared while REP_EN is low.
 * REP_EN low stops its phases and idac4 cuts its bias (review R14).
 * Design quantities (review R19), each tracking the main:
-*   bias fraction: idac4's replica outputs carry 1/4 of the main's I1/I2 (same devices, same code);
-*   stage 3: its reset levels VB3NR/VB3PR from cgm_bias at 5.9 times the main's density;
+*   bias fraction: idac4's replica outputs carry 4/25 of the main's I1/I2 (same devices, same code);
+*   stage 3: its reset levels VB3NR/VB3PR from cgm_bias's own replica legs at the main's density;
 *   load: the detector's front end alone (two 152 fF capacitors a side into the comparator nodes). With
 *     the main's 200 fF added the flags at tt passed only at codes 1 and 2 (design notes).
-* At tt the flags rise once, at code 10, two above the main's best code (cal bench's per-code table).
+* At tt the flags rise once, at code 7 (cal bench's per-code table; design notes).
 .subckt replica T285P T285N VREFP VCM VREFN PH1 PH1E PH2 DSTB DSTB2 REP_EN
 + CODE3 CODE2 CODE1 CODE0 IB1R IB2R VBCM_R VB3NR VB3PR SETTLED VDD VSS
 XPG  PH1 PH1E PH2 DSTB DSTB2 REP_EN RPH1 RPH1E RPH2 RDSTB RDSTB2 VDD VSS phase_gate

@@ -7,7 +7,7 @@
 *   high: X rests at stage 2's own trip point, whatever share of I1 stage 1 carries (review R20).
 * Stage 3: output inverter, each gate AC-coupled from X. While AZ is high the PMOS gate is held at VB3P
 *   and the NMOS gate at VB3N: the levels at which cgm_bias's replicas of these devices carry the
-*   stage-3 quiescent current I3 = Icgm/100. Settled, every stage returns to its reset level, so stage 3
+*   stage-3 quiescent current I3 = Icgm/150. Settled, every stage returns to its reset level, so stage 3
 *   runs at I3 (gm3 = I3/(n UT)) at every code (review R1); I3 alone sets the dead zone, and no gate
 *   level stacks one V_GS on another (R20).
 *   VB3N/VB3P CHANGED MEANING: they are now the stage-3 gate levels (about 0.28 V and VDD - 0.34 V at tt),
@@ -20,7 +20,7 @@
 *   step. Released on EN, the stage-3 gates were still joined to VB3N/VB3P while X had begun to swing, and
 *   kept a step-dependent part of it: -0.53 % of gain at tt (design notes). EN is not used inside.
 *
-* Per-side current at code c: I1/2 = I2 = (c + 1) x 10 uA (I1pin x 4, I2pin x 8); I3 ~0.1 uA at tt.
+* Per-side current at code c: I1/2 = I2 = (c + 1) x 10 uA (I1pin x 4, I2pin x 8); I3 ~0.07 uA at tt.
 *
 .subckt ringamp INP INN OUTP OUTN EN AZ CODE3 CODE2 CODE1 CODE0 VCMFB IB1 IB2 VB3N VB3P VDD VSS
 
@@ -93,7 +93,7 @@ XM3PP OUTP GPP VDD VDD sg13_lv_pmos w=1u l=0.26u
 * stage-3 PMOS: fully on it slews the ~350 fF output 0.6 V in ~1.5 ns at ss -40 C; half the first cut's
 * width (twice as wide rang longer at ss -40 C); L = 0.26 um for its weak-inversion gain (~90)
 XM3NP OUTP GNP3 VSS VSS sg13_lv_nmos w=0.5u l=0.26u
-* stage-3 NMOS: half the PMOS width for mobility; one finger, as its 100 replicas in cgm_bias
+* stage-3 NMOS: half the PMOS width for mobility; one finger, as its 150 replicas in cgm_bias
 XM3PN OUTN GPN VDD VDD sg13_lv_pmos w=1u l=0.26u
 XM3NN OUTN GNN3 VSS VSS sg13_lv_nmos w=0.5u l=0.26u
 XR3AP GPP AZ VB3PF VSS sg13_lv_nmos w=1u l=0.13u

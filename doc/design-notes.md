@@ -21,6 +21,80 @@ design-time deck run at one corner outside CI, whose deck is not kept.
   loop bench). The main's per-code table at tt became monotonic from code 3: 72.0, 7.60, 6.44, 2.84,
   1.17, 0.30, 0.07, 0.19 ... 0.10 mV at codes 0-15 (cal bench, tt, dev run).
 
+## Third cut: calibration mapping and the stage-3 current (R19, R28)
+
+- **Mid-size steps still rang at the code where a full-scale step first settles.** Symptom: at tt with
+  I3 = Icgm/100 the main first met 1.2 mV on the full-scale step at code 4 (1.15 mV), but the stage
+  bench's ramp there missed gain by -0.98 % (points 0.04-0.26 V off by up to 3.8 mV), and code 6 still
+  gave -0.46 % (dev runs of the stage bench's ramp at forced codes, tt). Cause: a full-scale step slews
+  and leaves a short linear tail; a mid-size step is linear from the start, and with stage 3's
+  code-independent gm the loop's unity-gain frequency stays put while stages 1 and 2 (the code) set
+  its phase margin, so at the lowest settling code the small-signal ringing is barely damped. Fix: I3 =
+  Icgm/150 (150 copies in cgm_bias): the unity-gain frequency falls, the full-scale tail lengthens, and
+  the full-scale step becomes the hardest case. At tt the main's full-scale errors became 86.1, 10.9,
+  5.97, 3.97, 2.48, 1.76, 1.15, 0.72, 0.40, 0.20, 0.04 ... mV at codes 0-10 (best code 6), and the ramp
+  gave -0.13 % at code 6 and -0.12 % at code 7 (dev runs). 200 copies put the best code at 8 (0.85 mV).
+- **The replica's flags follow its I1, not the code.** With the stage-3 gates released on AZ the
+  replica's response no longer crawls and the flags rise once with the code; where they first pass is set
+  by the replica's own current: FR (c + 1) Iu1 at the first pass stays near 1.3-1.5 Iu1 (flags tables of
+  the cal bench at tt, replica stage 3 at the main's density):
+
+  | I3 | bias fraction FR | replica stage 3 | first pass | main best |
+  |---|---|---|---|---|
+  | Icgm/100 | 1/4 | 5.9x density | 12 | 4 |
+  | Icgm/100 | 1/4 | main's | 5 | 4 |
+  | Icgm/100 | 5/16 | main's | 4 | 4 |
+  | Icgm/100 | 1/2 | main's | 2 | 4 |
+  | Icgm/100 | 1 | main's | 1 | 4 |
+  | Icgm/150 | 5/16 | main's | 4 | 6 |
+  | Icgm/150 | 7/32 | main's | 5 | 6 |
+  | Icgm/150 | 1/5 | main's | 6 | 6 |
+
+  FR = 7/40 aims at code 7: one above the best code, where the main settles with margin (0.72 mV) and
+  the ramp's gain holds; the first pass at the best code itself would leave the stage's own settling
+  within its numerical uncertainty of the limit.
+- **ss_hot: the replica is still slewing at the first decision.** Its error at DSTB2 stays near -100 mV
+  at every code (codes 8-15: -116 to -100 mV, I3 = Icgm/100, FR 5/16): stage 3's slew does not follow
+  the code, so no replica setting of this form passes there (open).
+- **ss_cold: the main rings through PH2 at every code.** X swings rail to rail every ~2 ns through PH2
+  (code 14, waveform, dev run); best codes 12 (0.86 mV) with 13-15 at 3.0-4.9 mV (I3 = Icgm/100, wider
+  auto-zero switches), 12 (1.00 mV) and 15 (1.76 mV) with the auto-zero switches as drawn, none at
+  I3 = Icgm/150 (15: 1.33 mV). Widening the auto-zero and stage-3 reset switches twofold (to finish the
+  reset within PH1 with the larger coupling capacitors) made it worse (15: 3.31 mV) and moved the tt
+  best code from 4 to 5; not kept (open).
+
+## Third cut: the drawn core (issue 7, part 3)
+
+`layout/core.tcl` draws ringamp (matched to `cells/ringamp.spice` as of commit 666c9bc, unchanged since),
+cmfb (bootsw flattened) and core (main and replica ringamp side by side, the cmfb under the main);
+`signoff run signoff/core.toml` passes DRC and LVS on all three and the planted layout fault is caught
+by LVS.
+
+- **No devices in the layout (LVS: 0 transistors).** `getcell` re-read device cells saved outside its
+  search path. Fix: each device cell made with `cellname create` / `pushstack` / `popstack`, as the kit's
+  `gencell` does, in one Magic session run from build/layout.
+- **DRC errors (Cnt.b, Gat.b) on a second run.** Device cells of the previous run were read back over the
+  fresh ones. Fix: the script deletes build/layout/*.mag first.
+- **LVS: the rppd resistor was no device.** Magic's GDS omits EXTBlock and this Magic saves the
+  MASKHINTS_EXTBLOCK property empty. Fix: the script writes the hint into the saved rppd cell.
+- **O1P and O1N shorted to VSS.** A sign slip sent the M1 strap from the rppd's substrate ring across the
+  NMOS row (found with Magic's `select short`); the strap goes to the ring on its own side.
+- **The extracted loop rang: 88.6 mV against 0.30 mV on the schematic** (`ringamp_x` bench, tt, code 8).
+  Cause: couplings of a few fF between nodes in phase round the loop (GN to X, G2 to OUT, 4.2 fF) and
+  ~10 fF of Miller coupling between the auto-zero switches' stubs. Fix: grounded shield tracks between
+  channel tracks (28 mV), switch drains taken out on the gate side, devices and spines ordered so that
+  neighbours are in antiphase: 0.20 mV; later pin and strap changes left it at 1.08 mV (row 2 mV).
+- **core: OUTP, OUTN and VCMFB shorted; a cmfb device reached VSS only through the substrate.** Sign slips
+  in the cmfb's offset and strap; fixed (LVS).
+- **With the drawn ringamp and cmfb the stage misses at tt (open).** Symptom: stage bench at tt, settling
+  3.79 mV and gain -4.74 % at code 15 (7.35 mV, -3.44 % with only the ringamp drawn), against 0.158 mV
+  and -0.17 % on the schematic (dev runs with layout keys for ringamp and cmfb, I3 = Icgm/100). Cause:
+  16-30 fF of wiring a node (O1 22, X 28 fF); the `ringamp_x` bench's error at codes 2, 5, 8, 12, 15 is
+  84, 27, 1.1, 4.1, 2.3 mV extracted against 22, 0.15, 0.30, 0.26, 0.26 mV on the schematic, and +20 fF
+  on X alone in the schematic gives 3.1 mV at code 5. The ringamp's final approach has to tolerate
+  ~30 fF a node, which the schematic never carried as wire load. The layout keys stay out of
+  `signoff/rubringamp.toml` until it does (pending `core_extracted_rows`).
+
 ## Second cut: ringamp (R20, R21, R22)
 
 The first cut's stage 2 was sized as a ratio of stage 1 (its trip point set by that ratio) and its
