@@ -1,6 +1,6 @@
 """png.py: a picture of the drawn core for doc/ (KLayout, the kit's layer colours).
 
-Usage: $PYTHON_EXE layout/png.py build/layout/core.gds layout/core.png
+Usage: $PYTHON_EXE layout/png.py build/layout/core.gds doc/core-layout.png
 """
 import os
 import sys

@@ -8,12 +8,15 @@ settling detector (two StrongARM comparators behind a capacitive front end) repo
 ±60 mV of its target at two instants around half the amplify phase. Target: residue settled to 1.2 mV at
 50 MS/s from -40 to 125 C on 1.08 to 1.32 V, over corners and mismatch, with its core drawn and extracted.
 
-This is the second cut (the repairs of issue 7, part 1): every block on transistors and redesigned where
-the first cut failed (ringamp at 1.08 V and -40 C, switches at mid-rail, a detector that does not kick
-the replica or read its common mode, the search's wait), the benches cut to the blocks that act, and the
-simulator's options chosen by a convergence run. The calibration does not yet map the code: the flags
-rise once with the code but two codes above the best at tt (design notes, calibration mapping). Corners,
-mismatch and the drawn core are still open; every unmet row is on the pending list.
+This is the third cut. The second cut's repairs of the first (ringamp at 1.08 V and -40 C, switches at
+mid-rail, a detector that does not kick the replica or read its common mode, the search's wait) stand;
+the third cut releases the ringamp's stage-3 gates with stages 1 and 2 before the amplify phase (the
+gain error at tt fell from -0.48 % to about -0.1 %), sets stage 3's rest current to Icgm/150 so that the
+full-scale step is the hardest one at every code, and maps the code at tt with a replica at 4/25 of the
+bias: the search lands one code above the best. The core (ringamp twice and the cmfb) is drawn, DRC- and
+LVS-clean, but the stage's rows are still judged on the schematic, because with the extraction the
+ringamp rings. The slow and cold corners, ff_cold's mapping and mismatch are open; every unmet row is on
+the pending list.
 
 ## Block diagram
 
@@ -28,41 +31,41 @@ mismatch and the drawn core are still open; every unmet row is on the pending li
             │    start-up leg)         │
             │                    cal_search (SystemVerilog; d_cosim + Verilator in ngspice)
             │                          ▲ SETTLED
-            └─► replica: phase_gate, ringamp + cmfb + mdac_rep (¼ bias) ─► detector:
+            └─► replica: phase_gate, ringamp + cmfb + mdac_rep (4/25 bias) ─► detector:
                 det_frontend (capacitive subtraction) ─► strongarm_det ×2 ─► det_logic (two decisions)
 ```
 
 ## Results
 
-Every locked row and the project's own rows, from the CI run of `.ci/run` on a clean clone of commit
-27967ff (2026-12-20, 11:11 to 12:04 UTC, 52.6 minutes on 8 cores; `signoff run signoff/rubringamp.toml`
+Every locked row and the project's own rows, from a CI run of `.ci/run` on a clean clone of commit
+ec2a986 (2026-12-20, 15:57 to 17:00 UTC, 62.7 minutes on 8 cores; `signoff run signoff/rubringamp.toml`
 on the schematic, trapezoidal integration, reltol 1e-3, trtol 1). Its verdict was SIGNOFF FAIL against
-the pending list it carried: four rows failed that the list did not yet hold (phase_margin and
-cm_phase_margin, no value at ss_hot; force_agreement and its mismatch run). The committed
-`signoff/pending` holds them, with every other failed item, so the same figures give SIGNOFF OPEN. Each
-figure is the worst over the corners and samples its row holds, where it occurred, as signoff printed it.
+the pending list it carried, on five pending rows under which nothing failed any more (residue_settling,
+gain_error_mismatch, phase_margin, cal_code_tt, stage_gain_tt); the committed `signoff/pending` drops
+them and holds every failed item, so the same figures give SIGNOFF OPEN. Each figure is the worst over
+the corners and samples its row holds, where it occurred, as signoff printed it.
 
 | row | status | figure (worst, where) |
 |---|---|---|
-| residue_settling | fail (pending) | 9.6201 mV (at most 1.2) at ff_cold; 4 values from 0.3795 to 9.6201, 2 outside |
-| gain_error | fail (pending) | -1.15941 % (at least -0.25, at most 0.25) at ff_cold; 4 values from -1.1594 to 0.44421, 4 outside |
-| gain_error_mismatch | fail (pending) | -0.667642 % (at least -0.25, at most 0.25) at tt sample 4; 8 values from -0.66764 to -0.45553, 8 outside |
-| phase_margin | no value at ss_hot (pending added after the run) | 1 of 4 runs gave no value: at ss_hot, the command of bench loop exited with 1: ERROR: the PH2 operating point differs from the transient's by 5.89 mV (more than 5 mV, review R9); see build/signoff/rubringamp/spec/loop/ss_hot/command.log |
-| cal_code_error | fail (pending) | 15 codes (at least -1, at most 1) at ss_cold; 4 values from -1 to 15, 3 outside |
-| cal_code_error_mismatch | fail (pending) | 13 codes (at least -1, at most 1) at tt sample 7; 8 values from -3 to 13, 8 outside |
-| cal_cycles | pass | 60 cycles (at most 64) at ss_cold; 4 values from 21 to 60 |
+| residue_settling | pass | 1.0034 mV (at most 1.2) at ss_hot; 4 values from 0.5751 to 1.0034 |
+| gain_error | fail (pending) | -0.648507 % (at least -0.25, at most 0.25) at ss_cold; 4 values from -0.64851 to -0.10592, 3 outside |
+| gain_error_mismatch | pass | -0.204851 % (at least -0.25, at most 0.25) at tt sample 7; 8 values from -0.20485 to 0.10471 |
+| phase_margin | pass | 61.5431 deg (at least 50) at ff_cold; 4 values from 61.543 to 79.016 |
+| cal_code_error | fail (pending) | 5 codes (at least -1, at most 1) at ss_hot; 4 values from -1 to 5, 1 outside |
+| cal_code_error_mismatch | fail (pending) | 14 codes (at least -1, at most 1) at tt sample 6; 8 values from -2 to 14, 5 outside |
+| cal_cycles | pass | 60 cycles (at most 64) at ss_hot; 4 values from 36 to 60 |
 | cal_cycles_mismatch | pass | 60 cycles (at most 64) at tt sample 4; 8 values from 27 to 60 |
 | subadc_hi_error | pass | -0.45 mV (at least -40, at most 40) at ss_hot; 4 values from -0.45 to 0.05 |
 | subadc_hi_error_mismatch | pass | -20.95 mV (at least -40, at most 40) at tt sample 27; 30 values from -20.95 to 15.55 |
 | subadc_lo_error | pass | -0.45 mV (at least -40, at most 40) at ss_cold; 4 values from -0.45 to 0.05 |
 | subadc_lo_error_mismatch | pass | 26.55 mV (at least -40, at most 40) at tt sample 8; 30 values from -15.45 to 26.55 |
-| power | pass | 0.880042 mW (at most 2.4) at tt |
+| power | pass | 0.71265 mW (at most 2.4) at tt |
 | model_residue | fail (pending) | there is no [[bench]] named model yet |
 | stage_in_range | pass | 0 points (at most 0) at tt; 4 values from 0 to 0 |
-| start_up | pass | 100.188 % (at least 90, at most 110) at ff_cold temp=125; 8 values from 99.999 to 100.19 |
-| cm_phase_margin | no value at ss_hot (pending added after the run) | 1 of 4 runs gave no value: at ss_hot, the command of bench loop exited with 1: ERROR: the PH2 operating point differs from the transient's by 5.89 mV (more than 5 mV, review R9); see build/signoff/rubringamp/spec/loop/ss_hot/command.log |
-| force_agreement | fail (pending added after the run) | 2 codes (at most 0) at ss_cold; 4 values from 0 to 2, 3 outside |
-| force_agreement_mismatch | fail (pending added after the run) | 9 codes (at most 0) at tt sample 7; 8 values from 0 to 9, 7 outside |
+| start_up | pass | 100.189 % (at least 90, at most 110) at ff_cold temp=125; 8 values from 99.999 to 100.19 |
+| cm_phase_margin | fail (pending) | 48.6518 deg (at least 50) at ss_cold; 4 values from 48.652 to 64.633, 2 outside |
+| force_agreement | fail (pending) | 4 codes (at most 0) at ss_hot; 4 values from 0 to 4, 2 outside |
+| force_agreement_mismatch | fail (pending) | 11 codes (at most 0) at tt sample 6; 8 values from 0 to 11, 4 outside |
 | logic_bench | fail (pending) | 1 of 1 runs gave no value: at tt, no line 'failures = number' was printed (only: reset_unknown, rtl_failures); see build/signoff/rubringamp/spec/logic/tt/command.log |
 | logic_reset | pass | 0 outputs (at most 0) at tt |
 | flow_violations | fail (pending) | there is no [[bench]] named flow yet |
@@ -70,42 +73,44 @@ figure is the worst over the corners and samples its row holds, where it occurre
 | flow_hold_slow | fail (pending) | there is no [[bench]] named flow yet |
 | flow_setup_fast | fail (pending) | there is no [[bench]] named flow yet |
 | flow_hold_fast | fail (pending) | there is no [[bench]] named flow yet |
-| stage_settling_tt | pass | 0.3795 mV (at most 1.2) at tt |
-| stage_gain_tt | fail (pending) | -0.48188 % (at least -0.25, at most 0.25) at tt |
-| cal_code_tt | fail (pending) | 2 codes (at least -1, at most 1) at tt |
+| stage_settling_tt | pass | 0.611 mV (at most 1.2) at tt |
+| stage_gain_tt | pass | -0.105916 % (at least -0.25, at most 0.25) at tt |
+| cal_code_tt | pass | 1 codes (at least -1, at most 1) at tt |
 | stage_in_range_tt | pass | 0 points (at most 0) at tt |
-| stage_power_tt | pass | 0.880042 mW (at most 2.4) at tt |
+| stage_power_tt | pass | 0.71265 mW (at most 2.4) at tt |
 | startup_leg_off | pass | 0.0156645 uA (at most 0.2) at ff_cold temp=125; 8 values from 2.2421e-07 to 0.015665 |
 | switch_ron | pass | 235.6 Ohm (at most 300) at ss_cold; 4 values from 136.61 to 235.6 |
 | detector_low_edge | pass | -1.45245 mV (at least -10, at most 10) at ff_cold; 4 values from -1.4525 to -0.74295 |
 | detector_high_edge | pass | 4.3289 mV (at least -10, at most 10) at ss_hot; 4 values from -4.06 to 4.3289 |
-| idac_monotonic | pass | 0.000912731 LSB (at most 0.5) at ss_cold; 4 values from 0.00052464 to 0.00091273 |
-| replica_off | pass | 0.00105328 uA (at most 0.01) at ss_hot; 4 values from 7.3068e-07 to 0.0010533 |
+| idac_monotonic | pass | 0.000912765 LSB (at most 0.5) at ss_cold; 4 values from 0.00052466 to 0.00091276 |
+| replica_off | pass | 0.00100661 uA (at most 0.01) at ss_hot; 4 values from 6.7885e-07 to 0.0010066 |
 | logic_rtl_selfcheck | pass | 0 checks (at most 0) at tt |
 
 The whole stage at each corner, from the same run (stage, cal and loop benches; best code from the cal
-bench's main table):
+bench's main table, 16 where no code meets 1.2 mV):
 
 | corner | calibrated code (best) | cycles | settling (mV) | gain error (%) | power (mW) | PM / CM PM (deg) |
 |---|---|---|---|---|---|---|
-| tt | 10 (8) | 45 | 0.38 | -0.48 | 0.88 | 52.7 / 51.9 |
-| ss_hot | 2 (3) | 21 | 3.71 | +0.44 | 0.38 | no value (R9 missed by 5.89 mV) |
-| ss_cold | 15 (0) | 60 | 0.97 | +0.27 | 0.62 | 43.4 / 44.9 |
-| ff_cold | 9 (3) | 42 | 9.62 | -1.16 | 0.97 | 51.6 / 51.9 |
+| tt | 7 (6) | 36 | 0.61 | -0.11 | 0.71 | 67.8 / 53.6 |
+| ss_hot | 15, search failed (10) | 60 | 1.00 | -0.31 | 1.04 | 79.0 / 64.6 |
+| ss_cold | 15, search failed (16) | 60 | 0.99 | -0.65 | 0.62 | 65.3 / 48.7 |
+| ff_cold | 7 (7) | 36 | 0.58 | -0.35 | 0.84 | 61.5 / 49.7 |
 
-At 80 MS/s (stretch) the settling reaches 102.7 mV at ff_cold (2.9 mV at best). At ss_cold the main's
-table meets 1.2 mV at code 0 (0.40 mV) and then not again until code 14, so the best code there is a
-lucky one.
+At 80 MS/s (stretch) the settling reaches 10.7 mV at ss_hot (1.52 mV at best, ff_cold). The cal bench's
+code error over the 8 mismatch samples at tt is -2 to +14; in two samples the main meets 1.2 mV at a
+lucky low code (best codes 0 and 1). The drawn core: `signoff run signoff/core.toml` in the same CI run,
+SIGNOFF PASS (DRC and LVS of ringamp, cmfb and core; `ringamp_x` 1.08 mV on the extracted ringamp at tt;
+the layout fault caught).
 
 Status by view:
 
 | view / check | status | shown by |
 |---|---|---|
-| schematic (cells/) | every block on kit devices, second cut | `signoff run signoff/rubringamp.toml` (kind models) |
-| schematic simulation | every locked transistor row measured at every corner and sample; the calibration's flags monotonic at tt but two codes above the best | the run above, `spec` |
+| schematic (cells/) | every block on kit devices, third cut | `signoff run signoff/rubringamp.toml` (kind models) |
+| schematic simulation | every locked transistor row measured at every corner and sample; at tt the search lands one code above the best; the search fails at ss_hot and ss_cold | the run above, `spec` |
 | logic | Icarus self-check (190 checks) and reset test pass; d_cosim smoke test passes; in the stage through d_cosim | `make logic-sim`, `make cosim-smoke`, `logic` bench |
-| layout, extraction, DRC, LVS | not drawn yet (issue 7, part 3) | pending `core_layout` |
-| extracted simulation | not yet: every row is judged on the schematic | pending `core_layout` |
+| layout, extraction, DRC, LVS | ringamp (main and replica) and cmfb drawn in `layout/core.tcl`; DRC clean and LVS matched for ringamp, cmfb and core; the layout fault caught (`doc/core-layout.png`) | `signoff run signoff/core.toml` |
+| extracted simulation | the ringamp alone (`ringamp_x`, tt); the stage's rows still on the schematic | pending `core_extracted_rows` |
 
 Only `SIGNOFF PASS` is signed off; with the committed pending list this stage ends `SIGNOFF OPEN`, every
 unmet item on `signoff/pending` (printed by CI).
@@ -127,7 +132,8 @@ shortest bench at the crossed corners and writes its table into the design notes
   sample and judges each figure against the locked limits. Its last line is the verdict; only
   `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure stands on the pending list.
 - ngspice 45 with d_cosim and `ngspice vlnggen` (Verilator 5), Icarus Verilog (logic bench), Yosys with
-  read_slang (`make logic-synth`), Tcl (command benches), GNU make, the IHP SG13G2 kit under `$PDK_ROOT`.
+  read_slang (`make logic-synth`), Magic and KLayout (the drawn core; `$PYTHON_EXE` with the klayout
+  module for its picture), Tcl (command benches), GNU make, the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ## Interface (stage)
 
@@ -151,13 +157,14 @@ edge 60 at the worst.
 
 ## Where the design departs from the plan
 
-- **Ringamp (R1, R20).** No CMOS-switch resistor bank: each side is three stages, every one reset at its
-  own level while PH1 is high (stages 1 and 2 auto-zeroed, AC-coupled from the stage before), and stage 3's
-  gates AC-coupled from stage 2 and reset to VB3N/VB3P, the gate levels at which a 100-fold replica in
-  cgm_bias carries the constant-Gm current. Once settled every stage returns to its reset level, so stage
-  3's quiescent current (and the dead zone) does not follow the code and no V_GS is stacked on another at
-  1.08 V. The ringamp's CODE pins are kept in its port list and unused inside (I1 and I2 follow the code
-  through IB1/IB2). VB3N/VB3P are stage-3 gate levels now, not switch-gate biases.
+- **Ringamp (R1, R20, R22).** No CMOS-switch resistor bank: each side is three stages, every one reset at
+  its own level while PH1 (AZ) is high (stages 1 and 2 auto-zeroed, AC-coupled from the stage before
+  through 200 fF), and stage 3's gates AC-coupled from stage 2 (120 fF) and reset to VB3N/VB3P, the gate
+  levels at which a 150-fold replica in cgm_bias carries the constant-Gm current. All three stages are
+  released on AZ, before PH2 steps the summing nodes. Once settled every stage returns to its reset level,
+  so stage 3's quiescent current (and the dead zone) does not follow the code and no V_GS is stacked on
+  another at 1.08 V. The ringamp's CODE and EN pins are kept in its port list and unused inside (I1 and I2
+  follow the code through IB1/IB2). VB3N/VB3P are stage-3 gate levels now, not switch-gate biases.
 - **MDAC (R23).** Bootstrapped NMOS input and flip switches (leaf `bootsw`), summing nodes reset to VREFN
   (the ringamp is AC-coupled), D = 0 by a split Cs (one half to each reference, no mid-rail switch); the
   MDAC's VCM port is unused. The replica has its own lean copy, `mdac_rep` (D fixed at +1).
@@ -166,9 +173,10 @@ edge 60 at the worst.
   the ladder's T240 taps are no longer used; two-input double-tail comparators (a StrongARM latch behind
   a separate input stage) at a fixed common mode; two decisions, on a new strobe DSTB2 (3T/4 - 0.65 ns)
   and on DSTB (now 3T/4 + 0.65 ns), SETTLED only when both pass.
-- **Replica (R2, R19).** Half the main's I1/I2 from idac4, stage-3 reset levels at 1.5 times the main's
-  current, and no load beyond the detector's front end (with the main's 200 fF the flags passed only at
-  codes 1 and 2 at tt; design notes). Its phases have no added delay.
+- **Replica (R2, R19).** 4/25 of the main's I1/I2 from idac4, stage-3 reset levels from cgm_bias's own
+  replica legs at the main's density, and no load beyond the detector's front end (with the main's 200 fF
+  the flags passed only at codes 1 and 2 at tt; design notes). Its phases have no added delay. The code
+  at which its flags first pass follows its own I1 (design notes, third cut).
 - **Search logic (R17, R29).** A 12-cycle wait after every rise of rep_en; done on edge 60 at the worst.
 - **Benches (R13, R26).** The stage bench's ramp has 11 points (3 to 4 a D region) and a PH2 held 8 T;
   the cal bench runs three transients that each hold only the blocks that act (the search on the replica
@@ -176,7 +184,11 @@ edge 60 at the worst.
   timing, the force pins being the logic bench's to test; the main's table on the main path); the loop
   bench takes its code from the search and its DC point from servos described in its header.
 - **Simulator options (R25).** Trapezoidal integration, reltol 1e-3, trtol 1 in every deck (the
-  convergence table in the design notes).
+  convergence tables in the design notes; on the third cut at the calibrated code 7 they sit within
+  0.1 mV and 0.02 % of reltol 1e-4).
+- **Layout.** `layout/core.tcl` draws the ringamp (main and replica) and the cmfb; `signoff/core.toml`
+  (kind analog) checks DRC, LVS, one row on the extracted ringamp alone and the planted layout fault. The
+  layout keys are not yet in `signoff/rubringamp.toml` (pending `core_extracted_rows`).
 
 
 ## Files
@@ -186,9 +198,10 @@ edge 60 at the worst.
 | `cells/` | one block a file: ringamp, cmfb, mdac (and mdac_rep), bootsw, cgm_bias, idac4, strongarm, strongarm_det, det_frontend, det_logic, subadc_logic, ref_ladder, phase_gate; parents subadc, detector, replica, mainpath, stage |
 | `rtl/` | cal_search.sv, its d_cosim top, `Makefile.inc` (Verilator build, logic tests) |
 | `benches/` | stage, subadc, start, switches, detector, idac4 (decks); cal, loop (Tcl); logic; `lib/` shared deck pieces and Tcl; `converge.tcl` (R25) and `crossed/` (issue 5), outside CI |
-| `signoff/` | `rubringamp.limits.toml` (locked copy), `rubringamp.toml` (benches, cells, project rows, faults), `pending` |
-| `tests/` | `check.sh` (the test command), `cases/` (logic bench, d_cosim smoke deck), `faults/` (planted faults) |
-| `doc/` | design notes, review table, second review's cases |
+| `signoff/` | `rubringamp.limits.toml` (locked copy), `rubringamp.toml` (benches, cells, project rows, faults), `core.toml` (the drawn core, kind analog), `pending` |
+| `layout/` | `core.tcl` (Magic Tcl with the kit's device generators), `Makefile.inc` (`make layout`), `core.spice` (the core's netlist for LVS), `png.py` (writes the picture `doc/core-layout.png`) |
+| `tests/` | `check.sh` (the test command), `bench_timing.sh` (the benches' search timing against the logic), `cases/` (logic bench, d_cosim smoke deck), `faults/` (planted faults) |
+| `doc/` | design notes, review table, second review's cases, the layout's picture (written by `layout/png.py`) |
 
 ## CPU budget and bench run times
 
@@ -205,20 +218,24 @@ replica loop with the logic 7 s, the replica loop without it 4.7 s, the main pat
 | subadc, detector, switches, start, idac4, logic | 34, 4, 4, 8 (and 8 for the fault), 4, 1 | short decks | ~25 |
 | all | | | 355-495, against the aim of 240 |
 
-Measured in the CI run above (wall minutes of each run, 8 at once on 8 cores, so CPU-minutes):
+Measured in the CI run above (wall minutes of each run, 8 at once on 8 cores, so CPU-minutes; the
+first quarter hour shared the cores with two design runs):
 
 | bench | runs | tt (min) | longest (min) | CPU-minutes |
 |---|---|---|---|---|
-| cal | 12 | 15.1 | 17.1 | 173.7 |
-| stage | 16 | 10.7 | 12.9 | 167.1 |
-| loop | 4 | 5.5 | 7.2 | 22.4 |
-| subadc | 34 | 0.5 | 0.6 | 17.2 |
-| detector | 4 | 1.8 | 2.1 | 7.6 |
-| switches | 4 | 0.2 | 0.2 | 0.8 |
+| stage | 16 | 14.8 | 19.4 | 226.3 |
+| cal | 12 | 14.8 | 17.8 | 186.4 |
+| loop | 4 | 6.5 | 7.6 | 27.9 |
+| subadc | 34 | 0.6 | 0.7 | 19.4 |
+| detector | 4 | 2.4 | 2.4 | 9.3 |
+| switches | 4 | 0.3 | 0.3 | 1.0 |
 | start | 8 | - | 0.0 | 0.1 |
 | idac4 | 4 | 0.0 | 0.0 | 0.1 |
 | logic | 1 | 0.0 | 0.0 | 0.0 |
-| all | | | | 389.2 |
+| all | | | | 470.6 |
 
-CI's total: 52.6 minutes on 8 cores (inside the 60-minute bar), 389 CPU-minutes (over the aim of 240;
-pending `ci_cpu_time`). The first cut's CI took 91 minutes.
+`signoff run signoff/core.toml` (layout, DRC, LVS, the extracted ringamp's row and the layout fault) took
+about half a minute. CI's total: 62.7 minutes on 8 cores (over the 60-minute bar), 471 CPU-minutes (over
+the aim of 240; pending `ci_cpu_time`). The stage and cal benches grew with the search, which now runs
+to code 7 at tt and to its fail path (60 cycles) at ss_hot and ss_cold. The second cut's CI took 52.6
+minutes, the first cut's 91.

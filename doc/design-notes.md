@@ -186,7 +186,16 @@ at PH2's rise); the comparators decide twice (DSTB2, then DSTB 1.3 ns later) and
   0.6 V swing, sat ~10 mV low at the decision. Fix: 2 mV steps over +-20 mV, edges taken against the
   drive's actual value at the decision.
 - **Mismatch (R7, open).** In four mismatch samples at tt every sample had an edge more than 10 mV off
-  (dev run): the latch and release devices at minimum length and a lower first-stage gain than assumed.
+  (dev run). Cause, found with a dev deck of 16 comparators that binary-searches each trip point: the
+  latch's NMOS tail switched on at the strobe and the 1u release devices could not hold its outputs, so
+  it regenerated on its own mismatch, while the full-strength tail drove the first stage's outputs to
+  0.84 V in 0.1 ns: offset sigma above 100 mV. A redesign (an NMOS second-stage pair on DA/DB under a
+  latch precharged high, longer latch devices, a tail keeper, and the front end's edge capacitors trimmed
+  by -0.6/+0.4 % against the two comparators' mutual kick) gave sigma 2.3 mV at the comparator, edges
+  within +-7.7 mV in 8 samples at tt and within 4.3 mV nominal at the four corners, with the decision
+  at 383 ps (tt) to 619 ps (ss_hot) inside DSTB2's 0.9 ns (dev runs, detector bench). It is on branch
+  wt-det2 and not yet in the stage: it came after this cut's CI run had started, and it moves the
+  flags.
 - **'Timestep too small' at the second decision**, twice in dev runs (0.25 ns after DSTB); not seen since
   the front end's last change.
 
@@ -288,6 +297,22 @@ set inherits trtol 1 from `[spice]`):
   about twice the CPU, which would put CI past its 120 minutes. The options stay, and every settling
   figure within ~0.5 mV of 1.2 mV (and gain within ~0.04 % of 0.25 %) is undecided by this run; at code
   8 the settling passes at the reference (0.58 mV) and the gain fails at every tolerance (-0.48 %).
+
+The same run on the third cut at code 7, the calibrated code at tt (`make convergence CODE=7`, dev run of
+the main path as at commit ec2a986; every set inherits trtol 1 from `[spice]`, so the rows without t1
+repeat those with it):
+
+| options (trtol 1) | settling (mV) | gain error (%) | against gear 1e-5 (mV, %) |
+|---|---|---|---|
+| gear, reltol 1e-3 | 1.1202 | -0.0516 | +0.431, +0.045 |
+| trap, reltol 1e-3 (sign-off) | 0.8204 | -0.1112 | +0.131, -0.015 |
+| gear, reltol 1e-4 | 0.7702 | -0.0902 | +0.081, +0.006 |
+| trap, reltol 1e-4 | 0.7252 | -0.0999 | +0.036, -0.003 |
+| gear, reltol 1e-5 | 0.6896 | -0.0965 | reference |
+
+- **R25 on the third cut.** The sign-off options sit 0.095 mV and 0.011 % from the same method 10x
+  tighter, inside R25's 0.1 mV and 0.02 % (by 5 uV on settling), so the options stay. A settling figure
+  within ~0.13 mV of 1.2 mV is still undecided (the distance to gear at 1e-5).
 
 ## First cut: ringamp
 
@@ -400,18 +425,25 @@ Not run yet.
 
 ## Rows still missed: attempts
 
-Each row still missed, with the attempts recorded so far (change, figure, run).
+Each row still missed, with the attempts recorded so far (change, figure, run). The third cut's figures
+are from the CI run of commit ec2a986 (README).
 
-- **cal_code_error (and its mismatch run, cal_code_tt, force agreement).** (1) First cut: identical
-  replica with a 1.5 ns late PH2 and more switch drive: calibrated at code 1 against best 7 (CI run,
-  commit 0deb076). (2) Second cut, replica at half bias with the main's load: first flag at code 1 against
-  best 8. (3) Half bias, no extra load: code 2. (4) A quarter of the bias, stage 3 at 5.9 times the main's
-  density: code 10, flags monotonic (all at tt, the calibration-mapping tables above). Three recorded
-  attempts on the second cut miss; the analysis there puts the fix in the ringamp's final approach.
-- **gain_error (and its mismatch run, stage_gain_tt).** (1) First cut: -0.252 % at code 7, tt. (2) Second
-  cut, helper's bench with ideal MDAC switches: -0.148 % at code 7 (gear, reltol 1e-3, trtol 7, which
-  the convergence run shows off by up to 1.3 mV). (3) Second cut with the bootstrapped MDAC at code 8:
-  -0.48 % at every tolerance (convergence table). The ramp points fall short by the slow final approach.
-- **residue_settling at the corners.** Second cut's main table (dev runs of `cal_main.sp`): ss_hot
-  first meets 1.2 mV at code 3 with 1.09-1.28 mV at codes 4-7; ss_cold first at code 14 (1.20 mV);
-  ff_cold only at code 3 (1.02 mV), ringing at 10-52 mV from code 9 up. One attempt at each corner.
+- **cal_code_error (and its mismatch run, force agreement).** (1) First cut: identical replica with a
+  1.5 ns late PH2 and more switch drive: calibrated at code 1 against best 7 (CI run, commit 0deb076).
+  (2) Second cut, replica at half bias with the main's load: first flag at code 1 against best 8. (3)
+  Half bias, no extra load: code 2. (4) A quarter of the bias, stage 3 at 5.9 times the main's density:
+  code 10 against 8 at tt (CI run, commit 27967ff). (5) Third cut, stage-3 gates released on AZ,
+  I3 = Icgm/150, replica at 4/25 of the bias with stage 3 at the main's density: code 7 against best 6
+  at tt and 7 against 7 at ff_cold (met), +5 at ss_hot (the replica still slewing at the first
+  decision), -1 at ss_cold (neither settles), -2 to +14 over the mismatch samples. The next step is a
+  stage 3 whose slew follows the code (its current limited from the code's mirror), so that the replica
+  finishes slewing at ss_hot, and the comparator redesign on branch wt-det2 for the samples.
+- **gain_error.** (1) First cut: -0.252 % at code 7, tt. (2) Second cut, bootstrapped MDAC at code 8:
+  -0.48 % at every tolerance. (3) Third cut, stage-3 gates released on AZ and coupling capacitors
+  doubled: -0.153 % held at code 8, tt. (4) I3 = Icgm/150: -0.11 % at tt and in every mismatch sample
+  within -0.21 to +0.10 % (met); -0.31 % at ss_hot and -0.65 % at ss_cold, both at code 15 after a
+  failed search, and -0.35 % at ff_cold at code 7, where the mid-size ramp steps still ring.
+- **cm_phase_margin.** Third cut: 48.7 deg at ss_cold, 49.7 at ff_cold; the CMFB is the first cut's
+  (one attempt; the differential margin is met everywhere, 61.5 deg at worst).
+- **residue_settling, phase_margin, gain_error_mismatch.** Met on the third cut at every corner and
+  sample (1.00 mV at ss_hot, 61.5 deg at ff_cold, -0.21 % at tt sample 7).
