@@ -565,40 +565,28 @@ set PROW {
 set CTROW {
     XBM2  XBM2  CT   GSO  VDD     XBM5  XBM5  GSO  X    CT
 }
-set cur 0.0
-foreach {inst key d g sn} $NROW {
-    set wd [width $key]
-    mos $inst $key [expr {$cur + $wd/2.0}] $C_YN up 0
-    set cur [expr {$cur + $wd + $GAP}]
-    foreach {term net} [list D $d S $sn] {
-        if {$net eq "VSS"} { sdring $inst $term $cvss_top } else { sd $inst $term [cN $CN($net)] $net }
+# One cmfb row from x0 rightwards: each device's drain and source go to the row's rail (sdring at
+# yring) when on railnet, else to the channel track chan(index of the net in the array arr); its gate to
+# the gate track gchan(index in garr). Returns the x after the last device.
+proc crow {row x0 yedge dir railnet yring chan arr gchan garr} {
+    upvar #0 $arr A $garr G
+    set cur $x0
+    foreach {inst key d g sn} $row {
+        set wd [width $key]
+        mos $inst $key [expr {$cur + $wd/2.0}] $yedge $dir 0
+        set cur [expr {$cur + $wd + $::GAP}]
+        foreach {term net} [list D $d S $sn] {
+            if {$net eq $railnet} { sdring $inst $term $yring } else { sd $inst $term [$chan $A($net)] $net }
+        }
+        gate $inst [$gchan $G($g)] $g
     }
-    gate $inst [cG $CG($g)] $g
+    return $cur
 }
-set c_nright $cur
-set cur 0.0
-foreach {inst key d g sn} $PROW {
-    set wd [width $key]
-    mos $inst $key [expr {$cur + $wd/2.0}] $C_YP down 0
-    set cur [expr {$cur + $wd + $GAP}]
-    foreach {term net} [list D $d S $sn] {
-        if {$net eq "VDD"} { sdring $inst $term $cvdd_bot } else { sd $inst $term [cP $CP($net)] $net }
-    }
-    gate $inst [cT $CT($g)] $g
-}
-set c_pright $cur
+set c_nright [crow $NROW 0.0 $C_YN up VSS $cvss_top cN CN cG CG]
+set c_pright [crow $PROW 0.0 $C_YP down VDD $cvdd_bot cP CP cT CT]
 # the CT well: its own ring (tied to CT), 2.5 um of space to the VDD well
-set ct_x0 [expr {$cur + 1.5}]
-set cur [expr {$ct_x0 + 1.2}]
-foreach {inst key d g sn} $CTROW {
-    set wd [width $key]
-    mos $inst $key [expr {$cur + $wd/2.0}] $C_YP down 0
-    set cur [expr {$cur + $wd + $GAP}]
-    foreach {term net} [list D $d S $sn] {
-        if {$net eq "CT"} { sdring $inst $term $cvdd_bot } else { sd $inst $term [cP $CP($net)] $net }
-    }
-    gate $inst [cT $CT($g)] $g
-}
+set ct_x0 [expr {$c_pright + 1.5}]
+set cur [crow $CTROW [expr {$ct_x0 + 1.2}] $C_YP down CT $cvdd_bot cP CP cT CT]
 set ct_x1 [expr {$cur + 0.6}]
 set c_x0 -1.2
 set c_x1 [expr {max($c_nright, $ct_x1) + 0.6}]
