@@ -7,9 +7,9 @@
 * VREFN. In the amplify phase (PH2) the plates swap (P side to VREFN, N side to VREFP), so
 *     V(XLP) - V(XLN) = [CA (V(VOP) - V(VON)) - 2 CBL (VREFP - VREFN)] / Ctot,  zero at Vd = 2 CBL/CA x 0.6 V
 *     V(XHP) - V(XHN) = [CA (V(VOP) - V(VON)) - 2 CBH (VREFP - VREFN)] / Ctot,  zero at Vd = 2 CBH/CA x 0.6 V
-* With CBH = 0.5 CA and CBL = 0.4 CA the edges are 0.60 and 0.48 V: capacitor RATIOS times the reference
-* span, with no dependence on gate capacitance (at a threshold both nodes of a pair sit at the same
-* voltage). The plates only ever sit at VREFP (passed by a PMOS) or VREFN (an NMOS), each with 0.78 V of
+* With CBH = 0.5 CA and CBL = 0.4 CA the edges are 0.60 and 0.48 V (trimmed below for the comparators'
+* kick on each other): capacitor RATIOS times the reference span, with no dependence on gate
+* capacitance (at a threshold both nodes of a pair sit at the same voltage). The plates only ever sit at VREFP (passed by a PMOS) or VREFN (an NMOS), each with 0.78 V of
 * drive at 1.08 V: plates switched to VCM through transmission gates barely moved at ss -40 C and shrank
 * both edges by 40-100 mV in a dev run (review R23's mid-rail problem); plates on the ladder's T240 taps
 * drew ~2 uA a tap and moved the low edge by -18 mV. Each edge has its own plates: a plate shared by the
@@ -29,12 +29,15 @@ XCALP VOP XLP cap_cmim w=10u l=10u
 XCALN VON XLN cap_cmim w=10u l=10u
 XCAHP VOP XHP cap_cmim w=10u l=10u
 XCAHN VON XHN cap_cmim w=10u l=10u
-XCBLP RLP XLP cap_cmim w=10u l=3.97u
-* CBL = 0.4 CA: l = 3.97u gives 60.67 fF with its edge term, CBL/CA = 0.4002 (edge 480.2 mV)
-XCBLN RLN XLN cap_cmim w=10u l=3.97u
-XCBHP RHP XHP cap_cmim w=10u l=4.975u
-* CBH = 0.5 CA: l = 4.975u gives 75.82 fF, CBH/CA = 0.5002 (edge 600.2 mV)
-XCBHN RHN XHN cap_cmim w=10u l=4.975u
+XCBLP RLP XLP cap_cmim w=10u l=3.985u
+* CBL = 0.4 CA + 0.37 %: l = 3.985u gives 60.90 fF with its edge term (edge 481.8 mV by the ratio): the
+* comparators kick each other through VOP/VON (the far one's input pair swings its drains apart), which
+* widens the window by ~2 mV low and ~3.6 mV high at tt (detector bench, 8 mismatch samples: mean edge
+* errors -1.8 and +4.5 mV at l = 3.97u/4.975u, +0.2 and +0.9 mV here)
+XCBLN RLN XLN cap_cmim w=10u l=3.985u
+XCBHP RHP XHP cap_cmim w=10u l=4.945u
+* CBH = 0.5 CA - 0.6 %: l = 4.945u gives 75.37 fF (edge 596.6 mV by the ratio), centred as CBL above
+XCBHN RHN XHN cap_cmim w=10u l=4.945u
 
 * ---- reset of the comparator nodes at VREFN while PH1E is high --------------------------------------
 XSLP XLP PH1E VREFN VSS sg13_lv_nmos w=0.5u l=0.13u
