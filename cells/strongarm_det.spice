@@ -14,8 +14,10 @@
 * CK/CKB come from det_logic (one clock for both comparators, so their decisions are simultaneous).
 * Offset (review R7, <= 4 mV at the window edge through the front end's gain of ~0.67): measured alone
 * (build/dev cmp_bs: 16 instances x 2 mismatch samples at tt, binary search of the trip point), sigma
-* 2.2 mV at the input = ~3.3 mV at the edge: input pair 1.7 mV (threshold 1.4 mV; its 2 nm of length
-* mismatch counts at the pair's gm/I of ~5), XM5/XM6 1.3 mV, latch 1.1 mV, the rest 0.2 mV.
+* 2.3 mV at the input: input pair 1.7 mV (threshold 1.4 mV; its 2 nm of length mismatch counts at the
+* pair's gm/I of ~5), XM5/XM6 1.3 mV, latch 1.1 mV, the rest 0.2 mV (one group's mismatch at a time).
+* At the window edges (detector bench, 8 samples x 3 detectors at tt, with the front end's capacitors
+* and the bench's 2 mV steps): sigma 4.0 mV.
 * Kick (detector bench, tt): 48 mV on the replica's outputs (62 at first), 8.5 mV differential. Cross-
 * coupled dummies on DA/DB (kick neutralisers) halved the differential part but raised the common part
 * at ff -40 C from 72 to 94 mV and moved the edges by under 2 mV, so they were left out.
@@ -24,8 +26,8 @@
 
 * ---- first stage: PMOS input pair, integrating on DA/DB --------------------------------------------
 XMT  TAIL CKB VDD  VDD sg13_lv_pmos w=2u l=0.13u
-* tail switch: ~200 uA into the pair at tt, DA/DB (~25 fF) reach XM5's threshold ~0.15 ns after the
-* strobe (0.3 ns at ss -40 C); a 1u tail gave 15 % less offset for 50 % more decision time
+* tail switch: ~200 uA into the pair at tt, DA/DB (~25 fF) reach XM5's threshold ~0.2 ns after the
+* strobe (0.35 ns at ss -40 C); a 1u tail gave 15 % less offset for 40 % more decision time
 XMK  TAIL CK VDD  VDD sg13_lv_pmos w=0.15u l=1u
 * tail keeper, on in reset only: ~5 uA (8 at ff -40 C) through the pair into XM3/XM4 holds TAIL at
 * ~0.75 V instead of letting it fall to ~0.4 V, so the strobe's step on TAIL (coupled to the inputs by
