@@ -123,6 +123,10 @@ XSR3 SR3 CODE3 SRE VSS sg13_lv_nmos w=8u l=0.13u ng=4
 XSRE SRE REP_EN VSS VSS sg13_lv_nmos w=32u l=0.13u ng=16
 * common REP_EN switch: <= 40 uA at code 15 (all replica branches) drops < 1 mV, ~1 % of the replica's
 * current at the top code and less below
+XSRH SRE REP_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+* lifts the group node to VDD while REP_EN is low: every replica mirror then sees V_GS = -V(pin) and the
+* pins leak nothing; with SRE left near VSS the mirrors' subthreshold leak was 30 nA at ff 1.08 V 125 C
+* (crossed corners, replica_off against 10 nA)
 
 * ---- IB1R: FR = 4/25 of IB1M (units 4/25 of the main's width, 0.32u fingers) ------------------------
 * FR sets where the flags first pass: the replica's I1 at the first pass, FR (c + 1) Iu1, stays near

@@ -41,6 +41,23 @@ foreach row $rows {
     foreach c $corners { append md " [expr {[info exists val($row,$c)] ? $val($row,$c) : {no value}}] |" }
     append md "\n"
 }
+# rows whose runs did not all print a value are left out of values.csv: the loop bench's own figures
+# are read from each run's log, so the corners where it did run still show
+append md "\nThe loop bench's figures, from each run's log (calibrated code, differential and common-mode phase margin):\n\n"
+append md "| figure | [join $corners { | }] |\n|---|[string repeat {---|} [llength $corners]]\n"
+foreach fig {cal_code pm_deg cm_pm_deg} {
+    append md "| $fig |"
+    foreach c $corners {
+        set v "no value"
+        set log [file join $out spec loop $c command.log]
+        if {[file exists $log]} {
+            set f [open $log r]; set t [read $f]; close $f
+            if {[regexp -line "^$fig = (\\S+)\\s*\$" $t -> x]} { set v [format %.4g $x] }
+        }
+        append md " $v |"
+    }
+    append md "\n"
+}
 append md "\nWhat signoff said of each row over these corners:\n\n[join $status \n]\n<!-- crossed corners: end -->"
 set notes doc/design-notes.md
 set f [open $notes r]; set doc [read $f]; close $f
