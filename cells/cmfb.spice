@@ -1,24 +1,40 @@
 * cmfb: switched-capacitor common-mode feedback of the ringamp
 *
 * Sense capacitors CS tie OUTP and OUTN to VCMFB, the gates of the ringamp's two CM steering devices
-* (XMCP/XMCN, which draw current from the stage-1 outputs), in both phases. Refresh capacitors CR are
-* charged to VCM - VBCM in PH1 (VBCM: idac4's diode copy of a steering device at its balance current
-* I1pin/2, review R8) and put in parallel with CS in PH2, so that over a few cycles the sense capacitors
-* hold VCM - VBCM: the outputs' common mode lands on VCM with the steering devices at balance. VCMFB is
-* never forced, so the steering keeps the bias of the last amplify phase while the outputs are reset.
-* In PH1 the outputs are also reset to VCM (architecture, timing table: the ringamp's reset).
+* (XMCP/XMCN, which draw current from the stage-1 outputs), in both phases. In PH1 the outputs are reset
+* to VCM (architecture, timing table: the ringamp's reset) and VCMFB is set to VBCM (idac4's diode copy
+* of a steering device at its balance current I1pin/2, review R8), so each CS holds VCM - VBCM and the
+* ringamp auto-zeroes with its steering devices at balance. In PH2 VCMFB floats: a common-mode move of
+* the outputs reaches it through CS and steers both stage-1 outputs. Refresh capacitors CR, charged to
+* VCM - VBCM in PH1, go in parallel with CS in PH2 (the first cut's refresh; with VCMFB set each PH1
+* they now only add to the sense capacitance).
 * With every ringamp stage auto-zeroed, each side's own loop already returns its summing node to its
-* reset level; this loop only trims the output common mode. From a cold start it takes about 12 cycles
-* to converge (CR is a quarter of CS): a bench must run that many cycles before it measures.
+* reset level; this loop only damps and trims the output common mode (the outputs' CM ends PH2 15-17 mV
+* above VCM with or without it: loop bench, vout_cm_mv). From a cold start the output CM is steady from
+* the second cycle and VCMFB within 2 mV of VBCM at the end of the third PH1 (ss_cold).
+* Phase lead (loop bench, cm_pm_deg): the CM loop is each side's own loop plus this path, and the
+* ringamp's shared bias gates (IB1, IB2, moved by the common-mode swing of O1 and X) already cost it
+* ~10 deg against the differential loop. Weakening this path (a plain capacitor from VCMFB to VSS) gives
+* at most 53.9 deg at ss_cold. CL in series with RL from VCMFB to VSS loads VCMFB below ~16 MHz and not
+* above ~150 MHz, so this path leads near the CM unity-gain frequency (45-75 MHz): 56.9 deg at ss_cold,
+* 57.5 at ff_cold against 48.7 and 49.7 (first cut). CL blocks DC: RL carries no current.
 *
 .subckt cmfb OUTP OUTN VCMFB VCM VBCM PH1 PH2 VDD VSS
 XCSP  OUTP VCMFB cap_cmim w=4.5u l=4.5u
-* CS, 30 fF: with CR, 40 fF a side (plan budget); against CR and the two steering gates (~10 fF) the CM error
-* reaches VCMFB at ~0.7
+* CS, 30 fF: with CR, 40 fF a side (plan budget); against the steering gates and the switches the CM error
+* reaches VCMFB at ~0.8 above the lead's pole (loop bench, first cut), ~0.13 below its zero (CL added)
 XCSN  OUTN VCMFB cap_cmim w=4.5u l=4.5u
 * CS, matched to XCSP
+XCL   NL1 VCMFB cap_cmim w=18.2u l=18.2u
+* CL, 500 fF (bottom plate on VCMFB): ~5x the rest of VCMFB, so below the zero 1/(2 pi RL CL) ~ 16 MHz
+* this path's gain falls ~6x; 300 fF gave 1.1 deg less at ss_cold; a plain 60 fF to VSS 49.9 deg
+XRLA  NL1 NL2 VSS rppd w=0.5u l=20u
+* RL, two halves of ~10 kOhm (the ringamp's filter resistor): 20 kOhm puts the zero at ~16 MHz and the pole
+* (RL with the rest of VCMFB) near 100 MHz; 12 kOhm and 30 kOhm each gave ~1 deg less at ss_cold
+XRLB  NL2 VSS VSS rppd w=0.5u l=20u
+* RL, second half
 XCRP  RTP RBP cap_cmim w=2.6u l=2.6u
-* CR, 10 fF: a quarter of the sense capacitance, so the refresh corrects a quarter of the error a cycle
+* CR, 10 fF: a quarter of CS (first cut's refresh, a quarter of the error a cycle)
 XCRN  RTN RBN cap_cmim w=2.6u l=2.6u
 XIPN  PH1B PH1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * phase inverters: each drives a few small switch gates
@@ -34,6 +50,10 @@ XS1CN RBP PH1 VBCM VSS sg13_lv_nmos w=0.3u l=0.13u
 XS1CP RBP PH1B VBCM VDD sg13_lv_pmos w=0.6u l=0.13u
 XS1DN RBN PH1 VBCM VSS sg13_lv_nmos w=0.3u l=0.13u
 XS1DP RBN PH1B VBCM VDD sg13_lv_pmos w=0.6u l=0.13u
+XS1EN VCMFB PH1 VBCM VSS sg13_lv_nmos w=2u l=0.13u
+* PH1: VCMFB to VBCM; as the ringamp's auto-zero gates (~18 kOhm at 0.5-0.65 V, ss -40 C): VCMFB within
+* 2 mV of VBCM by the third PH1 with CL charging through RL; at 1u/2u CL lagged (VCMFB crept 1 mV a cycle)
+XS1EP VCMFB PH1B VBCM VDD sg13_lv_pmos w=4u l=0.13u
 * PH2: CR across OUTx - VCMFB
 XS2AN RTP PH2 OUTP VSS sg13_lv_nmos w=0.3u l=0.13u
 XS2AP RTP PH2B OUTP VDD sg13_lv_pmos w=0.6u l=0.13u

@@ -524,7 +524,13 @@ puts "ringamp drawn"
 # Same plan as the ringamp: NMOS row (gates down) on y = 0, PMOS row (gates up) at 27.7 in two wells:
 # VDD (inverters, transmission gates, XBM8) and, at the right end, the booster's CT well (XBM2, XBM5,
 # body CT). Capacitors above: the two sense capacitors (bottom plates joined: VCMFB), the two refresh
-# capacitors and the booster's Cb.
+# capacitors, the booster's Cb and the lead capacitor CL (bottom plate VCMFB, a second spine); the lead
+# resistor's two halves (RL) stand beside the rows' right end, their substrate rings strapped to the
+# NMOS ring.
+# cmfb-only sizes: VCMFB's PH1 gate (XS1EN/XS1EP), CL and RL's halves
+array set SIZE {
+    XSEN  {n 2 0.13 1}      XSEP  {p 4 0.13 2}      XCL   {cap 18.2 18.2}  XRL   {res 0.5 20}
+}
 load cmfb -force
 box values 0 0 0 0
 set C_NRING {-1.3 2.7}
@@ -553,6 +559,7 @@ set NROW {
     XS1BN XSWN  RTN  PH1  VCM
     XBM1  XBM1  CB   SOX  VSS     XBM3  XBM3  GSO  VDD  SO      XBM4  XBM4  CB   GSO  VCM
     XBM6  XBM6  X    SO   CB      XBM7  XBM7  X    GSO  CB
+    XS1EN XSEN  VCMFB PH1 VBCM
 }
 set PROW {
     XIPP  XIPP  PH1B PH1  VDD     XIQP  XIPP  PH2B PH2  VDD     XSOAP XSOAP SOB  PH1  VDD
@@ -560,7 +567,7 @@ set PROW {
     XS1AP XSWP  RTP  PH1B VCM     XS2AP XSWP  RTP  PH2B OUTP    XS1CP XSWP  RBP  PH1B VBCM
     XS2CP XSWP  RBP  PH2B VCMFB   XS2DP XSWP  RBN  PH2B VCMFB   XS1DP XSWP  RBN  PH1B VBCM
     XS2BP XSWP  RTN  PH2B OUTN    XS1BP XSWP  RTN  PH1B VCM
-    XBM8  XBM8  X    SO   VDD
+    XBM8  XBM8  X    SO   VDD     XS1EP XSEP  VCMFB PH1B VBCM
 }
 set CTROW {
     XBM2  XBM2  CT   GSO  VDD     XBM5  XBM5  GSO  X    CT
@@ -614,6 +621,11 @@ rect m5 $CX(XCSP) [expr {$CAPY+1.0}] $CX(XCSN) [expr {$CAPY+2.0}]
 cap XCR $CX(XCRP) $CAPY $SP(RBP) $SP(RTP)
 cap XCR $CX(XCRN) $CAPY $SP(RBN) $SP(RTN)
 cap XCB $CX(XCB)  $CAPY $SP(CB) $SP(CT)
+# CL at the row's right end: its bottom plate (VCMFB) by a second VCMFB spine, its top plate (NL1) by a
+# strap down to RL
+set CX(XCL)  [expr {$CX(XCB) + [plate XCB]/2.0 + 1.0 + [plate XCL]/2.0}]
+array set SP [list VCMFBL [tab XCL $CX(XCL)] NL1 [strap XCL $CX(XCL)]]
+cap XCL $CX(XCL)  $CAPY $SP(VCMFBL) $SP(NL1)
 # the other spines, on free columns
 set free {}
 for {set xs [expr {$c_x0 + 0.8}]} {$xs < $c_x1 - 0.5} {set xs [expr {$xs + 0.8}]} {
@@ -655,6 +667,29 @@ set xc [expr {$ct_x0 + 0.5}]
 via via1 $xc $ytop; via via2 $xc $ytop; via m2 $xc $ytop 0.25
 rect m3 [expr {min($xc,$SP(CT))-0.15}] [expr {$ytop-0.15}] [expr {max($xc,$SP(CT))+0.15}] [expr {$ytop+0.15}]
 spine CT $SP(CT) [list $ytop] [list $ytopT]
+spine VCMFB $SP(VCMFBL) [list [cP $CP(VCMFB)]] [list $ytopA]
+# RL: two rppd halves beside the rows (XRLB on the VSS side), upright, heads at RLY +- 10.24
+set RLY 10.5
+set xrb [expr {$c_x1 + 2.3}]
+set xra [expr {$xrb + 3.5}]
+res XRL $xrb $RLY
+res XRL $xra $RLY
+set rlo [expr {$RLY - 10.24}]
+set rhi [expr {$RLY + 10.24}]
+# NL2: the two lower heads joined in M2
+rect m2 [expr {$xrb-0.15}] [expr {$rlo-0.15}] [expr {$xra+0.15}] [expr {$rlo+0.15}]
+# VSS: XRLB's upper head onto its own substrate ring (M1); both rings strapped to the NMOS ring in M1
+rect m1 [expr {$xrb-0.15}] [expr {$rhi-0.1}] [expr {$xrb+0.15}] [expr {$RLY+11.0}]
+rect m2 [expr {$xrb-0.18}] [expr {$RLY+10.1}] [expr {$xrb+0.18}] [expr {$RLY+10.9}]
+rect m1 [expr {$c_x1-0.1}] 0.9 [expr {$xrb-0.75}] 1.3
+rect m1 [expr {$xrb+0.75}] 0.9 [expr {$xra-0.75}] 1.3
+# NL1: XRLA's upper head up in M2, across in M3 below the capacitor row, up in M4 to CL's strap
+set yj [expr {$CAPY - 3.1}]
+rect m2 [expr {$xra-0.15}] [expr {$rhi-0.15}] [expr {$xra+0.15}] $yj
+via via2 $xra $yj
+rect m3 [expr {$xra-0.15}] [expr {$yj-0.15}] [expr {$SP(NL1)+0.15}] [expr {$yj+0.15}]
+via via3 $SP(NL1) $yj
+rect m4 [expr {$SP(NL1)-0.15}] [expr {$yj-0.15}] [expr {$SP(NL1)+0.15}] [expr {$ytopT+0.15}]
 tracks
 
 box values ${c_x0}um [lindex $C_NRING 0]um ${c_x1}um [lindex $C_NRING 1]um
