@@ -9,15 +9,17 @@
 * VCM - VBCM in PH1, go in parallel with CS in PH2 (the first cut's refresh; with VCMFB set each PH1
 * they now only add to the sense capacitance).
 * With every ringamp stage auto-zeroed, each side's own loop already returns its summing node to its
-* reset level; this loop only damps and trims the output common mode (the outputs' CM ends PH2 15-17 mV
-* above VCM with or without it: loop bench, vout_cm_mv). From a cold start the output CM is steady from
-* the second cycle and VCMFB within 2 mV of VBCM at the end of the third PH1 (ss_cold).
+* reset level; this loop only damps and trims the output common mode (the outputs' CM ends PH2 13-19 mV
+* above VCM, as with the first cut: loop bench, vout_cm_mv). From a cold start the outputs' CM at the end
+* of PH2 is within 0.3 mV of its final value from the fourth cycle (ss_cold, code 4; the second at code
+* 15), where the first cut's still moved 14 mV a cycle after ten (dev runs of the loop bench's transient).
 * Phase lead (loop bench, cm_pm_deg): the CM loop is each side's own loop plus this path, and the
 * ringamp's shared bias gates (IB1, IB2, moved by the common-mode swing of O1 and X) already cost it
 * ~10 deg against the differential loop. Weakening this path (a plain capacitor from VCMFB to VSS) gives
-* at most 53.9 deg at ss_cold. CL in series with RL from VCMFB to VSS loads VCMFB below ~16 MHz and not
-* above ~150 MHz, so this path leads near the CM unity-gain frequency (45-75 MHz): 56.9 deg at ss_cold,
-* 57.5 at ff_cold against 48.7 and 49.7 (first cut). CL blocks DC: RL carries no current.
+* at most 53.9 deg at ss_cold, code 15, and 44.0 at code 4 (VCMFB grounded in the AC). CL in series with RL from VCMFB to VSS loads VCMFB below ~16 MHz and not
+* above ~100 MHz, so this path leads near the CM unity-gain frequency (40-80 MHz). Loop bench at the
+* calibrated codes: 47.8 deg at ss_cold (code 4), 59.6 at ff_cold (12), 61.2 at tt (7), 71.4 at ss_hot
+* (15), against 38.2, 52.0, 53.6, 64.6 with the first cut's. CL blocks DC: RL carries no current.
 *
 .subckt cmfb OUTP OUTN VCMFB VCM VBCM PH1 PH2 VDD VSS
 XCSP  OUTP VCMFB cap_cmim w=4.5u l=4.5u
