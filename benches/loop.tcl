@@ -6,18 +6,19 @@
 # loop_tran.sp    the main path at that code, input 0 V: the state 2.5 T into a held PH2
 # loop_op.sp      the same path in PH2 with DC equivalents (R9): each summing node at its transient
 #                 offset from Cf's bottom plate (the summing nodes reset to VREFN, so Cf holds ~0.3 V),
-#                 VCMFB and each AC-coupled gate of stages 2 and 3 at the transient's value, all through
+#                 each AC-coupled gate of stages 2 and 3 at the transient's value, all through
 #                 resistors;
 #                 the stage-1 gates' stored offsets found by a servo that puts each output at the
 #                 transient's (75 dB of gain magnifies the microvolts by which the end of PH2 is not at
 #                 rest: VCMFB frozen at its transient value with the gates at theirs left the outputs
-#                 0.3 V away)
+#                 0.3 V away), and VCMFB by a servo that puts the outputs' common mode there
 # loop_ac.sp      that DC point with those offsets held, no servo: it must agree with the transient
 #                 within 5 mV at the outputs, VCMFB and the stage-1 and stage-2 outputs, else the bench
 #                 fails; then Middlebrook's double injection at the ringamp's outputs, differential and
 #                 common mode: T = (Tv Ti - 1)/(Tv + Ti + 2).
-# The resistors are 10 MOhm: their corners with the capacitors (< 100 kHz) sit far below the loops'
-# unity-gain frequencies; at 1 GOhm the switches' junction leakage moved the point by 260 mV.
+# The resistors are 10 MOhm (VCMFB's 1 MOhm): their corners with the capacitors (< 0.3 MHz) sit far
+# below the loops' unity-gain frequencies; at 1 GOhm the switches' junction leakage moved the point by
+# 260 mV.
 source [file join [file dirname [info script]] lib bench.tcl]
 
 set dir   [bench_env SIGNOFF_DIR]
@@ -101,10 +102,7 @@ proc holds {r1 floating} {
         append h "VFL$i flx$i $rf [format %.9g $off]\nRFL$i flx$i $nd 10meg\n.nodeset v($nd)=[format %.9g [sv $r1 $nd]]\n"
         incr i
     }
-    append h "* the CMFB's DC equivalent: VCMFB held through 10 MOhm at its transient value
-VCF  cfx 0 [format %.9g [sv $r1 xmp.vcmfb]]
-RCF  cfx xmp.vcmfb 10meg
-.nodeset v(xmp.vcmfb)=[format %.9g [sv $r1 xmp.vcmfb]] v(outp)=[sv $r1 outp] v(outn)=[sv $r1 outn]
+    append h ".nodeset v(xmp.vcmfb)=[format %.9g [sv $r1 xmp.vcmfb]] v(outp)=[sv $r1 outp] v(outn)=[sv $r1 outn]
 .nodeset v(xbia.vbn)=0.42 v(xbia.vbp)=0.68
 "
     return $h
@@ -123,6 +121,12 @@ foreach p $servoed {
     append op "BSV$i svx$i 0 V = v($rf) + [format %.9g $off] + (v($out) - [format %.9g [sv $r1 $out]])\nRSV$i svx$i $nd 10meg\n.nodeset v($nd)=[format %.9g [sv $r1 $nd]]\n"
     incr i
 }
+# VCMFB, the CMFB's DC equivalent, by a servo on the outputs' common mode: with VCMFB held, the CM loop is
+# open at DC, and at 125 C the switches' leakage into the gate holds moved the outputs' CM 5.4 mV from
+# the transient's (over R9's 5 mV) with VCMFB within 0.4 mV of it; its 1 MOhm and ~600 fF (CS, CR, the
+# lead's CL) put the corner at ~0.3 MHz, two decades under the CM loop's unity-gain frequency
+set ocm [expr {0.5*([sv $r1 outp] + [sv $r1 outn])}]
+append op "BCF  cfx 0 V = [format %.9g [sv $r1 xmp.vcmfb]] + (0.5*(v(outp) + v(outn)) - [format %.9g $ocm])\nRCF  cfx xmp.vcmfb 1meg\n"
 append op ".control\nop\n"
 set i 0
 foreach p $servoed {
@@ -130,6 +134,7 @@ foreach p $servoed {
     append op "let off$i = v($nd) - v($rf)\necho \"off$i = \$&off$i\"\n"
     incr i
 }
+append op "let vcf = v(xmp.vcmfb)\necho \"vcf = \$&vcf\"\n"
 append op "echo \"run_complete = 1\"\n.endc\n.end\n"
 set opf [file join $dir loop_op.sp]
 bench_write $opf $op
@@ -142,6 +147,7 @@ foreach p $servoed {
     append ac "VSV$i svx$i $rf [format %.9g [bench_get $r3 off$i loop_op.sp]]\nRSV$i svx$i $nd 10meg\n.nodeset v($nd)=[format %.9g [sv $r1 $nd]]\n"
     incr i
 }
+append ac "* VCMFB held at the servo's value through 1 MOhm\nVCF  cfx 0 [format %.9g [bench_get $r3 vcf loop_op.sp]]\nRCF  cfx xmp.vcmfb 1meg\n"
 append ac ".control\nop\n"
 foreach nd $compared {
     set nm [string map {. _} $nd]
