@@ -5,7 +5,7 @@
 * vdd decoded from v(cs) (bench only). REP_EN is an ideal source at vdd, then at 0.
 * Prints at codes 0, 7, 15: ib1m_ua, ib2m_ua, vbcm_m, ib1r_ua, ib2r_ua, vbcm_r (suffix _cN); over all 16
 * codes: iu1_ua (endpoint slope), inl_lsb, dnl_lsb of I1 (endpoint fit, in units), ib2_ratio = I2/I1 and
-* rep_ratio = I1R/I1 at code 15 (the replica's bias fraction FR, 3/10 by design), rep_ratio_c0 at code 0,
+* rep_ratio = I1R/I1 at code 15 (the replica's bias fraction FR, 4/25 by design), rep_ratio_c0 at code 0,
 * sat_ratio = I1 at code 15 with the IB1/IB2 pins at 0.16 V (where the ringamp's PMOS diode leaves them at
 * ss_hot, review R21) over I1 at VDD - 0.5 V (1 when the outputs stay saturated), sat_ratio_250 the same
 * at 0.25 V, vbcm_err_mv = worst |VBCM_M - VGS of the ringamp's CM steering device

@@ -131,10 +131,12 @@ append op ".control\nop\n"
 set i 0
 foreach p $servoed {
     lassign $p nd rf out
-    append op "let off$i = v($nd) - v($rf)\necho \"off$i = \$&off$i\"\n"
+    # the servo's source, not the node: the node sits below it by the hold's leakage drop, which the
+    # held source of loop_ac.sp adds again (at 125 C a microvolt there moved the outputs by 5.2 mV)
+    append op "let off$i = v(svx$i) - v($rf)\necho \"off$i = \$&off$i\"\n"
     incr i
 }
-append op "let vcf = v(xmp.vcmfb)\necho \"vcf = \$&vcf\"\n"
+append op "let vcf = v(cfx)\necho \"vcf = \$&vcf\"\n"
 append op "echo \"run_complete = 1\"\n.endc\n.end\n"
 set opf [file join $dir loop_op.sp]
 bench_write $opf $op

@@ -11,7 +11,7 @@
 * The input alternates +-0.5 V differential for three cycles; the figure is read at the end of PH2 of the
 * third: err_mv = |vout + vin| (ideal gain -1), the loop's settling and finite-gain error together.
 * Bias at code 8 (I1pin 22.5 uA, I2pin 11.25 uA, as idac4 gives), VB3N/VB3P at the tt levels of cgm_bias
-* (0.28 V, VDD - 0.325 V: the 1.5 um PMOS at 15 mV less V_SG than the 1 um one carried), VCMFB at VBCM's tt level (0.44 V; each side's loop sets its own output level).
+* (0.28 V, VDD - 0.34 V), VCMFB at VBCM's tt level (0.44 V; each side's loop sets its own output level).
 * Printed: err_mv, vout_mv (settled differential output), cm_mv (output common mode). Some 10 s of CPU.
 .param tper={1/fs}
 .param t0=2n
@@ -22,7 +22,7 @@
 VDD  vdd  0 {vdd}
 VCM  vcm  0 {vcm}
 VB3N vb3n 0 0.28
-VB3P vb3p 0 {vdd-0.325}
+VB3P vb3p 0 {vdd-0.34}
 VCMF vcmfb 0 0.44
 IIB1 ib1 0 {i1pin}
 IIB2 ib2 0 {i2pin}

@@ -49,8 +49,8 @@ XMN3R VB3N VB3N VSS VSS sg13_lv_nmos w=75u l=0.26u ng=150
 *    (4x I3) rang through PH2 at ss -40 C even at code 15; 100 left the main's mid-size steps ringing at
 *    the code where a full-scale step first settles (gain -0.83 % at tt code 4, -0.13 % at 150 copies
 *    and code 6; 200 copies put the best code at 8; dev runs, design notes)
-XMP3R VB3P VB3P VDD VDD sg13_lv_pmos w=225u l=0.26u ng=150
-*    150 copies of the stage-3 PMOS (1.5u/0.26u)
+XMP3R VB3P VB3P VDD VDD sg13_lv_pmos w=150u l=0.26u ng=150
+*    150 copies of the stage-3 PMOS (1u/0.26u)
 XMN4 VB3P VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 *    1:1 copy of MN1: drains Icgm from the PMOS leg; V_DS = VB3P > 0.6 V at every corner
 * ---- VB3NR/VB3PR: the replica's legs, the main's density ------------------------------------------
@@ -64,7 +64,7 @@ XMN3RR VB3NR VB3NR VSS VSS sg13_lv_nmos w=75u l=0.26u ng=150
 *    150 copies of the stage-3 NMOS, as XMN3R
 XMN5 VB3PR VB3NR VSS VSS sg13_lv_nmos w=75u l=0.26u ng=150
 *    a copy of XMN3RR: carries the leg's current out of the PMOS leg (V_DS = VB3PR > 0.6 V)
-XMP3RR VB3PR VB3PR VDD VDD sg13_lv_pmos w=225u l=0.26u ng=150
+XMP3RR VB3PR VB3PR VDD VDD sg13_lv_pmos w=150u l=0.26u ng=150
 *    150 copies of the stage-3 PMOS, as XMP3R
 .ends cgm_core
 

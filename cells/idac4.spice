@@ -5,8 +5,8 @@
 * All three main outputs of a group (IB1M unit, IB2M half unit, the VBCM copy's half unit) share ONE
 * source switch, gated by the code bit, sized in proportion to the group's current (1u per 2.5 uA), so
 * every switch drops the same ~2 mV, as the diode's always-on switch does: the drops cancel in the ratio.
-* The replica's mirrors (a fraction FR = 3/10 of the main's, review R19) have their own source switches
-* (half the main's width at 3/10 of the current) over one common REP_EN switch, and their own gate line GR, tied to the
+* The replica's mirrors (a fraction FR = 4/25 of the main's, review R19) have their own source switches
+* (half the main's width at 4/25 of the current) over one common REP_EN switch, and their own gate line GR, tied to the
 * diode's gate through a pass switch while REP_EN is high and pulled to VSS while it is low: REP_EN low
 * cuts every replica branch twice over (gate at VSS and source open, so the off leakage is that of a
 * stack, review R14), with no switch in the main's paths, so the main's currents do not move with REP_EN.
@@ -109,7 +109,7 @@ XRP  GR REP_EN IREF VSS sg13_lv_nmos w=2u l=0.13u
 XRK  GR REB VSS VSS sg13_lv_nmos w=1u l=0.13u
 * pull-down: every replica mirror off while REP_EN is low (review R14)
 
-* ---- replica group switches: half the main's width at 3/10 of the current -------------------------
+* ---- replica group switches: half the main's width at 4/25 of the current -------------------------
 XSRU SRU VDD  SRE VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * always-on group: 2.5 uA, 1u
 XSR0 SR0 CODE0 SRE VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -128,63 +128,59 @@ XSRH SRE REP_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 * pins leak nothing; with SRE left near VSS the mirrors' subthreshold leak was 30 nA at ff 1.08 V 125 C
 * (crossed corners, replica_off against 10 nA)
 
-* ---- IB1R: FR = 3/10 of IB1M (units 3/10 of the main's width, 0.6u fingers) -------------------------
-* FR sets where the flags first pass: the replica's I1 at the first pass, FR (c + 1) Iu1, stays nearly
-* constant at a corner. With stage 3's PMOS at 1.5 um (cal bench per-code tables, dev runs): FR 7/25 ->
-* first pass 6 at tt (best 4), 5 at ss_hot (best 3); 17/50 -> 5 at tt (best 5), 5 at ss_hot (3), 10 at
-* ss_cold (best 12, the main at 10 still 9.3 mV off), 9 at ff_cold (9). 3/10 aims one code higher: the
-* stage is safe at a code above its best, not below it
-XR1U IB1R GR SRU VSS sg13_lv_nmos w=1.2u l=2u ng=2
-* always-on: 3 Iu1/10
-XR10 IB1R GR SR0 VSS sg13_lv_nmos w=1.2u l=2u ng=2
+* ---- IB1R: FR = 4/25 of IB1M (units 4/25 of the main's width, 0.32u fingers) ------------------------
+* FR sets where the flags first pass: the replica's I1 at the first pass, FR (c + 1) Iu1, stays near
+* 1.2-1.3 Iu1 (cal bench per-code tables at tt, I3 = Icgm/150: FR 5/16 -> code 4, 7/32 -> 5, 1/5 and
+* 7/40 -> 6); 4/25 aims at 7, one above the main's best code 6 (1.15 mV; 7 gives 0.72 mV)
+XR1U IB1R GR SRU VSS sg13_lv_nmos w=0.64u l=2u ng=2
+* always-on: 4 Iu1/25
+XR10 IB1R GR SR0 VSS sg13_lv_nmos w=0.64u l=2u ng=2
 * bit 0
-XR11 IB1R GR SR1 VSS sg13_lv_nmos w=2.4u l=2u ng=4
+XR11 IB1R GR SR1 VSS sg13_lv_nmos w=1.28u l=2u ng=4
 * bit 1
-XR12 IB1R GR SR2 VSS sg13_lv_nmos w=4.8u l=2u ng=8
+XR12 IB1R GR SR2 VSS sg13_lv_nmos w=2.56u l=2u ng=8
 * bit 2
-XR13 IB1R GR SR3 VSS sg13_lv_nmos w=9.6u l=2u ng=16
+XR13 IB1R GR SR3 VSS sg13_lv_nmos w=5.12u l=2u ng=16
 * bit 3
 
 * ---- IB2R: half of IB1R ------------------------------------------------------------------------------
-XR2U IB2R GR SRU VSS sg13_lv_nmos w=0.6u l=2u ng=1
-* always-on: 3 Iu1/20
-XR20 IB2R GR SR0 VSS sg13_lv_nmos w=0.6u l=2u ng=1
+XR2U IB2R GR SRU VSS sg13_lv_nmos w=0.32u l=2u ng=1
+* always-on: Iu1/8
+XR20 IB2R GR SR0 VSS sg13_lv_nmos w=0.32u l=2u ng=1
 * bit 0
-XR21 IB2R GR SR1 VSS sg13_lv_nmos w=1.2u l=2u ng=2
+XR21 IB2R GR SR1 VSS sg13_lv_nmos w=0.64u l=2u ng=2
 * bit 1
-XR22 IB2R GR SR2 VSS sg13_lv_nmos w=2.4u l=2u ng=4
+XR22 IB2R GR SR2 VSS sg13_lv_nmos w=1.28u l=2u ng=4
 * bit 2
-XR23 IB2R GR SR3 VSS sg13_lv_nmos w=4.8u l=2u ng=8
+XR23 IB2R GR SR3 VSS sg13_lv_nmos w=2.56u l=2u ng=8
 * bit 3
 
 * ---- VBCM_R: copy at FR * I1pin / 2, same mirror, steering copy at FR of the main's width --------------
-XRCU PCR GR SRU VSS sg13_lv_nmos w=0.6u l=2u ng=1
+XRCU PCR GR SRU VSS sg13_lv_nmos w=0.32u l=2u ng=1
 * always-on
-XRC0 PCR GR SR0 VSS sg13_lv_nmos w=0.6u l=2u ng=1
+XRC0 PCR GR SR0 VSS sg13_lv_nmos w=0.32u l=2u ng=1
 * bit 0
-XRC1 PCR GR SR1 VSS sg13_lv_nmos w=1.2u l=2u ng=2
+XRC1 PCR GR SR1 VSS sg13_lv_nmos w=0.64u l=2u ng=2
 * bit 1
-XRC2 PCR GR SR2 VSS sg13_lv_nmos w=2.4u l=2u ng=4
+XRC2 PCR GR SR2 VSS sg13_lv_nmos w=1.28u l=2u ng=4
 * bit 2
-XRC3 PCR GR SR3 VSS sg13_lv_nmos w=4.8u l=2u ng=8
+XRC3 PCR GR SR3 VSS sg13_lv_nmos w=2.56u l=2u ng=8
 * bit 3
 XPRD PCR PCR VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-* PMOS diode, as the main's (at 3/10 of its current)
+* PMOS diode, as the main's (at 4/25 of its current)
 XPRO VBCM_R PCR VDD VDD sg13_lv_pmos w=2u l=1u ng=1
 * half of the diode: FR * I1pin / 4 into the steering copy
 XNCR VBCM_R VBCM_R VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 * steering copy, the main's size at FR of its current: the VGS of the replica ringamp's steering device
 * at the replica's balance current
 
-* ---- bias-line decoupling: 500 fF from each ringamp mirror gate line to VDD ---------------------------
+* ---- bias-line decoupling: 500 fF from each of the main ringamp's mirror gate lines to VDD ------------
 * The IB1/IB2 gate lines of the ringamp's mirrors move with the common mode of O1 and X (IB2 by 3.6 % of
 * X at 50 MHz), adding ~6 deg of lag in stage 1 and ~12 deg in stage 2 to the CM loop only (AC, ss -40 C):
-* CM margin 47.8 deg at ss_cold without, ~60 with 0.5 pF on each line (loop bench, dev runs). Code steps
-* still settle in ~2.5 ns (0.5 pF on the diode's ~5 kOhm).
+* CM margin 47.8 deg at ss_cold without, ~60 with 0.5 pF on each line (loop bench, dev runs). A code step
+* still settles in a few ns on the main's lines (~10 ns at code 0). The replica's lines are left bare:
+* at 4/25 of the current the same capacitor would take some 50 ns to follow a code step at code 0.
 XDC1M IB1M VDD cap_cmim w=18.25u l=18.25u
 * 500 fF (333 um^2 at 1.5 fF/um^2)
 XDC2M IB2M VDD cap_cmim w=18.25u l=18.25u
-XDC1R IB1R VDD cap_cmim w=18.25u l=18.25u
-* the replica's lines as the main's: its CM loop the same
-XDC2R IB2R VDD cap_cmim w=18.25u l=18.25u
 .ends idac4

@@ -89,13 +89,12 @@ XC3NP XP GNP3 cap_cmim w=8.95u l=8.95u
 * 60 fF X -> stage-3 NMOS gate
 XC3PN XN GPN cap_cmim w=8.95u l=8.95u
 XC3NN XN GNN3 cap_cmim w=8.95u l=8.95u
-XM3PP OUTP GPP VDD VDD sg13_lv_pmos w=1.5u l=0.26u
-* stage-3 PMOS: 1.5 um, three times the NMOS: at 1 um its pull-up slewed the output at 41 mV/ns at ss_hot
-* (74 at tt) against the NMOS's 98 (280), so the replica was still slewing at its first decision at every
-* code (waveforms, dev runs); 2 um made the replica ring at tt; L = 0.26 um for its weak-inversion gain
+XM3PP OUTP GPP VDD VDD sg13_lv_pmos w=1u l=0.26u
+* stage-3 PMOS: fully on it slews the ~350 fF output 0.6 V in ~1.5 ns at ss -40 C; half the first cut's
+* width (twice as wide rang longer at ss -40 C); L = 0.26 um for its weak-inversion gain (~90)
 XM3NP OUTP GNP3 VSS VSS sg13_lv_nmos w=0.5u l=0.26u
 * stage-3 NMOS: half the PMOS width for mobility; one finger, as its 150 replicas in cgm_bias
-XM3PN OUTN GPN VDD VDD sg13_lv_pmos w=1.5u l=0.26u
+XM3PN OUTN GPN VDD VDD sg13_lv_pmos w=1u l=0.26u
 XM3NN OUTN GNN3 VSS VSS sg13_lv_nmos w=0.5u l=0.26u
 XR3AP GPP AZ VB3PF VSS sg13_lv_nmos w=1u l=0.13u
 * gate reset (AZ high): each stage-3 gate to its replica level through a transmission gate (0.28-0.98 V

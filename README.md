@@ -176,7 +176,11 @@ edge 60 at the worst.
 - **Replica (R2, R19).** 4/25 of the main's I1/I2 from idac4, stage-3 reset levels from cgm_bias's own
   replica legs at the main's density, and no load beyond the detector's front end (with the main's 200 fF
   the flags passed only at codes 1 and 2 at tt; design notes). Its phases have no added delay. The code
-  at which its flags first pass follows its own I1 (design notes, third cut).
+  at which its flags first pass follows its own I1 (design notes, third and fourth cuts).
+- **Bias lines and CMFB (R27).** 500 fF from each of the main ringamp's IB1/IB2 mirror gate lines to
+  VDD (in idac4), and in the cmfb a lead network on VCMFB (500 fF in series with ~20 kOhm to VSS) with a PH1
+  switch that sets VCMFB to VBCM: the common-mode loop's margin, which the plan's switched-capacitor CMFB
+  alone left below 50 deg at the cold corners.
 - **Search logic (R17, R29).** A 12-cycle wait after every rise of rep_en; done on edge 60 at the worst.
 - **Benches (R13, R26).** The stage bench's ramp has 11 points (3 to 4 a D region) and a PH2 held 8 T;
   the cal bench runs three transients that each hold only the blocks that act (the search on the replica
