@@ -8,15 +8,15 @@ settling detector (two StrongARM comparators behind a capacitive front end) repo
 ±60 mV of its target at two instants around half the amplify phase. Target: residue settled to 1.2 mV at
 50 MS/s from -40 to 125 C on 1.08 to 1.32 V, over corners and mismatch, with its core drawn and extracted.
 
-This is the third cut. The second cut's repairs of the first (ringamp at 1.08 V and -40 C, switches at
-mid-rail, a detector that does not kick the replica or read its common mode, the search's wait) stand;
-the third cut releases the ringamp's stage-3 gates with stages 1 and 2 before the amplify phase (the
-gain error at tt fell from -0.48 % to about -0.1 %), sets stage 3's rest current to Icgm/150 so that the
-full-scale step is the hardest one at every code, and maps the code at tt with a replica at 4/25 of the
-bias: the search lands one code above the best. The core (ringamp twice and the cmfb) is drawn, DRC- and
-LVS-clean, but the stage's rows are still judged on the schematic, because with the extraction the
-ringamp rings. The slow and cold corners, ff_cold's mapping and mismatch are open; every unmet row is on
-the pending list.
+This is the fourth cut. The third cut's ringamp stands (every stage released on AZ before the amplify
+phase, stage 3 at Icgm/150); the detector's comparators no longer decide on their own mismatch (R7); the
+cmfb has a lead network and the main's bias lines are decoupled, so the common-mode margin is met where
+the loop bench runs; the replica's bias no longer leaks at hot, low-supply corners. At tt the search
+lands on the best code. The slow and cold corners' mapping is still open: at ss_cold the replica rings
+and the accurate comparators now pass it at code 4, where the main does not settle, so residue
+settling, gain and phase margin miss there; every unmet row is on the pending list. The core (ringamp
+twice and the cmfb) is drawn, DRC- and LVS-clean, but the stage's rows are still judged on the
+schematic, because with the extraction the ringamp rings.
 
 ## Block diagram
 
@@ -37,35 +37,34 @@ the pending list.
 
 ## Results
 
-Every locked row and the project's own rows, from a CI run of `.ci/run` on a clean clone of commit
-ec2a986 (2026-12-20, 15:57 to 17:00 UTC, 62.7 minutes on 8 cores; `signoff run signoff/rubringamp.toml`
-on the schematic, trapezoidal integration, reltol 1e-3, trtol 1). Its verdict was SIGNOFF FAIL against
-the pending list it carried, on five pending rows under which nothing failed any more (residue_settling,
-gain_error_mismatch, phase_margin, cal_code_tt, stage_gain_tt); the committed `signoff/pending` drops
-them and holds every failed item, so the same figures give SIGNOFF OPEN. Each figure is the worst over
-the corners and samples its row holds, where it occurred, as signoff printed it.
+Every locked row and the project's own rows, from `signoff run signoff/rubringamp.toml` on commit
+30e5504 (2026-12-20, 21:22 to 22:07 UTC, 45 minutes on 8 cores; schematic, trapezoidal integration,
+reltol 1e-3, trtol 1). Its verdict was SIGNOFF FAIL against the pending list it carried, on rows that
+this cut newly misses and one pending row under which nothing failed any more (force_agreement_mismatch);
+the committed `signoff/pending` holds exactly what failed, so the same figures give SIGNOFF OPEN. Each
+figure is the worst over the corners and samples its row holds, where it occurred, as signoff printed it.
 
 | row | status | figure (worst, where) |
 |---|---|---|
-| residue_settling | pass | 1.0034 mV (at most 1.2) at ss_hot; 4 values from 0.5751 to 1.0034 |
-| gain_error | fail (pending) | -0.648507 % (at least -0.25, at most 0.25) at ss_cold; 4 values from -0.64851 to -0.10592, 3 outside |
-| gain_error_mismatch | pass | -0.204851 % (at least -0.25, at most 0.25) at tt sample 7; 8 values from -0.20485 to 0.10471 |
-| phase_margin | pass | 61.5431 deg (at least 50) at ff_cold; 4 values from 61.543 to 79.016 |
-| cal_code_error | fail (pending) | 5 codes (at least -1, at most 1) at ss_hot; 4 values from -1 to 5, 1 outside |
-| cal_code_error_mismatch | fail (pending) | 14 codes (at least -1, at most 1) at tt sample 6; 8 values from -2 to 14, 5 outside |
-| cal_cycles | pass | 60 cycles (at most 64) at ss_hot; 4 values from 36 to 60 |
-| cal_cycles_mismatch | pass | 60 cycles (at most 64) at tt sample 4; 8 values from 27 to 60 |
+| residue_settling | fail (pending) | 1.9 mV (at most 1.2) at ss_cold; 4 values from 0.1612 to 1.9, 1 outside |
+| gain_error | fail (pending) | 16.9362 % (at least -0.25, at most 0.25) at ss_cold; 4 values from -0.2735 to 16.936, 2 outside |
+| gain_error_mismatch | fail (pending) | -0.640555 % (at least -0.25, at most 0.25) at tt sample 1; 8 values from -0.64055 to 0.24779, 1 outside |
+| phase_margin | not measured (pending) | 1 of 4 runs gave no value: at ss_cold, the command of bench loop exited with 1: ERROR: the PH2 operating point differs from the transient's by 388.34 mV (more than 5 mV, review R9); see build/signoff/rubringamp/spec/loop/ss_cold/command.log |
+| cal_code_error | fail (pending) | -12 codes (at least -1, at most 1) at ss_cold; 4 values from -12 to 4, 3 outside |
+| cal_code_error_mismatch | fail (pending) | 2 codes (at least -1, at most 1) at tt sample 1; 8 values from -1 to 2, 1 outside |
+| cal_cycles | pass | 60 cycles (at most 64) at ss_hot; 4 values from 27 to 60 |
+| cal_cycles_mismatch | pass | 39 cycles (at most 64) at tt sample 2; 8 values from 33 to 39 |
 | subadc_hi_error | pass | -0.45 mV (at least -40, at most 40) at ss_hot; 4 values from -0.45 to 0.05 |
 | subadc_hi_error_mismatch | pass | -20.95 mV (at least -40, at most 40) at tt sample 27; 30 values from -20.95 to 15.55 |
 | subadc_lo_error | pass | -0.45 mV (at least -40, at most 40) at ss_cold; 4 values from -0.45 to 0.05 |
 | subadc_lo_error_mismatch | pass | 26.55 mV (at least -40, at most 40) at tt sample 8; 30 values from -15.45 to 26.55 |
-| power | pass | 0.71265 mW (at most 2.4) at tt |
+| power | pass | 0.725148 mW (at most 2.4) at tt |
 | model_residue | fail (pending) | there is no [[bench]] named model yet |
 | stage_in_range | pass | 0 points (at most 0) at tt; 4 values from 0 to 0 |
 | start_up | pass | 100.189 % (at least 90, at most 110) at ff_cold temp=125; 8 values from 99.999 to 100.19 |
-| cm_phase_margin | fail (pending) | 48.6518 deg (at least 50) at ss_cold; 4 values from 48.652 to 64.633, 2 outside |
-| force_agreement | fail (pending) | 4 codes (at most 0) at ss_hot; 4 values from 0 to 4, 2 outside |
-| force_agreement_mismatch | fail (pending) | 11 codes (at most 0) at tt sample 6; 8 values from 0 to 11, 4 outside |
+| cm_phase_margin | not measured (pending) | 1 of 4 runs gave no value: at ss_cold, the command of bench loop exited with 1: ERROR: the PH2 operating point differs from the transient's by 388.34 mV (more than 5 mV, review R9); see build/signoff/rubringamp/spec/loop/ss_cold/command.log |
+| force_agreement | fail (pending) | 3 codes (at most 0) at ss_hot; 4 values from 0 to 3, 3 outside |
+| force_agreement_mismatch | pass | 0 codes (at most 0) at tt sample 1; 8 values from 0 to 0 |
 | logic_bench | fail (pending) | 1 of 1 runs gave no value: at tt, no line 'failures = number' was printed (only: reset_unknown, rtl_failures); see build/signoff/rubringamp/spec/logic/tt/command.log |
 | logic_reset | pass | 0 outputs (at most 0) at tt |
 | flow_violations | fail (pending) | there is no [[bench]] named flow yet |
@@ -73,17 +72,18 @@ the corners and samples its row holds, where it occurred, as signoff printed it.
 | flow_hold_slow | fail (pending) | there is no [[bench]] named flow yet |
 | flow_setup_fast | fail (pending) | there is no [[bench]] named flow yet |
 | flow_hold_fast | fail (pending) | there is no [[bench]] named flow yet |
-| stage_settling_tt | pass | 0.611 mV (at most 1.2) at tt |
-| stage_gain_tt | pass | -0.105916 % (at least -0.25, at most 0.25) at tt |
-| cal_code_tt | pass | 1 codes (at least -1, at most 1) at tt |
+| stage_settling_tt | pass | 1.084 mV (at most 1.2) at tt |
+| stage_gain_tt | pass | 0.132299 % (at least -0.25, at most 0.25) at tt |
+| cal_code_tt | pass | 0 codes (at least -1, at most 1) at tt |
 | stage_in_range_tt | pass | 0 points (at most 0) at tt |
-| stage_power_tt | pass | 0.71265 mW (at most 2.4) at tt |
+| stage_power_tt | pass | 0.725148 mW (at most 2.4) at tt |
 | startup_leg_off | pass | 0.0156645 uA (at most 0.2) at ff_cold temp=125; 8 values from 2.2421e-07 to 0.015665 |
-| switch_ron | pass | 235.6 Ohm (at most 300) at ss_cold; 4 values from 136.61 to 235.6 |
-| detector_low_edge | pass | -1.45245 mV (at least -10, at most 10) at ff_cold; 4 values from -1.4525 to -0.74295 |
-| detector_high_edge | pass | 4.3289 mV (at least -10, at most 10) at ss_hot; 4 values from -4.06 to 4.3289 |
+| switch_ron | pass | 235.52 Ohm (at most 300) at ss_cold; 4 values from 136.59 to 235.52 |
+| detector_low_edge | pass | 4.24895 mV (at least -10, at most 10) at ff_cold; 4 values from -0.993 to 4.2489 |
+| detector_high_edge | pass | -3.87285 mV (at least -10, at most 10) at ss_cold; 4 values from -3.8729 to 3.4649 |
 | idac_monotonic | pass | 0.000912765 LSB (at most 0.5) at ss_cold; 4 values from 0.00052466 to 0.00091276 |
-| replica_off | pass | 0.00100661 uA (at most 0.01) at ss_hot; 4 values from 6.7885e-07 to 0.0010066 |
+| replica_off | pass | 6.15661e-06 uA (at most 0.01) at ff_cold; 4 values from 6.7655e-07 to 6.1566e-06 |
+| replica_off_hot_low_supply | pass | 1.41692e-05 uA (at most 0.01) at ff_cold temp=125 vdd=1.08; 4 values from 4.5082e-06 to 1.4169e-05 |
 | logic_rtl_selfcheck | pass | 0 checks (at most 0) at tt |
 
 The whole stage at each corner, from the same run (stage, cal and loop benches; best code from the cal
@@ -91,23 +91,25 @@ bench's main table, 16 where no code meets 1.2 mV):
 
 | corner | calibrated code (best) | cycles | settling (mV) | gain error (%) | power (mW) | PM / CM PM (deg) |
 |---|---|---|---|---|---|---|
-| tt | 7 (6) | 36 | 0.61 | -0.11 | 0.71 | 67.8 / 53.6 |
-| ss_hot | 15, search failed (10) | 60 | 1.00 | -0.31 | 1.04 | 79.0 / 64.6 |
-| ss_cold | 15, search failed (16) | 60 | 0.99 | -0.65 | 0.62 | 65.3 / 48.7 |
-| ff_cold | 7 (7) | 36 | 0.58 | -0.35 | 0.84 | 61.5 / 49.7 |
+| tt | 7 (7) | 36 | 1.08 | +0.13 | 0.73 | 67.8 / 72.8 |
+| ss_hot | 15, search failed (11) | 60 | 0.72 | -0.27 | 1.05 | 79.0 / 80.0 |
+| ss_cold | 4 (16) | 27 | 1.90 | +16.9 | 0.33 | no DC point (R9) |
+| ff_cold | 12 (8) | 48 | 0.16 | -0.18 | 1.13 | 65.2 / 70.7 |
 
-At 80 MS/s (stretch) the settling reaches 10.7 mV at ss_hot (1.52 mV at best, ff_cold). The cal bench's
-code error over the 8 mismatch samples at tt is -2 to +14; in two samples the main meets 1.2 mV at a
-lucky low code (best codes 0 and 1). The drawn core: `signoff run signoff/core.toml` in the same CI run,
-SIGNOFF PASS (DRC and LVS of ringamp, cmfb and core; `ringamp_x` 1.08 mV on the extracted ringamp at tt;
-the layout fault caught).
+The stage bench searched again and reached 11 at ff_cold; the cal and loop benches reached 12 (each
+bench runs its own search). At 80 MS/s (stretch) the settling reaches 9.85 mV at ss_hot (0.16 mV at
+ff_cold). Over the 8 mismatch samples at tt the calibrated code's error is -1 to +2 (third cut: -2 to
++14) and the forced codes agree in every sample; the gain error is -0.64 % in sample 1 and within -0.16
+to +0.25 % in the others. The drawn core: `signoff run signoff/core.toml` on the same commit, SIGNOFF
+PASS (DRC and LVS of ringamp, cmfb and core; `ringamp_x` 1.08 mV on the extracted ringamp at tt; the
+layout fault caught).
 
 Status by view:
 
 | view / check | status | shown by |
 |---|---|---|
-| schematic (cells/) | every block on kit devices, third cut | `signoff run signoff/rubringamp.toml` (kind models) |
-| schematic simulation | every locked transistor row measured at every corner and sample; at tt the search lands one code above the best; the search fails at ss_hot and ss_cold | the run above, `spec` |
+| schematic (cells/) | every block on kit devices, fourth cut | `signoff run signoff/rubringamp.toml` (kind models) |
+| schematic simulation | every locked transistor row measured at every corner and sample; at tt the search lands on the best code; it fails at ss_hot and stops too low at ss_cold | the run above, `spec` |
 | logic | Icarus self-check (190 checks) and reset test pass; d_cosim smoke test passes; in the stage through d_cosim | `make logic-sim`, `make cosim-smoke`, `logic` bench |
 | layout, extraction, DRC, LVS | ringamp (main and replica) and cmfb drawn in `layout/core.tcl`; DRC clean and LVS matched for ringamp, cmfb and core; the layout fault caught (`doc/core-layout.png`) | `signoff run signoff/core.toml` |
 | extracted simulation | the ringamp alone (`ringamp_x`, tt); the stage's rows still on the schematic | pending `core_extracted_rows` |
@@ -222,24 +224,24 @@ replica loop with the logic 7 s, the replica loop without it 4.7 s, the main pat
 | subadc, detector, switches, start, idac4, logic | 34, 4, 4, 8 (and 8 for the fault), 4, 1 | short decks | ~25 |
 | all | | | 355-495, against the aim of 240 |
 
-Measured in the CI run above (wall minutes of each run, 8 at once on 8 cores, so CPU-minutes; the
-first quarter hour shared the cores with two design runs):
+Measured in the signoff run of commit 30e5504 above (wall minutes of each run from its files' times,
+8 at once on 8 cores, so CPU-minutes; a niced run of the crossed corners shared the cores):
 
 | bench | runs | tt (min) | longest (min) | CPU-minutes |
 |---|---|---|---|---|
-| stage | 16 | 14.8 | 19.4 | 226.3 |
-| cal | 12 | 14.8 | 17.8 | 186.4 |
-| loop | 4 | 6.5 | 7.6 | 27.9 |
-| subadc | 34 | 0.6 | 0.7 | 19.4 |
-| detector | 4 | 2.4 | 2.4 | 9.3 |
-| switches | 4 | 0.3 | 0.3 | 1.0 |
+| stage | 16 | 9.1 | 12.5 | 159.7 |
+| cal | 12 | 11.8 | 14.1 | 136.9 |
+| loop | 4 | 4.7 | 6.5 | 21.1 |
+| subadc | 34 | 0.3 | 0.5 | 13.2 |
+| detector | 4 | 2.2 | 2.4 | 8.7 |
+| switches | 4 | 0.2 | 0.3 | 0.9 |
 | start | 8 | - | 0.0 | 0.1 |
-| idac4 | 4 | 0.0 | 0.0 | 0.1 |
+| idac4 | 8 | 0.0 | 0.0 | 0.2 |
 | logic | 1 | 0.0 | 0.0 | 0.0 |
-| all | | | | 470.6 |
+| all | | | | 340.8 |
 
-`signoff run signoff/core.toml` (layout, DRC, LVS, the extracted ringamp's row and the layout fault) took
-about half a minute. CI's total: 62.7 minutes on 8 cores (over the 60-minute bar), 471 CPU-minutes (over
-the aim of 240; pending `ci_cpu_time`). The stage and cal benches grew with the search, which now runs
-to code 7 at tt and to its fail path (60 cycles) at ss_hot and ss_cold. The second cut's CI took 52.6
-minutes, the first cut's 91.
+`signoff run signoff/core.toml` (layout, DRC, LVS, the extracted ringamp's row and the layout fault) takes
+about a minute. That run took 45 minutes on 8 cores and 341 CPU-minutes, less than the third cut's
+because the search now stops at code 4 at ss_cold; the last CI run (clean clone of commit 1c75d0a, the
+third cut) took 57.5 minutes and 428 CPU-minutes, over the aim of 240 (pending `ci_cpu_time`). The
+second cut's CI took 52.6 minutes, the first cut's 91.

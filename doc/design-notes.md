@@ -4,6 +4,105 @@ Each design failure met while building the stage: symptom, cause, fix. Rows stil
 recorded attempts at the end. Figures name the bench and corner that gave them; "dev run" means a
 design-time deck run at one corner outside CI, whose deck is not kept.
 
+## Fourth cut: the detector in circuit, stage 3's pull-up, the CM margin (R7, R19, R27, R28)
+
+- **The detector's redesign (R7) flagged the replica at ss_cold at code 4.** Symptom: with the
+  comparators of the R7 redesign (merged from their branch; detector bench: window edges within -3.9 to
+  +4.2 mV at the four corners) the search stopped at code 4 at ss_cold and 12 at ff_cold; the stage at
+  ss_cold then missed by far (43.9 mV, +32.8 %; stage bench, dev run). At tt over 8 mismatch samples the
+  calibrated code's error went from -2..+14 to 0..+5 and the forced codes' disagreement from 0..11 to
+  0..2 (cal bench, commit a7dbfe5, dev run). Cause: comparators that no longer decide on their own
+  mismatch read the replica's ringing at ss_cold as inside the window at both instants at one low code;
+  before, the search failed there and the fail path's code 15 happened to settle. Open (cal_mapping).
+- **Stage 3's PMOS pulls up at a third of the NMOS's pull-down.** Symptom: at ss_hot no flag passed at
+  any code: the replica's error at the first decision stayed near -148 mV at codes 8-15 and, from 4 to 7
+  ns into PH2, followed the same slow ramp at every code (a dev bench of the replica's error at 14
+  instants of PH2 per forced code). Waveforms (code 12, ss_hot): X sat at 0.005 V from 1 to 4.5 ns, the
+  PMOS gate 0.74 V below VDD, and OUTP rose at 41 mV/ns while OUTN fell at 98 mV/ns (tt: 74 against 280
+  mV/ns). Cause: the 1 um PMOS at 0.26 um, driven by X's fall from its ~0.46 V rest, carries a third of
+  what the 0.5 um NMOS carries on X's rise to VDD. Halving the replica's load made it slower still at
+  ss_hot (its approach is the pull-up's, not the load's) and made it ring at ss_cold (+-400 mV). A
+  stronger PMOS fixed the slow corners' mapping and the main at ss_cold, per code (cal bench, main error
+  at the end of PH2 meets 1.2 mV from "best"; "flag" is the first code whose flag passes; dev runs):
+
+  | stage 3 PMOS, replica | tt best / flag | ss_hot | ss_cold | ff_cold |
+  |---|---|---|---|---|
+  | 1 um, FR 4/25 (third cut, CI run of ec2a986) | 6 / 7 | 10 / none | none / none | 7 / 7 (falls back) |
+  | 2 um, FR 4/25 | 6 / none (replica rings) | 7 / 6 | - | - |
+  | 2 um, FR 4/25, replica stage 3 at half density | 6 / none | 7 / 10 | - | - |
+  | 1.5 um, FR 4/25 | 4 / 10 | 3 / 9 | 12 / 4 only | 6 / 14 |
+  | 1.5 um, FR 7/25 | 4 / 6 | 3 / 5 | - | - |
+  | 1.5 um, FR 17/50, 500 fF on the bias lines | 5 / 5 | 3 / 5 | 12 / 10 | 9 / 9 |
+
+  At 1.5 um the main met 1.2 mV at ss_cold from code 12 (12-15: 1.17, 0.98, 0.32, 0.53 mV), where at 1 um
+  it rang at every code. But with FR 3/10 the stage bench (signoff run of commit dbefe89, stopped after
+  the stage's four corners) gave gain errors of -1.27 % at tt (code 6; ramp points 3-4 mV off while the
+  full-scale step settled to 0.21 mV), -0.73 % at ss_hot, +0.41 % at ff_cold, and at ss_cold code 11
+  with 6.3 mV: the stronger pull-up undoes the third cut's balance, in which I3 = Icgm/150 made the
+  full-scale step the hardest case, and ss_hot's best code sits two below tt's while the replica passes
+  at the same current at both. Not kept: the stage is back at 1 um and FR 4/25. The next step is the
+  stronger pull-up together with a lower I3 (more copies in cgm_bias), so that mid-size steps settle
+  first again.
+- **CM margin below 50 deg at the cold corners.** Symptom: 48.7 deg at ss_cold and 49.7 at ff_cold (loop
+  bench, CI run of ec2a986), and 10-12 deg below the differential margin even with the CMFB path cut.
+  Cause: the ringamp's IB1/IB2 mirror gate lines move with the common mode of O1 and X (IB2 by 3.6 % of X
+  at 50 MHz): ~6 deg of lag in stage 1 and ~12 in stage 2 of the CM loop only (AC, ss_cold). Fixes
+  (the cmfb by a helper on its branch, merged): a lead from VCMFB to VSS (CL 500 fF in series with RL
+  ~20 kOhm) that weakens the CMFB path below ~16 MHz and keeps it above ~100 MHz; a PH1 gate (2u/4u) that
+  sets VCMFB to VBCM, since CL alone let the refresh move VCMFB only 3.4 % a cycle (still ~0.25 V after 10
+  cycles; with a 1u/2u gate it crept 1 mV a cycle at ss_cold); and 500 fF from each of the main's bias
+  lines to VDD in idac4 (the replica's lines stay bare: at 4/25 of the current they would take ~50 ns to
+  follow a code step at code 0). Loop bench at the CI's codes with the new cmfb: 56.9 (ss_cold, 15), 57.4 (ff_cold, 7), 61.2 (tt),
+  71.4 deg (ss_hot); with ideal 0.5 pF on the bias lines too: 59.9, 70.8, 72.8, 79.6 deg (dev runs). The
+  differential margin moved by less than 0.5 deg; the output CM still sits 13-19 mV above VCM.
+  With the lead network and the decoupling together (signoff run of commit 30e5504): 72.8 deg at tt,
+  80.0 at ss_hot, 70.7 at ff_cold (code 12); at ss_cold the loop bench found no DC point (the main at
+  code 4 is not at rest). The same run's stage settled slower at tt (1.08 mV at code 7, against 0.60
+  mV with the lead network alone, helper's dev run, and 0.61 on the third cut) and one mismatch sample's
+  gain fell to -0.64 %: the decoupling is the one change on the main's path between those runs, so it
+  is the first suspect (open; the lead network alone gave 56.9-71.4 deg at the CI's codes).
+- **The cmfb's booster (bootsw) peaks at 1.41 V at ff_cold** (switches bench): the peak is at turn-on,
+  not turn-off: as SO rises G follows through XM3, CT through XM2 and X through XM5's gate while CB is
+  still near 0 V. A weaker XSOBP gave 1.365 V; the fix belongs in bootsw and moves the MDAC's boosters
+  too (open, booster_stress_peak).
+- **Crossed corners: the replica's mirrors leaked 30 nA at ff, 1.08 V, 125 C** (idac4 bench, replica_off
+  against 10 nA; `make corners-crossed`, commit d373b61). Cause: with REP_EN low the group node SRE sat
+  near VSS and the mirrors, their gates at VSS, leaked subthreshold into the pins. Fix: a PMOS lifts SRE
+  to VDD while REP_EN is low, so each mirror sees V_GS = -V(pin): 14 pA (project row
+  replica_off_hot_low_supply keeps the case at 125 C and 1.08 V on every process corner).
+- **The loop bench gave no margin at 125 C (crossed corners, then ss_hot).** Symptom: its DC point
+  differed from the transient by 6.37 and 5.38 mV at the outputs (common mode) at ff 1.08 V 125 C and ss
+  125 C with fast passives (commit d373b61), and by 5.41 mV at ss_hot once the new cmfb was in, over
+  R9's 5 mV. Causes: (1) the stage-1 offsets were read at the gate nodes, which sit below the servo's
+  source by the 10 MOhm hold's leakage drop; the held source of the AC point then subtracted that drop a
+  second time, and 75 dB of gain turned a microvolt into millivolts at the outputs; (2) with VCMFB held
+  at its transient value the common-mode loop is open at DC, and the cmfb's new PH1 gate leaks ~0.4 nA
+  into VCMFB at 125 C (4.1 mV across 10 MOhm). Fixes: the offsets are read at the servo's source; VCMFB
+  is found by a servo on the outputs' common mode and held through 1 MOhm (its ~600 fF put that corner
+  at ~0.3 MHz). The 5 mV check is unchanged.
+
+## Fourth cut: the drawn core against its wiring (issue 7, part 3)
+
+- **With the extraction at tt the stage's ramp was off by up to 15 mV.** Symptom: stage bench with the
+  drawn ringamp and cmfb (third cut's sizes, commit d373b61, tt): the search failed to code 15, full-scale
+  settling 0.32 mV but gain -4.33 %; the ramp at code 15 missed its points by -2.4 to +15.5 mV (-4.54 %)
+  and at code 7 gave -11.6 % and 6.7 mV (dev runs). The same wiring lumped to VSS in the schematic gave
+  -1.05 % and 4.36 mV at code 15 (gate nodes alone: 2.51 mV; O1, X and OUT alone: -0.84 %, 0.60 mV), and
+  fewer stage-3 copies' worth of current (I3 = Icgm/250, /400) did not help (-1.6 % and +1.7 %).
+- **A re-planned ringamp layout (helper's branch wt-ringx, not merged).** One row of tall, narrow
+  coupling capacitors, each above its own devices, cut the wiring from GN 27, O1 22, G2 19, X 28, GP 30,
+  GN3 20, OUT 16 fF to 20.5, 21, 16.5, 21, 14, 15, 12 fF and the G2-X coupling from 3.9 to 2.1 fF.
+  Failures met on the way, each fixed there: a GN spine beside the output's coupled 0.73 fF and put
+  -0.75 % of gain error on the floating summing node (outputs joined at stage 3, an M4 shield: 0.10 fF);
+  unequal AZ couplings into GNP and GNN gave -10 mV of offset (AZ between them, equal stubs, symmetric
+  quiet tracks: -3.9 mV); M2 DRC errors where strip vias were cut (partial coverage from the stub end).
+  With damping added for the extracted loop (a 0.3 um diode on X, XDL 0.5 um, stage 3 at 0.9 um) the
+  extracted stage met tt at codes 12-15 (code 12: +0.09 %, 0.81 mV; core sign-off PASS, ringamp_x 0.69
+  mV), but ss_hot then missed by far (extracted, code 12: -4.2 %, 30 mV; schematic: -1.29 %, 5.8 mV):
+  the damping narrows X's swing and the narrower stage 3 slews slower, the same pull-up limit as above.
+  With the third cut's sizes on that layout ringamp_x gave 6.3 mV. Not merged: its sizes and the
+  fourth cut's stronger pull-up have to be brought together first (open, core_extracted_rows).
+
 ## Third cut: ringamp accuracy (gain error, R22)
 
 - **Gain error -0.48 % at tt at every tolerance.** Symptom: on the second cut at code 8 the held
@@ -419,14 +518,40 @@ repeat those with it):
 the loop bench for the ringamp, replica and search) at the crossings the specification's ranges allow
 and writes the table below, failures included.
 
-<!-- crossed corners: begin -->
-Not run yet.
+<!-- crossed corners: begin (generated by benches/crossed/crossed.tcl, `make corners-crossed`; do not edit) -->
+Run 2026-12-20 19:32 UTC on commit d373b61 (`signoff sim` on `benches/crossed/crossed.toml`, schematic). Benches: detector, subadc, start, switches, idac4, loop.
+
+| row | unit | sf | fs | ss_hot_typ | ss_cold_typ | ff_hot_lv | ff_cold_wcs | ss_hot_bcs |
+|---|---|---|---|---|---|---|---|---|
+| subadc_hi_error | mV | -0.45 | 0.05 | -0.45 | 0.05 | -0.45 | 0.55 | -0.45 |
+| subadc_lo_error | mV | 0.05 | 0.05 | 0.55 | 0.05 | 0.55 | -0.45 | 0.55 |
+| start_up | % | 100.036 | 100.122 | 100.019 | 100.019 | 100.216 | 100.256 | 100.016 |
+| startup_leg_off | uA | 0.00242305 | 0.0079296 | 0.00111916 | 0.00111916 | 0.0139494 | 0.0161988 | 0.00110137 |
+| switch_ron | Ohm | 151.98 | 193.35 | 227.2 | 235.49 | 176.77 | 136.59 | 237.38 |
+| detector_low_edge | mV | -1.46445 | 2.5589 | -0.8644 | -2.28755 | -3.3071 | 3.50845 | -1.0946 |
+| detector_high_edge | mV | -2.3625 | 1.6866 | -3.84545 | -3.7712 | -4.16585 | 2.42325 | -3.90265 |
+| idac_monotonic | LSB | 0.000610176 | 0.000617256 | 0.000806952 | 0.000912765 | 0.000531921 | 0.00052466 | 0.000806952 |
+| replica_off | uA | 1.901e-6 | 6.78187e-5 | 0.00100661 | 6.7885e-7 | 0.0300156 | 6.15978e-6 | 0.00100661 |
+
+What signoff said of each row over these corners:
+
+- `phase_margin`: not measured: 2 of 7 runs gave no value: at ff_hot_lv, the command of bench loop exited with 1: ERROR: the PH2 operating point differs from the transient's by 6.37 mV (more than 5 mV, review R9); see build/crossed/spec/loop/ff_hot_lv/command.log
+- `subadc_hi_error`: met on the schematic: 0.55 mV (at least -40, at most 40) at ff_cold_wcs; 7 values from -0.45 to 0.55
+- `subadc_lo_error`: met on the schematic: 0.55 mV (at least -40, at most 40) at ss_hot_typ; 7 values from -0.45 to 0.55
+- `start_up`: met on the schematic: 100.256 % (at least 90, at most 110) at ff_cold_wcs temp=125; 14 values from 99.994 to 100.26
+- `cm_phase_margin`: not measured: 2 of 7 runs gave no value: at ff_hot_lv, the command of bench loop exited with 1: ERROR: the PH2 operating point differs from the transient's by 6.37 mV (more than 5 mV, review R9); see build/crossed/spec/loop/ff_hot_lv/command.log
+- `startup_leg_off`: met on the schematic: 0.0161988 uA (at most 0.2) at ff_cold_wcs temp=125; 14 values from 2.1382e-07 to 0.016199
+- `switch_ron`: met on the schematic: 237.38 Ohm (at most 300) at ss_hot_bcs; 7 values from 136.59 to 237.38
+- `detector_low_edge`: met on the schematic: 3.50845 mV (at least -10, at most 10) at ff_cold_wcs; 7 values from -3.3071 to 3.5084
+- `detector_high_edge`: met on the schematic: -4.16585 mV (at least -10, at most 10) at ff_hot_lv; 7 values from -4.1658 to 2.4232
+- `idac_monotonic`: met on the schematic: 0.000912765 LSB (at most 0.5) at ss_cold_typ; 7 values from 0.00052466 to 0.00091276
+- `replica_off`: missed on the schematic: 0.0300156 uA (at most 0.01) at ff_hot_lv; 7 values from 6.7885e-07 to 0.030016, 1 outside
 <!-- crossed corners: end -->
 
 ## Rows still missed: attempts
 
-Each row still missed, with the attempts recorded so far (change, figure, run). The third cut's figures
-are from the CI run of commit ec2a986 (README).
+Each row still missed, with the attempts recorded so far (change, figure, run). The fourth cut's figures
+are from the signoff run of commit 30e5504 (README), the third cut's from the CI run of commit ec2a986.
 
 - **cal_code_error (and its mismatch run, force agreement).** (1) First cut: identical replica with a
   1.5 ns late PH2 and more switch drive: calibrated at code 1 against best 7 (CI run, commit 0deb076).
@@ -434,16 +559,23 @@ are from the CI run of commit ec2a986 (README).
   Half bias, no extra load: code 2. (4) A quarter of the bias, stage 3 at 5.9 times the main's density:
   code 10 against 8 at tt (CI run, commit 27967ff). (5) Third cut, stage-3 gates released on AZ,
   I3 = Icgm/150, replica at 4/25 of the bias with stage 3 at the main's density: code 7 against best 6
-  at tt and 7 against 7 at ff_cold (met), +5 at ss_hot (the replica still slewing at the first
-  decision), -1 at ss_cold (neither settles), -2 to +14 over the mismatch samples. The next step is a
-  stage 3 whose slew follows the code (its current limited from the code's mirror), so that the replica
-  finishes slewing at ss_hot, and the comparator redesign on branch wt-det2 for the samples.
+  at tt and 7 against 7 at ff_cold, +5 at ss_hot, -1 at ss_cold, -2 to +14 over the mismatch samples.
+  (6) Fourth cut, the R7 comparators: 0 at tt and -1 to +2 over the samples (forced codes agree in all),
+  but -12 at ss_cold (flags pass at 4 and 5 on a ringing replica), +4 at ss_hot and ff_cold. (7) Replica
+  load halved: slower at ss_hot, rang at ss_cold (dev runs). (8) Stage-3 PMOS at 2 and 1.5 um with FR
+  4/25 to 17/50 (the table in the fourth cut's notes): flags at every corner and within +2 of the best
+  code, but the stage's mid-size steps rang (-1.27 % at tt); not kept.
 - **gain_error.** (1) First cut: -0.252 % at code 7, tt. (2) Second cut, bootstrapped MDAC at code 8:
   -0.48 % at every tolerance. (3) Third cut, stage-3 gates released on AZ and coupling capacitors
-  doubled: -0.153 % held at code 8, tt. (4) I3 = Icgm/150: -0.11 % at tt and in every mismatch sample
-  within -0.21 to +0.10 % (met); -0.31 % at ss_hot and -0.65 % at ss_cold, both at code 15 after a
-  failed search, and -0.35 % at ff_cold at code 7, where the mid-size ramp steps still ring.
-- **cm_phase_margin.** Third cut: 48.7 deg at ss_cold, 49.7 at ff_cold; the CMFB is the first cut's
-  (one attempt; the differential margin is met everywhere, 61.5 deg at worst).
+  doubled: -0.153 % held at code 8, tt. (4) I3 = Icgm/150: -0.11 % at tt, -0.31 % at ss_hot and -0.65 %
+  at ss_cold (code 15 after a failed search), -0.35 % at ff_cold at code 7. (5) Fourth cut: met at tt
+  (+0.13 %) and ff_cold (-0.18 % at code 11), -0.27 % at ss_hot (code 15), +16.9 % at ss_cold (code 4).
 - **residue_settling, phase_margin, gain_error_mismatch.** Met on the third cut at every corner and
-  sample (1.00 mV at ss_hot, 61.5 deg at ff_cold, -0.21 % at tt sample 7).
+  sample; on the fourth cut they miss at ss_cold (1.9 mV; no DC point for the loop bench) and in one
+  mismatch sample (-0.64 %), after the calibration there stops at code 4 (cal_code_error above) and
+  with the bias-line decoupling (fourth cut's notes). No attempt of their own yet.
+- **cm_phase_margin.** (1) Third cut, the first cut's CMFB: 48.7 deg at ss_cold, 49.7 at ff_cold. (2)
+  A capacitor on VCMFB or another CS: at most 51.5 and 49.9 deg (AC sweeps, dev runs). (3) The lead
+  network CL/RL alone: ~55 deg but VCMFB stranded near 0.25 V. (4) With the PH1 gate: 56.9 to 71.4 deg
+  at the CI's codes (helper's dev runs). (5) With the main's bias lines decoupled: 70.7 to 80.0 deg
+  where the loop bench runs; ss_cold not measured (see phase_margin).

@@ -13,9 +13,9 @@ the README's results table and in the run it names.
 | R4 cycles to done | `rtl/cal_search.sv` (12-cycle wait, three cycles a code, done on edge 60 at the worst); `cal.cycles`, `stage.cycles`; `make logic-sim` | printed |
 | R5 start-up leg and reset timing | `start` bench: reference without the leg, `startup_leg_ua` under `startup_leg_off`; the planted fault `tests/faults/startup_leg_stuck.patch` | built |
 | R6 enable kicks the stage-3 bias | `cells/ringamp.spice`: VB3N/VB3P filtered in each ringamp; `stage.settle_err_mv` measured after DONE with the replica off; `stage.vb3n_mv` | printed |
-| R7 main-to-replica spread, detector offset | the cal mismatch rows print each sample's per-code table; the comparators as built regenerate on their own mismatch (sigma above 100 mV, dev run); a redesign at 2.3 mV is on branch wt-det2, not yet merged (design notes) | printed; the offset misses (pending `detector_mismatch_r7`) |
+| R7 main-to-replica spread, detector offset | `cells/strongarm_det.spice`: an NMOS second stage under a precharged latch, so the latch acts only after the input stage integrates (offset sigma >100 mV -> 2.3 mV, dev run); `cells/det_frontend.spice` edge capacitors trimmed for the comparators' kick on each other; the `cal` mismatch rows print each sample's per-code table | built; the calibrated code's spread over the samples narrowed (design notes, fourth cut); the mapping itself still misses (pending `cal_code_error_mismatch`, `force_agreement_mismatch`) |
 | R8 VBCM | `cells/idac4.spice`: diode copy of the CM steering device at its balance density; `stage.vout_cm_mv`, `loop.vout_cm_mv` | printed |
-| R9 loop bench DC point | `benches/loop.tcl`: each summing node at its offset from Cf's bottom plate, VCMFB and every AC-coupled gate held through 10 MOhm at the transient's values 2.5 T into a held PH2, the stage-1 offsets from a first DC point that servos each output; fails when the .op differs from the transient by more than 5 mV at the outputs, VCMFB and the stage-1 and stage-2 outputs (`op_dev_mv`) | printed |
+| R9 loop bench DC point | `benches/loop.tcl`: each summing node at its offset from Cf's bottom plate and every AC-coupled gate held through 10 MOhm at the transient's values 2.5 T into a held PH2; the stage-1 offsets from a servo on each output (read at the servo's source) and VCMFB from a servo on the outputs' common mode (held through 1 MOhm); fails when the .op differs from the transient by more than 5 mV at the outputs, VCMFB and the stage-1 and stage-2 outputs (`op_dev_mv`) | printed |
 | R10 stale D, short time to PH2 | `strongarm` returns to zero in PH1; `mdac` waits for DV; `subadc.dv_delay_ps` | printed |
 | R11 switches at VCM, stage-1 headroom | `switches` bench (`ron_max_ohm`, project row `switch_ron`) | printed |
 | R12 SNDR budget | the model's issue (pipeline_sndr) | pending (`pipeline_sndr`) |
@@ -25,7 +25,7 @@ the README's results table and in the run it names.
 | R16 four-input comparators far from balance | replaced: capacitive subtraction into two-input StrongARMs (`cells/det_frontend.spice`); `detector` bench | printed |
 | R17 the search votes before the replica runs | `rtl/cal_search.sv`: a 12-cycle wait after every rise of rep_en, the held flag cleared; the logic bench (`make logic-sim`, lying detector model for 8 cycles after each rise); `stage` and `cal` print the replica's output CM at every vote | printed |
 | R18 the detector kicks the replica and reads its CM | `cells/det_frontend.spice` (capacitive subtraction, fixed CM); `detector` bench: edges through the replica's output impedance with +-50 mV of CM, `kick_mv` | printed |
-| R19 the flag's mapping rests on an RC delay | `cells/phase_gate.spice` has no delay; the replica's design quantities (4/25 of the bias from `idac4`, stage 3 at the main's density from `cgm_bias`'s replica legs, no extra load; the tables in the design notes, third cut); `cal` per-code table at every corner and sample | printed; at tt the search lands one above the best code; the other corners miss (pending `cal_code_error`, `cal_mapping`) |
+| R19 the flag's mapping rests on an RC delay | `cells/phase_gate.spice` has no delay; the replica's design quantities (4/25 of the bias from `idac4`, stage 3 at the main's density from `cgm_bias`'s replica legs, no extra load; the tables in the design notes, third and fourth cuts); `cal` per-code table at every corner and sample | printed; at tt the search lands one above the best code; the other corners miss (pending `cal_code_error`, `cal_mapping`) |
 | R20 the ringamp fails at 1.08 V, -40 C | `cells/ringamp.spice`: every stage reset at its own level, no stacked V_GS; the rest-level table in the design notes; `stage` at ss_cold | built; see the results |
 | R21 no gain margin | `loop.a0_db`; the gain rows | printed |
 | R22 creep after lock | `stage` prints the residue at half PH2 (`vhalf_mv`), at its end (`vend_mv`) and after the hold (`vfin_mv`); the stage-3 gates released on AZ (design notes, third cut: the stored levels no longer follow the step) | printed |
@@ -33,9 +33,10 @@ the README's results table and in the run it names.
 | R24 power leaves out the references | `stage.power_mw`: V·I over VDD, VREFP, VREFN, VCM after DONE at the calibrated code (`power_vdd_mw`, `power_ref_mw` beside it) | printed |
 | R25 the residue figure is not converged | `benches/converge.tcl` (`make convergence CODE=n`): the convergence tables in the design notes chose `[spice]` on the first cut; on the third cut, at the calibrated code 7 at tt, trapezoidal reltol 1e-3 sits 0.095 mV and 0.011 % from reltol 1e-4 | recorded |
 | R26 CI's CPU time | README: budget, then each bench's measured CPU-minutes; transients hold only the blocks that act (`cal`: search, flags, main table; `loop`: main path) | recorded |
-| R27 no phase margin | `loop.pm_deg`, `loop.cm_pm_deg` at the calibrated code at every corner | printed |
+| R27 no phase margin | `loop.pm_deg`, `loop.cm_pm_deg` at the calibrated code at every corner; the CM margin from the cmfb's lead network and 500 fF on the main's bias lines (design notes, fourth cut) | printed |
 | R28 one instant does not map the code | `det_logic`: two decisions of the same comparators (DSTB2, DSTB 1.3 ns apart), SETTLED only when both pass; `cal.flag_reversals` | printed |
 | R29 force mode skips the wait | `rtl/cal_search.sv`: entering force mode runs the wait, leaving it before done restarts the search; logic bench cases; `cal_flags.sp` reads each forced code only after the wait | printed |
 | case 1: detector result cleared on the reading edge | the detector holds its decision until the next pair of decisions; only the sub-ADC's comparators return to zero | fixed; the flow's input constraint for SETTLED is pending (`flow_settled_constraint`) |
 | case 2: flag passes below the best code | `cal` per-code table and `code_err` | see results |
+| issue 5: crossed corners | `make corners-crossed` (`benches/crossed/`): each block's shortest bench at sf, fs, ss 1.08 V hot and cold with typical passives, ff hot at 1.08 V, ff with slow passives, ss with fast passives; the table in the design notes | run; the replica's leakage at ff 1.08 V 125 C mended and kept as row `replica_off_hot_low_supply` |
 | issue 7, part 3: the core drawn | `layout/core.tcl`, `signoff/core.toml` (DRC, LVS, `ringamp_x` row on the extracted ringamp, layout fault `tests/faults/layout_pair_finger.patch`) | built; the stage's rows on the extraction pending (`core_extracted_rows`) |
