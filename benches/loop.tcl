@@ -121,10 +121,10 @@ foreach p $servoed {
     append op "BSV$i svx$i 0 V = v($rf) + [format %.9g $off] + (v($out) - [format %.9g [sv $r1 $out]])\nRSV$i svx$i $nd 10meg\n.nodeset v($nd)=[format %.9g [sv $r1 $nd]]\n"
     incr i
 }
-# VCMFB, the CMFB's DC equivalent, by a servo on the outputs' common mode: with VCMFB held, the CM loop is
-# open at DC, and at 125 C the switches' leakage into the gate holds moved the outputs' CM 5.4 mV from
-# the transient's (over R9's 5 mV) with VCMFB within 0.4 mV of it; its 1 MOhm and ~600 fF (CS, CR, the
-# lead's CL) put the corner at ~0.3 MHz, two decades under the CM loop's unity-gain frequency
+# VCMFB, the CMFB's DC equivalent, by a servo on the outputs' common mode: held at its transient value
+# through 10 MOhm it sat 4.1 mV off at ss_hot (the cmfb's PH1 gate leaks ~0.4 nA at 125 C), and with
+# VCMFB held the CM loop is open at DC; its 1 MOhm and ~600 fF (CS, CR, the lead's CL) put the corner at
+# ~0.3 MHz, two decades under the CM loop's unity-gain frequency
 set ocm [expr {0.5*([sv $r1 outp] + [sv $r1 outn])}]
 append op "BCF  cfx 0 V = [format %.9g [sv $r1 xmp.vcmfb]] + (0.5*(v(outp) + v(outn)) - [format %.9g $ocm])\nRCF  cfx xmp.vcmfb 1meg\n"
 append op ".control\nop\n"

@@ -16,10 +16,12 @@
 * Phase lead (loop bench, cm_pm_deg): the CM loop is each side's own loop plus this path, and the
 * ringamp's shared bias gates (IB1, IB2, moved by the common-mode swing of O1 and X) already cost it
 * ~10 deg against the differential loop. Weakening this path (a plain capacitor from VCMFB to VSS) gives
-* at most 53.9 deg at ss_cold, code 15, and 44.0 at code 4 (VCMFB grounded in the AC). CL in series with RL from VCMFB to VSS loads VCMFB below ~16 MHz and not
-* above ~100 MHz, so this path leads near the CM unity-gain frequency (40-80 MHz). Loop bench at the
-* calibrated codes: 47.8 deg at ss_cold (code 4), 59.6 at ff_cold (12), 61.2 at tt (7), 71.4 at ss_hot
-* (15), against 38.2, 52.0, 53.6, 64.6 with the first cut's. CL blocks DC: RL carries no current.
+* at most 53.9 deg at ss_cold, code 15, and 44.0 at code 4 (VCMFB grounded in the AC). CL in series
+* with RL from VCMFB to VSS loads VCMFB below ~16 MHz and not above ~100 MHz, so this path leads near the
+* CM unity-gain frequency (40-80 MHz). Loop bench at the calibrated codes, this cmfb alone (dev runs on
+* commit d373b61): 47.8 deg at ss_cold (code 4), 59.6 at ff_cold (12), 61.2 at tt (7), 71.4 at ss_hot
+* (15), against 38.2, 52.0, 53.6, 64.6 with the first cut's; with idac4's bias-line decoupling too, the
+* README's results. CL blocks DC: RL carries no current.
 *
 .subckt cmfb OUTP OUTN VCMFB VCM VBCM PH1 PH2 VDD VSS
 

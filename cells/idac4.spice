@@ -177,9 +177,10 @@ XNCR VBCM_R VBCM_R VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 * ---- bias-line decoupling: 500 fF from each of the main ringamp's mirror gate lines to VDD ------------
 * The IB1/IB2 gate lines of the ringamp's mirrors move with the common mode of O1 and X (IB2 by 3.6 % of
 * X at 50 MHz), adding ~6 deg of lag in stage 1 and ~12 deg in stage 2 to the CM loop only (AC, ss -40 C):
-* CM margin 47.8 deg at ss_cold without, ~60 with 0.5 pF on each line (loop bench, dev runs). A code step
-* still settles in a few ns on the main's lines (~10 ns at code 0). The replica's lines are left bare:
-* at 4/25 of the current the same capacitor would take some 50 ns to follow a code step at code 0.
+* CM margin 47.8 deg at ss_cold without, 59.9 with ideal 0.5 pF on each line (loop bench, dev runs).
+* Estimated from the diodes' gm, not simulated: a code step settles on the main's lines in ~10 ns at
+* code 0; the replica's lines are left bare, since at 4/25 of the current the same capacitor would
+* take some 50 ns there.
 XDC1M IB1M VDD cap_cmim w=18.25u l=18.25u
 * 500 fF (333 um^2 at 1.5 fF/um^2)
 XDC2M IB2M VDD cap_cmim w=18.25u l=18.25u

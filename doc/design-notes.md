@@ -47,7 +47,7 @@ design-time deck run at one corner outside CI, whose deck is not kept.
   bench, CI run of ec2a986), and 10-12 deg below the differential margin even with the CMFB path cut.
   Cause: the ringamp's IB1/IB2 mirror gate lines move with the common mode of O1 and X (IB2 by 3.6 % of X
   at 50 MHz): ~6 deg of lag in stage 1 and ~12 in stage 2 of the CM loop only (AC, ss_cold). Fixes
-  (the cmfb by a helper on its branch, merged): a lead from VCMFB to VSS (CL 500 fF in series with RL
+  (the cmfb from its own branch, merged): a lead from VCMFB to VSS (CL 500 fF in series with RL
   ~20 kOhm) that weakens the CMFB path below ~16 MHz and keeps it above ~100 MHz; a PH1 gate (2u/4u) that
   sets VCMFB to VBCM, since CL alone let the refresh move VCMFB only 3.4 % a cycle (still ~0.25 V after 10
   cycles; with a 1u/2u gate it crept 1 mV a cycle at ss_cold); and 500 fF from each of the main's bias
@@ -58,7 +58,7 @@ design-time deck run at one corner outside CI, whose deck is not kept.
   With the lead network and the decoupling together (signoff run of commit 30e5504): 72.8 deg at tt,
   80.0 at ss_hot, 70.7 at ff_cold (code 12); at ss_cold the loop bench found no DC point (the main at
   code 4 is not at rest). The same run's stage settled slower at tt (1.08 mV at code 7, against 0.60
-  mV with the lead network alone, helper's dev run, and 0.61 on the third cut) and one mismatch sample's
+  mV with the lead network alone, dev run, and 0.61 on the third cut) and one mismatch sample's
   gain fell to -0.64 %: the decoupling is the one change on the main's path between those runs, so it
   is the first suspect (open; the lead network alone gave 56.9-71.4 deg at the CI's codes).
 - **The cmfb's booster (bootsw) peaks at 1.41 V at ff_cold** (switches bench): the peak is at turn-on,
@@ -89,7 +89,7 @@ design-time deck run at one corner outside CI, whose deck is not kept.
   and at code 7 gave -11.6 % and 6.7 mV (dev runs). The same wiring lumped to VSS in the schematic gave
   -1.05 % and 4.36 mV at code 15 (gate nodes alone: 2.51 mV; O1, X and OUT alone: -0.84 %, 0.60 mV), and
   fewer stage-3 copies' worth of current (I3 = Icgm/250, /400) did not help (-1.6 % and +1.7 %).
-- **A re-planned ringamp layout (helper's branch wt-ringx, not merged).** One row of tall, narrow
+- **A re-planned ringamp layout (branch wt-ringx, not merged).** One row of tall, narrow
   coupling capacitors, each above its own devices, cut the wiring from GN 27, O1 22, G2 19, X 28, GP 30,
   GN3 20, OUT 16 fF to 20.5, 21, 16.5, 21, 14, 15, 12 fF and the G2-X coupling from 3.9 to 2.1 fF.
   Failures met on the way, each fixed there: a GN spine beside the output's coupled 0.73 fF and put
@@ -577,5 +577,5 @@ are from the signoff run of commit 30e5504 (README), the third cut's from the CI
 - **cm_phase_margin.** (1) Third cut, the first cut's CMFB: 48.7 deg at ss_cold, 49.7 at ff_cold. (2)
   A capacitor on VCMFB or another CS: at most 51.5 and 49.9 deg (AC sweeps, dev runs). (3) The lead
   network CL/RL alone: ~55 deg but VCMFB stranded near 0.25 V. (4) With the PH1 gate: 56.9 to 71.4 deg
-  at the CI's codes (helper's dev runs). (5) With the main's bias lines decoupled: 70.7 to 80.0 deg
+  at the CI's codes (dev runs). (5) With the main's bias lines decoupled: 70.7 to 80.0 deg
   where the loop bench runs; ss_cold not measured (see phase_margin).
