@@ -59,7 +59,7 @@ VREN  rep_en 0 0
 XBIA iref vb3n vb3p vb3nr vb3pr vdd 0 cgm_bias
 XDAC code3 code2 code1 code0 rep_en iref ib1m ib2m vbcm_m ib1r ib2r vbcm_r vdd 0 idac4
 XMD  vinp vinn sump sumn outp outn vrefp vcm vrefn dp dn dv ph1 ph1e ph2 vdd 0 mdac
-XRA  sump sumn outp outn ph2 ph1 code3 code2 code1 code0 vcmfb ib1m ib2m vb3n vb3p vdd 0 ringamp
+XRA  sump sumn outp outn ph2 ph1 code3 code2 code1 code0 vcmfb ib1m ib2m vb3n vb3p o1p o1n xp xn vdd 0 ringamp
 XCM  outp outn vcmfb vcm vbcm_m ph1 ph2 vdd 0 cmfb
 XLDP outp 0 cap_cmim w=11.55u l=11.55u
 XLDN outn 0 cap_cmim w=11.55u l=11.55u

@@ -31,14 +31,14 @@ set params [bench_timing]
 
 # Floating nodes of the main path in PH2 (capacitors and open switches only), each held in the DC
 # point at its transient offset from a reference node: {node reference}
-set floating {{xmp.sump xmp.xmd.bfp} {xmp.sumn xmp.xmd.bfn} {xmp.xra.g2p xmp.xra.o1p} {xmp.xra.g2n xmp.xra.o1n}
-    {xmp.xra.gpp xmp.xra.xp} {xmp.xra.gnp3 xmp.xra.xp} {xmp.xra.gpn xmp.xra.xn} {xmp.xra.gnn3 xmp.xra.xn}}
+set floating {{xmp.sump xmp.xmd.bfp} {xmp.sumn xmp.xmd.bfn} {xmp.xra.g2p xmp.o1p} {xmp.xra.g2n xmp.o1n}
+    {xmp.xra.gpp xmp.xp} {xmp.xra.gnp3 xmp.xp} {xmp.xra.gpn xmp.xn} {xmp.xra.gnn3 xmp.xn}}
 # The stage-1 gates, whose stored offsets a first DC point finds by a servo that puts each side's output
 # at the transient's (each side is a three-stage amplifier of its own; 75 dB of gain magnifies the
 # microvolts by which the end of PH2 is not yet at rest): {node reference output}
 set servoed {{xmp.xra.gnp xmp.sump outp} {xmp.xra.gnn xmp.sumn outn}}
 # Nodes compared between the DC point and the transient (R9)
-set compared {outp outn xmp.vcmfb xmp.xra.o1p xmp.xra.o1n xmp.xra.xp xmp.xra.xn}
+set compared {outp outn xmp.vcmfb xmp.o1p xmp.o1n xmp.xp xmp.xn}
 
 # ---- 1. the calibrated code ------------------------------------------------------------------------
 set r [bench_search $dir loop_search]

@@ -54,7 +54,7 @@ S4N  outn vcm az 0 SWI
 CLP  outp 0 200f
 CLN  outn 0 200f
 
-XRA sump sumn outp outn en az code code code code vcmfb ib1 ib2 vb3n vb3p vdd 0 ringamp
+XRA sump sumn outp outn en az code code code code vcmfb ib1 ib2 vb3n vb3p o1p o1n xp xn vdd 0 ringamp
 
 .tran 20p {t0+3*tper}
 .control

@@ -5,8 +5,8 @@
 * All three main outputs of a group (IB1M unit, IB2M half unit, the VBCM copy's half unit) share ONE
 * source switch, gated by the code bit, sized in proportion to the group's current (1u per 2.5 uA), so
 * every switch drops the same ~2 mV, as the diode's always-on switch does: the drops cancel in the ratio.
-* The replica's mirrors (a fraction FR = 4/25 of the main's, review R19) have their own source switches
-* (half the main's width at 4/25 of the current) over one common REP_EN switch, and their own gate line GR, tied to the
+* The replica's mirrors (the main's sizes and currents, review R31) have their own source switches
+* over one common REP_EN switch, and their own gate line GR, tied to the
 * diode's gate through a pass switch while REP_EN is high and pulled to VSS while it is low: REP_EN low
 * cuts every replica branch twice over (gate at VSS and source open, so the off leakage is that of a
 * stack, review R14), with no switch in the main's paths, so the main's currents do not move with REP_EN.
@@ -15,8 +15,7 @@
 *   I2pin = I1pin / 2
 *   VBCM  = VGS of a diode copy of the ringamp's CM steering device at the density it carries at the
 *           CMFB's balance, fed through a PMOS mirror from the half-unit copy, so it tracks the code (R8)
-*   Replica: I1R = FR * I1pin, I2R = I1R / 2, VBCM_R from a copy at FR * I1pin / 2 into a steering copy
-*           of the main's size (the replica ringamp's steering device at FR of the main's current)
+*   Replica: I1R = I1pin, I2R = I1R / 2, VBCM_R as VBCM_M (every replica branch equals the main's)
 * Headroom (review R21): units are 4u/2u (W/L = 2, four times the first cut's 1u/2u), moderate
 * inversion at 2.5 uA: Vdsat ~0.16 V at tt, ~0.2 V at 125 C (the first cut's needed ~0.3 V). That is
 * still above the ~0.155 V that the ringamp's PMOS diode (2u/0.5u at 40 uA) leaves the IB1 pin at
@@ -29,12 +28,12 @@
 *   CODE3..CODE0 in   code bits, logic levels at VDD (CODE3 the MSB)
 *   REP_EN       in   logic high: replica outputs on; low: every replica branch off
 *   IREF         in   Iref sourced INTO this pin by cgm_bias (NMOS diode, ~0.35 V at tt)
-*   IB1M, IB1R   out  SINK I1pin (FR * I1pin) from the ringamp's PMOS diode at its IB1 pin
-*   IB2M, IB2R   out  SINK I1pin/2 (FR * I1pin/2) from the ringamp's IB2 pin
+*   IB1M, IB1R   out  SINK I1pin from the ringamp's PMOS diode at its IB1 pin
+*   IB2M, IB2R   out  SINK I1pin/2 from the ringamp's IB2 pin
 *   VBCM_M       out  CMFB reference voltage of the main ringamp (VGS of its CM steering copy)
 *   VBCM_R       out  the same for the replica; falls to ~VSS when REP_EN is low (no current)
 *   VDD, VSS          supply (VDD feeds the VBCM mirrors and the REP_EN inverter)
-* Current from VDD: I1pin/2 + I1pin/4 main (30 uA at code 15), FR times that for the replica.
+* Current from VDD: I1pin/2 + I1pin/4 main (30 uA at code 15), the same again for the replica.
 
 .subckt idac4 CODE3 CODE2 CODE1 CODE0 REP_EN IREF IB1M IB2M VBCM_M IB1R IB2R VBCM_R VDD VSS
 
@@ -109,79 +108,75 @@ XRP  GR REP_EN IREF VSS sg13_lv_nmos w=2u l=0.13u
 XRK  GR REB VSS VSS sg13_lv_nmos w=1u l=0.13u
 * pull-down: every replica mirror off while REP_EN is low (review R14)
 
-* ---- replica group switches: half the main's width at 4/25 of the current -------------------------
-XSRU SRU VDD  SRE VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* always-on group: 2.5 uA, 1u
-XSR0 SR0 CODE0 SRE VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* ---- replica group switches: the main's widths (the replica carries the main's currents) -----------
+XSRU SRU VDD  SRE VSS sg13_lv_nmos w=2u l=0.13u ng=1
+* always-on group
+XSR0 SR0 CODE0 SRE VSS sg13_lv_nmos w=2u l=0.13u ng=1
 * bit 0
-XSR1 SR1 CODE1 SRE VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XSR1 SR1 CODE1 SRE VSS sg13_lv_nmos w=4u l=0.13u ng=2
 * bit 1
-XSR2 SR2 CODE2 SRE VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XSR2 SR2 CODE2 SRE VSS sg13_lv_nmos w=8u l=0.13u ng=4
 * bit 2
-XSR3 SR3 CODE3 SRE VSS sg13_lv_nmos w=8u l=0.13u ng=4
+XSR3 SR3 CODE3 SRE VSS sg13_lv_nmos w=16u l=0.13u ng=8
 * bit 3
-XSRE SRE REP_EN VSS VSS sg13_lv_nmos w=32u l=0.13u ng=16
-* common REP_EN switch: <= 40 uA at code 15 (all replica branches) drops < 1 mV, ~1 % of the replica's
-* current at the top code and less below
+XSRE SRE REP_EN VSS VSS sg13_lv_nmos w=128u l=0.13u ng=64
+* common REP_EN switch: 80 uA at code 15 (all replica branches) drops ~1 mV
 XSRH SRE REP_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 * lifts the group node to VDD while REP_EN is low: every replica mirror then sees V_GS = -V(pin) and the
 * pins leak nothing; with SRE left near VSS the mirrors' subthreshold leak was 30 nA at ff 1.08 V 125 C
 * (crossed corners, replica_off against 10 nA)
 
-* ---- IB1R: FR = 4/25 of IB1M (units 4/25 of the main's width, 0.32u fingers) ------------------------
-* FR sets where the flags first pass: the replica's I1 at the first pass, FR (c + 1) Iu1, stays near
-* 1.2-1.3 Iu1 (cal bench per-code tables at tt, I3 = Icgm/150: FR 5/16 -> code 4, 7/32 -> 5, 1/5 and
-* 7/40 -> 6); 4/25 aims at 7, one above the main's best code 6 (1.15 mV; 7 gives 0.72 mV)
-XR1U IB1R GR SRU VSS sg13_lv_nmos w=0.64u l=2u ng=2
-* always-on: 4 Iu1/25
-XR10 IB1R GR SR0 VSS sg13_lv_nmos w=0.64u l=2u ng=2
+* ---- IB1R: the main's IB1M (review R31: the replica differs from the main only in its capacitances) --
+XR1U IB1R GR SRU VSS sg13_lv_nmos w=4u l=2u ng=8
+* always-on unit
+XR10 IB1R GR SR0 VSS sg13_lv_nmos w=4u l=2u ng=8
 * bit 0
-XR11 IB1R GR SR1 VSS sg13_lv_nmos w=1.28u l=2u ng=4
+XR11 IB1R GR SR1 VSS sg13_lv_nmos w=8u l=2u ng=16
 * bit 1
-XR12 IB1R GR SR2 VSS sg13_lv_nmos w=2.56u l=2u ng=8
+XR12 IB1R GR SR2 VSS sg13_lv_nmos w=16u l=2u ng=32
 * bit 2
-XR13 IB1R GR SR3 VSS sg13_lv_nmos w=5.12u l=2u ng=16
+XR13 IB1R GR SR3 VSS sg13_lv_nmos w=32u l=2u ng=64
 * bit 3
 
-* ---- IB2R: half of IB1R ------------------------------------------------------------------------------
-XR2U IB2R GR SRU VSS sg13_lv_nmos w=0.32u l=2u ng=1
-* always-on: Iu1/8
-XR20 IB2R GR SR0 VSS sg13_lv_nmos w=0.32u l=2u ng=1
+* ---- IB2R: the main's IB2M ---------------------------------------------------------------------------
+XR2U IB2R GR SRU VSS sg13_lv_nmos w=2u l=2u ng=4
+* always-on half unit
+XR20 IB2R GR SR0 VSS sg13_lv_nmos w=2u l=2u ng=4
 * bit 0
-XR21 IB2R GR SR1 VSS sg13_lv_nmos w=0.64u l=2u ng=2
+XR21 IB2R GR SR1 VSS sg13_lv_nmos w=4u l=2u ng=8
 * bit 1
-XR22 IB2R GR SR2 VSS sg13_lv_nmos w=1.28u l=2u ng=4
+XR22 IB2R GR SR2 VSS sg13_lv_nmos w=8u l=2u ng=16
 * bit 2
-XR23 IB2R GR SR3 VSS sg13_lv_nmos w=2.56u l=2u ng=8
+XR23 IB2R GR SR3 VSS sg13_lv_nmos w=16u l=2u ng=32
 * bit 3
 
-* ---- VBCM_R: copy at FR * I1pin / 2, same mirror, steering copy at FR of the main's width --------------
-XRCU PCR GR SRU VSS sg13_lv_nmos w=0.32u l=2u ng=1
-* always-on
-XRC0 PCR GR SR0 VSS sg13_lv_nmos w=0.32u l=2u ng=1
+* ---- VBCM_R: the main's VBCM copy ---------------------------------------------------------------------
+XRCU PCR GR SRU VSS sg13_lv_nmos w=2u l=2u ng=4
+* always-on half unit
+XRC0 PCR GR SR0 VSS sg13_lv_nmos w=2u l=2u ng=4
 * bit 0
-XRC1 PCR GR SR1 VSS sg13_lv_nmos w=0.64u l=2u ng=2
+XRC1 PCR GR SR1 VSS sg13_lv_nmos w=4u l=2u ng=8
 * bit 1
-XRC2 PCR GR SR2 VSS sg13_lv_nmos w=1.28u l=2u ng=4
+XRC2 PCR GR SR2 VSS sg13_lv_nmos w=8u l=2u ng=16
 * bit 2
-XRC3 PCR GR SR3 VSS sg13_lv_nmos w=2.56u l=2u ng=8
+XRC3 PCR GR SR3 VSS sg13_lv_nmos w=16u l=2u ng=32
 * bit 3
 XPRD PCR PCR VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-* PMOS diode, as the main's (at 4/25 of its current)
+* PMOS diode, as the main's
 XPRO VBCM_R PCR VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-* half of the diode: FR * I1pin / 4 into the steering copy
+* half of the diode, as the main's
 XNCR VBCM_R VBCM_R VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
-* steering copy, the main's size at FR of its current: the VGS of the replica ringamp's steering device
-* at the replica's balance current
+* steering copy, as the main's
 
 * ---- bias-line decoupling: 500 fF from each of the main ringamp's mirror gate lines to VDD ------------
 * The IB1/IB2 gate lines of the ringamp's mirrors move with the common mode of O1 and X (IB2 by 3.6 % of
 * X at 50 MHz), adding ~6 deg of lag in stage 1 and ~12 deg in stage 2 to the CM loop only (AC, ss -40 C):
 * CM margin 47.8 deg at ss_cold without, 59.9 with ideal 0.5 pF on each line (loop bench, dev runs).
 * Estimated from the diodes' gm, not simulated: a code step settles on the main's lines in ~10 ns at
-* code 0; the replica's lines are left bare, since at 4/25 of the current the same capacitor would
-* take some 50 ns there.
+* code 0; the replica's lines carry the same capacitors, since its bias equals the main's.
 XDC1M IB1M VDD cap_cmim w=18.25u l=18.25u
 * 500 fF (333 um^2 at 1.5 fF/um^2)
 XDC2M IB2M VDD cap_cmim w=18.25u l=18.25u
+XDC1R IB1R VDD cap_cmim w=18.25u l=18.25u
+XDC2R IB2R VDD cap_cmim w=18.25u l=18.25u
 .ends idac4

@@ -6,6 +6,6 @@
 + CODE3 CODE2 CODE1 CODE0 IB1 IB2 VBCM VB3N VB3P DP DN DV VDD VSS
 XSUB VINP VINN T75P T75N PH1E DP DN DV VDD VSS subadc
 XMD  VINP VINN SUMP SUMN OUTP OUTN VREFP VCM VREFN DP DN DV PH1 PH1E PH2 VDD VSS mdac
-XRA  SUMP SUMN OUTP OUTN PH2 PH1 CODE3 CODE2 CODE1 CODE0 VCMFB IB1 IB2 VB3N VB3P VDD VSS ringamp
+XRA  SUMP SUMN OUTP OUTN PH2 PH1 CODE3 CODE2 CODE1 CODE0 VCMFB IB1 IB2 VB3N VB3P O1P O1N XP XN VDD VSS ringamp
 XCM  OUTP OUTN VCMFB VCM VBCM PH1 PH2 VDD VSS cmfb
 .ends mainpath

@@ -19,7 +19,7 @@
 + CODE3 CODE2 CODE1 CODE0 IB1R IB2R VBCM_R VB3NR VB3PR SETTLED VDD VSS
 XPG  PH1 PH1E PH2 DSTB DSTB2 REP_EN RPH1 RPH1E RPH2 RDSTB RDSTB2 VDD VSS phase_gate
 XMD  T285P T285N RSUMP RSUMN ROUTP ROUTN VREFP VREFN RPH1 RPH1E RPH2 VDD VSS mdac_rep
-XRA  RSUMP RSUMN ROUTP ROUTN RPH2 RPH1 CODE3 CODE2 CODE1 CODE0 RVCMFB IB1R IB2R VB3NR VB3PR VDD VSS ringamp
+XRA  RSUMP RSUMN ROUTP ROUTN RPH2 RPH1 CODE3 CODE2 CODE1 CODE0 RVCMFB IB1R IB2R VB3NR VB3PR RO1P RO1N RXP RXN VDD VSS ringamp
 XCM  ROUTP ROUTN RVCMFB VCM VBCM_R RPH1 RPH2 VDD VSS cmfb
 XDET ROUTP ROUTN VREFP VREFN RPH1E RPH2 RDSTB RDSTB2 REP_EN SETTLED VDD VSS detector
 .ends replica

@@ -22,7 +22,7 @@
 *
 * Per-side current at code c: I1/2 = I2 = (c + 1) x 10 uA (I1pin x 4, I2pin x 8); I3 ~0.07 uA at tt.
 *
-.subckt ringamp INP INN OUTP OUTN EN AZ CODE3 CODE2 CODE1 CODE0 VCMFB IB1 IB2 VB3N VB3P VDD VSS
+.subckt ringamp INP INN OUTP OUTN EN AZ CODE3 CODE2 CODE1 CODE0 VCMFB IB1 IB2 VB3N VB3P O1P O1N XP XN VDD VSS
 
 * ---- bias mirrors ----------------------------------------------------------------------------------
 XMB1  IB1 IB1 VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2

@@ -512,6 +512,8 @@ foreach {name layer px py} [list \
     EN m3 -24.0 -7.0   AZ m4 1.5 10.0   CODE3 m3 -22.0 -7.0   CODE2 m3 -20.0 -7.0   CODE1 m3 -18.0 -7.0   CODE0 m3 -16.0 -7.0 \
     VCMFB m4 -6.5 [expr {$YEDGE+0.3}]   IB1 m4 0.5 [expr {[yT $T(IB1)]-0.3}]   IB2 m4 -27.0 [expr {[yT $T(IB2)]-0.3}] \
     VB3N m2 -34.0 [expr {$RY+10.5}]   VB3P m2 34.0 [expr {$RY+10.5}] \
+    O1P m4 $SPX(O1) [expr {([yN $N(O1P)] + [yP $P(O1)])/2.0}]   O1N m4 [expr {-$SPX(O1)}] [expr {([yN $N(O1N)] + [yP $P(O1)])/2.0}] \
+    XP m4 $SPX(X) [expr {([yN $N(X)] + [yP $P(X)])/2.0}]   XN m4 [expr {-$SPX(X)}] [expr {([yN $N(X)] + [yP $P(X)])/2.0}] \
     VDD m1 0 [lindex $PRING 1]   VSS m1 0 [lindex $NRING 0]] {
     if {$layer eq "m3" && $py == -7.0} { rect m3 [expr {$px-0.5}] -7.2 [expr {$px+0.5}] -6.8 }
     if {$layer eq "m6"} { rect m6 [expr {$px-1.0}] [expr {$py-1.0}] [expr {$px+1.0}] [expr {$py+1.0}] }
