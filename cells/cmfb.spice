@@ -95,4 +95,26 @@ XSOCN SOX SO VSS VSS sg13_lv_nmos w=1u l=0.13u
 XSOCP SOX SO VDD VDD sg13_lv_pmos w=1u l=0.13u
 XBSO  VCM GSO SO SOX VDD VSS bootsw
 * booster: GSO = VCM + ~0.9 VDD while PH1 is high, VSS otherwise; the two reset switches share VCM
+
+* ---- wiring ---------------------------------------------------------------------------------------
+* wiring (drawn core's extraction): each net's total coupling, lumped to VSS
+CWOUTP   OUTP   VSS 17.48f
+CWOUTN   OUTN   VSS 20.32f
+CWVCMFB  VCMFB  VSS 29.32f
+CWVCM    VCM    VSS 34.72f
+CWVBCM   VBCM   VSS 23.81f
+CWPH1    PH1    VSS 8.93f
+CWPH2    PH2    VSS 11.79f
+CWPH1B   PH1B   VSS 13.95f
+CWPH2B   PH2B   VSS 13.01f
+CWRTP    RTP    VSS 13.01f
+CWRTN    RTN    VSS 10.92f
+CWRBP    RBP    VSS 12.86f
+CWRBN    RBN    VSS 12.82f
+CWNL1    NL1    VSS 2.80f
+CWNL2    NL2    VSS 0.07f
+CWSOB    SOB    VSS 11.94f
+CWSO     SO     VSS 26.04f
+CWSOX    SOX    VSS 12.84f
+CWGSO    GSO    VSS 29.70f
 .ends cmfb

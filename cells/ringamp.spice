@@ -115,4 +115,37 @@ XCFN  VB3NF VSS cap_cmim w=36u l=36u
 * 2 pF
 XRFP  VB3P VB3PF VSS rppd w=0.5u l=20u
 XCFP  VB3PF VDD cap_cmim w=36u l=36u
+
+* ---- wiring ---------------------------------------------------------------------------------------
+* wiring (drawn core's extraction): each net's total coupling, lumped to VSS
+CWINP    INP    VSS 2.73f
+CWINN    INN    VSS 2.73f
+CWGNP    GNP    VSS 26.73f
+CWGNN    GNN    VSS 27.87f
+CWO1P    O1P    VSS 21.50f
+CWO1N    O1N    VSS 23.41f
+CWG2P    G2P    VSS 19.22f
+CWG2N    G2N    VSS 19.09f
+CWXP     XP     VSS 27.71f
+CWXN     XN     VSS 27.67f
+CWGPP    GPP    VSS 30.16f
+CWGPN    GPN    VSS 29.69f
+CWGNP3   GNP3   VSS 20.14f
+CWGNN3   GNN3   VSS 19.88f
+CWOUTP   OUTP   VSS 16.21f
+CWOUTN   OUTN   VSS 16.34f
+CWVCMFB  VCMFB  VSS 5.46f
+CWIB1    IB1    VSS 15.77f
+CWIB2    IB2    VSS 20.01f
+CWAZ     AZ     VSS 29.72f
+CWAZB    AZB    VSS 38.17f
+CWVB3N   VB3N   VSS 0.28f
+CWVB3P   VB3P   VSS 0.29f
+CWVB3NF  VB3NF  VSS 53.64f
+CWVB3PF  VB3PF  VSS 55.04f
+CWEN     EN     VSS 0.09f
+CWCODE3  CODE3  VSS 0.10f
+CWCODE2  CODE2  VSS 0.10f
+CWCODE1  CODE1  VSS 0.10f
+CWCODE0  CODE0  VSS 0.10f
 .ends ringamp
