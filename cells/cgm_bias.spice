@@ -66,6 +66,16 @@ XMN5 VB3PR VB3NR VSS VSS sg13_lv_nmos w=75u l=0.26u ng=150
 *    a copy of XMN3RR: carries the leg's current out of the PMOS leg (V_DS = VB3PR > 0.6 V)
 XMP3RR VB3PR VB3PR VDD VDD sg13_lv_pmos w=150u l=0.26u ng=150
 *    150 copies of the stage-3 PMOS, as XMP3R
+* ---- wiring ----
+* wiring (estimate: 1 fF + 0.5 fF a device terminal; VBN and VBP count the start-up leg's terminals)
+CWIREF  IREF  VSS 1.5f
+CWVBN   VBN   VSS 4f
+CWVBP   VBP   VSS 5f
+CWNS    NS    VSS 2f
+CWVB3N  VB3N  VSS 2.5f
+CWVB3P  VB3P  VSS 2.5f
+CWVB3NR VB3NR VSS 3f
+CWVB3PR VB3PR VSS 2.5f
 .ends cgm_core
 
 .subckt cgm_bias IREF VB3N VB3P VB3NR VB3PR VDD VSS
@@ -81,4 +91,6 @@ XSU2 SX VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 XSU3 VBP SX VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1
 *    injector: 13 to 54 uA with SX high (corners), enough to pull VBP down within the supply ramp; W/L = 1/4
 *    keeps its leakage with SX near 0 V to tens of nA at 125 C
+* wiring (estimate)
+CWSX    SX    VSS 2.5f
 .ends cgm_bias

@@ -1,28 +1,15 @@
-* cmfb: switched-capacitor common-mode feedback of the ringamp
-*
-* Sense capacitors CS tie OUTP and OUTN to VCMFB, the gates of the ringamp's two CM steering devices
-* (XMCP/XMCN, which draw current from the stage-1 outputs), in both phases. In PH1 the outputs are reset
-* to VCM (architecture, timing table: the ringamp's reset) and VCMFB is set to VBCM (idac4's diode copy
-* of a steering device at its balance current I1pin/2, review R8), so each CS holds VCM - VBCM and the
-* ringamp auto-zeroes with its steering devices at balance. In PH2 VCMFB floats: a common-mode move of
-* the outputs reaches it through CS and steers both stage-1 outputs. Refresh capacitors CR, charged to
-* VCM - VBCM in PH1, go in parallel with CS in PH2 (the first cut's refresh; with VCMFB set each PH1
-* they now only add to the sense capacitance).
-* With every ringamp stage auto-zeroed, each side's own loop already returns its summing node to its
-* reset level; this loop only damps and trims the output common mode (the outputs' CM ends PH2 13-19 mV
-* above VCM, as with the first cut: loop bench, vout_cm_mv). From a cold start the outputs' CM at the end
-* of PH2 is within 0.3 mV of its final value from the fourth cycle (ss_cold, code 4; the second at code
-* 15), where the first cut's still moved 14 mV a cycle after ten (dev runs of the loop bench's transient).
-* Phase lead (loop bench, cm_pm_deg): the CM loop is each side's own loop plus this path, and the
-* ringamp's shared bias gates (IB1, IB2, moved by the common-mode swing of O1 and X) already cost it
-* ~10 deg against the differential loop. Weakening this path (a plain capacitor from VCMFB to VSS) gives
-* at most 53.9 deg at ss_cold, code 15, and 44.0 at code 4 (VCMFB grounded in the AC). CL in series
-* with RL from VCMFB to VSS loads VCMFB below ~16 MHz and not above ~100 MHz, so this path leads near the
-* CM unity-gain frequency (40-80 MHz). Loop bench at the calibrated codes, this cmfb alone (dev runs on
-* commit d373b61): 47.8 deg at ss_cold (code 4), 59.6 at ff_cold (12), 61.2 at tt (7), 71.4 at ss_hot
-* (15), against 38.2, 52.0, 53.6, 64.6 with the first cut's; with idac4's bias-line decoupling too, the
-* README's results. CL blocks DC: RL carries no current.
-*
+* ==================================================================================================
+* cmfb.spice : switched-capacitor common-mode feedback of the ringamp
+* ==================================================================================================
+* Sense capacitors CS tie OUTP and OUTN to VCMFB, the gates of the ringamp's CM steering devices. In
+* PH1 the outputs are reset to VCM and VCMFB is set to VBCM (idac4's copy of a steering device at its
+* balance current), so each CS stores VCM - VBCM; in PH2 VCMFB floats and follows the outputs' CM.
+* Refresh capacitors CR, charged to VCM - VBCM in PH1, go across CS in PH2. Each ringamp side already
+* returns its own summing node to its reset level, so this loop only damps and trims the outputs' CM.
+* CL in series with RL loads VCMFB below ~16 MHz and not above ~100 MHz: the path leads near the CM
+* unity-gain frequency (40-80 MHz), which the ringamp's shared bias lines otherwise cost ~10 deg.
+* CL blocks DC, so RL carries no current.
+
 .subckt cmfb OUTP OUTN VCMFB VCM VBCM PH1 PH2 VDD VSS
 
 * ---- sense capacitors and the lead network -----------------------------------------------------------

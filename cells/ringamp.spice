@@ -1,42 +1,31 @@
-* ringamp: fully differential three-stage ring amplifier, every stage auto-zeroed in reset
-*
-* Each side is a single-ended three-stage ring amplifier; the two sides share only VCMFB.
-* Stage 1: NMOS inverter, PMOS current source (IB1 mirror) and a small diode load; AC-coupled from the
-*   summing node, auto-zeroed (gate to drain) while AZ (PH1) is high: O1 rests at its own V_GS.
-* Stage 2: NMOS inverter, PMOS current source (IB2 mirror); AC-coupled from O1, auto-zeroed while AZ is
-*   high: X rests at stage 2's own trip point, whatever share of I1 stage 1 carries (review R20).
-* Stage 3: output inverter, each gate AC-coupled from X. While AZ is high the PMOS gate is held at VB3P
-*   and the NMOS gate at VB3N: the levels at which cgm_bias's replicas of these devices carry the
-*   stage-3 quiescent current I3 = Icgm/150. Settled, every stage returns to its reset level, so stage 3
-*   runs at I3 (gm3 = I3/(n UT)) at every code (review R1); I3 alone sets the dead zone, and no gate
-*   level stacks one V_GS on another (R20).
-*   VB3N/VB3P CHANGED MEANING: they are now the stage-3 gate levels (about 0.28 V and VDD - 0.34 V at tt),
-*   no longer the gates of a switch-bank resistor. The bank and its decode are gone (R26).
-* CM: VCMFB steers O1 of both sides through two small NMOS devices (the CMFB loop); idac4's VBCM is a
-*   diode copy of them at their balance current I1pin/2 (unchanged).
-* CODE3..CODE0 are not used inside (I1 and I2 follow the code through IB1/IB2, I3 does not); the pins
-*   stay so that the port list is unchanged.
-* Timing: AZ falls 0.25 ns before EN rises, so all three stages hold their levels before the summing nodes
-*   step. Released on EN, the stage-3 gates were still joined to VB3N/VB3P while X had begun to swing, and
-*   kept a step-dependent part of it: -0.53 % of gain at tt (design notes). EN is not used inside.
-*
-* Per-side current at code c: I1/2 = I2 = (c + 1) x 10 uA (I1pin x 4, I2pin x 8); I3 ~0.07 uA at tt.
-*
+* ==================================================================================================
+* ringamp.spice : three-stage ring amplifier, every stage auto-zeroed
+* ==================================================================================================
+* Each side is its own three-stage loop; the two sides share only VCMFB. Stages 1 and 2 are NMOS
+* inverters under PMOS sources mirrored from IB1 and IB2, AC-coupled and auto-zeroed gate to drain while
+* AZ is high, so O1 and X rest at each stage's own trip point. Stage 3's gates are AC-coupled from X and
+* reset to VB3N/VB3P, where cgm_bias's 150-fold copies carry Icgm, so at rest stage 3 runs at
+* I3 = Icgm/150 whatever the code and no V_GS stacks on another. VCMFB steers O1 of both sides.
+* AZ falls 0.25 ns before EN rises, so every stage holds its level before the summing nodes step.
+* Released on EN, the stage-3 gates kept part of X's swing (-0.53 % of gain). EN and CODE3..CODE0 are
+* not used inside. Per side, I1/2 = I2 = 4 I1pin.
+
 .subckt ringamp INP INN OUTP OUTN EN AZ CODE3 CODE2 CODE1 CODE0 VCMFB IB1 IB2 VB3N VB3P O1P O1N XP XN VDD VSS
 
 * ---- bias mirrors ----------------------------------------------------------------------------------
-XMB1  IB1 IB1 VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2
-* diode for I1 (2.5-40 uA at the pin): 2 um fingers, twice the first cut's, so idac4's pin sits higher
-XMT1P O1P IB1 VDD VDD sg13_lv_pmos w=16u l=0.5u ng=8
-* stage-1 current source, INP side: 4 x the diode -> I1/2 = 10-160 uA; L = 0.5 um for output resistance;
-* not wider: its drain loads O1 (P1); Vdsat 0.17 V at ss -40 C, 0.36 V at ss 125 C code 15 (O1 ~0.6 V)
-XMT1N O1N IB1 VDD VDD sg13_lv_pmos w=16u l=0.5u ng=8
+XMB1  IB1 IB1 VDD VDD sg13_lv_pmos w=6u l=0.5u ng=3
+* 2 um fingers; a quarter of the stage-1 sources, as they were widened
+XMT1P O1P IB1 VDD VDD sg13_lv_pmos w=24u l=0.5u ng=12
+* stage-1 current source, INP side: 4 x the diode, L = 0.5 um for output resistance. 24 um (was 16):
+* at ss_hot, 1.08 V, O1 reaches 0.93 V in the slew, and at 16 um the sources left saturation from
+* code 5 up, so the error grew with the code (ss_hot minimum 1.86 mV, now 1.59 mV; dev runs)
+XMT1N O1N IB1 VDD VDD sg13_lv_pmos w=24u l=0.5u ng=12
 * stage-1 current source, INN side: its own instance (mismatched independently)
-XMB2  IB2 IB2 VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1
-* diode for I2 (1.25-20 uA at the pin): half of XMB1 at half the current, the same density
-XMT2P XP IB2 VDD VDD sg13_lv_pmos w=16u l=0.5u ng=8
-* stage-2 current source, INP side: 8 x the diode -> I2 = 10-160 uA into X; as XMT1P (its drain loads X, P2)
-XMT2N XN IB2 VDD VDD sg13_lv_pmos w=16u l=0.5u ng=8
+XMB2  IB2 IB2 VDD VDD sg13_lv_pmos w=3u l=0.5u ng=1
+* half of XMB1 at half the current; one 3 um finger against the sources' 2 um ones
+XMT2P XP IB2 VDD VDD sg13_lv_pmos w=24u l=0.5u ng=12
+* stage-2 current source, INP side: 8 x the diode; as XMT1P (its drain loads X, P2)
+XMT2N XN IB2 VDD VDD sg13_lv_pmos w=24u l=0.5u ng=12
 * stage-2 current source, INN side
 
 * ---- stage 1 ---------------------------------------------------------------------------------------
@@ -46,11 +35,12 @@ XCNP  INP GNP cap_cmim w=11.55u l=11.55u
 XCNN  INN GNN cap_cmim w=11.55u l=11.55u
 XM1NP O1P GNP VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
 * stage-1 NMOS, INP side: minimum L for speed; 8 um keeps O1 (its V_GS) near 0.6 V at 160 uA, ss 125 C
-XDLP  O1P O1P VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* diode load, 1/27 of the NMOS: stage-1 gain ~8, P1 a few times above the locked unity gain; wider
-* (0.5 um) lowers the DC gain by 2 dB, none rings less at ss -40 C (dev runs)
+XDLP  O1P O1P VSS VSS sg13_lv_nmos w=0.2u l=0.13u
+* diode load, 0.2 um (was 0.3): the last millivolts are a crawl with stage 3 near I3, whose speed
+* follows stage 1's gain; ss_hot code 5 then ends 1.1 mV short, not 2.2 (0.15 um no better, 0.6 um
+* worse at ss_hot; dev runs)
 XM1NN O1N GNN VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
-XDLN  O1N O1N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XDLN  O1N O1N VSS VSS sg13_lv_nmos w=0.2u l=0.13u
 XMCP  O1P VCMFB VSS VSS sg13_lv_nmos w=1u l=0.5u
 * CM steering, INP side: ~1/8 of I1/2 at balance; idac4's XNCM is its diode copy (VBCM); unchanged
 XMCN  O1N VCMFB VSS VSS sg13_lv_nmos w=1u l=0.5u
@@ -82,13 +72,13 @@ XS2NN G2N AZ XN VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XS2QN G2N AZB XN VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
 * ---- stage 3 ---------------------------------------------------------------------------------------
-XC3PP XP GPP cap_cmim w=8.95u l=8.95u
-* 120 fF X -> stage-3 PMOS gate: >20x the gate; X swings to the rails in the slew and the gate's reset
-* switch then leaks, so the stored level moves by Q/C: twice the first 60 fF halves that
-XC3NP XP GNP3 cap_cmim w=8.95u l=8.95u
-* 60 fF X -> stage-3 NMOS gate
-XC3PN XN GPN cap_cmim w=8.95u l=8.95u
-XC3NN XN GNN3 cap_cmim w=8.95u l=8.95u
+XC3PP XP GPP cap_cmim w=12.65u l=12.65u
+* 240 fF X -> stage-3 gate: the gate's own wiring (20-30 fF) divided X's swing to 0.76 with 120 fF,
+* and the PMOS then pulled the output up at 28 mV/ns at ss_hot (16.5 mV short at code 15, 1.8 mV with
+* 240 fF, dev runs); large also because X's rail-to-rail slew makes the reset switch leak Q/C
+XC3NP XP GNP3 cap_cmim w=12.65u l=12.65u
+XC3PN XN GPN cap_cmim w=12.65u l=12.65u
+XC3NN XN GNN3 cap_cmim w=12.65u l=12.65u
 XM3PP OUTP GPP VDD VDD sg13_lv_pmos w=1u l=0.26u
 * stage-3 PMOS: fully on it slews the ~350 fF output 0.6 V in ~1.5 ns at ss -40 C; half the first cut's
 * width (twice as wide rang longer at ss -40 C); L = 0.26 um for its weak-inversion gain (~90)
