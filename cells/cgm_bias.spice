@@ -1,32 +1,15 @@
-* cgm_bias: constant-Gm beta multiplier with its own start-up leg (IHP SG13G2, 1.2 V devices)
-*
-* Core (cgm_core): MN1 (diode, W/L) and MN2 (4 W/L) share VBN; MN2's source runs through Rref (rppd).
-* With K = 4 and square-law devices gm(MN1) = 1/Rref; simulated, gm(MN1) Rref = 0.94 to 1.0 over the
-* corners. The current follows 1/(mu Cox Rref^2): 9.8 uA at tt 27 C, 6.0 uA at ss -40 C, 17 uA at ff 125 C.
-* The PMOS diode MP2 carries MN2's current; MP1 returns it to MN1. Every PMOS output (IREF, the VB3N
-* legs) is a copy of MP2, every NMOS sink (the VB3P legs) a copy of MN1.
-* VB3N/VB3P: the ringamp's stage-3 gate levels in reset (they were switch-bank gate biases in the first
-*   cut). Each is ONE diode of 150 parallel copies of a stage-3 device (same finger, same L) at one
-*   constant-Gm branch current, so a stage-3 device whose gate sits there carries I3 = Icgm/150 (about
-*   0.07 uA at tt), and its gm tracks the constant-Gm value. One V_GS from a rail each (review R20):
-*   VB3N = 0.28 V, VB3P = VDD - 0.34 V at tt; at 1.08 V, -40 C the PMOS source of the VB3N leg and the
-*   NMOS sink of the VB3P leg keep > 0.6 V of V_DS.
-* VB3NR/VB3PR: the same legs for the replica ringamp, at the main's density.
-* At tt, 1.2 V, 27 C: 10 uA a core branch, IREF 10 uA, 10 uA in each main and replica leg: ~80 uA
-* from the supply with the start-up leg's bleed (budget 100).
-*
-* cgm_bias = cgm_core + start-up leg (devices XSU*). The core is its own subcircuit so that the start
-* bench can take the operating point of the bias with its start-up leg removed (review R5).
-*
-* Ports of cgm_bias:
-*   IREF  out  PMOS mirror output SOURCING Iref (10 uA at tt) into idac4's NMOS diode
-*   VB3N  out  reset level of the main ringamp's stage-3 NMOS gates (an NMOS diode from VSS)
-*   VB3P  out  reset level of the main ringamp's stage-3 PMOS gates (a PMOS diode from VDD)
-*   VB3NR, VB3PR  out  the same for the replica ringamp (its own legs, the main's density)
-*   VDD, VSS   supply
+* ==================================================================================================
+* cgm_bias.spice : constant-Gm bias with its start-up leg
+* ==================================================================================================
+* MN1 and MN2 (4 W/L) share VBN and MN2's source runs through Rref, so gm(MN1) = 1/Rref (0.94 to 1.0
+* over the corners). Icgm follows 1/(mu Cox Rref^2): 9.8 uA at tt, 6.0 uA at ss -40 C, 17 uA at ff
+* 125 C. IREF and the VB3N legs copy MP2, the VB3P legs copy MN1. Each of VB3N/VB3P is one diode of 150
+* copies of a stage-3 device at Icgm, so a stage-3 gate reset there carries I3 = Icgm/150 and its gm
+* tracks the constant-Gm value; VB3NR/VB3PR are the replica's own legs at the main's density. The core
+* is its own subcircuit so that the start bench can take its operating point without the start-up leg.
 
 .subckt cgm_core IREF VB3N VB3P VB3NR VB3PR VBN VBP VDD VSS
-* ---- beta multiplier ----
+* ---- beta multiplier -----------------------------------------------------------------------------
 XMN1 VBN VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 *    unit NMOS: W/L = 2 at 10 uA keeps VGS about 0.45 V (headroom at 1.08 V); L = 1u for square law and rout
 XMN2 VBP VBN NS VSS sg13_lv_nmos w=8u l=1u ng=4
@@ -37,10 +20,10 @@ XMP1 VBN VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=4
 *    PMOS unit 8u/1u: VSG about 0.5 V at 10 uA, leaving MN2 and Rref 0.3 V or more at 1.08 V
 XMP2 VBP VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=4
 *    PMOS diode, same unit as MP1
-* ---- reference output ----
+* ---- reference output ----------------------------------------------------------------------------
 XMP3 IREF VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=4
 *    1:1 copy of MP2: IREF = 10 uA at tt into idac4's diode
-* ---- dead zone: stage-3 quiescent current I3 = Icgm / 150 (the main's knob: the copy counts below) ---
+* ---- stage-3 rest current I3 = Icgm/150 ----------------------------------------------------------
 XMP4 VB3N VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=4
 *    1:1 copy of MP2: Icgm into the NMOS leg; V_DS = VDD - VB3N > 0.6 V at every corner
 XMN3R VB3N VB3N VSS VSS sg13_lv_nmos w=75u l=0.26u ng=150
@@ -53,7 +36,7 @@ XMP3R VB3P VB3P VDD VDD sg13_lv_pmos w=150u l=0.26u ng=150
 *    150 copies of the stage-3 PMOS (1u/0.26u)
 XMN4 VB3P VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 *    1:1 copy of MN1: drains Icgm from the PMOS leg; V_DS = VB3P > 0.6 V at every corner
-* ---- VB3NR/VB3PR: the replica's legs, the main's density ------------------------------------------
+* ---- VB3NR/VB3PR: the replica's legs, the main's density -----------------------------------------
 * Copies of the main's legs, kept apart so that the replica's gate resets do not disturb the main's
 * levels. Stage 3 at 5.9 times the main's density (17 copies) put the first flag at code 12 once the
 * stage-3 gates were released on AZ; at the main's density the flags pass at code 4 or 5 (cal bench
@@ -66,7 +49,7 @@ XMN5 VB3PR VB3NR VSS VSS sg13_lv_nmos w=75u l=0.26u ng=150
 *    a copy of XMN3RR: carries the leg's current out of the PMOS leg (V_DS = VB3PR > 0.6 V)
 XMP3RR VB3PR VB3PR VDD VDD sg13_lv_pmos w=150u l=0.26u ng=150
 *    150 copies of the stage-3 PMOS, as XMP3R
-* ---- wiring ----
+* ---- wiring --------------------------------------------------------------------------------------
 * wiring (estimate: 1 fF + 0.5 fF a device terminal; VBN and VBP count the start-up leg's terminals)
 CWIREF  IREF  VSS 1.5f
 CWVBN   VBN   VSS 4f
@@ -80,7 +63,7 @@ CWVB3PR VB3PR VSS 2.5f
 
 .subckt cgm_bias IREF VB3N VB3P VB3NR VB3PR VDD VSS
 Xcore IREF VB3N VB3P VB3NR VB3PR VBN VBP VDD VSS cgm_core
-* ---- start-up leg (every device named XSU*) ----
+* ---- start-up leg (every device named XSU*) ------------------------------------------------------
 * While the loop is off, VBN = 0: XSU2 is off, the weak pull-up XSU1 lifts SX and XSU3 pulls VBP down,
 * which turns on MP1 and lifts VBN. Once the loop conducts, XSU2 (gate on VBN) pulls SX to about 0 V and
 * XSU3 turns off; what remains is XSU1's bleed (about 0.5 uA) through XSU2.

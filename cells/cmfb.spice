@@ -12,7 +12,7 @@
 
 .subckt cmfb OUTP OUTN VCMFB VCM VBCM PH1 PH2 VDD VSS
 
-* ---- sense capacitors and the lead network -----------------------------------------------------------
+* ---- sense capacitors and the lead network -------------------------------------------------------
 XCSP  OUTP VCMFB cap_cmim w=4.5u l=4.5u
 * CS, 30 fF: with CR, 40 fF a side (plan budget); against the steering gates and the switches the CM error
 * reaches VCMFB at ~0.8 above the lead's pole (loop bench, first cut), ~0.13 below its zero (CL added)
@@ -27,7 +27,7 @@ XRLA  NL1 NL2 VSS rppd w=0.5u l=20u
 XRLB  NL2 VSS VSS rppd w=0.5u l=20u
 * RL, second half
 
-* ---- refresh capacitors and phase inverters ----------------------------------------------------------
+* ---- refresh capacitors and phase inverters ------------------------------------------------------
 XCRP  RTP RBP cap_cmim w=2.6u l=2.6u
 * CR, 10 fF: a quarter of CS (first cut's refresh, a quarter of the error a cycle)
 XCRN  RTN RBN cap_cmim w=2.6u l=2.6u
@@ -37,7 +37,7 @@ XIPP  PH1B PH1 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XIQN  PH2B PH2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XIQP  PH2B PH2 VDD VDD sg13_lv_pmos w=1u l=0.13u
 
-* ---- PH1: refresh levels, VCMFB to VBCM --------------------------------------------------------------
+* ---- PH1: refresh levels, VCMFB to VBCM ----------------------------------------------------------
 * PH1: CR top plates to VCM, bottom plates to VBCM (transmission gates, minimum size: 10 fF loads)
 XS1AN RTP PH1 VCM VSS sg13_lv_nmos w=0.3u l=0.13u
 XS1AP RTP PH1B VCM VDD sg13_lv_pmos w=0.6u l=0.13u
@@ -52,7 +52,7 @@ XS1EN VCMFB PH1 VBCM VSS sg13_lv_nmos w=2u l=0.13u
 * 2 mV of VBCM by the third PH1 with CL charging through RL; at 1u/2u CL lagged (VCMFB crept 1 mV a cycle)
 XS1EP VCMFB PH1B VBCM VDD sg13_lv_pmos w=4u l=0.13u
 
-* ---- PH2: CR across the sense capacitors -------------------------------------------------------------
+* ---- PH2: CR across the sense capacitors ---------------------------------------------------------
 XS2AN RTP PH2 OUTP VSS sg13_lv_nmos w=0.3u l=0.13u
 XS2AP RTP PH2B OUTP VDD sg13_lv_pmos w=0.6u l=0.13u
 XS2BN RTN PH2 OUTN VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -62,7 +62,7 @@ XS2CP RBP PH2B VCMFB VDD sg13_lv_pmos w=0.6u l=0.13u
 XS2DN RBN PH2 VCMFB VSS sg13_lv_nmos w=0.3u l=0.13u
 XS2DP RBN PH2B VCMFB VDD sg13_lv_pmos w=0.6u l=0.13u
 
-* ---- PH1: output reset -------------------------------------------------------------------------------
+* ---- PH1: output reset ---------------------------------------------------------------------------
 * PH1: outputs reset to VCM through NMOS switches whose gate is boosted to VCM + ~0.9 VDD (review R23:
 * a transmission gate passing 0.6 V is nearly off at 1.08 V and -40 C); booster and its clock below
 XSOPN OUTP GSO VCM VSS sg13_lv_nmos w=8u l=0.13u ng=4
@@ -70,7 +70,7 @@ XSOPN OUTP GSO VCM VSS sg13_lv_nmos w=8u l=0.13u ng=4
 XSONN OUTN GSO VCM VSS sg13_lv_nmos w=8u l=0.13u ng=4
 * N side: as XSOPN, same boosted gate
 
-* ---- output-reset booster: PH1 -> SOB -> SO (booster clock) -> SOX (its complement, later) -----------
+* ---- output-reset booster: PH1 -> SOB -> SO (booster clock) -> SOX (its complement, later) -------
 XSOAN SOB PH1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * first inverter: small, loads the phase line lightly
 XSOAP SOB PH1 VDD VDD sg13_lv_pmos w=1u l=0.13u
@@ -83,7 +83,7 @@ XSOCP SOX SO VDD VDD sg13_lv_pmos w=1u l=0.13u
 XBSO  VCM GSO SO SOX VDD VSS bootsw
 * booster: GSO = VCM + ~0.9 VDD while PH1 is high, VSS otherwise; the two reset switches share VCM
 
-* ---- wiring ---------------------------------------------------------------------------------------
+* ---- wiring --------------------------------------------------------------------------------------
 * wiring (drawn core's extraction): each net's total coupling, lumped to VSS
 CWOUTP   OUTP   VSS 17.48f
 CWOUTN   OUTN   VSS 20.32f

@@ -12,7 +12,7 @@
 
 .subckt ringamp INP INN OUTP OUTN EN AZ CODE3 CODE2 CODE1 CODE0 VCMFB IB1 IB2 VB3N VB3P O1P O1N XP XN VDD VSS
 
-* ---- bias mirrors ----------------------------------------------------------------------------------
+* ---- bias mirrors --------------------------------------------------------------------------------
 XMB1  IB1 IB1 VDD VDD sg13_lv_pmos w=6u l=0.5u ng=3
 * 2 um fingers; a quarter of the stage-1 sources, as they were widened
 XMT1P O1P IB1 VDD VDD sg13_lv_pmos w=24u l=0.5u ng=12
@@ -28,7 +28,7 @@ XMT2P XP IB2 VDD VDD sg13_lv_pmos w=24u l=0.5u ng=12
 XMT2N XN IB2 VDD VDD sg13_lv_pmos w=24u l=0.5u ng=12
 * stage-2 current source, INN side
 
-* ---- stage 1 ---------------------------------------------------------------------------------------
+* ---- stage 1 -------------------------------------------------------------------------------------
 XCNP  INP GNP cap_cmim w=11.55u l=11.55u
 * 200 fF coupling to the NMOS gate: ~4x the gate with its Miller part; at 100 fF the division cost loop gain
 * (-0.23 % against -0.15 % of gain at tt, dev runs)
@@ -56,7 +56,7 @@ XSGQP GNP AZB O1P VDD sg13_lv_pmos w=4u l=0.13u ng=2
 XSGNN GNN AZ O1N VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XSGQN GNN AZB O1N VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
-* ---- stage 2 ---------------------------------------------------------------------------------------
+* ---- stage 2 -------------------------------------------------------------------------------------
 XC2P  O1P G2P cap_cmim w=11.55u l=11.55u
 * 200 fF coupling O1 -> stage-2 gate: ~4x the gate with its Miller part (as XCNP)
 XC2N  O1N G2N cap_cmim w=11.55u l=11.55u
@@ -71,7 +71,7 @@ XS2QP G2P AZB XP VDD sg13_lv_pmos w=4u l=0.13u ng=2
 XS2NN G2N AZ XN VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XS2QN G2N AZB XN VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
-* ---- stage 3 ---------------------------------------------------------------------------------------
+* ---- stage 3 -------------------------------------------------------------------------------------
 XC3PP XP GPP cap_cmim w=12.65u l=12.65u
 * 240 fF X -> stage-3 gate: the gate's own wiring (20-30 fF) divided X's swing to 0.76 with 120 fF,
 * and the PMOS then pulled the output up at 28 mV/ns at ss_hot (16.5 mV short at code 15, 1.8 mV with
@@ -97,7 +97,7 @@ XR3BN GPN AZB VB3PF VDD sg13_lv_pmos w=2u l=0.13u
 XR3CN GNN3 AZ VB3NF VSS sg13_lv_nmos w=1u l=0.13u
 XR3DN GNN3 AZB VB3NF VDD sg13_lv_pmos w=2u l=0.13u
 
-* ---- gate-level filter: local RC on VB3N/VB3P (review R6) -----------------------------------------
+* ---- gate-level filter: local RC on VB3N/VB3P (review R6) ----------------------------------------
 XRFN  VB3N VB3NF VSS rppd w=0.5u l=20u
 * ~10 kOhm; with 2 pF a 20 ns filter: 4x the two gates on each line it reloads each reset (~250 fF),
 * which settled have moved by a few mV, so the level moves by about 1 mV and is restored in ~2 cycles
@@ -106,7 +106,7 @@ XCFN  VB3NF VSS cap_cmim w=36u l=36u
 XRFP  VB3P VB3PF VSS rppd w=0.5u l=20u
 XCFP  VB3PF VDD cap_cmim w=36u l=36u
 
-* ---- wiring ---------------------------------------------------------------------------------------
+* ---- wiring --------------------------------------------------------------------------------------
 * wiring (drawn core's extraction): each net's total coupling, lumped to VSS
 CWINP    INP    VSS 2.73f
 CWINN    INN    VSS 2.73f
