@@ -88,7 +88,8 @@ XM3PN OUTN GPN VDD VDD sg13_lv_pmos w=1u l=0.26u
 XM3NN OUTN GNN3 VSS VSS sg13_lv_nmos w=0.5u l=0.26u
 XR3AP GPP AZ VB3PF VSS sg13_lv_nmos w=1u l=0.13u
 * gate reset (AZ high): each stage-3 gate to its replica level through a transmission gate (0.28-0.98 V
-* over the corners; 1u/2u: ~40 kOhm at 0.65 V, ss -40 C, tau ~5 ns on 130 fF, ~9.5 ns of PH1)
+* over the corners; 1u/2u: ~40 kOhm at 0.65 V, ss -40 C). With 240 fF on the gate the level still ends
+* PH1 within 2.3 mV of VB3N/VB3P at ss_cold (dev run)
 XR3BP GPP AZB VB3PF VDD sg13_lv_pmos w=2u l=0.13u
 XR3CP GNP3 AZ VB3NF VSS sg13_lv_nmos w=1u l=0.13u
 XR3DP GNP3 AZB VB3NF VDD sg13_lv_pmos w=2u l=0.13u
