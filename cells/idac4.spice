@@ -70,7 +70,8 @@ XSR1  SR1    CODE1  SRE   VSS  sg13_lv_nmos w=8u l=0.13u ng=4
 XSR2  SR2    CODE2  SRE   VSS  sg13_lv_nmos w=16u l=0.13u ng=8
 XSR3  SR3    CODE3  SRE   VSS  sg13_lv_nmos w=32u l=0.13u ng=16
 XSRE  SRE    REP_EN VSS   VSS  sg13_lv_nmos w=384u l=0.13u ng=192
-* carries every replica branch: 240 uA at the top code at tt for ~1 mV
+* carries every replica branch: 240 uA at the top code at tt for ~1 mV, so the replica's outputs sit
+* 0.3 % (code 0) to 1.1 % (code 15) below the main's (idac4 bench)
 XSRH  SRE    REP_EN VDD   VDD  sg13_lv_pmos w=0.5u l=0.13u
 * SRE at VDD while REP_EN is low: every replica mirror sees V_GS = -V(pin) (30 nA of leakage at ff,
 * 1.08 V, 125 C with SRE near VSS)
