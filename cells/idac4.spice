@@ -1,8 +1,8 @@
 * ==================================================================================================
 * idac4.spice : bias DAC of the ringamp's stages 1 and 2
 * ==================================================================================================
-* I1pin = (code + 9) Iu, Iu = 2 Iref/4 (5 uA at tt), I2pin = I1pin/2, at both the main and the
-* replica outputs; VBCM is the ringamp's CM steering device copied at I1pin/4. The replica's branches
+* I1pin = (code + 9) Iu, Iu = 2 Iref/4 (5 uA at tt; 5.8 uA in the idac4 bench, whose pins sit at
+* VDD - 0.5 V, above the diode), I2pin = I1pin/2, at both the main and the replica outputs; VBCM is the ringamp's CM steering device copied at I1pin/4. The replica's branches
 * are the main's devices at the main's currents, on their own gate line GR and group switches: REP_EN
 * low pulls GR to VSS and lifts the group node SRE to VDD, so no switch sits in the main's paths.
 * Every group shares one source switch sized to its current, so each drops the same ~2 mV as the
