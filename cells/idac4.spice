@@ -1,12 +1,12 @@
 * ==================================================================================================
 * idac4.spice : bias DAC of the ringamp's stages 1 and 2
 * ==================================================================================================
-* I1pin = (code + 9) Iu, Iu = 2 Iref/4 (5 uA at tt; 5.8 uA in the idac4 bench, whose pins sit at
-* VDD - 0.5 V, above the diode), I2pin = I1pin/2, at both the main and the replica outputs; VBCM is the ringamp's CM steering device copied at I1pin/4. The replica's branches
-* are the main's devices at the main's currents, on their own gate line GR and group switches: REP_EN
-* low pulls GR to VSS and lifts the group node SRE to VDD, so no switch sits in the main's paths.
-* Every group shares one source switch sized to its current, so each drops the same ~2 mV as the
-* diode's own switch XSD and the drops cancel in the ratio.
+* I1pin = (code + 9) Iu and I2pin = I1pin/2, Iu = 2 Iref/4 (5 uA at tt; 5.8 uA in the idac4 bench,
+* whose pins sit at VDD - 0.5 V, above the diode). VBCM is the ringamp's CM steering device copied at
+* I1pin/4. The replica's branches are the main's devices at the main's currents, on their own gate
+* line GR and group switches: REP_EN low pulls GR to VSS and lifts the group node SRE to VDD, so no
+* switch sits in the main's paths. Every group shares one source switch sized to its current, so each
+* drops the same ~2 mV as the diode's own switch XSD and the drops cancel in the ratio.
 
 .subckt idac4 CODE3 CODE2 CODE1 CODE0 REP_EN IREF IB1M IB2M VBCM_M IB1R IB2R VBCM_R VDD VSS
 
