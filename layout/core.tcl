@@ -20,12 +20,12 @@
 # name  {kind W L fingers}     (W total, as in the schematic; each finger is W/fingers)
 # name  {cap w l} / {res w l}
 array set SIZE {
-    XMB1  {p 4    0.5  2}   XMT1  {p 16   0.5  8}   XMB2  {p 2    0.5  1}   XMT2  {p 16   0.5  8}
-    XM1N  {n 8    0.13 4}   XDL   {n 0.3  0.13 1}   XMC   {n 1    0.5  1}   XIZ1N {n 1    0.13 1}
+    XMB1  {p 6    0.5  3}   XMT1  {p 24   0.5  12}  XMB2  {p 3    0.5  2}   XMT2  {p 24   0.5  12}
+    XM1N  {n 8    0.13 4}   XDL   {n 0.2  0.13 1}   XMC   {n 1    0.5  1}   XIZ1N {n 1    0.13 1}
     XIZ1P {p 2    0.13 1}   XSGN  {n 2    0.13 2}   XSGQ  {p 4    0.13 2}   XM2N  {n 8    0.13 4}
     XS2N  {n 2    0.13 2}   XS2Q  {p 4    0.13 2}   XM3P  {p 1    0.26 1}   XM3N  {n 0.5  0.26 1}
     XR3A  {n 1    0.13 1}   XR3B  {p 2    0.13 1}   XR3C  {n 1    0.13 1}   XR3D  {p 2    0.13 1}
-    XCN   {cap 11.55 11.55} XC2   {cap 11.55 11.55} XC3P  {cap 8.95 8.95}   XC3N  {cap 8.95 8.95}
+    XCN   {cap 11.55 11.55} XC2   {cap 11.55 11.55} XC3P  {cap 12.65 12.65} XC3N  {cap 12.65 12.65}
     XCF   {cap 36 36}       XRF   {res 0.5 20}
 }
 # cmfb (and its bootsw, flattened: XBMn is bootsw's XMn). Where the schematic has one finger wider than
