@@ -131,7 +131,10 @@ proc mos {inst key x yedge dir mirror} {
     set sx [expr {$mirror ? -1 : 1}]
     box values ${x}um ${oy}um ${x}um ${oy}um
     if {$orient eq "0"} {getcell $cell child 0 0} else {getcell $cell $orient child 0 0}
-    set pitch [expr {$L + 0.38}]
+    # under 0.3 um the generator dogbones the diffusion round its contacts, which moves each strip
+    # 0.03 um further from the gate
+    set dog [expr {$w < 0.2999 ? 0.03 : 0.0}]
+    set pitch [expr {$L + 0.38 + 2*$dog}]
     set hs [expr {max($w/2.0 - 0.075, 0.1) + 0.045}]
     # strip end on the channel side (top for up, bottom for down), in absolute y
     set yend [expr {$oy + $sy*($yc + $hs)}]
@@ -144,7 +147,7 @@ proc mos {inst key x yedge dir mirror} {
     # a narrow device's strips hold too little M1 (M1.d): lengthen them toward the channel
     if {$w < 0.45} {
         foreach xs [concat $D $S] {
-            rect m1 [expr {$xs-0.15}] [expr {$yend - $sy*(2*$hs - 0.05)}] [expr {$xs+0.15}] [expr {$yend + $sy*0.15}]
+            rect m1 [expr {$xs-0.15}] [expr {$yend - $sy*(2*$hs - 0.05 - $dog)}] [expr {$xs+0.15}] [expr {$yend + $sy*0.15}]
         }
     }
     set DEV($inst) [dict create rail $rail D $D S $S yend $yend len [expr {2*$hs}] gx $x gy $gy sy $sy half [expr {$nf*$pitch/2.0}]]
@@ -277,7 +280,8 @@ proc fixhints {} {
 proc width {key} {
     global SIZE
     lassign $SIZE($key) kind W L nf
-    return [expr {$nf*($L+0.38) + 0.3}]
+    set dog [expr {double($W)/$nf < 0.2999 ? 0.06 : 0.0}]
+    return [expr {$nf*($L + 0.38 + $dog) + 0.3}]
 }
 
 # ==== ringamp ========================================================================================
@@ -304,26 +308,30 @@ array set G {GNP 0 AZ 1 GNN 2 VCMFB 3 G2 4 GN3 5}
 array set N {O1P 0 O1N 1 X 2 OUT 3 GP 4 GN3 5 AZB 6 VB3PF 7 VB3NF 8}
 array set P {AZB 0 IB2 1 IB1 2 VB3NF 3 VB3PF 4 GN3 5 GP 6 OUT 7 X 8 O1 9}
 array set T {IB1 0 IB2 1 GN 2 AZB 3 G2 4 AZ 5 GP 6}
-set RING_X 29.85
 set NRING {-1.3 2.7}
 set PRING [list [expr {$PTOP + 0.75}] [expr {$PTOP + 0.75 + 4.1}]]
 set YN_ROW 0.0
 set YP_ROW [expr {$PTOP + 0.75 + 2.75}]
 set GAP 0.6
 # spines (x of the INP half; the INN half mirrors them)
-array set SPX {GN -24.0 G2 -12.5 O1 -9.0 GP -2.2 X -4.5 GN3 -14.5 OUT -3.35}
+array set SPX {GN -24.0 G2 -12.5 O1 -9.0 GP -2.2 X -4.5 OUT -3.35}
 set CAPA_Y [expr {[yT 6] + 2.7}]
 # lower edge: where the outputs and VCMFB end for the level above
 set YEDGE -8.0
-# capacitor plates (M5) are the MIM's side + 1.2 um; rows 3.6 and 3.0 um apart (the top-plate straps
+# capacitor plates (M5) are the MIM's side + 1.2 um; rows 3.6 um apart (the top-plate straps
 # need 1.64 um of TM1 space); plates 1.5 um apart in a row, 2 um across the centre line
 proc plate {key} { expr {[lindex $::SIZE($key) 2] + 1.2} }
 set CAPB_Y [expr {$CAPA_Y + max([plate XC2], [plate XCN]) + 3.6}]
-set CAPF_Y [expr {$CAPB_Y + max([plate XC3P], [plate XC3N]) + 3.0}]
+set CAPF_Y [expr {$CAPB_Y + max([plate XC3P], [plate XC3N]) + 3.6}]
 set CXA(XC2)  [expr {1.0 + [plate XC2]/2.0}]
-set CXA(XCN)  [expr {1.0 + [plate XC2] + 1.5 + [plate XCN]/2.0}]
 set CXA(XC3P) [expr {1.0 + [plate XC3P]/2.0}]
 set CXA(XC3N) [expr {1.0 + [plate XC3P] + 1.5 + [plate XC3N]/2.0}]
+# GN3 rises through the row-A gap onto XC3N's plate: the gap opens wider than 1.5 um when row B's
+# plates are the larger ones, so the spine is placed from the plates rather than from SPX
+set gap0 [expr {1.0 + [plate XC2]}]
+set SPX(GN3) [expr {-max($gap0 + 0.75, 1.0 + [plate XC3P] + 1.5 + 0.6)}]
+set gap1 [expr {max($gap0 + 1.5, -$SPX(GN3) + 0.75)}]
+set CXA(XCN)  [expr {$gap1 + [plate XCN]/2.0}]
 set CXA(XCF)  [expr {0.75 + [plate XCF]/2.0}]
 # each capacitor terminal must lie on its own plate: a bottom-plate tab (1 um of M5) within it, a
 # top-plate strap (1.8 um of TM1) well over the top plate
@@ -332,11 +340,7 @@ foreach {key net in} {XC2 G2 0.5 XC2 O1 1.0 XCN GN 0.5 XC3P GP 0.5 XC3P X 1.0 XC
         error "the $net spine (x = $SPX($net)) misses the plate of $key: move it in SPX"
     }
 }
-# the GN3 spine rises between the two row-A plates; the filter plates must reach the supply spines
-set gap0 [expr {1.0 + [plate XC2]}]
-if {-$SPX(GN3) < $gap0 + 0.6 || -$SPX(GN3) > $gap0 + 1.5 - 0.6} {
-    error "the GN3 spine (x = $SPX(GN3)) no longer lies between XC2 and XCN: move it in SPX"
-}
+# the filter plates must reach the supply spines
 if {0.75 + [plate XCF] < 29.0 + 0.5 + 0.6} { error "XCF's plate no longer reaches the supply spines at 29 um" }
 
 load ringamp -force
@@ -450,10 +454,10 @@ set cur $nedge(P)
 set XPOS(XIZ1N) [expr {-($cur + [width XIZ1N]/2.0)}]
 mos XIZ1N XIZ1N $XPOS(XIZ1N) $YN_ROW up 0
 sd XIZ1N D [yN $N(AZB)] AZB; sdring XIZ1N S $vss_top; gate XIZ1N [yG $G(AZ)] AZ
+# the rings close 0.6 um beyond the longer row, never inside the supply spines (29 um)
+set redge [expr {max($cur + [width XIZ1N], $pedge(P), $pedge(N), $nedge(N))}]
+set RING_X [expr {max(29.85, ceil(($redge + 0.6)/0.05 - 1e-6)*0.05)}]
 puts "ringamp rows: nmos to [expr {$cur + [width XIZ1N]}] um, pmos to $pedge(P) um, ring at $RING_X"
-if {max($cur + [width XIZ1N], $pedge(P), $pedge(N), $nedge(N)) > $RING_X - 0.6} {
-    error "the ringamp's rows no longer fit in the rings (RING_X = $RING_X): widen RING_X and the spines beyond it"
-}
 
 # shared spines
 spine AZB -0.9 [list [yN $N(AZB)] [yP $P(AZB)] [yT $T(AZB)]]
@@ -472,12 +476,12 @@ foreach {xs ys} [list -29.0 $vss_top 29.0 $vdd_bot] {
 # shields: between each two signal tracks, VSS in the NMOS channel, VDD in the PMOS one
 for {set i 0} {$i < 8} {incr i} {
     set ys [expr {[yN $i] + $TP/2.0}]
-    rect m3 -29.15 [expr {$ys-0.15}] 28.6 [expr {$ys+0.15}]
+    rect m3 [expr {-$RING_X + 0.3}] [expr {$ys-0.15}] [expr {max(28.6, $RING_X - 0.3)}] [expr {$ys+0.15}]
     via via3 -29.0 $ys
 }
 for {set i 0} {$i < 9} {incr i} {
     set ys [expr {[yP $i] + $TP/2.0}]
-    rect m3 -28.6 [expr {$ys-0.15}] 29.15 [expr {$ys+0.15}]
+    rect m3 [expr {min(-28.6, -$RING_X + 0.3)}] [expr {$ys-0.15}] [expr {$RING_X - 0.3}] [expr {$ys+0.15}]
     via via3 29.0 $ys
 }
 rect m4 28.85 [expr {[yP 0] + 0.45}] 29.15 $vdd_bot
@@ -486,7 +490,8 @@ cap XCF [expr {-$CXA(XCF)}] $CAPF_Y -29.0 -26.0
 cap XCF $CXA(XCF) $CAPF_Y  29.0  26.0
 # filter resistors beside the rows; their substrate rings strapped to the NMOS ring (VSS)
 set RY [expr {[yN $N(VB3NF)] - 1.5 + 10.24}]
-foreach {xr net trk} [list -34.0 VB3NF [yN $N(VB3NF)] 34.0 VB3PF [yN $N(VB3PF)]] {
+set XRF [expr {$RING_X + 4.15}]
+foreach {xr net trk} [list [expr {-$XRF}] VB3NF [yN $N(VB3NF)] $XRF VB3PF [yN $N(VB3PF)]] {
     res XRF $xr $RY
     set yt [expr {$RY - 10.24}]
     rect m2 [expr {$xr-0.15}] [expr {$yt-0.15}] [expr {$xr+0.15}] $trk
@@ -511,7 +516,7 @@ foreach {name layer px py} [list \
     INP m6 [expr {-$CXA(XCN)}] $ay   INN m6 $CXA(XCN) $ay   OUTP m4 $SPX(OUT) [expr {[yN $N(OUT)]+0.3}]   OUTN m4 [expr {-$SPX(OUT)}] [expr {[yN $N(OUT)]+0.3}] \
     EN m3 -24.0 -7.0   AZ m4 1.5 10.0   CODE3 m3 -22.0 -7.0   CODE2 m3 -20.0 -7.0   CODE1 m3 -18.0 -7.0   CODE0 m3 -16.0 -7.0 \
     VCMFB m4 -6.5 [expr {$YEDGE+0.3}]   IB1 m4 0.5 [expr {[yT $T(IB1)]-0.3}]   IB2 m4 -27.0 [expr {[yT $T(IB2)]-0.3}] \
-    VB3N m2 -34.0 [expr {$RY+10.5}]   VB3P m2 34.0 [expr {$RY+10.5}] \
+    VB3N m2 [expr {-$XRF}] [expr {$RY+10.5}]   VB3P m2 $XRF [expr {$RY+10.5}] \
     O1P m4 $SPX(O1) [expr {([yN $N(O1P)] + [yP $P(O1)])/2.0}]   O1N m4 [expr {-$SPX(O1)}] [expr {([yN $N(O1N)] + [yP $P(O1)])/2.0}] \
     XP m4 $SPX(X) [expr {([yN $N(X)] + [yP $P(X)])/2.0}]   XN m4 [expr {-$SPX(X)}] [expr {([yN $N(X)] + [yP $P(X)])/2.0}] \
     VDD m1 0 [lindex $PRING 1]   VSS m1 0 [lindex $NRING 0]] {
