@@ -499,6 +499,7 @@ foreach {xr net trk} [list [expr {-$XRF}] VB3NF [yN $N(VB3NF)] $XRF VB3PF [yN $N
     lappend TRK($net,$trk) $xr
     set sg [expr {$xr < 0 ? 1 : -1}]
     rect m1 [expr {$xr + $sg*0.73}] [expr {$yt-0.4}] [expr {-$sg*$RING_X}] [expr {$yt-0.1}]
+    rect m1 [expr {-$sg*$RING_X - 0.15}] [lindex $NRING 1] [expr {-$sg*$RING_X + 0.15}] [expr {$yt-0.1}]
     rect m2 [expr {$xr-0.18}] [expr {$RY+10.1}] [expr {$xr+0.18}] [expr {$RY+10.9}]
 }
 tracks
