@@ -109,31 +109,31 @@ XCFP  VB3PF VDD cap_cmim w=36u l=36u
 
 * ---- wiring --------------------------------------------------------------------------------------
 * wiring (drawn core's extraction): each net's total coupling, lumped to VSS
-CWINP    INP    VSS 2.73f
-CWINN    INN    VSS 2.73f
-CWGNP    GNP    VSS 26.73f
-CWGNN    GNN    VSS 27.87f
-CWO1P    O1P    VSS 21.50f
-CWO1N    O1N    VSS 23.41f
-CWG2P    G2P    VSS 19.22f
-CWG2N    G2N    VSS 19.09f
-CWXP     XP     VSS 27.71f
-CWXN     XN     VSS 27.67f
-CWGPP    GPP    VSS 30.16f
-CWGPN    GPN    VSS 29.69f
-CWGNP3   GNP3   VSS 20.14f
-CWGNN3   GNN3   VSS 19.88f
-CWOUTP   OUTP   VSS 16.21f
-CWOUTN   OUTN   VSS 16.34f
-CWVCMFB  VCMFB  VSS 5.46f
-CWIB1    IB1    VSS 15.77f
-CWIB2    IB2    VSS 20.01f
-CWAZ     AZ     VSS 29.72f
-CWAZB    AZB    VSS 38.17f
+CWINP    INP    VSS 2.56f
+CWINN    INN    VSS 2.56f
+CWGNP    GNP    VSS 25.94f
+CWGNN    GNN    VSS 27.78f
+CWO1P    O1P    VSS 23.10f
+CWO1N    O1N    VSS 24.93f
+CWG2P    G2P    VSS 18.92f
+CWG2N    G2N    VSS 18.48f
+CWXP     XP     VSS 32.90f
+CWXN     XN     VSS 32.84f
+CWGPP    GPP    VSS 35.39f
+CWGPN    GPN    VSS 34.08f
+CWGNP3   GNP3   VSS 23.51f
+CWGNN3   GNN3   VSS 23.02f
+CWOUTP   OUTP   VSS 18.61f
+CWOUTN   OUTN   VSS 18.78f
+CWVCMFB  VCMFB  VSS 5.48f
+CWIB1    IB1    VSS 20.20f
+CWIB2    IB2    VSS 28.43f
+CWAZ     AZ     VSS 31.52f
+CWAZB    AZB    VSS 41.16f
 CWVB3N   VB3N   VSS 0.28f
 CWVB3P   VB3P   VSS 0.29f
-CWVB3NF  VB3NF  VSS 53.64f
-CWVB3PF  VB3PF  VSS 55.04f
+CWVB3NF  VB3NF  VSS 61.34f
+CWVB3PF  VB3PF  VSS 63.26f
 CWEN     EN     VSS 0.09f
 CWCODE3  CODE3  VSS 0.10f
 CWCODE2  CODE2  VSS 0.10f
