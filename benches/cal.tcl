@@ -87,15 +87,11 @@ BPHH  ph 0 V = v(nh) - 5*floor(v(nh)/5)
 BHLD  hldr 0 V = (v(nh) > -0.5 && v(nh) < 79.5 && v(ph) > 1.5 && v(ph) < 3.5) ? 1 : 0
 RHLD  hldr hld 1k
 CHLD  hld  0 20f
-BPH1  ph1  0 V = v(ph1r)*(1-v(hld))
-BPH1E ph1e 0 V = v(ph1er)*(1-v(hld))
-BPH2  ph2  0 V = max(v(ph2r), {vdd}*v(hld))
+[bench_phase_pins {ph1 ph1e ph2} 1]
 BVD   vdr 0 V = (v(nc) < -0.5 || v(nc) > 79.5) ? 0 : (v(pc) < 0.5) ? 0 : (v(pc) < 1.5) ? [expr {-$vfs}] : $vfs
 RVD   vdr vds 1k
 CVD   vds 0 0.2p
-BIP   vinp 0 V = {vcm} + 0.5*v(vds)
-BIN   vinn 0 V = {vcm} - 0.5*v(vds)
-[bench_code_bits cd][bench_main_path]
+[bench_input {{vcm} + 0.5*v(vds)} {{vcm} - 0.5*v(vds)}][bench_code_bits cd][bench_main_path]
 .tran 0.5n [tat [expr {$n0 + 81}]] 0 2n uic
 .control
 save v(outp) v(outn) v(cd)

@@ -60,9 +60,7 @@ VZP  outp oap DC 0 AC {vzp}
 VZN  outn oan DC 0 AC {vzn}
 IZP  0 outp DC 0 AC {izp}
 IZN  0 outn DC 0 AC {izn}
-VIP  vinp 0 {vcm}
-VIN  vinn 0 {vcm}
-"
+[bench_input {{vcm}} {{vcm}}]"
 set codes ""
 foreach b {3 2 1 0} { append codes "VC$b code$b 0 [expr {(($code >> $b) & 1) ? $vdd : 0}]\n" }
 
@@ -72,10 +70,7 @@ append tran [bench_includes {subadc} 0] $probe $common [bench_clock {VPH1 VPH1E 
 BHLD  hldr 0 V = (time > [tat $nset 0.5] + 0.1n) ? 1 : 0
 RHLD  hldr hld 1k
 CHLD  hld  0 20f
-BPH1  ph1  0 V = v(ph1r)*(1-v(hld))
-BPH1E ph1e 0 V = v(ph1er)*(1-v(hld))
-BPH2  ph2  0 V = max(v(ph2r), {vdd}*v(hld))
-$top
+[bench_phase_pins {ph1 ph1e ph2} 1]$top
 .tran 0.5n [tat [expr {$nset + 3}]] 0 2n uic
 .control
 run

@@ -5,6 +5,8 @@
 *   k = 2..12   ramp, 11 points 107 mV apart over +-0.536 V differential, none within 40 mV of the
 *               +-150 mV thresholds (R15); 3 to 4 points a D region for its slope
 *   k = 13, 14  full-scale steps, -0.595 then +0.595 V; the second PH2 is held for its final value
+* Above 60 MS/s the bench reads settling alone, so the ramp is left out and the steps come at k = 2, 3.
+* The transient stops one cycle after the held step's final value is read.
 .include cells/subadc.spice
 .include cells/mainpath.spice
 .include cells/detector.spice
@@ -19,6 +21,8 @@
 .param nhold=8
 .param vfs=0.595
 .param vstep=0.1072
+.param nramp={fs > 60e6 ? 0 : 11}
+.param rsrc=50
 
 * ---- supplies and references: every source that feeds the IP is counted in its power --------------
 VDD  vdd   0 {vdd}
@@ -32,6 +36,7 @@ VPZ  pt0  0 {t0}
 VPN  pnr  0 {nrst}
 VPW  pnw  0 {nwait}
 VPH  pnh  0 {nhold}
+VPA  pna  0 {nramp}
 VPR  pvr  0 {vrefp}
 VPM  pvm  0 {vcm}
 VPF  pvf  0 {vrefn}
@@ -39,23 +44,32 @@ VPF  pvf  0 {vrefn}
 * ---- phases, reset, logic, and the count after DONE ------------------------------------------------
 .include $ROOT/benches/lib/clock.inc
 .include $ROOT/benches/lib/after_done.inc
+RCLK  clkr  clk   {rdrv}
 XLOG  clk rstn 0 0 0 0 0 0 settled code3 code2 code1 code0 rep_en done fail settled_o vdd 0 cal_logic
-BHLD  hldr 0 V = (v(kh) > 13.5) ? 1 : 0
+BHLD  hldr 0 V = (v(kh) > {2.5+nramp}) ? 1 : 0
 RHLD  hldr hld 1k
 CHLD  hld  0 20f
-BPH1  ph1  0 V = v(ph1r)*(1-v(hld))
-BPH1E ph1e 0 V = v(ph1er)*(1-v(hld))
-BPH2  ph2  0 V = max(v(ph2r), {vdd}*v(hld))
-BDST  dstb 0 V = v(dstbr)*(1-v(hld))
-BDST2 dstb2 0 V = v(dstb2r)*(1-v(hld))
+BEND  kend 0 V = (v(kh) > {3.5+nramp+nhold}) ? 1 : 0
+BPH1  ph1d   0 V = v(ph1r)*(1-v(hld))
+BPH1E ph1ed  0 V = v(ph1er)*(1-v(hld))
+BPH2  ph2d   0 V = max(v(ph2r), {vdd}*v(hld))
+BDST  dstbd  0 V = v(dstbr)*(1-v(hld))
+BDST2 dstb2d 0 V = v(dstb2r)*(1-v(hld))
+RPH1  ph1d   ph1   {rdrv}
+RPH1E ph1ed  ph1e  {rdrv}
+RPH2  ph2d   ph2   {rdrv}
+RDST  dstbd  dstb  {rdrv}
+RDST2 dstb2d dstb2 {rdrv}
 
-* ---- input, differential, by k ---------------------------------------------------------------------
-BVD   vd 0 V = (v(kc) < 1.5) ? 0 : (v(kc) < 12.5) ? {vstep}*(v(kc) - 7) : (v(kc) < 13.5) ? {-vfs} : {vfs}
+* ---- input, differential, by k, through the driver's source resistance ----------------------------
+BVD   vd 0 V = (v(kc) < 1.5) ? 0 : (v(kc) < {1.5+nramp}) ? {vstep}*(v(kc) - 7) : (v(kc) < {2.5+nramp}) ? {-vfs} : {vfs}
 * smoothed (0.2 ns) so that the input adds no break points of its own
 RVD   vd vds 1k
 CVD   vds 0 0.2p
-BIP   vinp 0 V = {vcm} + 0.5*v(vds)
-BIN   vinn 0 V = {vcm} - 0.5*v(vds)
+BIP   vsp  0 V = {vcm} + 0.5*v(vds)
+BIN   vsn  0 V = {vcm} - 0.5*v(vds)
+RSP   vsp  vinp {rsrc}
+RSN   vsn  vinn {rsrc}
 
 * ---- the stage and its load: the next stage's sampling capacitors, 200 fF a side of cap_cmim -------
 XST   vinp vinn outp outn vrefp vrefn vcm ph1 ph1e ph2 dstb dstb2 code3 code2 code1 code0 rep_en settled
@@ -68,12 +82,13 @@ XLDN  outn 0 cap_cmim w=11.55u l=11.55u
 + v(outp)=0.6 v(outn)=0.6
 
 * 2 ns largest step: the held PH2 and the idle start are static
-.tran 0.5n {t0+(nrst+nwait+48+17+nhold)*tper} 0 2n uic
+.tran 0.5n {t0+(nrst+nwait+48+6+nramp+nhold)*tper} 0 2n uic
 
 .control
 save v(outp) v(outn) v(dp) v(dn) v(vd) v(done) v(rep_en) v(code3) v(code2) v(code1) v(code0)
 + v(xst.xrep.routp) v(xst.xrep.routn) v(settled) v(xst.vb3n) v(pt) v(pvdd) v(pt0) v(pnr) v(pnw) v(pnh)
-+ v(pvr) v(pvm) v(pvf) i(vdd) i(vrp) i(vrn) i(vcm)
++ v(pvr) v(pvm) v(pvf) v(pna) v(kend) i(vdd) i(vrp) i(vrn) i(vcm)
+stop when v(kend) > 0.5
 run
 let tp = v(pt)[0]
 let vv = v(pvdd)[0]
@@ -82,6 +97,7 @@ let tz = v(pt0)[0]
 let nrs = v(pnr)[0]
 let nw = v(pnw)[0]
 let nh = v(pnh)[0]
+let nra = v(pna)[0]
 * ---- the logic loaded: REP_EN high in reset
 let trc = tz + tp
 meas tran repen_rst find v(rep_en) at=$&trc
@@ -124,70 +140,72 @@ while c le cal_code
 end
 let rep_cm_vote_mv = rcm
 let rep_vd_vote_mv = rvd
-* ---- ramp: residue at the end of PH2, D in the middle of PH2; gain per D region, overrange
+* ---- ramp: residue at the end of PH2, D in the middle of PH2; gain per D region, overrange; power of
+* ---- every source that feeds the IP over ten ramp cycles after DONE (replica off, R24)
 let vo = v(outp) - v(outn)
-let sx = vector(3)*0
-let sy = vector(3)*0
-let sxx = vector(3)*0
-let sxy = vector(3)*0
-let cnt = vector(3)*0
-let overrange = 0
-let k = 2
-while k le 12
-  let te = tz + (kd + k + 1)*tp - 0.55e-9
-  let tm = tz + (kd + k)*tp + 0.75*tp
-  meas tran vr find vo at=$&te
-  meas tran dpk find v(dp) at=$&tm
-  meas tran dnk find v(dn) at=$&tm
-  meas tran vdk find v(vd) at=$&tm
-  let j = 1 + (dpk gt vh) - (dnk gt vh)
-  let sx[$&j] = sx[$&j] + vdk
-  let sy[$&j] = sy[$&j] + vr
-  let sxx[$&j] = sxx[$&j] + vdk*vdk
-  let sxy[$&j] = sxy[$&j] + vdk*vr
-  let cnt[$&j] = cnt[$&j] + 1
-  let avr = abs(vr)
-  if avr gt 0.6
-    let overrange = overrange + 1
+if nra gt 0
+  let sx = vector(3)*0
+  let sy = vector(3)*0
+  let sxx = vector(3)*0
+  let sxy = vector(3)*0
+  let cnt = vector(3)*0
+  let overrange = 0
+  let k = 2
+  while k le 1 + nra
+    let te = tz + (kd + k + 1)*tp - 0.55e-9
+    let tm = tz + (kd + k)*tp + 0.75*tp
+    meas tran vr find vo at=$&te
+    meas tran dpk find v(dp) at=$&tm
+    meas tran dnk find v(dn) at=$&tm
+    meas tran vdk find v(vd) at=$&tm
+    let j = 1 + (dpk gt vh) - (dnk gt vh)
+    let sx[$&j] = sx[$&j] + vdk
+    let sy[$&j] = sy[$&j] + vr
+    let sxx[$&j] = sxx[$&j] + vdk*vdk
+    let sxy[$&j] = sxy[$&j] + vdk*vr
+    let cnt[$&j] = cnt[$&j] + 1
+    let avr = abs(vr)
+    if avr gt 0.6
+      let overrange = overrange + 1
+    end
+    let k = k + 1
   end
-  let k = k + 1
+  let gain_err_pct = 0
+  let j = 0
+  while j lt 3
+    let cj = cnt[$&j]
+    if cj lt 3
+      echo "ERROR: D region $&j holds fewer than 3 ramp points"
+      quit 1
+    end
+    let slope = (cnt[$&j]*sxy[$&j] - sx[$&j]*sy[$&j])/(cnt[$&j]*sxx[$&j] - sx[$&j]*sx[$&j])
+    let gerr = 100*(slope/2 - 1)
+    echo "gain_region$&j = $&gerr"
+    let age = abs(gerr)
+    let agp = abs(gain_err_pct)
+    if age gt agp
+      let gain_err_pct = gerr
+    end
+    let j = j + 1
+  end
+  let tp0 = tz + (kd + 3)*tp
+  let tp1 = tp0 + 10*tp
+  meas tran idd avg i(vdd) from=$&tp0 to=$&tp1
+  meas tran irp avg i(vrp) from=$&tp0 to=$&tp1
+  meas tran irn avg i(vrn) from=$&tp0 to=$&tp1
+  meas tran icm avg i(vcm) from=$&tp0 to=$&tp1
+  let vrp = v(pvr)[0]
+  let vcmv = v(pvm)[0]
+  let vrn = v(pvf)[0]
+  let power_vdd_mw = -1000*vv*idd
+  let power_ref_mw = -1000*(vrp*irp + vrn*irn + vcmv*icm)
+  let power_mw = power_vdd_mw + power_ref_mw
 end
-let gain_err_pct = 0
-let j = 0
-while j lt 3
-  let cj = cnt[$&j]
-  if cj lt 3
-    echo "ERROR: D region $&j holds fewer than 3 ramp points"
-    quit 1
-  end
-  let slope = (cnt[$&j]*sxy[$&j] - sx[$&j]*sy[$&j])/(cnt[$&j]*sxx[$&j] - sx[$&j]*sx[$&j])
-  let gerr = 100*(slope/2 - 1)
-  echo "gain_region$&j = $&gerr"
-  let age = abs(gerr)
-  let agp = abs(gain_err_pct)
-  if age gt agp
-    let gain_err_pct = gerr
-  end
-  let j = j + 1
-end
-* ---- power: every source that feeds the IP, over ten ramp cycles after DONE (replica off, R24)
-let tp0 = tz + (kd + 3)*tp
-let tp1 = tp0 + 10*tp
-meas tran idd avg i(vdd) from=$&tp0 to=$&tp1
-meas tran irp avg i(vrp) from=$&tp0 to=$&tp1
-meas tran irn avg i(vrn) from=$&tp0 to=$&tp1
-meas tran icm avg i(vcm) from=$&tp0 to=$&tp1
-let vrp = v(pvr)[0]
-let vcmv = v(pvm)[0]
-let vrn = v(pvf)[0]
-let power_vdd_mw = -1000*vv*idd
-let power_ref_mw = -1000*(vrp*irp + vrn*irn + vcmv*icm)
-let power_mw = power_vdd_mw + power_ref_mw
 * ---- full-scale step: +0.59 V residue, at half PH2, at its normal end, after the held PH2 (R22)
-let tpn = tz + (kd + 14)*tp - 0.55e-9
-let thf = tz + (kd + 14.75)*tp
-let tpe = tz + (kd + 15)*tp - 0.55e-9
-let tfin = tz + (kd + 14.5 + nh)*tp
+let tpn = tz + (kd + 3 + nra)*tp - 0.55e-9
+let thf = tz + (kd + 3.75 + nra)*tp
+let tpe = tz + (kd + 4 + nra)*tp - 0.55e-9
+let tfin = tz + (kd + 3.5 + nra + nh)*tp
 meas tran vneg find vo at=$&tpn
 meas tran vhalf find vo at=$&thf
 meas tran vend find vo at=$&tpe
@@ -196,7 +214,7 @@ let settle_err_mv = 1000*abs(vend - vfin)
 * ---- analog figures beside the counts
 meas tran vb3n find v(xst.vb3n) at=$&tdone
 let vb3n_mv = 1000*vb3n
-let tcm = tz + (kd + 8)*tp - 0.55e-9
+let tcm = tz + (kd + 3 + nra - 6*(nra gt 0))*tp - 0.55e-9
 meas tran vcmp find v(outp) at=$&tcm
 meas tran vcmn find v(outn) at=$&tcm
 let vout_cm_mv = 500*(vcmp + vcmn)
@@ -204,18 +222,23 @@ let vneg_mv = 1000*vneg
 let vhalf_mv = 1000*vhalf
 let vend_mv = 1000*vend
 let vfin_mv = 1000*vfin
+let tlast = time[length(time) - 1]
+let sim_cycles = (tlast - tz)/tp
 echo "cycles = $&cycles"
+echo "sim_cycles = $&sim_cycles"
 echo "cal_code = $&cal_code"
 echo "settle_err_mv = $&settle_err_mv"
 echo "vhalf_mv = $&vhalf_mv"
 echo "vend_mv = $&vend_mv"
 echo "vfin_mv = $&vfin_mv"
 echo "vneg_mv = $&vneg_mv"
-echo "gain_err_pct = $&gain_err_pct"
-echo "overrange = $&overrange"
-echo "power_mw = $&power_mw"
-echo "power_vdd_mw = $&power_vdd_mw"
-echo "power_ref_mw = $&power_ref_mw"
+if nra gt 0
+  echo "gain_err_pct = $&gain_err_pct"
+  echo "overrange = $&overrange"
+  echo "power_mw = $&power_mw"
+  echo "power_vdd_mw = $&power_vdd_mw"
+  echo "power_ref_mw = $&power_ref_mw"
+end
 echo "vb3n_mv = $&vb3n_mv"
 echo "vout_cm_mv = $&vout_cm_mv"
 echo "rep_cm_vote_mv = $&rep_cm_vote_mv"

@@ -1,6 +1,7 @@
 * subadc bench: thresholds, decision-valid delay and kickback of the 1.5-bit sub-ADC
-* Ideal references VREFP/VREFN feed ref_ladder; the sub-ADC is clocked by PH1E (high 0 .. T/2-0.40 ns, 50 ps
-* edges) and samples at its fall (strobe ts_k = k*T + T/2 - 0.375 ns, the fall's middle). The input difference
+* Ideal references VREFP/VREFN feed ref_ladder; the sub-ADC's clock SMP (the MDAC's PE in the stage) is
+* a pulse at PH1E's timing (high 0 .. T/2-0.40 ns, 50 ps edges); grid times ts_k = k*T + T/2 - 0.375 ns sit
+* at its fall's middle, and the comparators fire some 0.1 ns later, behind the sub-ADC's clock inverters. The input difference
 * Vd (ideal drive, 10 ohm onto 200 fF per side) ramps one step a cycle through window A about -150 mV
 * (cycles 1..N) and then window B about +150 mV (cycles N+1..2N); grid points sit 0.2 mV (or 0.3 mV) off the
 * thresholds (review R15). Pass 1: steps of 2 mV over -190.2..-112.2 and +109.8..+187.8 mV (+-40 mV).
@@ -8,7 +9,7 @@
 * DP and DN are held by bench sample-and-holds 2 ns after each strobe, so each threshold is one edge of a held
 * signal inside a from/to range: a threshold outside its window leaves no edge, the meas fails, the run is void.
 * Printed: hi_err_mv, lo_err_mv (threshold minus +-150 mV, mid-point between last and first decision, pass 2),
-* dv_delay_ps (PH1E fall to DV rise at ~2.25 mV overdrive, worse of the two comparators, pass 2),
+* dv_delay_ps (SMP fall to DV rise at ~2.25 mV overdrive, worse of the two comparators, pass 2),
 * kick_mv (peak differential kickback, input driven through 300 ohm onto 200 fF: the MDAC's input switch),
 * kick_float_mv (peak single-ended kickback on a floating 200 fF input, the worst case), pass 1.
 .include cells/subadc.spice
@@ -29,7 +30,7 @@ VPV  pvdd 0 {vdd}
 
 XLAD vrefp vrefn t75p t75n t285p t285n t240p t240n vdd vss ref_ladder
 
-VPH  ph1e 0 PULSE(0 {vdd} 0 50p 50p {1/(2*fs)-0.4n-50p} {1/fs})
+VPH  smp  0 PULSE(0 {vdd} 0 50p 50p {1/(2*fs)-0.4n-50p} {1/fs})
 
 * Vd: line A through Vd(ts_1) = va, st a cycle, to ts_nw; jump early in cycle nw+1 (PH1E high);
 * line B through Vd(ts_(nw+1)) = vb, st a cycle, to ts_2nw; then held
@@ -54,7 +55,7 @@ CIP  vinp 0 200f
 CIN  vinn 0 200f
 .model SWR sw vt=0.5 vh=0 ron=10 roff=1e13
 
-XDUT vinp vinn t75p t75n ph1e dp dn dv vdd vss subadc
+XDUT vinp vinn t75p t75n smp dp dn dv vdd vss subadc
 * bench loads: one mdac decode gate per output
 CLDP dp 0 5f
 CLDN dn 0 5f
@@ -71,7 +72,7 @@ CHN  dnh 0 100f
 .tran 1n {(2*nw+3)/fs} 0 2n
 
 .control
-save v(ph1e) v(dph) v(dnh) v(dv) v(vinp) v(vinn) v(vps) v(vns) v(pt) v(pvdd)
+save v(smp) v(dph) v(dnh) v(dv) v(vinp) v(vinn) v(vps) v(vns) v(pt) v(pvdd)
 * ---- pass 1: 2 mV steps over +-40 mV about each threshold ----
 run
 let tp = v(pt)[0]
@@ -142,8 +143,8 @@ let lo_err_mv = (thr_lo + 0.15)*1000
 * DV delay at ~2.25 mV overdrive: hi comparator in cycle kh+4, lo comparator in cycle kl-5
 let td1 = (kh+4)*tp
 let td2 = (kl-5)*tp
-meas tran dvd1 trig v(ph1e) val=$&vh fall=1 td=$&td1 targ v(dv) val=$&vh rise=1 td=$&td1
-meas tran dvd2 trig v(ph1e) val=$&vh fall=1 td=$&td2 targ v(dv) val=$&vh rise=1 td=$&td2
+meas tran dvd1 trig v(smp) val=$&vh fall=1 td=$&td1 targ v(dv) val=$&vh rise=1 td=$&td1
+meas tran dvd2 trig v(smp) val=$&vh fall=1 td=$&td2 targ v(dv) val=$&vh rise=1 td=$&td2
 let dv_delay_ps = 1e12*(dvd1 + dvd2 + abs(dvd1 - dvd2))/2
 echo "hi_err_mv = $&hi_err_mv"
 echo "lo_err_mv = $&lo_err_mv"

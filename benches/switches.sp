@@ -36,7 +36,7 @@ VSIG  vsig 0 PWL(0 0.3 {t0+2*tper-1n} 0.3 {t0+2*tper-0.9n} 0.4 {t0+3*tper-1n} 0.
 + {t0+4*tper-1n} 0.5 {t0+4*tper-0.9n} 0.6 {t0+5*tper-1n} 0.6 {t0+5*tper-0.9n} 0.7
 + {t0+6*tper-1n} 0.7 {t0+6*tper-0.9n} 0.8 {t0+7*tper-1n} 0.8 {t0+7*tper-0.9n} 0.9)
 
-XS   vsig vsig sp sn vsig vsig vrefp vcm vrefn 0 0 dv ph1 ph1e ph2 vdd 0 mdac
+XS   vsig vsig sp sn vsig vsig vrefp vcm vrefn 0 0 dv ph1 ph1e ph2 pe vdd 0 mdac
 BSA  xs.bspa 0 I = {itest}*v(ph1)/{vdd}
 BSB  xs.bspb 0 I = {itest}*v(ph1)/{vdd}
 BSF  xs.bfp  0 I = {itest}*(v(ph1) + v(ph2))/{vdd}

@@ -1,4 +1,6 @@
-* bootsw: gate booster for bootstrapped NMOS switches (gate = IN + VDD)
+* ==================================================================================================
+* bootsw.spice : gate booster for bootstrapped NMOS switches
+* ==================================================================================================
 *
 * While CK is low, Cb charges to VDD (CB at VSS through XM1, CT at VDD through XM2) and G is held at VSS.
 * While CK is high, Cb stands between IN and G: CB goes to IN through XM4, CT drives G through XM5, so
@@ -42,4 +44,13 @@ XM7   X G CB VSS sg13_lv_nmos w=0.5u l=0.13u
 * X to CB once G is high: X follows CB above VDD - Vt, so XM5 sees V_GS = CT - CB = k VDD, not more
 XM8   X CK VDD VDD sg13_lv_pmos w=1u l=0.13u
 * X to VDD while CK is low: XM5 off (its source CT is at VDD then)
+
+* ---- wiring, estimated: 1 fF + 0.5 fF a device terminal on the node ------------------------------
+CWIN    IN    VSS  1.5f
+CWG     G     VSS  3.5f
+CWCK    CK    VSS  2.5f
+CWCKB   CKB   VSS  1.5f
+CWCT    CT    VSS  2.5f
+CWCB    CB    VSS  3.5f
+CWX     X     VSS  3f
 .ends bootsw

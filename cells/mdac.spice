@@ -1,12 +1,14 @@
-* mdac: flip-around 1.5-bit MDAC of gain two, fully differential, bootstrapped switches
-*
+* ==================================================================================================
+* mdac.spice : flip-around 1.5-bit MDAC of gain two
+* ==================================================================================================
 * PH1: the bottom plates of Cs and Cf track VINP/VINN through bootstrapped NMOS switches (gate = VIN +
 * ~0.9 VDD, bootsw); PH1E holds the summing nodes (top plates) at VREFN, a level an NMOS passes with
 * VDD - 0.3 V of gate drive (stage 1 of the ringamp is AC-coupled, so the summing nodes' DC level is free).
 * Each summing node ends PH2 near VREFN (virtual ground); at the start of PH2 the input switches' turn-off
 * charge (common mode, ~-0.2 V) and the first swing (+-0.15 V) take it briefly to -0.1 .. +0.5 V, inside
 * the rails and a junction's forward drop (main-path bench at tt). PH1E's fall samples them (bottom-plate
-* sampling: PH1E falls 0.15 ns before PH1).
+* sampling: PH1E falls 0.15 ns before PH1). PE, the buffered PH1E, is brought out to clock the sub-ADC, so
+* that its comparators fire only once the top-plate switches are off (R37).
 * PH2: Cf's bottom plate goes to the output through a bootstrapped switch (flip-around). Cs is split into
 * two equal halves, Csa and Csb, whose bottom plates float until the sub-ADC's decision-valid flag DV
 * rises (review R10), then go to the references by D:
@@ -17,7 +19,7 @@
 * block's port list and is not used inside. Cs and Cf are each two 100 fF units (ratio by unit count).
 * The phases come in at logic level and are buffered here from VDD (their drive counts in the supply).
 *
-.subckt mdac VINP VINN SUMP SUMN OUTP OUTN VREFP VCM VREFN DP DN DV PH1 PH1E PH2 VDD VSS
+.subckt mdac VINP VINN SUMP SUMN OUTP OUTN VREFP VCM VREFN DP DN DV PH1 PH1E PH2 PE VDD VSS
 
 * ---- capacitors: Cs = Csa + Csb = Cf = 200 fF a side, 100 fF units, top plates on the summing node ---
 XCSPA SUMP BSPA cap_cmim w=8.165u l=8.165u
@@ -146,4 +148,55 @@ XRNBP BSNB K2B VREFP VDD sg13_lv_pmos w=20u l=0.13u ng=10
 * N side, Csb to VREFP for D = -1 (G & DN)
 XRNBN BSNB K4 VREFN VSS sg13_lv_nmos w=12u l=0.13u ng=6
 * N side, Csb to VREFN for D = +1 or 0 (G & !DN)
+
+* ---- wiring, estimated: 1 fF + 0.5 fF a device terminal on the node ------------------------------
+* the boosters' own devices are counted in bootsw, on its pins
+CWVINP    VINP    VSS  2.5f
+CWVINN    VINN    VSS  2.5f
+CWSUMP    SUMP    VSS  3.5f
+CWSUMN    SUMN    VSS  3.5f
+CWOUTP    OUTP    VSS  1.5f
+CWOUTN    OUTN    VSS  1.5f
+CWVREFP   VREFP   VSS  3f
+CWVCM     VCM     VSS  1f
+CWVREFN   VREFN   VSS  4f
+CWDP      DP      VSS  3f
+CWDN      DN      VSS  3f
+CWDV      DV      VSS  2f
+CWPH1     PH1     VSS  2f
+CWPH1E    PH1E    VSS  2f
+CWPH2     PH2     VSS  2f
+CWPE      PE      VSS  3f
+CWBSPA    BSPA    VSS  3f
+CWBSPB    BSPB    VSS  3f
+CWBFP     BFP     VSS  3f
+CWBSNA    BSNA    VSS  3f
+CWBSNB    BSNB    VSS  3f
+CWBFN     BFN     VSS  3f
+CWP1B     P1B     VSS  3f
+CWP1      P1      VSS  2f
+CWPEB     PEB     VSS  3f
+CWP2B     P2B     VSS  3f
+CWP2      P2      VSS  3f
+CWGIP     GIP     VSS  2.5f
+CWGIN     GIN     VSS  2.5f
+CWGFP     GFP     VSS  1.5f
+CWGFN     GFN     VSS  1.5f
+CWGB      GB      VSS  3.5f
+CWGX      GX      VSS  2f
+CWG       G       VSS  6f
+CWDPB     DPB     VSS  3f
+CWDNB     DNB     VSS  3f
+CWK1B     K1B     VSS  4f
+CWK1X     K1X     VSS  2f
+CWK1      K1      VSS  2.5f
+CWK2B     K2B     VSS  4f
+CWK2X     K2X     VSS  2f
+CWK2      K2      VSS  2.5f
+CWK3B     K3B     VSS  4f
+CWK3X     K3X     VSS  2f
+CWK3      K3      VSS  2.5f
+CWK4B     K4B     VSS  4f
+CWK4X     K4X     VSS  2f
+CWK4      K4      VSS  2.5f
 .ends mdac

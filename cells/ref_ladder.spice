@@ -1,4 +1,6 @@
-* ref_ladder: resistor reference ladder for the sub-ADC, the replica input and the detector.
+* ==================================================================================================
+* ref_ladder.spice : resistor reference ladder with decoupled taps
+* ==================================================================================================
 * 40 equal rppd segments of 15 mV from VREFN (0.3 V) to VREFP (0.9 V); node Nk = VREFN + k*15 mV.
 * Taps: T75N = N15 (0.525 V), T75P = N25 (0.675 V), T240N = N4 (0.360 V), T240P = N36 (0.840 V),
 *       T285N = N1 (0.315 V), T285P = N39 (0.885 V).
@@ -61,4 +63,47 @@ XC240P T240P VSS cap_cmim w=73u l=73u  $ 8.0 pF: the detector's 8 um x 1 um refe
 XC240N T240N VSS cap_cmim w=73u l=73u  $ 8.0 pF, as T240P (its device at 0.36 V kicks little; kept equal for symmetry)
 XC285P T285P VSS cap_cmim w=36.5u l=36.5u  $ 2.0 pF: replica Cs (200 fF) sampling step < 30 mV, tau ~0.6 ns
 XC285N T285N  VSS cap_cmim w=36.5u l=36.5u  $ 2.0 pF, as T285P
+
+* ---- wiring, estimated: 1 fF + 0.5 fF a device terminal on the node ------------------------------
+CWVREFP   VREFP   VSS  1.5f
+CWVREFN   VREFN   VSS  1.5f
+CWT75P    T75P    VSS  2.5f
+CWT75N    T75N    VSS  2.5f
+CWT285P   T285P   VSS  2.5f
+CWT285N   T285N   VSS  2.5f
+CWT240P   T240P   VSS  2.5f
+CWT240N   T240N   VSS  2.5f
+CWN2      N2      VSS  2f
+CWN3      N3      VSS  2f
+CWN5      N5      VSS  2f
+CWN6      N6      VSS  2f
+CWN7      N7      VSS  2f
+CWN8      N8      VSS  2f
+CWN9      N9      VSS  2f
+CWN10     N10     VSS  2f
+CWN11     N11     VSS  2f
+CWN12     N12     VSS  2f
+CWN13     N13     VSS  2f
+CWN14     N14     VSS  2f
+CWN16     N16     VSS  2f
+CWN17     N17     VSS  2f
+CWN18     N18     VSS  2f
+CWN19     N19     VSS  2f
+CWN20     N20     VSS  2f
+CWN21     N21     VSS  2f
+CWN22     N22     VSS  2f
+CWN23     N23     VSS  2f
+CWN24     N24     VSS  2f
+CWN26     N26     VSS  2f
+CWN27     N27     VSS  2f
+CWN28     N28     VSS  2f
+CWN29     N29     VSS  2f
+CWN30     N30     VSS  2f
+CWN31     N31     VSS  2f
+CWN32     N32     VSS  2f
+CWN33     N33     VSS  2f
+CWN34     N34     VSS  2f
+CWN35     N35     VSS  2f
+CWN37     N37     VSS  2f
+CWN38     N38     VSS  2f
 .ends ref_ladder

@@ -1,4 +1,6 @@
-* strongarm: four-input StrongARM comparator for the sub-ADC (offset sigma <= 10 mV, kickback <= 5 mV).
+* ==================================================================================================
+* strongarm.spice : four-input StrongARM comparator of the sub-ADC
+* ==================================================================================================
 * Decision: Q = 1 when (V(INP) - V(INN)) - (V(REFP) - V(REFN)) > 0, else QB = 1.
 * CLK low: precharge (XA, XB, OA, OB at VDD), Q = QB = 0 (return to zero, so Q|QB is a valid flag).
 * CLK high: evaluate; the side carrying more current (INP+REFN on A, INN+REFP on B) pulls its output low.
@@ -31,4 +33,18 @@ XM13 Q  OA VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XM14 Q  OA VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XM15 QB OB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XM16 QB OB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+
+* ---- wiring, estimated: 1 fF + 0.5 fF a device terminal on the node ------------------------------
+CWINP    INP    VSS  1.5f
+CWINN    INN    VSS  1.5f
+CWREFP   REFP   VSS  1.5f
+CWREFN   REFN   VSS  1.5f
+CWCLK    CLK    VSS  3.5f
+CWQ      Q      VSS  2f
+CWQB     QB     VSS  2f
+CWTAIL   TAIL   VSS  3.5f
+CWXA     XA     VSS  3f
+CWXB     XB     VSS  3f
+CWOA     OA     VSS  4.5f
+CWOB     OB     VSS  4.5f
 .ends strongarm

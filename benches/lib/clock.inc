@@ -3,6 +3,9 @@
 * ==================================================================================================
 * Needs .param tper, t0, nrst in the deck. The phases run from t0 (PH1 and PH1E high, PH2 and DSTB
 * low before it); reset is released a quarter period before edge nrst, the logic's first edge.
+* The decks bring each phase to its pin through rdrv, the phase driver's output resistance (R37).
+
+.param rdrv=100
 
 * ---- phases: logic level, 50 ps edges -------------------------------------------------------------
 VPH1  ph1r  0 PULSE({vdd} 0 {t0+tper/2-0.25n} 50p 50p {tper/2+0.25n-50p} {tper})
@@ -11,6 +14,6 @@ VPH2  ph2r  0 PULSE(0 {vdd} {t0+tper/2} 50p 50p {tper/2-0.25n-50p} {tper})
 * the detector's two strobes, 1.3 ns apart about half the amplify phase (DSTB2 first)
 VDST2 dstb2r 0 PULSE(0 {vdd} {t0+3*tper/4-0.65n} 50p 50p 0.9n {tper})
 VDST  dstbr  0 PULSE(0 {vdd} {t0+3*tper/4+0.65n} 50p 50p {tper/4-0.9n-50p} {tper})
-VCLK  clk   0 PULSE(0 {vdd} {t0} 50p 50p {tper/2-50p} {tper})
+VCLK  clkr  0 PULSE(0 {vdd} {t0} 50p 50p {tper/2-50p} {tper})
 VRST  rstn  0 PWL(0 0 {t0+(nrst-0.25)*tper} 0 {t0+(nrst-0.25)*tper+50p} {vdd})
 
