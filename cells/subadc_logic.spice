@@ -6,15 +6,20 @@
 * DV = (QHI | QBHI) & (QLO | QBLO) = NOR(NOR(QHI,QBHI), NOR(QLO,QBLO)): both comparators have decided.
 .subckt subadc_logic SMP CLKC QHI QBHI QLO QBLO DV VDD VSS
 
-* ---- clock: one inverter on the MDAC's sampling edge -----------------------------------------------
-* The comparators' tails pull charge through the input gates as they fire. Clocked from PH1E, they put
-* that kick on VINP/VINN while the top-plate switches were still turning off, so the sample took it
-* through the source impedance (-0.3 % of gain through 50 Ohm at tt, R37). Clocked from PE, CLKC starts
-* to rise only once PE is below this inverter's threshold (~0.5 V, wide NMOS), where the top-plate
-* switches (source at VREFN) are already off, and the tails conduct one edge later still.
-XM1  CLKC SMP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-* drives the two 4 um tail gates and the clock's wiring (~25 fF)
-XM2  CLKC SMP VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+* ---- clock: three inverters from the MDAC's sampling edge ------------------------------------------
+* The comparators' tails pull charge through the input gates as they fire. Firing on PH1E's own edge
+* put that kick on VINP/VINN while the top-plate switches were still turning off, so the sample took it
+* through the source impedance (-0.3 % of gain through 50 Ohm at tt, R37). The clock is taken from PE
+* after it falls; the first inverter's strong NMOS sets a low threshold, so PE is near VSS by then.
+* A single inverter on PE was too early at ff_cold, 1.32 V (-0.07 % of gain through 50 Ohm), where its
+* threshold nears VREFN + Vt: the two further inverters are the margin.
+XK1  SB1  SMP  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XK2  SB1  SMP  VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XK3  SB2  SB1  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XK4  SB2  SB1  VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+* drives the two 4 um tail gates (~10 fF) in ~20 ps
+XM1  CLKC SB2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XM2  CLKC SB2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 * NOR(QHI, QBHI): series PMOS 2x wider for balanced edges; minimum-ish, one gate of load
 XM3  NH QHI  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XM4  NH QBHI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -39,6 +44,8 @@ CWQBHI   QBHI   VSS  2f
 CWQLO    QLO    VSS  2f
 CWQBLO   QBLO   VSS  2f
 CWDV     DV     VSS  2.5f
+CWSB1    SB1    VSS  3f
+CWSB2    SB2    VSS  3f
 CWNH     NH     VSS  3.5f
 CWPH     PH     VSS  2f
 CWNL     NL     VSS  3.5f
