@@ -1,7 +1,6 @@
 * ==================================================================================================
 * bootsw.spice : gate booster for bootstrapped NMOS switches
 * ==================================================================================================
-*
 * While CK is low, Cb charges to VDD (CB at VSS through XM1, CT at VDD through XM2) and G is held at VSS.
 * While CK is high, Cb stands between IN and G: CB goes to IN through XM4, CT drives G through XM5, so
 * G = IN + k VDD (k = Cb / (Cb + load), ~0.88 with three 8 um switches) and the switches that G drives
