@@ -8,7 +8,8 @@
 #                  after the replica starts, then three cycles a code; the flag at each code's vote
 #   cal_main.sp    the main path with the code forced: per code a settling cycle, a -0.595 V step and
 #                  a +0.595 V step whose PH2 is held 2.5 T for its final value
-# The replica's error is read at both decisions (DSTB2 and DSTB rises); rep_err_mv is the larger.
+# The replica's error is read at both decisions (DSTB2 and DSTB rises, 3T/4 -+ 1.5 ns); rep_err_mv is
+# the larger.
 # best_code is the lowest code whose main error meets 1.2 mV; force_disagree counts the codes more than
 # one step from it whose flag disagrees with the main's own settling; flag_reversals counts flags that
 # fall again as the code rises (R28).
@@ -52,10 +53,10 @@ for {set k 0} {$k < 16} {incr k} {
     set ev [expr {$e0 + 3*$k + 3}]
     append deck "meas tran fl$k find v(settled) at=[tat $ev -0.005]
 meas tran cd$k find v(cd) at=[tat $ev -0.005]
-meas tran rp$k find v(xrep.routp) at=[tat [expr {$ev - 1}] [expr {0.75 - 0.625e-9/$T}]]
-meas tran rn$k find v(xrep.routn) at=[tat [expr {$ev - 1}] [expr {0.75 - 0.625e-9/$T}]]
-meas tran sp$k find v(xrep.routp) at=[tat [expr {$ev - 1}] [expr {0.75 + 0.675e-9/$T}]]
-meas tran sn$k find v(xrep.routn) at=[tat [expr {$ev - 1}] [expr {0.75 + 0.675e-9/$T}]]
+meas tran rp$k find v(xrep.routp) at=[tat [expr {$ev - 1}] [expr {0.75 - 1.475e-9/$T}]]
+meas tran rn$k find v(xrep.routn) at=[tat [expr {$ev - 1}] [expr {0.75 - 1.475e-9/$T}]]
+meas tran sp$k find v(xrep.routp) at=[tat [expr {$ev - 1}] [expr {0.75 + 1.525e-9/$T}]]
+meas tran sn$k find v(xrep.routn) at=[tat [expr {$ev - 1}] [expr {0.75 + 1.525e-9/$T}]]
 let flag$k = (fl$k gt vh)
 let rep_e1_mv$k = 1000*(rp$k - rn$k) - 540
 let rep_e2_mv$k = 1000*(sp$k - sn$k) - 540
@@ -149,6 +150,8 @@ if {$best < 0} {
     puts "note: no forced code met the residue limit; best_code is printed as 16"
     set best 16
 }
+set first 16
+for {set k 15} {$k >= 0} {incr k -1} { if {$flag($k)} { set first $k } }
 set dis 0
 for {set k 0} {$k < 16} {incr k} {
     if {abs($k - $best) <= 1} continue
@@ -160,5 +163,7 @@ puts "cycles = $cycles"
 puts "code_err = [expr {$cal_code - $best}]"
 puts "force_disagree = $dis"
 puts "flag_reversals = $rev"
+puts "first_flag = $first"
+puts "first_flag_err = [expr {$first - $best}]"
 foreach k {rep_cm_vote_mv rep_err_vote_mv i_after_done_ua fail_at} { puts "$k = [bench_get $r $k cal_search.sp]" }
 exit 0

@@ -1,23 +1,24 @@
 * ==================================================================================================
 * mdac_rep.spice : the replica's lean MDAC, D fixed at +1
 * ==================================================================================================
-* Same capacitors, phase buffers, bootstrapped input and flip switches and top-plate switches as mdac;
-* no decode and no D = 0 path: in PH2 Cs(P) goes to VREFP and Cs(N) to VREFN (the main's D = +1 drive:
-* its two half-plate switches in parallel), from PH2's rise (the replica's DV is always high).
+* The main's capacitors scaled by krep (set by the replica), and the main's phase buffers, bootstrapped
+* input and flip switches and top-plate switches. No decode and no D = 0 path: in PH2 Cs(P) goes to
+* VREFP and Cs(N) to VREFN (the main's D = +1 drive, its two half-plate switches in parallel), from
+* PH2's rise (the replica's DV is always high).
 *
-.subckt mdac_rep VINP VINN SUMP SUMN OUTP OUTN VREFP VREFN PH1 PH1E PH2 VDD VSS
+.subckt mdac_rep VINP VINN SUMP SUMN OUTP OUTN VREFP VREFN PH1 PH1E PH2 VDD VSS krep=1
 
-* ---- capacitors: as mdac (Csa and Csb share one bottom plate here) ----------------------------------
-XCSPA SUMP BSP cap_cmim w=8.165u l=8.165u
-* Cs, P side: two 100 fF units, as the main's
-XCSPB SUMP BSP cap_cmim w=8.165u l=8.165u
-XCFPA SUMP BFP cap_cmim w=8.165u l=8.165u
+* ---- capacitors: the main's, krep times larger (Csa and Csb share one bottom plate here) -------------
+XCSPA SUMP BSP cap_cmim w={8.165u*sqrt(krep)} l={8.165u*sqrt(krep)}
+* Cs, P side: two units of krep x 100 fF; the switches stay the main's, so their RC slows by krep too
+XCSPB SUMP BSP cap_cmim w={8.165u*sqrt(krep)} l={8.165u*sqrt(krep)}
+XCFPA SUMP BFP cap_cmim w={8.165u*sqrt(krep)} l={8.165u*sqrt(krep)}
 * Cf, P side: two units
-XCFPB SUMP BFP cap_cmim w=8.165u l=8.165u
-XCSNA SUMN BSN cap_cmim w=8.165u l=8.165u
-XCSNB SUMN BSN cap_cmim w=8.165u l=8.165u
-XCFNA SUMN BFN cap_cmim w=8.165u l=8.165u
-XCFNB SUMN BFN cap_cmim w=8.165u l=8.165u
+XCFPB SUMP BFP cap_cmim w={8.165u*sqrt(krep)} l={8.165u*sqrt(krep)}
+XCSNA SUMN BSN cap_cmim w={8.165u*sqrt(krep)} l={8.165u*sqrt(krep)}
+XCSNB SUMN BSN cap_cmim w={8.165u*sqrt(krep)} l={8.165u*sqrt(krep)}
+XCFNA SUMN BFN cap_cmim w={8.165u*sqrt(krep)} l={8.165u*sqrt(krep)}
+XCFNB SUMN BFN cap_cmim w={8.165u*sqrt(krep)} l={8.165u*sqrt(krep)}
 
 * ---- phase buffers: as mdac -------------------------------------------------------------------------
 XP1AN P1B PH1 VSS VSS sg13_lv_nmos w=1u l=0.13u
