@@ -8,8 +8,9 @@
 #                  after the replica starts, then three cycles a code; the flag at each code's vote
 #   cal_main.sp    the main path with the code forced: per code a settling cycle, a -0.595 V step and
 #                  a +0.595 V step whose PH2 is held 2.5 T for its final value
-# The replica's error is read at both decisions (DSTB2 and DSTB rises, 3T/4 -+ 1.5 ns); rep_err_mv is
-# the larger.
+# The replica's error is read at both decisions, where the comparators' clock rises (DSTB2 and DSTB,
+# 3T/4 -+ 0.9 ns, through the phase gate and the detector's clock: 0.2-0.4 ns later); rep_err_mv is the
+# larger.
 # best_code is the lowest code whose main error meets 1.2 mV; force_disagree counts the codes more than
 # one step from it whose flag disagrees with the main's own settling; flag_reversals counts flags that
 # fall again as the code rises (R28).
@@ -45,7 +46,7 @@ BCD   cd 0 V = max(0, min(15, floor((floor((time-{t0}-0.2n)/{tper}) - $e0)/3)))
 [bench_code_bits cd][bench_replica_loop]
 .tran 0.5n [tat [expr {$e0 + 49}]] 0 2n uic
 .control
-save v(settled) v(xrep.routp) v(xrep.routn) v(cd)
+save v(settled) v(xrep.routp) v(xrep.routn) v(xrep.xdet.ck) v(cd)
 run
 let vh = [expr {$vdd/2}]
 "
@@ -53,10 +54,12 @@ for {set k 0} {$k < 16} {incr k} {
     set ev [expr {$e0 + 3*$k + 3}]
     append deck "meas tran fl$k find v(settled) at=[tat $ev -0.005]
 meas tran cd$k find v(cd) at=[tat $ev -0.005]
-meas tran rp$k find v(xrep.routp) at=[tat [expr {$ev - 1}] [expr {0.75 - 1.475e-9/$T}]]
-meas tran rn$k find v(xrep.routn) at=[tat [expr {$ev - 1}] [expr {0.75 - 1.475e-9/$T}]]
-meas tran sp$k find v(xrep.routp) at=[tat [expr {$ev - 1}] [expr {0.75 + 1.525e-9/$T}]]
-meas tran sn$k find v(xrep.routn) at=[tat [expr {$ev - 1}] [expr {0.75 + 1.525e-9/$T}]]
+meas tran ta$k when v(xrep.xdet.ck)=[expr {$vdd/2}] rise=1 from=[tat [expr {$ev - 1}] [expr {0.75 - 1.0e-9/$T}]]
+meas tran tb$k when v(xrep.xdet.ck)=[expr {$vdd/2}] rise=1 from=[tat [expr {$ev - 1}] [expr {0.75 + 0.8e-9/$T}]]
+meas tran rp$k find v(xrep.routp) at=\$&ta$k
+meas tran rn$k find v(xrep.routn) at=\$&ta$k
+meas tran sp$k find v(xrep.routp) at=\$&tb$k
+meas tran sn$k find v(xrep.routn) at=\$&tb$k
 let flag$k = (fl$k gt vh)
 let rep_e1_mv$k = 1000*(rp$k - rn$k) - 540
 let rep_e2_mv$k = 1000*(sp$k - sn$k) - 540

@@ -2,15 +2,15 @@
 * (reviews R16, R18), three output common modes at once, the kick on the driving nodes.
 *
 * Drive: each output (VOP, VON) is a Thevenin model of the replica near settled: an ideal source behind
-* C = 490 fF and R = 2.4 kOhm in parallel (VOP = source + what the detector injects). C is the replica's
-* output node without the detector: 1.4 times the main's 350 fF (200 fF load; Cf in series with Cs and
-* the ringamp's input, ~120 fF; the CMFB's 30 fF), as the replica is the main slowed by krep = 1.4.
-* R = 1/(w C) at the replica's ringing frequency: above it the loop no longer holds its output, which
-* looks like C; below it the loop pulls a disturbance back within ~1/w. Near settled stage 3 sits in its dead zone, so on the kick's time scale (~0.1 ns) only C acts.
+* C = 350 fF and R = 2.4 kOhm in parallel (VOP = source + what the detector injects). C is the replica's
+* output node (200 fF load; Cf in series with Cs and the ringamp's input, ~120 fF; the CMFB's 30 fF).
+* R = 1/(w C) at the replica's ringing frequency (period ~2.7-3 ns at tt, dev runs): above it the loop
+* no longer holds its output, which looks like C; below it the loop pulls a disturbance back within
+* ~1/w. Near settled stage 3 sits in its dead zone, so on the kick's time scale (~0.1 ns) only C acts.
 * As the replica, the sources sit at VCM in PH1 and step in PH2 to VCM + dcm +- Vd/2 (0.2 ns edge), with
 * dcm = -50, 0, +50 mV on three detector instances (review R18: +-50 mV of output common mode).
 * Phases (T = 1/fs; the stage's, gated in the replica): PH1E high 0 .. T/2-0.4 ns, PH2 T/2 .. T-0.25 ns,
-* DSTB2 3T/4-1.5 ns .. 3T/4-0.5 ns, DSTB 3T/4+1.5 ns .. T-0.25 ns (50 ps edges), REP_EN high.
+* DSTB2 3T/4-0.9 ns .. 3T/4+0.1 ns, DSTB 3T/4+0.9 ns .. T-0.25 ns (50 ps edges), REP_EN high.
 * Vd steps once a cycle: cycles 0..20 from 462.25 mV up in 2 mV steps (low edge, 0.48 V), cycles 21..41
 * from 582.25 mV (high edge, 0.60 V). SETTLED rises once in the first window and falls once in the
 * second (an edge outside its window voids the run). Each edge is the mean of the actual V(VOP,VON) at
@@ -38,8 +38,8 @@ VREN rep_en 0 {vdd}
 
 VPE   ph1e  0 PULSE({vdd} 0 {tper/2-0.40n} 50p 50p {tper/2+0.40n-50p} {tper})
 VP2   ph2   0 PULSE(0 {vdd} {tper/2} 50p 50p {tper/2-0.25n-50p} {tper})
-VDS2  dstb2 0 PULSE(0 {vdd} {0.75*tper-1.5n} 50p 50p 0.9n {tper})
-VDS   dstb  0 PULSE(0 {vdd} {0.75*tper+1.5n} 50p 50p {tper/4-1.75n-50p} {tper})
+VDS2  dstb2 0 PULSE(0 {vdd} {0.75*tper-0.9n} 50p 50p 0.9n {tper})
+VDS   dstb  0 PULSE(0 {vdd} {0.75*tper+0.9n} 50p 50p {tper/4-1.15n-50p} {tper})
 * s: 0 in reset, 1 in the amplify phase (the replica's output step, smoothed)
 VS    sr    0 PULSE(0 1 {tper/2} 50p 50p {tper/2-0.25n-50p} {tper})
 RS    sr    s 1k
@@ -56,17 +56,17 @@ BN1 sn1 0 V = {vcm} + v(s)*(-0.5*v(vd))
 BP2 sp2 0 V = {vcm} + v(s)*(0.05 + 0.5*v(vd))
 BN2 sn2 0 V = {vcm} + v(s)*(0.05 - 0.5*v(vd))
 * the source side of each C is the source itself: a disturbance at opX is what the detector injected
-CP0 sp0 op0 490f
+CP0 sp0 op0 350f
 RP0 sp0 op0 2.4k
-CN0 sn0 on0 490f
+CN0 sn0 on0 350f
 RN0 sn0 on0 2.4k
-CP1 sp1 op1 490f
+CP1 sp1 op1 350f
 RP1 sp1 op1 2.4k
-CN1 sn1 on1 490f
+CN1 sn1 on1 350f
 RN1 sn1 on1 2.4k
-CP2 sp2 op2 490f
+CP2 sp2 op2 350f
 RP2 sp2 op2 2.4k
-CN2 sn2 on2 490f
+CN2 sn2 on2 350f
 RN2 sn2 on2 2.4k
 
 X0 op0 on0 vrefp vrefn ph1e ph2 dstb dstb2 rep_en set0 vdd 0 detector
@@ -97,12 +97,12 @@ foreach i 0 1 2
   meas tran th$i when v(set$i)=$&vh fall=1 from=$&tb0 to=$&tb1
   let kl = floor(tl$i/tp)
   let kh = floor(th$i/tp)
-  let t1 = (kl-1)*tp + 0.75*tp - 1.5e-9
-  let t2 = kl*tp + 0.75*tp - 1.5e-9
+  let t1 = (kl-1)*tp + 0.75*tp - 0.9e-9
+  let t2 = kl*tp + 0.75*tp - 0.9e-9
   meas tran la find vdi at=$&t1
   meas tran lb find vdi at=$&t2
-  let t1 = (kh-1)*tp + 0.75*tp - 1.5e-9
-  let t2 = kh*tp + 0.75*tp - 1.5e-9
+  let t1 = (kh-1)*tp + 0.75*tp - 0.9e-9
+  let t2 = kh*tp + 0.75*tp - 0.9e-9
   meas tran ha find vdi at=$&t1
   meas tran hb find vdi at=$&t2
   let lo = 500*(la + lb)
@@ -125,7 +125,7 @@ let kmax = 0
 let kdmax = 0
 let xkmax = 0
 foreach c 8 11 14
-  foreach s -1.5 1.5
+  foreach s -0.9 0.9
     let ts = $c*tp + 0.75*tp + $s*1e-9
     let te = ts + 0.6e-9
     meas tran p0 find dp at=$&ts
@@ -158,7 +158,7 @@ echo "kick_diff_mv = $&kick_diff_mv"
 echo "xin_kick_mv = $&xin_kick_mv"
 * the low comparator's input at the first decision of the cycle where SETTLED rose (dcm = 0)
 let kl = floor(tl1/tp)
-let tx = kl*tp + 0.75*tp - 1.5e-9
+let tx = kl*tp + 0.75*tp - 0.9e-9
 meas tran xp find v(x1.xlp) at=$&tx
 meas tran xn find v(x1.xln) at=$&tx
 let xin_mv = 1000*(xp - xn)

@@ -35,9 +35,11 @@ XCBLP RLP XLP cap_cmim w=10u l=3.985u
 * widens the window by ~2 mV low and ~3.6 mV high at tt (detector bench, 8 mismatch samples: mean edge
 * errors -1.8 and +4.5 mV at l = 3.97u/4.975u, +0.2 and +0.9 mV here)
 XCBLN RLN XLN cap_cmim w=10u l=3.985u
-XCBHP RHP XHP cap_cmim w=10u l=4.945u
-* CBH = 0.5 CA - 0.6 %: l = 4.945u gives 75.37 fF (edge 596.6 mV by the ratio), centred as CBL above
-XCBHN RHN XHN cap_cmim w=10u l=4.945u
+XCBHP RHP XHP cap_cmim w=10u l=5.05u
+* CBH = 0.5 CA + 1.5 %: l = 5.05u gives 76.97 fF (edge 609.3 mV by the ratio). With the first decision
+* at 3T/4 - 0.9 ns the drive is still recovering from the plates' step while the comparators integrate,
+* and at l = 4.945u the high edge read -8.8 mV at tt and -16.3 mV at ss_cold (detector bench, dev run)
+XCBHN RHN XHN cap_cmim w=10u l=5.05u
 
 * ---- reset of the comparator nodes at VREFN while PH1E is high --------------------------------------
 XSLP XLP PH1E VREFN VSS sg13_lv_nmos w=0.5u l=0.13u

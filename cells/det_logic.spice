@@ -1,8 +1,8 @@
 * det_logic: the detector's comparator clock and its envelope decision (review R28)
 *
 * The two comparators decide twice an amplify phase: on DSTB2 (first decision) and on DSTB (second,
-* 3 ns later, so that no ringing of the slowed replica passes both). CKB = NOR(DSTB, DSTB2) and
-* CK = NOT CKB clock both.
+* 1.8 ns later, about half the replica's ringing period, so that no ringing passes both).
+* CKB = NOR(DSTB, DSTB2) and CK = NOT CKB clock both.
 * Each comparator's SR latch holds its last decision, so the first decision stands from its resolution
 * (within DSTB2) until the second resolves (after DSTB rises).
 * OK1: latch transparent while DSTB is low, D = LOK & HOK; it closes at DSTB's rise, holding the first

@@ -4,8 +4,8 @@
 * (strongarm_det) at a fixed common mode (review R18): low edge V(VOP,VON) > 0.8 (VREFP - VREFN) = 0.48 V,
 * high edge V(VOP,VON) < VREFP - VREFN = 0.60 V, both set by capacitor ratios (reference plates swapped
 * between VREFP and VREFN, never at mid-rail). Both comparators decide on
-* DSTB2 and again on DSTB, 3 ns later (0.4 of the slowed replica's ringing period or more), centred on
-* half the amplify phase (reviews R28, R32); SETTLED = both decisions inside the window, held until the
+* DSTB2 and again on DSTB, 1.8 ns later (about half the replica's ringing period), centred on half
+* the amplify phase (reviews R28, R32); SETTLED = both decisions inside the window, held until the
 * next pair, cleared while REP_EN is low (det_logic).
 * Ports: VOP VON (replica outputs) VREFP VREFN (references) PH1E PH2 DSTB DSTB2 (the replica's gated
 * phases) REP_EN SETTLED VDD VSS.

@@ -6,8 +6,8 @@
 * krep at every corner (review R31). Each cycle it samples the ladder's +-285 mV taps with D = +1 held:
 * its residue steps from reset to 2 x 0.57 - 0.6 = 0.54 V through the reference switches, as the
 * main's full-scale step (R3). Its phases are the main's gated by REP_EN, with no added delay (R19).
-* The detector decides at 3T/4 - 1.5 ns and 3T/4 + 1.5 ns (0.4 of the slowed ringing period or more)
-* and flags SETTLED when both read 0.48 V < V(ROUTP,ROUTN) < 0.60 V (R28, R32).
+* The detector decides at 3T/4 - 0.9 ns and 3T/4 + 0.9 ns (about half the replica's ringing period of
+* 3-4 ns) and flags SETTLED when both read 0.48 V < V(ROUTP,ROUTN) < 0.60 V (R28, R32).
 .subckt replica T285P T285N VREFP VCM VREFN PH1 PH1E PH2 DSTB DSTB2 REP_EN
 + CODE3 CODE2 CODE1 CODE0 IB1R IB2R VBCM_R VB3NR VB3PR SETTLED VDD VSS
 
