@@ -16,9 +16,14 @@
 * ringamp in PH2, 0.8 GHz, dev run):
 *   O1   45 fF of devices,  26 fF of wiring (its own 22 and G2's behind the 200 fF coupling)
 *   X    40 fF of devices,  77 fF of wiring (its own 28 and the stage-3 gates' behind the 120 fF)
-*   SUM  65 fF besides Cs and Cf (ringamp input behind 200 fF, top-plate switch, wiring)
+*   SUM  65 fF besides Cs and Cf: 8 fF of top-plate switch (its dummy below), 57 fF of ringamp input
+*        behind 200 fF and wiring
 *   OUT  200 fF of next-stage load and ~80 fF that the replica has as well (cmfb, flip switch and its
 *        booster, stage 3, wiring); the detector's front end puts ~125 fF on each replica output.
+* The wiring is the drawn core's extraction, which the ringamp cell carries once its wiring is in; on a
+* ringamp without it, O1 and X here are loaded by 1.6 and 2.1 times instead of krep.
+* krep = 1.4 from the cal bench's per-code tables at the four corners (krep 1.1 to 1.6 tried): above
+* it the flags at ss_cold stop passing at any code, below it ff_cold passes from code 1.
 .param krep  = 1.4
 .param kx    = {krep - 1}
 .param cwo1  = {kx*26f}
