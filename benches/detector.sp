@@ -10,7 +10,7 @@
 * As the replica, the sources sit at VCM in PH1 and step in PH2 to VCM + dcm +- Vd/2 (0.2 ns edge), with
 * dcm = -50, 0, +50 mV on three detector instances (review R18: +-50 mV of output common mode).
 * Phases (T = 1/fs; the stage's, gated in the replica): PH1E high 0 .. T/2-0.4 ns, PH2 T/2 .. T-0.25 ns,
-* DSTB2 3T/4-0.65 ns .. 3T/4+0.35 ns, DSTB 3T/4+0.65 ns .. T-0.25 ns (50 ps edges), REP_EN high.
+* DSTB2 3T/4-0.9 ns .. 3T/4+0.1 ns, DSTB 3T/4+0.9 ns .. T-0.25 ns (50 ps edges), REP_EN high.
 * Vd steps once a cycle: cycles 0..20 from 462.25 mV up in 2 mV steps (low edge, 0.48 V), cycles 21..41
 * from 582.25 mV (high edge, 0.60 V). SETTLED rises once in the first window and falls once in the
 * second (an edge outside its window voids the run). Each edge is the mean of the actual V(VOP,VON) at
@@ -38,8 +38,8 @@ VREN rep_en 0 {vdd}
 
 VPE   ph1e  0 PULSE({vdd} 0 {tper/2-0.40n} 50p 50p {tper/2+0.40n-50p} {tper})
 VP2   ph2   0 PULSE(0 {vdd} {tper/2} 50p 50p {tper/2-0.25n-50p} {tper})
-VDS2  dstb2 0 PULSE(0 {vdd} {0.75*tper-0.65n} 50p 50p 0.9n {tper})
-VDS   dstb  0 PULSE(0 {vdd} {0.75*tper+0.65n} 50p 50p {tper/4-0.9n-50p} {tper})
+VDS2  dstb2 0 PULSE(0 {vdd} {0.75*tper-0.9n} 50p 50p 0.9n {tper})
+VDS   dstb  0 PULSE(0 {vdd} {0.75*tper+0.9n} 50p 50p {tper/4-1.15n-50p} {tper})
 * s: 0 in reset, 1 in the amplify phase (the replica's output step, smoothed)
 VS    sr    0 PULSE(0 1 {tper/2} 50p 50p {tper/2-0.25n-50p} {tper})
 RS    sr    s 1k
@@ -97,12 +97,12 @@ foreach i 0 1 2
   meas tran th$i when v(set$i)=$&vh fall=1 from=$&tb0 to=$&tb1
   let kl = floor(tl$i/tp)
   let kh = floor(th$i/tp)
-  let t1 = (kl-1)*tp + 0.75*tp - 0.65e-9
-  let t2 = kl*tp + 0.75*tp - 0.65e-9
+  let t1 = (kl-1)*tp + 0.75*tp - 0.9e-9
+  let t2 = kl*tp + 0.75*tp - 0.9e-9
   meas tran la find vdi at=$&t1
   meas tran lb find vdi at=$&t2
-  let t1 = (kh-1)*tp + 0.75*tp - 0.65e-9
-  let t2 = kh*tp + 0.75*tp - 0.65e-9
+  let t1 = (kh-1)*tp + 0.75*tp - 0.9e-9
+  let t2 = kh*tp + 0.75*tp - 0.9e-9
   meas tran ha find vdi at=$&t1
   meas tran hb find vdi at=$&t2
   let lo = 500*(la + lb)
@@ -125,7 +125,7 @@ let kmax = 0
 let kdmax = 0
 let xkmax = 0
 foreach c 8 11 14
-  foreach s -0.65 0.65
+  foreach s -0.9 0.9
     let ts = $c*tp + 0.75*tp + $s*1e-9
     let te = ts + 0.6e-9
     meas tran p0 find dp at=$&ts
@@ -158,7 +158,7 @@ echo "kick_diff_mv = $&kick_diff_mv"
 echo "xin_kick_mv = $&xin_kick_mv"
 * the low comparator's input at the first decision of the cycle where SETTLED rose (dcm = 0)
 let kl = floor(tl1/tp)
-let tx = kl*tp + 0.75*tp - 0.65e-9
+let tx = kl*tp + 0.75*tp - 0.9e-9
 meas tran xp find v(x1.xlp) at=$&tx
 meas tran xn find v(x1.xln) at=$&tx
 let xin_mv = 1000*(xp - xn)
