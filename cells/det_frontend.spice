@@ -65,4 +65,21 @@ XNHN RHN P2B VREFN VSS sg13_lv_nmos w=1u l=0.13u
 XPLN RLN P2B VREFP VDD sg13_lv_pmos w=2u l=0.13u
 * N-side plates at VREFP while PH2 is high
 XPHN RHN P2B VREFP VDD sg13_lv_pmos w=2u l=0.13u
+
+* ---- wiring, estimated: 1 fF + 0.5 fF a device terminal on the node ------------------------------
+CWVOP     VOP     VSS  2f
+CWVON     VON     VSS  2f
+CWVREFP   VREFP   VSS  3f
+CWVREFN   VREFN   VSS  5f
+CWPH1E    PH1E    VSS  3f
+CWPH2     PH2     VSS  4f
+CWXLP     XLP     VSS  2.5f
+CWXLN     XLN     VSS  2.5f
+CWXHP     XHP     VSS  2.5f
+CWXHN     XHN     VSS  2.5f
+CWRLP     RLP     VSS  2.5f
+CWRLN     RLN     VSS  2.5f
+CWRHP     RHP     VSS  2.5f
+CWRHN     RHN     VSS  2.5f
+CWP2B     P2B     VSS  4f
 .ends det_frontend

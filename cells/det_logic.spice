@@ -75,4 +75,31 @@ XB13 SETTLED N2 VSS VSS sg13_lv_nmos w=1u l=0.13u
 XB14 SETTLED RST VSS VSS sg13_lv_nmos w=1u l=0.13u
 XB15 SETTLED N2 B6 VDD sg13_lv_pmos w=2u l=0.13u
 XB16 B6 RST VDD VDD sg13_lv_pmos w=2u l=0.13u
+
+* ---- wiring, estimated: 1 fF + 0.5 fF a device terminal on the node ------------------------------
+CWLOK       LOK       VSS  3f
+CWHOK       HOK       VSS  3f
+CWDSTB      DSTB      VSS  5f
+CWDSTB2     DSTB2     VSS  2f
+CWREP_EN    REP_EN    VSS  2f
+CWCK        CK        VSS  2f
+CWCKB       CKB       VSS  3.5f
+CWSETTLED   SETTLED   VSS  3.5f
+CWNK        NK        VSS  2f
+CWDB        DB        VSS  4f
+CWRST       RST       VSS  4f
+CWN1        N1        VSS  4f
+CWA1        A1        VSS  2f
+CWA2        A2        VSS  2f
+CWA3        A3        VSS  2f
+CWOK1       OK1       VSS  4.5f
+CWA4        A4        VSS  3.5f
+CWA5        A5        VSS  2f
+CWN2        N2        VSS  4f
+CWB1        B1        VSS  2f
+CWB2        B2        VSS  2f
+CWB3        B3        VSS  2f
+CWB4        B4        VSS  2f
+CWB5        B5        VSS  4f
+CWB6        B6        VSS  2f
 .ends det_logic

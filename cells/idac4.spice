@@ -1,7 +1,7 @@
 * ==================================================================================================
 * idac4.spice : bias DAC of the ringamp's stages 1 and 2
 * ==================================================================================================
-* I1pin = (code + 9) Iu and I2pin = I1pin/2, Iu = 2 Iref/4 (5 uA at tt; 5.8 uA in the idac4 bench,
+* I1pin = (code + 7) Iu and I2pin = I1pin/2, Iu = 2 Iref/4 (5 uA at tt; 5.8 uA in the idac4 bench,
 * whose pins sit at VDD - 0.5 V, above the diode). VBCM is the ringamp's CM steering device copied at
 * I1pin/4. The replica's branches are the main's devices at the main's currents, on their own gate
 * line GR and group switches: REP_EN low pulls GR to VSS and lifts the group node SRE to VDD, so no
@@ -17,32 +17,32 @@ XND   IREF   IREF   SD    VSS  sg13_lv_nmos w=16u l=2u ng=32
 XSD   SD     VDD    VSS   VSS  sg13_lv_nmos w=4u l=0.13u ng=2
 
 * ---- main group switches -------------------------------------------------------------------------
-XSMU  SMU    VDD    VSS   VSS  sg13_lv_nmos w=36u l=0.13u ng=18
+XSMU  SMU    VDD    VSS   VSS  sg13_lv_nmos w=28u l=0.13u ng=14
 * 2u per 5 uA of group current, the density of XSD
 XSM0  SM0    CODE0  VSS   VSS  sg13_lv_nmos w=4u l=0.13u ng=2
 XSM1  SM1    CODE1  VSS   VSS  sg13_lv_nmos w=8u l=0.13u ng=4
 XSM2  SM2    CODE2  VSS   VSS  sg13_lv_nmos w=16u l=0.13u ng=8
 XSM3  SM3    CODE3  VSS   VSS  sg13_lv_nmos w=32u l=0.13u ng=16
 
-* ---- IB1M: (code + 9) units ----------------------------------------------------------------------
-XN1U  IB1M   IREF   SMU   VSS  sg13_lv_nmos w=72u l=2u ng=144
-* always-on group, 9 units (was 1): code 0 lies above tt's low settling window (10-16 Iu1, where
-* the main passes and then fails again with more current), and every corner's best code falls in 1..7
+* ---- IB1M: (code + 7) units ----------------------------------------------------------------------
+XN1U  IB1M   IREF   SMU   VSS  sg13_lv_nmos w=56u l=2u ng=112
+* always-on group, 7 units: code 0 lies above tt's low settling window (5-6 Iu, a zero crossing of the
+* main's error) and below ss_hot's best current (9 Iu), and ss_cold's (17 Iu) falls at code 10
 XN10  IB1M   IREF   SM0   VSS  sg13_lv_nmos w=8u l=2u ng=16
 * unit 8u/2u, Iu = 2 Iu1 (was Iu1): steps of 4 to 11 % of the current
 XN11  IB1M   IREF   SM1   VSS  sg13_lv_nmos w=16u l=2u ng=32
 XN12  IB1M   IREF   SM2   VSS  sg13_lv_nmos w=32u l=2u ng=64
 XN13  IB1M   IREF   SM3   VSS  sg13_lv_nmos w=64u l=2u ng=128
 
-* ---- IB2M: (code + 9) half units -----------------------------------------------------------------
-XN2U  IB2M   IREF   SMU   VSS  sg13_lv_nmos w=36u l=2u ng=72
+* ---- IB2M: (code + 7) half units -----------------------------------------------------------------
+XN2U  IB2M   IREF   SMU   VSS  sg13_lv_nmos w=28u l=2u ng=56
 XN20  IB2M   IREF   SM0   VSS  sg13_lv_nmos w=4u l=2u ng=8
 XN21  IB2M   IREF   SM1   VSS  sg13_lv_nmos w=8u l=2u ng=16
 XN22  IB2M   IREF   SM2   VSS  sg13_lv_nmos w=16u l=2u ng=32
 XN23  IB2M   IREF   SM3   VSS  sg13_lv_nmos w=32u l=2u ng=64
 
-* ---- VBCM_M copy: (code + 9) half units ----------------------------------------------------------
-XNCU  PCM    IREF   SMU   VSS  sg13_lv_nmos w=36u l=2u ng=72
+* ---- VBCM_M copy: (code + 7) half units ----------------------------------------------------------
+XNCU  PCM    IREF   SMU   VSS  sg13_lv_nmos w=28u l=2u ng=56
 XNC0  PCM    IREF   SM0   VSS  sg13_lv_nmos w=4u l=2u ng=8
 XNC1  PCM    IREF   SM1   VSS  sg13_lv_nmos w=8u l=2u ng=16
 XNC2  PCM    IREF   SM2   VSS  sg13_lv_nmos w=16u l=2u ng=32
@@ -64,7 +64,7 @@ XRP   GR     REP_EN IREF  VSS  sg13_lv_nmos w=2u l=0.13u
 XRK   GR     REB    VSS   VSS  sg13_lv_nmos w=1u l=0.13u
 
 * ---- replica group switches ----------------------------------------------------------------------
-XSRU  SRU    VDD    SRE   VSS  sg13_lv_nmos w=36u l=0.13u ng=18
+XSRU  SRU    VDD    SRE   VSS  sg13_lv_nmos w=28u l=0.13u ng=14
 XSR0  SR0    CODE0  SRE   VSS  sg13_lv_nmos w=4u l=0.13u ng=2
 XSR1  SR1    CODE1  SRE   VSS  sg13_lv_nmos w=8u l=0.13u ng=4
 XSR2  SR2    CODE2  SRE   VSS  sg13_lv_nmos w=16u l=0.13u ng=8
@@ -77,21 +77,21 @@ XSRH  SRE    REP_EN VDD   VDD  sg13_lv_pmos w=0.5u l=0.13u
 * 1.08 V, 125 C with SRE near VSS)
 
 * ---- IB1R: the main's IB1M -----------------------------------------------------------------------
-XR1U  IB1R   GR     SRU   VSS  sg13_lv_nmos w=72u l=2u ng=144
+XR1U  IB1R   GR     SRU   VSS  sg13_lv_nmos w=56u l=2u ng=112
 XR10  IB1R   GR     SR0   VSS  sg13_lv_nmos w=8u l=2u ng=16
 XR11  IB1R   GR     SR1   VSS  sg13_lv_nmos w=16u l=2u ng=32
 XR12  IB1R   GR     SR2   VSS  sg13_lv_nmos w=32u l=2u ng=64
 XR13  IB1R   GR     SR3   VSS  sg13_lv_nmos w=64u l=2u ng=128
 
 * ---- IB2R: the main's IB2M -----------------------------------------------------------------------
-XR2U  IB2R   GR     SRU   VSS  sg13_lv_nmos w=36u l=2u ng=72
+XR2U  IB2R   GR     SRU   VSS  sg13_lv_nmos w=28u l=2u ng=56
 XR20  IB2R   GR     SR0   VSS  sg13_lv_nmos w=4u l=2u ng=8
 XR21  IB2R   GR     SR1   VSS  sg13_lv_nmos w=8u l=2u ng=16
 XR22  IB2R   GR     SR2   VSS  sg13_lv_nmos w=16u l=2u ng=32
 XR23  IB2R   GR     SR3   VSS  sg13_lv_nmos w=32u l=2u ng=64
 
 * ---- VBCM_R copy: the main's VBCM copy -----------------------------------------------------------
-XRCU  PCR    GR     SRU   VSS  sg13_lv_nmos w=36u l=2u ng=72
+XRCU  PCR    GR     SRU   VSS  sg13_lv_nmos w=28u l=2u ng=56
 XRC0  PCR    GR     SR0   VSS  sg13_lv_nmos w=4u l=2u ng=8
 XRC1  PCR    GR     SR1   VSS  sg13_lv_nmos w=8u l=2u ng=16
 XRC2  PCR    GR     SR2   VSS  sg13_lv_nmos w=16u l=2u ng=32

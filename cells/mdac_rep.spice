@@ -62,4 +62,32 @@ XRP   BSP P2X VREFP VDD sg13_lv_pmos w=40u l=0.13u ng=20
 * Cs(P) to VREFP: the main's two 20 um half-plate switches in one
 XRN   BSN P2 VREFN VSS sg13_lv_nmos w=24u l=0.13u ng=12
 * Cs(N) to VREFN: the main's two 12 um half-plate switches in one
+
+* ---- wiring: krep times the main mdac's estimate on the same node, else 1 fF + 0.5 fF a terminal -----
+CWVINP    VINP    VSS  {krep*2.5f}
+CWVINN    VINN    VSS  {krep*2.5f}
+CWSUMP    SUMP    VSS  {krep*3.5f}
+CWSUMN    SUMN    VSS  {krep*3.5f}
+CWOUTP    OUTP    VSS  {krep*1.5f}
+CWOUTN    OUTN    VSS  {krep*1.5f}
+CWVREFP   VREFP   VSS  {krep*3f}
+CWVREFN   VREFN   VSS  {krep*4f}
+CWPH1     PH1     VSS  {krep*2f}
+CWPH1E    PH1E    VSS  {krep*2f}
+CWPH2     PH2     VSS  {krep*2f}
+CWBSP     BSP     VSS  {krep*3f}
+CWBFP     BFP     VSS  {krep*3f}
+CWBSN     BSN     VSS  {krep*3f}
+CWBFN     BFN     VSS  {krep*3f}
+CWP1B     P1B     VSS  {krep*3f}
+CWP1      P1      VSS  {krep*2f}
+CWPEB     PEB     VSS  {krep*3f}
+CWPE      PE      VSS  {krep*3f}
+CWP2B     P2B     VSS  {krep*3f}
+CWP2      P2      VSS  {krep*3f}
+CWP2X     P2X     VSS  {krep*2.5f}
+CWGIP     GIP     VSS  {krep*2.5f}
+CWGIN     GIN     VSS  {krep*2.5f}
+CWGFP     GFP     VSS  {krep*1.5f}
+CWGFN     GFN     VSS  {krep*1.5f}
 .ends mdac_rep

@@ -57,4 +57,27 @@ XF4 XF REP_EN VSS VSS sg13_lv_nmos w=1u l=0.13u
 XF5 RDSTB2 NF VSS VSS sg13_lv_nmos w=1u l=0.13u
 * output inverter, as RDSTB's
 XF6 RDSTB2 NF VDD VDD sg13_lv_pmos w=2u l=0.13u
+
+* ---- wiring, estimated: 1 fF + 0.5 fF a device terminal on the node ------------------------------
+CWPH1      PH1      VSS  2f
+CWPH1E     PH1E     VSS  2f
+CWPH2      PH2      VSS  2f
+CWDSTB     DSTB     VSS  2f
+CWDSTB2    DSTB2    VSS  2f
+CWREP_EN   REP_EN   VSS  6f
+CWRPH1     RPH1     VSS  2f
+CWRPH1E    RPH1E    VSS  2f
+CWRPH2     RPH2     VSS  2f
+CWRDSTB    RDSTB    VSS  2f
+CWRDSTB2   RDSTB2   VSS  2f
+CWNA       NA       VSS  3.5f
+CWXA       XA       VSS  2f
+CWNB       NB       VSS  3.5f
+CWXB       XB       VSS  2f
+CWNC       NC       VSS  3.5f
+CWXC       XC       VSS  2f
+CWND       ND       VSS  3.5f
+CWXD       XD       VSS  2f
+CWNF       NF       VSS  3.5f
+CWXF       XF       VSS  2f
 .ends phase_gate

@@ -55,13 +55,14 @@ XCSN RSUMN VSS cap_cmim w={sqrt(csum/1.5m)} l={sqrt(csum/1.5m)}
 * Dummies of the kinds on O1 (stage-1 NMOS drain, current-source drain, stage-2 and diode gates) at 1.9
 * times a kx copy, because plain copies miss O1's Miller part: at kx = 0.4 they give 17.9, 19.0, 18.6
 * and 20.0 fF against 18.0, 18.5, 18.7 and 17.4 fF wanted at tt, ss_cold, ff_cold and ss_hot (dev run).
-* The wiring's share is cap_cmim.
+* The multipliers were measured on the fourth cut's sizes (16 um current sources); the PMOS dummies now
+* follow the 24 um sources. The wiring's share is cap_cmim.
 XO1DNP RO1P VSS VSS VSS sg13_lv_nmos w={1.9*kx*8u} l=0.13u ng=4
-XO1DPP RO1P VDD VDD VDD sg13_lv_pmos w={1.9*kx*16u} l=0.5u ng=8
+XO1DPP RO1P VDD VDD VDD sg13_lv_pmos w={1.9*kx*24u} l=0.5u ng=8
 XO1GNP VSS RO1P VSS VSS sg13_lv_nmos w={1.9*kx*8u} l=0.13u ng=4
 XO1WP  RO1P VSS cap_cmim w={sqrt(cwo1/1.5m)} l={sqrt(cwo1/1.5m)}
 XO1DNN RO1N VSS VSS VSS sg13_lv_nmos w={1.9*kx*8u} l=0.13u ng=4
-XO1DPN RO1N VDD VDD VDD sg13_lv_pmos w={1.9*kx*16u} l=0.5u ng=8
+XO1DPN RO1N VDD VDD VDD sg13_lv_pmos w={1.9*kx*24u} l=0.5u ng=8
 XO1GNN VSS RO1N VSS VSS sg13_lv_nmos w={1.9*kx*8u} l=0.13u ng=4
 XO1WN  RO1N VSS cap_cmim w={sqrt(cwo1/1.5m)} l={sqrt(cwo1/1.5m)}
 
@@ -69,10 +70,10 @@ XO1WN  RO1N VSS cap_cmim w={sqrt(cwo1/1.5m)} l={sqrt(cwo1/1.5m)}
 * Drain dummies of stage 2's NMOS and current source at 3.2 times a kx copy, for X's Miller part: at
 * kx = 0.4 they give 16.3, 16.9, 15.9 and 17.7 fF against 16.5, 15.4, 15.6 and 18.6 fF wanted (as above).
 XXDNP RXP VSS VSS VSS sg13_lv_nmos w={3.2*kx*8u} l=0.13u ng=4
-XXDPP RXP VDD VDD VDD sg13_lv_pmos w={3.2*kx*16u} l=0.5u ng=8
+XXDPP RXP VDD VDD VDD sg13_lv_pmos w={3.2*kx*24u} l=0.5u ng=8
 XXWP  RXP VSS cap_cmim w={sqrt(cwx/1.5m)} l={sqrt(cwx/1.5m)}
 XXDNN RXN VSS VSS VSS sg13_lv_nmos w={3.2*kx*8u} l=0.13u ng=4
-XXDPN RXN VDD VDD VDD sg13_lv_pmos w={3.2*kx*16u} l=0.5u ng=8
+XXDPN RXN VDD VDD VDD sg13_lv_pmos w={3.2*kx*24u} l=0.5u ng=8
 XXWN  RXN VSS cap_cmim w={sqrt(cwx/1.5m)} l={sqrt(cwx/1.5m)}
 
 * ---- wiring between the blocks ----------------------------------------------------------------------

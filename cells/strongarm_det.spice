@@ -82,4 +82,23 @@ XM20 QB  S   VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XM21 QB  Q   VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XM22 PQB S   VDD VDD sg13_lv_pmos w=2u l=0.13u
 XM23 QB  Q   PQB VDD sg13_lv_pmos w=2u l=0.13u
+
+* ---- wiring, estimated: 1 fF + 0.5 fF a device terminal on the node ------------------------------
+CWINP    INP    VSS  1.5f
+CWINN    INN    VSS  1.5f
+CWCK     CK     VSS  3.5f
+CWCKB    CKB    VSS  2.5f
+CWQ      Q      VSS  3.5f
+CWQB     QB     VSS  3.5f
+CWTAIL   TAIL   VSS  3f
+CWDA     DA     VSS  2.5f
+CWDB     DB     VSS  2.5f
+CWSA     SA     VSS  2.5f
+CWSB     SB     VSS  2.5f
+CWOA     OA     VSS  4.5f
+CWOB     OB     VSS  4.5f
+CWS      S      VSS  3f
+CWR      R      VSS  3f
+CWPQ     PQ     VSS  2f
+CWPQB    PQB    VSS  2f
 .ends strongarm_det
