@@ -10,20 +10,21 @@
 *     output moves by -+vin/2.
 * The input alternates +-0.5 V differential for three cycles; the figure is read at the end of PH2 of the
 * third: err_mv = |vout + vin| (ideal gain -1), the loop's settling and finite-gain error together.
-* Bias at code 8 (I1pin 22.5 uA, I2pin 11.25 uA, as idac4 gives), VB3N/VB3P at the tt levels of cgm_bias
-* (0.28 V, VDD - 0.34 V), VCMFB at VBCM's tt level (0.44 V; each side's loop sets its own output level).
+* Bias at code 15, where the stage runs at tt in this cut (I1pin 124.5 uA, I2pin 62.2 uA as idac4 gives at
+* tt), VB3N/VB3P at the tt levels of cgm_bias (0.265 V, VDD - 0.32 V), VCMFB at VBCM's level there (0.728 V;
+* each side's loop sets its own output level); a dev run of the bias alone at tt gave these levels.
 * Printed: err_mv, vout_mv (settled differential output), cm_mv (output common mode). Some 10 s of CPU.
 .param tper={1/fs}
 .param t0=2n
 .param vin=0.5
-.param i1pin=22.5u
-.param i2pin=11.25u
+.param i1pin=124.5u
+.param i2pin=62.2u
 
 VDD  vdd  0 {vdd}
 VCM  vcm  0 {vcm}
-VB3N vb3n 0 0.28
-VB3P vb3p 0 {vdd-0.34}
-VCMF vcmfb 0 0.44
+VB3N vb3n 0 0.265
+VB3P vb3p 0 {vdd-0.32}
+VCMF vcmfb 0 0.728
 IIB1 ib1 0 {i1pin}
 IIB2 ib2 0 {i2pin}
 VCOD code 0 0
