@@ -11,7 +11,7 @@
 * dcm = -50, 0, +50 mV on three detector instances (review R18: +-50 mV of output common mode).
 * Phases (T = 1/fs; the stage's, gated in the replica): PH1E high 0 .. T/2-0.4 ns, PH2 T/2 .. T-0.25 ns,
 * DSTB2 3T/4-0.9 ns .. 3T/4+0.1 ns, DSTB 3T/4+0.9 ns .. T-0.25 ns (50 ps edges), REP_EN high.
-* Vd steps once a cycle: cycles 0..20 from 462.25 mV up in 2 mV steps (low edge, 0.48 V), cycles 21..41
+* Vd steps once a cycle: cycles 0..25 from 462.25 mV up in 2 mV steps (low edge, 0.48 V), cycles 26..51
 * from 582.25 mV (high edge, 0.60 V). SETTLED rises once in the first window and falls once in the
 * second (an edge outside its window voids the run). Each edge is the mean of the actual V(VOP,VON) at
 * the first decision (DSTB2's rise) in the two cycles about SETTLED's change (+-1 mV): the drive's own
@@ -26,7 +26,7 @@
 .include cells/detector.spice
 
 .param tper={1/fs}
-.param nw=21
+.param nw=26
 
 VDD  vdd  0 {vdd}
 VRP  vrefp 0 {vrefp}
@@ -82,7 +82,7 @@ save v(set0) v(set1) v(set2) v(op0) v(on0) v(op1) v(on1) v(op2) v(on2) v(x1.xlp)
 run
 let tp = v(pt)[0]
 let vh = v(pvdd)[0]/2
-let nw = 21
+let nw = 26
 let ta0 = tp
 let ta1 = nw*tp
 let tb0 = nw*tp + 0.5*tp
