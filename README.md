@@ -8,15 +8,20 @@ settling detector (two StrongARM comparators behind a capacitive front end) repo
 ±60 mV of its target at two instants around half the amplify phase. Target: residue settled to 1.2 mV at
 50 MS/s from -40 to 125 C on 1.08 to 1.32 V, over corners and mismatch, with its core drawn and extracted.
 
-This is the fourth cut. The third cut's ringamp stands (every stage released on AZ before the amplify
-phase, stage 3 at Icgm/150); the detector's comparators no longer decide on their own mismatch (R7); the
-cmfb has a lead network and the main's bias lines are decoupled, so the common-mode margin is met where
-the loop bench runs; the replica's bias no longer leaks at hot, low-supply corners. At tt the search
-lands on the best code. The slow and cold corners' mapping is still open: at ss_cold the replica rings
-and the accurate comparators now pass it at code 4, where the main does not settle, so residue
-settling, gain and phase margin miss there; every unmet row is on the pending list. The core (ringamp
-twice and the cmfb) is drawn, DRC- and LVS-clean, but the stage's rows are still judged on the
-schematic, because with the extraction the ringamp rings.
+This is the fifth cut. Every schematic now carries its estimated wiring (the ringamp and the cmfb
+their drawn core's extraction), and with it the ringamp needs four times the fourth cut's stage-1/2
+current: stage 3's couplings are 240 fF, the stage-1/2 sources 24 um, and the DAC gives I1 = (code + 7)
+Iu, so that the main meets 1.2 mV at a code of 13 or below at every corner. The replica is the main slowed
+by one factor (krep = 1.4 on every capacitance its loop sees, at the main's bias), its two decisions
+are 1.8 ns apart about half the amplify phase, and the stage is driven through 50 Ohm a side and 100
+Ohm phase drivers, with the sub-ADC clocked after the sample is frozen. The calibration does not map
+the code: the replica's error at the first decision barely moves with the code (stage 3's slew, which the
+code does not set, fills the first 4 ns), so the search fails to code 15 at tt, ss_hot and ss_cold and
+stops at code 0 at ff_cold. Residue settling, gain and phase margin are met at tt, ss_cold and (margin)
+every corner; ss_hot, where the main meets 1.2 mV at one current only, ff_cold's gain, the power at the
+fail path's code and the calibration rows miss. Every unmet row is on the pending list. The core
+(ringamp twice and the cmfb) is redrawn at this cut's sizes, DRC- and LVS-clean; the extracted ringamp
+rings (4.9 mV on its own row), so the stage's rows are still judged on the schematic with its wiring.
 
 ## Block diagram
 
@@ -159,43 +164,47 @@ edge 60 at the worst.
 
 ## Where the design departs from the plan
 
-- **Ringamp (R1, R20, R22).** No CMOS-switch resistor bank: each side is three stages, every one reset at
-  its own level while PH1 (AZ) is high (stages 1 and 2 auto-zeroed, AC-coupled from the stage before
-  through 200 fF), and stage 3's gates AC-coupled from stage 2 (120 fF) and reset to VB3N/VB3P, the gate
-  levels at which a 150-fold replica in cgm_bias carries the constant-Gm current. All three stages are
-  released on AZ, before PH2 steps the summing nodes. Once settled every stage returns to its reset level,
-  so stage 3's quiescent current (and the dead zone) does not follow the code and no V_GS is stacked on
-  another at 1.08 V. The ringamp's CODE and EN pins are kept in its port list and unused inside (I1 and I2
-  follow the code through IB1/IB2). VB3N/VB3P are stage-3 gate levels now, not switch-gate biases.
-- **MDAC (R23).** Bootstrapped NMOS input and flip switches (leaf `bootsw`), summing nodes reset to VREFN
-  (the ringamp is AC-coupled), D = 0 by a split Cs (one half to each reference, no mid-rail switch); the
-  MDAC's VCM port is unused. The replica has its own lean copy, `mdac_rep` (D fixed at +1).
-- **Detector (R16, R18, R28).** A capacitive-subtraction front end (`det_frontend`) whose reference plates
-  swap between VREFP and VREFN, so each window edge is a capacitor ratio times the reference span and
-  the ladder's T240 taps are no longer used; two-input double-tail comparators (a StrongARM latch behind
-  a separate input stage) at a fixed common mode; two decisions, on a new strobe DSTB2 (3T/4 - 0.65 ns)
-  and on DSTB (now 3T/4 + 0.65 ns), SETTLED only when both pass.
-- **Replica (R2, R19).** 4/25 of the main's I1/I2 from idac4, stage-3 reset levels from cgm_bias's own
-  replica legs at the main's density, and no load beyond the detector's front end (with the main's 200 fF
-  the flags passed only at codes 1 and 2 at tt; design notes). Its phases have no added delay. The code
-  at which its flags first pass follows its own I1 (design notes, third and fourth cuts).
-- **Bias lines and CMFB (R27).** 500 fF from each of the main ringamp's IB1/IB2 mirror gate lines to
-  VDD (in idac4), and in the cmfb a lead network on VCMFB (500 fF in series with ~20 kOhm to VSS) with a PH1
-  switch that sets VCMFB to VBCM: the common-mode loop's margin, which the plan's switched-capacitor CMFB
-  alone left below 50 deg at the cold corners.
+- **Ringamp (R1, R20, R22, R34).** No CMOS-switch resistor in stage 2 yet (pending
+  `ringamp_stage2_resistor`): each side is three stages, every one reset at its own level while PH1 (AZ)
+  is high (stages 1 and 2 auto-zeroed, AC-coupled from the stage before through 200 fF), and stage 3's
+  gates AC-coupled from stage 2 (240 fF) and reset to VB3N/VB3P, the gate levels at which a 150-fold
+  replica in cgm_bias carries the constant-Gm current. Every stage is released on AZ, before PH2 steps the
+  summing nodes. The stage-1 and stage-2 outputs are pins (O1P O1N XP XN), so that the replica's parent
+  can load them. The CODE and EN pins are kept in the port list and unused inside.
+- **Wiring (R33).** Every schematic carries its estimated wiring as CW elements: the ringamp and the cmfb
+  their drawn core's extraction a node, the other cells 1 fF + 0.5 fF a device terminal, and 5 fF on each
+  net between two blocks. The LVS views of the drawn cells (`build/lvs/`, written by `make layout`) are
+  the cells less their CW lines.
+- **DAC (R30).** I1pin = (code + 7) Iu with Iu = Iref/2 (5 uA at tt), I2pin = I1pin/2. The replica's
+  branches are the main's devices at the main's currents.
+- **MDAC (R23, R37).** Bootstrapped NMOS input and flip switches (leaf `bootsw`), summing nodes reset to
+  VREFN (the ringamp is AC-coupled), D = 0 by a split Cs (one half to each reference, no mid-rail switch);
+  the MDAC's VCM port is unused. It brings its sampling edge PE out, and the sub-ADC is clocked from PE
+  through three inverters, so its comparators' kick lands after the sample is frozen. The replica has its
+  own lean copy, `mdac_rep` (D fixed at +1).
+- **Replica (R19, R31).** The same ringamp at the main's bias, with every capacitance its loop sees 1.4
+  times the main's (krep): mdac_rep's capacitors, its output load, its summing nodes, and its stage-1 and
+  stage-2 outputs through dummy devices and cap_cmim. Its phases have no added delay.
+- **Detector (R16, R18, R28, R32).** A capacitive-subtraction front end (`det_frontend`) whose reference
+  plates swap between VREFP and VREFN, so each window edge is a capacitor ratio times the reference span;
+  two-input double-tail comparators (a StrongARM latch behind a separate input stage) at a fixed common
+  mode; two decisions, on DSTB2 (3T/4 - 0.9 ns) and DSTB (3T/4 + 0.9 ns), about half the replica's
+  ringing period apart, SETTLED only when both pass.
+- **Bias lines and CMFB (R27).** 500 fF from each IB1/IB2 mirror gate line to VDD (in idac4, main and
+  replica), and in the cmfb a lead network on VCMFB (500 fF in series with ~20 kOhm to VSS) with a PH1
+  switch that sets VCMFB to VBCM.
 - **Search logic (R17, R29).** A 12-cycle wait after every rise of rep_en; done on edge 60 at the worst.
-- **Benches (R13, R26).** The stage bench's ramp has 11 points (3 to 4 a D region) and a PH2 held 8 T;
-  the cal bench runs three transients that each hold only the blocks that act (the search on the replica
-  loop with the logic; the flags on the replica loop with the code forced by the bench at the logic's
-  timing, the force pins being the logic bench's to test; the main's table on the main path); the loop
-  bench takes its code from the search and its DC point from servos described in its header.
+- **Benches (R13, R26, R35, R37).** The input reaches the stage through 50 Ohm a side and every phase
+  through 100 Ohm with 50 ps edges. The stage bench's ramp has 11 points (3 to 4 a D region) and a PH2 held
+  8 T; it stops one cycle after the held step and carries no ramp above 60 MS/s. The cal bench runs three
+  transients that each hold only the blocks that act; the loop bench takes its code from the search and its
+  DC point from servos described in its header.
 - **Simulator options (R25).** Trapezoidal integration, reltol 1e-3, trtol 1 in every deck (the
-  convergence tables in the design notes; on the third cut at the calibrated code 7 they sit within
-  0.1 mV and 0.02 % of reltol 1e-4).
-- **Layout.** `layout/core.tcl` draws the ringamp (main and replica) and the cmfb; `signoff/core.toml`
-  (kind analog) checks DRC, LVS, one row on the extracted ringamp alone and the planted layout fault. The
-  layout keys are not yet in `signoff/rubringamp.toml` (pending `core_extracted_rows`).
-
+  convergence tables in the design notes, last run on the third cut at its calibrated code 7).
+- **Layout.** `layout/core.tcl` draws the ringamp (main and replica) and the cmfb at this cut's sizes;
+  `signoff/core.toml` (kind analog) checks DRC, LVS, one row on the extracted ringamp alone and the
+  planted layout fault. The layout keys are not yet in `signoff/rubringamp.toml` (pending
+  `core_extracted_rows`).
 
 ## Files
 
@@ -203,7 +212,7 @@ edge 60 at the worst.
 |---|---|
 | `cells/` | one block a file: ringamp, cmfb, mdac (and mdac_rep), bootsw, cgm_bias, idac4, strongarm, strongarm_det, det_frontend, det_logic, subadc_logic, ref_ladder, phase_gate; parents subadc, detector, replica, mainpath, stage |
 | `rtl/` | cal_search.sv, its d_cosim top, `Makefile.inc` (Verilator build, logic tests) |
-| `benches/` | stage, subadc, start, switches, detector, idac4 (decks); cal, loop (Tcl); logic; `lib/` shared deck pieces and Tcl; `converge.tcl` (R25) and `crossed/` (issue 5), outside CI |
+| `benches/` | stage, subadc, start, switches, detector, idac4 (decks); cal, loop (Tcl); logic; `lib/` shared deck pieces and Tcl; `converge.tcl` (R25) and `crossed/` (crossed corners), outside CI |
 | `signoff/` | `rubringamp.limits.toml` (locked copy), `rubringamp.toml` (benches, cells, project rows, faults), `core.toml` (the drawn core, kind analog), `pending` |
 | `layout/` | `core.tcl` (Magic Tcl with the kit's device generators), `Makefile.inc` (`make layout`), `core.spice` (the core's netlist for LVS), `png.py` (writes the picture `doc/core-layout.png`) |
 | `tests/` | `check.sh` (the test command), `bench_timing.sh` (the benches' search timing against the logic), `cases/` (logic bench, d_cosim smoke deck), `faults/` (planted faults) |

@@ -4,6 +4,108 @@ Each design failure met while building the stage: symptom, cause, fix. Rows stil
 recorded attempts at the end. Figures name the bench and corner that gave them; "dev run" means a
 design-time deck run at one corner outside CI, whose deck is not kept.
 
+## Fifth cut: wiring, the DAC's range, a time-scaled replica, real sources (R30-R33, R35-R37)
+
+Every schematic now carries its estimated wiring as plain capacitance to VSS (elements named CW...).
+The ringamp and the cmfb carry their drawn core's extraction a node (each net's total coupling to
+every other net, lumped to VSS; the ringamp's from the core redrawn for this cut's sizes). Every other
+cell carries 1 fF plus 0.5 fF a device terminal on each node, rounded to 0.5 fF, and each net that joins
+two blocks in a parent (mainpath, subadc, replica, stage) 5 fF more. The LVS views of the drawn cells are
+their schematics less the CW lines (`make layout` writes them into build/lvs/).
+
+The wire-load table (fF a node; ringamp from `signoff run signoff/core.toml` on the redrawn core, commit
+aeced59; the rule's figure elsewhere):
+
+| net | wiring | net | wiring |
+|---|---|---|---|
+| GNP / GNN (stage-1 gates) | 25.9 / 27.8 | GPP / GPN (stage-3 PMOS gates) | 35.4 / 34.1 |
+| O1P / O1N | 23.1 / 24.9 | GNP3 / GNN3 (stage-3 NMOS gates) | 23.5 / 23.0 |
+| G2P / G2N | 18.9 / 18.5 | OUTP / OUTN (ringamp) | 18.6 / 18.8 |
+| XP / XN | 32.9 / 32.8 | VB3NF / VB3PF | 61.3 / 63.3 |
+| IB1 / IB2 | 20.2 / 28.4 | AZ / AZB | 31.5 / 41.2 |
+| cmfb VCMFB / VCM / VBCM | 29.3 / 34.7 / 23.8 | cmfb OUTP / OUTN | 17.5 / 20.3 |
+| leaf-cell node (rule) | 1 + 0.5 a terminal | inter-block net (parent) | 5 |
+
+- **With the wiring the fourth cut's ringamp met 1.2 mV at no code at ss_hot or ss_cold.** Symptom: the
+  cal bench's main table (dev run, four corners, fourth cut's ringamp and DAC with the wiring in): tt
+  best 13, ff_cold 10 but failing again at 11-15, ss_hot 15-52 mV and ss_cold 24-454 mV at every code.
+  Causes and fixes, each from a dev run of the main table at the four corners:
+  - the stage-3 gates' own 20-30 fF of wiring divided X's swing to 0.76 of itself through the 120 fF
+    couplings, so the pull-up slewed at 28-40 mV/ns at ss_hot: couplings 240 fF (code 15 at ss_hot
+    16.5 -> 1.8 mV);
+  - O1 and X's 22-28 fF lowered the stage-1/2 poles and ss_cold rang rail to rail (period ~4 ns) at every
+    code: more current, from the DAC's wider range (below);
+  - at 1.08 V, 125 C the stage-1/2 current sources left saturation at the top codes and stage 2's gain
+    collapsed into a crawl: sources 24 um (diodes 6 and 3 um, the mirror ratios kept) and the stage-1
+    diode load 0.2 um. Not kept: a diode on X (ss_cold 38 -> 4 mV, ss_hot 35 mV), a 0.6 um stage-1 load
+    (ss_hot 27 mV), stage 3 at 1.5 and 2 times its width (tt 5-25 mV), the stage-3 NMOS at 1 um (ss_cold
+    9 mV), I3 = Icgm/100, a 0.15 um load or 48 um stage-2 sources (each only moved ss_hot's zero crossing).
+- **The DAC's range (R30).** I1pin = (code + 9) Iu with Iu = Iref/2 (5 uA at tt; 5.8 uA measured by the
+  idac4 bench): nine always-on units and a unit twice the fourth cut's. REP_EN low still cuts every
+  replica branch (0.1 nA at code 15, 0.24 nA at 125 C and 1.08 V; idac4 bench, four corners).
+- **The main's table is no longer monotonic in the code.** At tt it passes at code 0 (1.206 mV, within
+  the simulator's uncertainty of the limit), fails at 1-6 and passes from 7; at ss_cold it passes at 3,
+  fails at 4-7 and passes from 8; at ss_hot it passes at 1 alone (0.56 mV) and grows to 80 mV at 15 as the
+  sources leave saturation (dev runs). Cause: the full-scale step overshoots and then crawls back with
+  stage 3 near its rest current (tau ~2.5 ns at tt), so the error at the end of PH2 changes sign as the
+  code rises and the lowest passing code can be a zero crossing. Open: stage 2's dead-zone resistor
+  (R34) is the next step.
+- **The DAC's law was chosen from two main tables that cover 3 to 24 units.** With I1pin = (code + 3) Iu
+  and (code + 9) Iu (dev runs of the main table at the four corners, commit e5379a9 with the always-on
+  group changed), the lowest current at which the main meets 1.2 mV is 15 Iu at tt (and an isolated window
+  at 5-6 Iu), 9 Iu at ss_hot (the only passing current), 7 Iu at ff_cold and 17 Iu at ss_cold. Seven
+  always-on units put those at codes 8, 2, 0 and 10, every best code at 13 or below and tt's at 2 or above
+  (R30), with two codes below ss_hot's and five above ss_cold's.
+- **ss_hot meets 1.2 mV at one current only, and the error grows 5.5-6 mV a unit above it.** Waveforms at
+  code 15 (main path, held PH2, dev run): the output crawls from 0.485 to 0.572 V over the two held cycles,
+  X and the stage-3 gates creep with it, and the idac4 pins sit at 0.15 V. Cause: at 1.08 V and 125 C the
+  stage-1 current sources carry up to ~0.58 mA a side at the top codes, far beyond what 24 um at L = 0.5 um
+  holds in saturation, so stages 1 and 2 lose their gain and the DAC's outputs leave saturation too. Open:
+  the current the wiring asks for at tt (15 Iu, four times the fourth cut's) is at the edge of what these
+  devices carry at ss_hot; stage 2's resistor (R34) and the floor plan by stage (R38) are the next steps.
+- **The replica as a time-scaled copy (R31).** The replica is the same ringamp at the main's bias (idac4's
+  replica branches equal the main's) with every capacitance its loop sees krep times the main's: mdac_rep's
+  Cs and Cf units krep x 100 fF, its output load krep (200 + 80) fF less what the detector and its own
+  blocks already put there, its summing nodes by a top-plate-switch drain dummy and cap_cmim, and its own
+  stage-1 and stage-2 outputs (the ringamp's new pins O1P O1N XP XN) by dummies of the devices already on
+  them (NMOS and PMOS drains, gate-on NMOS) and cap_cmim for the wiring's share. krep is one parameter.
+- **Decisions 3 ns apart were blind at ss_cold (R32).** Symptom: with krep 1.1 the flags passed from code 5
+  while the replica rang by +-130 mV (dev run of the flags transient). Cause: at full current the
+  replica's ringing period is about 3 ns, so two decisions 3 ns apart read the same phase. Fix: 1.8 ns
+  apart about 3T/4, half a period; codes 3-8 at ss_cold then fail on readings of opposite sign.
+- **The cal bench's table disagreed with the flags.** Symptom: flag 1 with the replica 89 mV (tt) and 120
+  mV (ss_cold) outside the window at the strobe. Cause: the phase gate and the detector's clock delay the
+  comparators' clock by 0.35-0.4 ns, and a ringing replica moves 60 mV in that time. Fix: the bench reads
+  the replica where the comparators' clock rises.
+- **The detector bench's high edge moved with the earlier first decision.** Symptom: -8.8 mV at tt and
+  -16.3 mV at ss_cold with the new strobes. Cause: the first decision lands while the bench's drive still
+  recovers from the reference plates' 0.6 V step. Fix: the high-edge capacitor CBH 1.5 % larger: edges
+  -6.0 to +7.4 mV at the four corners (detector bench, dev run).
+- **The flag does not follow the code.** Symptom: at the first decision the replica's error is nearly the
+  same at every code: -109 mV at tt, -300 mV at ss_hot, +20 mV at ff_cold, -155 mV at ss_cold with krep 1.4
+  (flags transient at the four corners, dev run on commit e5379a9). Cause: the replica's first 4 ns are
+  stage 3's slew and its first approach, and stage 3's drive does not follow the code; the codes differ
+  only in the last few millivolts of the main's tail at the end of PH2, which a +-60 mV window at 3T/4
+  cannot resolve. A smaller krep moves every code together (tt -52 mV at krep 1.1, -81 at 1.25, -109 at 1.4;
+  with krep 1.1 the flags pass at codes 0-11 and fail at 12-15). Open (cal_mapping): the flag needs a
+  response whose early part follows the code, which stage 2's resistor and a dead zone set by it (R34) are
+  meant to give.
+- **The stage's gain depended on its source impedance (R37).** Symptom: -0.34 % through 50 Ohm a side
+  against +0.15 % from an ideal source (main path, tt, code 7, dev run). Cause: the sub-ADC's comparators
+  were clocked from PH1E through one light inverter and fired about 60 ps after PH1E began to fall, while
+  the MDAC's own sampling edge PE was still above 0.7 V: their kick drew -11.5 mV on a +0.43 V input through
+  the source with the summing nodes still tied to VREFN. Fix: the MDAC brings PE out, and the sub-ADC is
+  clocked from it through three inverters; up to the kick the input moves by less than 0.11 mV. Through 50
+  Ohm against ~0 Ohm the gain now differs by +0.04 % at tt and +0.01 % at ff_cold (whole stage, codes
+  forced, dev runs). One inverter on PE was tried and let part of the kick into the sample at ff_cold
+  (-0.28 % against -0.22 %).
+- **The sub-ADC decides later.** dv_delay 795 ps at tt (504 before) and 1450 ps at ss_cold (991): PE lags
+  PH1E by ~90 ps, the inverters add ~110 ps and the wiring ~90 ps. D still arrives before the MDAC uses it
+  (the Cs plates float until DV). A faster latch is open.
+- **CPU (R35).** The stage bench stops one cycle after its held step and, above 60 MS/s, carries no ramp
+  (11 whole-stage cycles less in each 80 MS/s run); it prints sim_cycles. Its cycles: 4 before the logic,
+  the search (21-60), 15 after DONE at 50 MS/s or 4 at 80 MS/s, 8 T held and 1 T.
+
 ## Fourth cut: the detector in circuit, stage 3's pull-up, the CM margin (R7, R19, R27, R28)
 
 - **The detector's redesign (R7) flagged the replica at ss_cold at code 4.** Symptom: with the
@@ -81,7 +183,7 @@ design-time deck run at one corner outside CI, whose deck is not kept.
   is found by a servo on the outputs' common mode and held through 1 MOhm (its ~600 fF put that corner
   at ~0.3 MHz). The 5 mV check is unchanged.
 
-## Fourth cut: the drawn core against its wiring (issue 7, part 3)
+## Fourth cut: the drawn core against its wiring
 
 - **With the extraction at tt the stage's ramp was off by up to 15 mV.** Symptom: stage bench with the
   drawn ringamp and cmfb (third cut's sizes, commit d373b61, tt): the search failed to code 15, full-scale
@@ -162,7 +264,7 @@ design-time deck run at one corner outside CI, whose deck is not kept.
   reset within PH1 with the larger coupling capacitors) made it worse (15: 3.31 mV) and moved the tt
   best code from 4 to 5; not kept (open).
 
-## Third cut: the drawn core (issue 7, part 3)
+## Third cut: the drawn core
 
 `layout/core.tcl` draws ringamp (matched to `cells/ringamp.spice` as of commit 666c9bc, unchanged since),
 cmfb (bootsw flattened) and core (main and replica ringamp side by side, the cmfb under the main);
@@ -512,40 +614,52 @@ repeat those with it):
   model line); vlnggen exits 0 on a failed build (make tests for the library); Verilator starts flops at 0,
   so the reset state is all zeros; Icarus's `$isunknown` on a concatenation misreports.
 
-## Crossed corners (issue 5)
+## Crossed corners
 
 `make corners-crossed` runs each block's shortest bench (detector, subadc, start, switches, idac4, and
 the loop bench for the ringamp, replica and search) at the crossings the specification's ranges allow
 and writes the table below, failures included.
 
 <!-- crossed corners: begin (generated by benches/crossed/crossed.tcl, `make corners-crossed`; do not edit) -->
-Run 2026-12-20 19:32 UTC on commit d373b61 (`signoff sim` on `benches/crossed/crossed.toml`, schematic). Benches: detector, subadc, start, switches, idac4, loop.
+Run 2026-12-21 04:58 UTC on commit fcef13f (`signoff sim` on `benches/crossed/crossed.toml`, schematic). Benches: detector, subadc, start, switches, idac4, loop.
 
 | row | unit | sf | fs | ss_hot_typ | ss_cold_typ | ff_hot_lv | ff_cold_wcs | ss_hot_bcs |
 |---|---|---|---|---|---|---|---|---|
-| subadc_hi_error | mV | -0.45 | 0.05 | -0.45 | 0.05 | -0.45 | 0.55 | -0.45 |
-| subadc_lo_error | mV | 0.05 | 0.05 | 0.55 | 0.05 | 0.55 | -0.45 | 0.55 |
+| phase_margin | deg | 80.5043 | 78.9399 | 88.5911 | 67.6772 | 87.62 | 59.506 | 88.7888 |
+| subadc_hi_error | mV | 0.05 | 0.05 | -0.45 | -0.45 | 0.05 | 0.55 | -0.45 |
+| subadc_lo_error | mV | 0.05 | 0.05 | 0.05 | 0.05 | 0.05 | -0.45 | 0.55 |
 | start_up | % | 100.036 | 100.122 | 100.019 | 100.019 | 100.216 | 100.256 | 100.016 |
+| cm_phase_margin | deg | 76.1968 | 75.2954 | 88.0157 | 65.6135 | 85.7361 | 62.2273 | 88.5554 |
 | startup_leg_off | uA | 0.00242305 | 0.0079296 | 0.00111916 | 0.00111916 | 0.0139494 | 0.0161988 | 0.00110137 |
-| switch_ron | Ohm | 151.98 | 193.35 | 227.2 | 235.49 | 176.77 | 136.59 | 237.38 |
-| detector_low_edge | mV | -1.46445 | 2.5589 | -0.8644 | -2.28755 | -3.3071 | 3.50845 | -1.0946 |
-| detector_high_edge | mV | -2.3625 | 1.6866 | -3.84545 | -3.7712 | -4.16585 | 2.42325 | -3.90265 |
-| idac_monotonic | LSB | 0.000610176 | 0.000617256 | 0.000806952 | 0.000912765 | 0.000531921 | 0.00052466 | 0.000806952 |
-| replica_off | uA | 1.901e-6 | 6.78187e-5 | 0.00100661 | 6.7885e-7 | 0.0300156 | 6.15978e-6 | 0.00100661 |
+| switch_ron | Ohm | 154.23 | 193.34 | 241.49 | 249.18 | 184.58 | 136.63 | 254.28 |
+| detector_low_edge | mV | -2.47165 | 1.5075 | -4.40125 | -8.55455 | -6.2774 | 2.28695 | -2.1038 |
+| detector_high_edge | mV | 0.26085 | 4.23575 | 4.31905 | -0.3727 | -1.4907 | 4.75375 | 4.79625 |
+| idac_monotonic | LSB | 0.000297399 | 0.00028066 | 0.000408731 | 0.000456162 | 0.000222581 | 0.000224611 | 0.000408731 |
+| replica_off | uA | 1.43795e-5 | 5.55605e-5 | 6.17974e-5 | 2.80763e-6 | 0.000215619 | 9.14391e-5 | 6.17974e-5 |
+| replica_off_hot_low_supply | uA | 7.21165e-5 | 0.000132019 | 6.17974e-5 | 6.17974e-5 | 0.000215619 | 0.000215619 | 6.17974e-5 |
+
+The loop bench's figures, from each run's log (calibrated code, differential and common-mode phase margin):
+
+| figure | sf | fs | ss_hot_typ | ss_cold_typ | ff_hot_lv | ff_cold_wcs | ss_hot_bcs |
+|---|---|---|---|---|---|---|---|
+| cal_code | 15 | 15 | 15 | 7 | 15 | 0 | 15 |
+| pm_deg | 80.5 | 78.94 | 88.59 | 67.68 | 87.62 | 59.51 | 88.79 |
+| cm_pm_deg | 76.2 | 75.3 | 88.02 | 65.61 | 85.74 | 62.23 | 88.56 |
 
 What signoff said of each row over these corners:
 
-- `phase_margin`: not measured: 2 of 7 runs gave no value: at ff_hot_lv, the command of bench loop exited with 1: ERROR: the PH2 operating point differs from the transient's by 6.37 mV (more than 5 mV, review R9); see build/crossed/spec/loop/ff_hot_lv/command.log
+- `phase_margin`: met on the schematic: 59.506 deg (at least 50) at ff_cold_wcs; 7 values from 59.506 to 88.789
 - `subadc_hi_error`: met on the schematic: 0.55 mV (at least -40, at most 40) at ff_cold_wcs; 7 values from -0.45 to 0.55
-- `subadc_lo_error`: met on the schematic: 0.55 mV (at least -40, at most 40) at ss_hot_typ; 7 values from -0.45 to 0.55
+- `subadc_lo_error`: met on the schematic: 0.55 mV (at least -40, at most 40) at ss_hot_bcs; 7 values from -0.45 to 0.55
 - `start_up`: met on the schematic: 100.256 % (at least 90, at most 110) at ff_cold_wcs temp=125; 14 values from 99.994 to 100.26
-- `cm_phase_margin`: not measured: 2 of 7 runs gave no value: at ff_hot_lv, the command of bench loop exited with 1: ERROR: the PH2 operating point differs from the transient's by 6.37 mV (more than 5 mV, review R9); see build/crossed/spec/loop/ff_hot_lv/command.log
+- `cm_phase_margin`: met on the schematic: 62.2273 deg (at least 50) at ff_cold_wcs; 7 values from 62.227 to 88.555
 - `startup_leg_off`: met on the schematic: 0.0161988 uA (at most 0.2) at ff_cold_wcs temp=125; 14 values from 2.1382e-07 to 0.016199
-- `switch_ron`: met on the schematic: 237.38 Ohm (at most 300) at ss_hot_bcs; 7 values from 136.59 to 237.38
-- `detector_low_edge`: met on the schematic: 3.50845 mV (at least -10, at most 10) at ff_cold_wcs; 7 values from -3.3071 to 3.5084
-- `detector_high_edge`: met on the schematic: -4.16585 mV (at least -10, at most 10) at ff_hot_lv; 7 values from -4.1658 to 2.4232
-- `idac_monotonic`: met on the schematic: 0.000912765 LSB (at most 0.5) at ss_cold_typ; 7 values from 0.00052466 to 0.00091276
-- `replica_off`: missed on the schematic: 0.0300156 uA (at most 0.01) at ff_hot_lv; 7 values from 6.7885e-07 to 0.030016, 1 outside
+- `switch_ron`: met on the schematic: 254.28 Ohm (at most 300) at ss_hot_bcs; 7 values from 136.63 to 254.28
+- `detector_low_edge`: met on the schematic: -8.55455 mV (at least -10, at most 10) at ss_cold_typ; 7 values from -8.5546 to 2.287
+- `detector_high_edge`: met on the schematic: 4.79625 mV (at least -10, at most 10) at ss_hot_bcs; 7 values from -1.4907 to 4.7962
+- `idac_monotonic`: met on the schematic: 0.000456162 LSB (at most 0.5) at ss_cold_typ; 7 values from 0.00022258 to 0.00045616
+- `replica_off`: met on the schematic: 0.000215619 uA (at most 0.01) at ff_hot_lv; 7 values from 2.8076e-06 to 0.00021562
+- `replica_off_hot_low_supply`: met on the schematic: 0.000215619 uA (at most 0.01) at ff_hot_lv temp=125 vdd=1.08; 7 values from 6.1797e-05 to 0.00021562
 <!-- crossed corners: end -->
 
 ## Rows still missed: attempts

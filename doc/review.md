@@ -1,6 +1,6 @@
 # Review table
 
-Each finding of the design reviews (R1–R16 on the plan, R17–R29 on the first cut) and the second
+Each finding of the design reviews (R1–R16 on the plan, R17–R29 on the first cut, R30–R38 on the fourth cut) and the second
 review's two cases, with the bench, figure or test that answers it in this project and where it stands.
 "Printed" means the bench prints it at every corner and sample it runs; the figures themselves are in
 the README's results table and in the run it names.
@@ -18,7 +18,7 @@ the README's results table and in the run it names.
 | R9 loop bench DC point | `benches/loop.tcl`: each summing node at its offset from Cf's bottom plate and every AC-coupled gate held through 10 MOhm at the transient's values 2.5 T into a held PH2; the stage-1 offsets from a servo on each output (read at the servo's source) and VCMFB from a servo on the outputs' common mode (held through 1 MOhm); fails when the .op differs from the transient by more than 5 mV at the outputs, VCMFB and the stage-1 and stage-2 outputs (`op_dev_mv`) | printed |
 | R10 stale D, short time to PH2 | `strongarm` returns to zero in PH1; `mdac` waits for DV; `subadc.dv_delay_ps` | printed |
 | R11 switches at VCM, stage-1 headroom | `switches` bench (`ron_max_ohm`, project row `switch_ron`) | printed |
-| R12 SNDR budget | the model's issue (pipeline_sndr) | pending (`pipeline_sndr`) |
+| R12 SNDR budget | the model's pipeline run (pipeline_sndr), not built yet | pending (`pipeline_sndr`) |
 | R13 CI time | README: budget and measured CPU-minutes per bench | printed |
 | R14 replica off, leaving force mode | `idac4.ib1r_off_ua` (`replica_off`); `phase_gate`; `cal.i_after_done_ua`; REP_EN checks in `benches/lib/bench.tcl` (search) and the logic bench's force cases | printed |
 | R15 ramp points on thresholds | `stage` bench: 11 points 107 mV apart, none within 40 mV of +-150 mV | built |
@@ -34,9 +34,18 @@ the README's results table and in the run it names.
 | R25 the residue figure is not converged | `benches/converge.tcl` (`make convergence CODE=n`): the convergence tables in the design notes chose `[spice]` on the first cut; on the third cut, at the calibrated code 7 at tt, trapezoidal reltol 1e-3 sits 0.095 mV and 0.011 % from reltol 1e-4 | recorded |
 | R26 CI's CPU time | README: budget, then each bench's measured CPU-minutes; transients hold only the blocks that act (`cal`: search, flags, main table; `loop`: main path) | recorded |
 | R27 no phase margin | `loop.pm_deg`, `loop.cm_pm_deg` at the calibrated code at every corner; the CM margin from the cmfb's lead network and 500 fF on the main's bias lines (design notes, fourth cut) | printed |
-| R28 one instant does not map the code | `det_logic`: two decisions of the same comparators (DSTB2, DSTB 1.3 ns apart), SETTLED only when both pass; `cal.flag_reversals` | printed |
+| R28 one instant does not map the code | `det_logic`: two decisions of the same comparators (DSTB2, DSTB 1.8 ns apart since the fifth cut, 1.3 ns before), SETTLED only when both pass; `cal.flag_reversals` | printed |
 | R29 force mode skips the wait | `rtl/cal_search.sv`: entering force mode runs the wait, leaving it before done restarts the search; logic bench cases; `cal_flags.sp` reads each forced code only after the wait | printed |
+| R30 the DAC cannot reach ss_cold's current | `cells/idac4.spice`: I1pin = (code + 7) Iu, Iu = Iref/2; the cal bench's main table (`main_err_mv<k>`, `best_code`) at every corner and sample; the choice from two dev tables covering 3 to 24 units (design notes, fifth cut) | built; best codes in the README's results |
+| R31 the replica's mapping rests on a current fraction | `cells/replica.spice`: the same ringamp at the main's bias, every capacitance its loop sees krep = 1.4 times the main's (mdac_rep, output load, summing nodes, O1 and X through the ringamp's new pins); the cal bench's per-code table (`rep_e1_mv<k>`, `rep_e2_mv<k>`, `flag<k>`, `first_flag`) at every corner and sample; the krep sweep 1.1 to 1.4 in the design notes | built; the flag does not follow the code (pending `cal_mapping`, `cal_code_error`) |
+| R32 two decisions can both fall on a ringing replica's crossings | `benches/lib/clock.inc`: DSTB2 and DSTB at 3T/4 -+ 0.9 ns (half the replica's ringing period); `det_logic` passes only when both decisions pass; `cal.flag_reversals` | built; 3 ns was one whole period at ss_cold (design notes) |
+| R33 no schematic carries wire loads | CW elements on every node of every cell: ringamp and cmfb from the drawn core's extraction, the rest by the rule in the design notes; the LVS views (`build/lvs/`) are the drawn cells less their CW lines | built; the wire-load table in the design notes |
+| R34 no CMOS-switch resistor in stage 2 | the ringamp's next cut: stage 2's resistor with its gates boosted about its ends, and the rest-level table | pending (`ringamp_stage2_resistor`) |
+| R35 CI's CPU time | the stage bench stops after its held step and carries no ramp above 60 MS/s (`sim_cycles`); the README's per-bench CPU table from the final CI run | recorded |
+| R36 the settling budget at the calibrated code | the cal bench's per-code main table at each corner (design notes, fifth cut): the calibrated code's margin | recorded |
+| R37 the gain depends on the driver's impedance | every bench drives the input through 50 Ohm a side (`bench_input`, `stage.sp`) and the phases through 100 Ohm (`rdrv`); the sub-ADC is clocked from the MDAC's sampling edge PE through three inverters; the gain with and without 50 Ohm in the design notes | built |
+| R38 the core's floor plan sets its wiring | `layout/core.tcl` redrawn for the new sizes (rows wider, rings from the rows); the wiring a node of the new extraction in the design notes | the floor plan by stage is the ringamp's next cut (pending `core_extracted_rows`) |
 | case 1: detector result cleared on the reading edge | the detector holds its decision until the next pair of decisions; only the sub-ADC's comparators return to zero | fixed; the flow's input constraint for SETTLED is pending (`flow_settled_constraint`) |
 | case 2: flag passes below the best code | `cal` per-code table and `code_err` | see results |
-| issue 5: crossed corners | `make corners-crossed` (`benches/crossed/`): each block's shortest bench at sf, fs, ss 1.08 V hot and cold with typical passives, ff hot at 1.08 V, ff with slow passives, ss with fast passives; the table in the design notes | run; the replica's leakage at ff 1.08 V 125 C mended and kept as row `replica_off_hot_low_supply` |
-| issue 7, part 3: the core drawn | `layout/core.tcl`, `signoff/core.toml` (DRC, LVS, `ringamp_x` row on the extracted ringamp, layout fault `tests/faults/layout_pair_finger.patch`) | built; the stage's rows on the extraction pending (`core_extracted_rows`) |
+| crossed corners | `make corners-crossed` (`benches/crossed/`): each block's shortest bench at sf, fs, ss 1.08 V hot and cold with typical passives, ff hot at 1.08 V, ff with slow passives, ss with fast passives; the table in the design notes | run; the replica's leakage at ff 1.08 V 125 C mended and kept as row `replica_off_hot_low_supply` |
+| the core drawn | `layout/core.tcl`, `signoff/core.toml` (DRC, LVS, `ringamp_x` row on the extracted ringamp, layout fault `tests/faults/layout_pair_finger.patch`) | built; the stage's rows on the extraction pending (`core_extracted_rows`) |
