@@ -26,7 +26,7 @@ rings (4.9 mV on its own row), so the stage's rows are still judged on the schem
 ## Block diagram
 
 ```
- VINP/VINN ─┬─► mainpath: subadc (strongarm ×2) ─► DP DN DV ─► mdac (Cs = Cf = 200 fF a side,
+ VINP/VINN ─┬─► mainpath: subadc (strongarm ×2, clocked by PE) ─► DP DN DV ─► mdac (Cs = Cf = 200 fF,
             │             bootstrapped switches, bootsw) ◄── VREFP VREFN
             │             mdac ⇄ ringamp (main) ◄── cmfb ◄── VBCM_M      OUTP/OUTN ──► residue
             │                        ▲ IB1M IB2M, VB3N/VB3P                      (bench: 200 fF a side)
@@ -36,40 +36,43 @@ rings (4.9 mV on its own row), so the stage's rows are still judged on the schem
             │    start-up leg)         │
             │                    cal_search (SystemVerilog; d_cosim + Verilator in ngspice)
             │                          ▲ SETTLED
-            └─► replica: phase_gate, ringamp + cmfb + mdac_rep (4/25 bias) ─► detector:
+            └─► replica: phase_gate, ringamp + cmfb + mdac_rep (main's bias, loads x1.4) ─► detector:
                 det_frontend (capacitive subtraction) ─► strongarm_det ×2 ─► det_logic (two decisions)
 ```
 
 ## Results
 
-Every locked row and the project's own rows, from `signoff run signoff/rubringamp.toml` on commit
-30e5504 (2026-12-20, 21:22 to 22:07 UTC, 45 minutes on 8 cores; schematic, trapezoidal integration,
-reltol 1e-3, trtol 1). Its verdict was SIGNOFF FAIL against the pending list it carried, on rows that
-this cut newly misses and one pending row under which nothing failed any more (force_agreement_mismatch);
-the committed `signoff/pending` holds exactly what failed, so the same figures give SIGNOFF OPEN. Each
-figure is the worst over the corners and samples its row holds, where it occurred, as signoff printed it.
+Every locked row and the project's own rows, from `.ci/run` on a clean clone of commit fcef13f (2026-12-21,
+03:52 to 04:59 UTC, 66 minutes on 8 cores; schematic with estimated wiring, trapezoidal integration,
+reltol 1e-3, trtol 1). Its verdict was SIGNOFF FAIL against the pending list it carried: rows that this
+cut newly misses (power, force_agreement_mismatch, cal_code_tt, stage_power_tt), two pending rows under
+which nothing failed any more (phase_margin, cm_phase_margin), and the detector bench, whose ramp no
+longer reached the high edge at ss_hot (26 cycles a window since commit 87689ef; the rerun's figures are
+given). The committed `signoff/pending` holds exactly what failed. Each figure is the worst over the
+corners and samples its row holds, where it occurred, as signoff printed it.
 
 | row | status | figure (worst, where) |
 |---|---|---|
-| residue_settling | fail (pending) | 1.9 mV (at most 1.2) at ss_cold; 4 values from 0.1612 to 1.9, 1 outside |
-| gain_error | fail (pending) | 16.9362 % (at least -0.25, at most 0.25) at ss_cold; 4 values from -0.2735 to 16.936, 2 outside |
-| gain_error_mismatch | fail (pending) | -0.640555 % (at least -0.25, at most 0.25) at tt sample 1; 8 values from -0.64055 to 0.24779, 1 outside |
-| phase_margin | not measured (pending) | 1 of 4 runs gave no value: at ss_cold, the command of bench loop exited with 1: ERROR: the PH2 operating point differs from the transient's by 388.34 mV (more than 5 mV, review R9); see build/signoff/rubringamp/spec/loop/ss_cold/command.log |
-| cal_code_error | fail (pending) | -12 codes (at least -1, at most 1) at ss_cold; 4 values from -12 to 4, 3 outside |
-| cal_code_error_mismatch | fail (pending) | 2 codes (at least -1, at most 1) at tt sample 1; 8 values from -1 to 2, 1 outside |
-| cal_cycles | pass | 60 cycles (at most 64) at ss_hot; 4 values from 27 to 60 |
-| cal_cycles_mismatch | pass | 39 cycles (at most 64) at tt sample 2; 8 values from 33 to 39 |
-| subadc_hi_error | pass | -0.45 mV (at least -40, at most 40) at ss_hot; 4 values from -0.45 to 0.05 |
-| subadc_hi_error_mismatch | pass | -20.95 mV (at least -40, at most 40) at tt sample 27; 30 values from -20.95 to 15.55 |
-| subadc_lo_error | pass | -0.45 mV (at least -40, at most 40) at ss_cold; 4 values from -0.45 to 0.05 |
-| subadc_lo_error_mismatch | pass | 26.55 mV (at least -40, at most 40) at tt sample 8; 30 values from -15.45 to 26.55 |
-| power | pass | 0.725148 mW (at most 2.4) at tt |
+| residue_settling | fail (pending) | 86.4775 mV (at most 1.2) at ss_hot; 4 values from 0.3128 to 86.478, 2 outside |
+| gain_error | fail (pending) | -25.2301 % (at least -0.25, at most 0.25) at ss_hot; 4 values from -25.23 to -0.19749, 2 outside |
+| gain_error_mismatch | fail (pending) | -0.317421 % (at least -0.25, at most 0.25) at tt sample 2; 8 values from -0.31742 to -0.20763, 4 outside |
+| phase_margin | pass | 59.0332 deg (at least 50) at ff_cold; 4 values from 59.033 to 88.245 |
+| cal_code_error | fail (pending) | 13 codes (at least -1, at most 1) at ss_hot; 4 values from 0 to 13, 3 outside |
+| cal_code_error_mismatch | fail (pending) | 15 codes (at least -1, at most 1) at tt sample 1; 8 values from 6 to 15, 8 outside |
+| cal_cycles | pass | 60 cycles (at most 64) at tt; 4 values from 15 to 60 |
+| cal_cycles_mismatch | pass | 60 cycles (at most 64) at tt sample 1; 8 values from 60 to 60 |
+| subadc_hi_error | pass | 0.05 mV (at least -40, at most 40) at tt; 4 values from 0.05 to 0.05 |
+| subadc_hi_error_mismatch | pass | -19.45 mV (at least -40, at most 40) at tt sample 27; 30 values from -19.45 to 15.05 |
+| subadc_lo_error | pass | 0.05 mV (at least -40, at most 40) at tt; 4 values from 0.05 to 0.05 |
+| subadc_lo_error_mismatch | pass | 23.55 mV (at least -40, at most 40) at tt sample 8; 30 values from -13.95 to 23.55 |
+| power | fail | 2.6207 mW (at most 2.4) at tt |
 | model_residue | fail (pending) | there is no [[bench]] named model yet |
+| main_function_tt | pass | 0.3128 mV (at most 1.2) at tt |
 | stage_in_range | pass | 0 points (at most 0) at tt; 4 values from 0 to 0 |
 | start_up | pass | 100.189 % (at least 90, at most 110) at ff_cold temp=125; 8 values from 99.999 to 100.19 |
-| cm_phase_margin | not measured (pending) | 1 of 4 runs gave no value: at ss_cold, the command of bench loop exited with 1: ERROR: the PH2 operating point differs from the transient's by 388.34 mV (more than 5 mV, review R9); see build/signoff/rubringamp/spec/loop/ss_cold/command.log |
-| force_agreement | fail (pending) | 3 codes (at most 0) at ss_hot; 4 values from 0 to 3, 3 outside |
-| force_agreement_mismatch | pass | 0 codes (at most 0) at tt sample 1; 8 values from 0 to 0 |
+| cm_phase_margin | pass | 61.238 deg (at least 50) at ff_cold; 4 values from 61.238 to 87.175 |
+| force_agreement | fail (pending) | 6 codes (at most 0) at tt; 4 values from 0 to 6, 2 outside |
+| force_agreement_mismatch | fail | 9 codes (at most 0) at tt sample 2; 8 values from 5 to 9, 8 outside |
 | logic_bench | fail (pending) | 1 of 1 runs gave no value: at tt, no line 'failures = number' was printed (only: reset_unknown, rtl_failures); see build/signoff/rubringamp/spec/logic/tt/command.log |
 | logic_reset | pass | 0 outputs (at most 0) at tt |
 | flow_violations | fail (pending) | there is no [[bench]] named flow yet |
@@ -77,47 +80,47 @@ figure is the worst over the corners and samples its row holds, where it occurre
 | flow_hold_slow | fail (pending) | there is no [[bench]] named flow yet |
 | flow_setup_fast | fail (pending) | there is no [[bench]] named flow yet |
 | flow_hold_fast | fail (pending) | there is no [[bench]] named flow yet |
-| stage_settling_tt | pass | 1.084 mV (at most 1.2) at tt |
-| stage_gain_tt | pass | 0.132299 % (at least -0.25, at most 0.25) at tt |
-| cal_code_tt | pass | 0 codes (at least -1, at most 1) at tt |
+| stage_gain_tt | pass | -0.237826 % (at least -0.25, at most 0.25) at tt |
+| cal_code_tt | fail | 7 codes (at least -1, at most 1) at tt |
 | stage_in_range_tt | pass | 0 points (at most 0) at tt |
-| stage_power_tt | pass | 0.725148 mW (at most 2.4) at tt |
+| stage_power_tt | fail | 2.6207 mW (at most 2.4) at tt |
 | startup_leg_off | pass | 0.0156645 uA (at most 0.2) at ff_cold temp=125; 8 values from 2.2421e-07 to 0.015665 |
-| switch_ron | pass | 235.52 Ohm (at most 300) at ss_cold; 4 values from 136.59 to 235.52 |
-| detector_low_edge | pass | 4.24895 mV (at least -10, at most 10) at ff_cold; 4 values from -0.993 to 4.2489 |
-| detector_high_edge | pass | -3.87285 mV (at least -10, at most 10) at ss_cold; 4 values from -3.8729 to 3.4649 |
-| idac_monotonic | pass | 0.000912765 LSB (at most 0.5) at ss_cold; 4 values from 0.00052466 to 0.00091276 |
-| replica_off | pass | 6.15661e-06 uA (at most 0.01) at ff_cold; 4 values from 6.7655e-07 to 6.1566e-06 |
-| replica_off_hot_low_supply | pass | 1.41692e-05 uA (at most 0.01) at ff_cold temp=125 vdd=1.08; 4 values from 4.5082e-06 to 1.4169e-05 |
+| switch_ron | pass | 235.73 Ohm (at most 300) at ss_cold; 4 values from 136.61 to 235.73 |
+| detector_low_edge | pass (rerun) | -9.73 mV (at least -10, at most 10) at ss_cold; -4.92 at ss_hot, -0.46 at tt, +3.76 at ff_cold (detector bench on commit 87689ef, dev run) |
+| detector_high_edge | pass (rerun) | +6.63 mV (at least -10, at most 10) at ff_cold; +5.60 at ss_hot, +2.25 at tt, -1.94 at ss_cold (detector bench on commit 87689ef, dev run) |
+| idac_monotonic | pass | 0.000456162 LSB (at most 0.5) at ss_cold; 4 values from 0.00022461 to 0.00045616 |
+| replica_off | pass | 9.14391e-05 uA (at most 0.01) at ff_cold; 4 values from 2.8076e-06 to 9.1439e-05 |
+| replica_off_hot_low_supply | pass | 0.000215619 uA (at most 0.01) at ff_cold temp=125 vdd=1.08; 4 values from 6.1797e-05 to 0.00021562 |
 | logic_rtl_selfcheck | pass | 0 checks (at most 0) at tt |
 
-The whole stage at each corner, from the same run (stage, cal and loop benches; best code from the cal
-bench's main table, 16 where no code meets 1.2 mV):
+The whole stage at each corner, from the same run (stage, cal and loop benches; the best code is the
+cal bench's, from its main table):
 
 | corner | calibrated code (best) | cycles | settling (mV) | gain error (%) | power (mW) | PM / CM PM (deg) |
 |---|---|---|---|---|---|---|
-| tt | 7 (7) | 36 | 1.08 | +0.13 | 0.73 | 67.8 / 72.8 |
-| ss_hot | 15, search failed (11) | 60 | 0.72 | -0.27 | 1.05 | 79.0 / 80.0 |
-| ss_cold | 4 (16) | 27 | 1.90 | +16.9 | 0.33 | no DC point (R9) |
-| ff_cold | 12 (8) | 48 | 0.16 | -0.18 | 1.13 | 65.2 / 70.7 |
+| tt | 15, search failed (8) | 60 | 0.31 | -0.24 | 2.62 | 79.8 / 75.9 |
+| ss_hot | 15, search failed (2) | 60 | 86.5 | -25.2 | 2.22 | 88.2 / 87.2 |
+| ff_cold | 0 (0) | 15 | 1.205 | -16.2 | 1.34 | 59.0 / 61.2 |
+| ss_cold | 15, search failed (10) | 60 | 0.59 | -0.20 | 1.35 | 76.4 / 72.1 |
 
-The stage bench searched again and reached 11 at ff_cold; the cal and loop benches reached 12 (each
-bench runs its own search). At 80 MS/s (stretch) the settling reaches 9.85 mV at ss_hot (0.16 mV at
-ff_cold). Over the 8 mismatch samples at tt the calibrated code's error is -1 to +2 (third cut: -2 to
-+14) and the forced codes agree in every sample; the gain error is -0.64 % in sample 1 and within -0.16
-to +0.25 % in the others. The drawn core: `signoff run signoff/core.toml` on the same commit, SIGNOFF
-PASS (DRC and LVS of ringamp, cmfb and core; `ringamp_x` 1.08 mV on the extracted ringamp at tt; the
-layout fault caught).
+The best codes meet the DAC's range test (R30: at most 13 at every corner, 2 or more at tt). No flag
+passes at any code at tt, ss_hot and ss_cold, and every flag passes at ff_cold (the per-code tables are in
+the design notes). At 80 MS/s (stretch) the settling reaches 158 mV at ss_hot (1.82 mV at ff_cold, 4.97 at
+tt, 24.5 at ss_cold). Over the 8 mismatch samples at tt the search fails in every one (code 15); the gain
+error is -0.21 to -0.32 %. The drawn core: `signoff run signoff/core.toml` in the same run, DRC and LVS of
+ringamp, cmfb and core clean, the layout fault caught, `ringamp_x` 4.92 mV on the extracted ringamp at tt
+(pending). The crossed corners (`make corners-crossed` on commit fcef13f) meet every row of the blocks'
+short benches and of the loop bench at all seven crossings (design notes).
 
 Status by view:
 
 | view / check | status | shown by |
 |---|---|---|
-| schematic (cells/) | every block on kit devices, fourth cut | `signoff run signoff/rubringamp.toml` (kind models) |
-| schematic simulation | every locked transistor row measured at every corner and sample; at tt the search lands on the best code; it fails at ss_hot and stops too low at ss_cold | the run above, `spec` |
+| schematic (cells/) | every block on kit devices with its estimated wiring, fifth cut | `signoff run signoff/rubringamp.toml` (kind models) |
+| schematic simulation | every locked transistor row measured at every corner and sample; the search fails at tt, ss_hot and ss_cold and stops at code 0 at ff_cold | the run above, `spec` |
 | logic | Icarus self-check (190 checks) and reset test pass; d_cosim smoke test passes; in the stage through d_cosim | `make logic-sim`, `make cosim-smoke`, `logic` bench |
-| layout, extraction, DRC, LVS | ringamp (main and replica) and cmfb drawn in `layout/core.tcl`; DRC clean and LVS matched for ringamp, cmfb and core; the layout fault caught (`doc/core-layout.png`) | `signoff run signoff/core.toml` |
-| extracted simulation | the ringamp alone (`ringamp_x`, tt); the stage's rows still on the schematic | pending `core_extracted_rows` |
+| layout, extraction, DRC, LVS | ringamp (main and replica) and cmfb redrawn at this cut's sizes in `layout/core.tcl`; DRC clean and LVS matched for ringamp, cmfb and core; the layout fault caught (`doc/core-layout.png`) | `signoff run signoff/core.toml` |
+| extracted simulation | the ringamp alone (`ringamp_x`, tt, 4.92 mV, pending); the stage's rows on the schematic | pending `core_extracted_rows` |
 
 Only `SIGNOFF PASS` is signed off; with the committed pending list this stage ends `SIGNOFF OPEN`, every
 unmet item on `signoff/pending` (printed by CI).
@@ -220,37 +223,37 @@ edge 60 at the worst.
 
 ## CPU budget and bench run times
 
-The plan (R26) before the benches were rewritten: about 620 PSP devices cost ~8 ms a Newton iteration;
-a 20 ns cycle takes ~300 time points, most of them at the phases' edges (profile of the search deck,
-design notes). Measured CPU a cycle on the first cut, tt: the whole stage with the logic 13 s, the
-replica loop with the logic 7 s, the replica loop without it 4.7 s, the main path 5 s.
+The plan (R26, R35): about 620 PSP devices cost ~8 ms a Newton iteration; a 20 ns cycle takes ~300 time
+points, most of them at the phases' edges. Measured CPU a cycle on the first cut, tt: the whole stage
+with the logic 13 s, the replica loop with the logic 7 s, the replica loop without it 4.7 s, the main
+path 5 s. Cycles a run in this cut:
 
 | bench | runs | cycles a run | budget (CPU-min) |
 |---|---|---|---|
-| stage | 16 (4 corners, 8 samples, 4 at 80 MS/s) | 4 + 12 + 3 a code searched (21-60) + 15 + 8 T held (~4) | 16 x 8-15 min = 130-240 |
-| cal | 12 (4 corners, 8 samples) | search 21-60 (replica loop, logic); flags 64 (replica loop); main 84, half held | 12 x 15-17 min = 180-200 |
-| loop | 4 | search 21-60; main path 13; two DC points and four AC sweeps | 4 x 5-8 min = 20-30 |
-| subadc, detector, switches, start, idac4, logic | 34, 4, 4, 8 (and 8 for the fault), 4, 1 | short decks | ~25 |
-| all | | | 355-495, against the aim of 240 |
+| stage | 16 (4 corners, 8 samples, 4 at 80 MS/s) | 4 + search (15-60) + 15 after DONE (4 at 80 MS/s, no ramp) + 8 T held + 1 | 16 x 6-17 min |
+| cal | 12 (4 corners, 8 samples) | search 15-60 (replica loop, logic); flags 64 (replica loop); main 84, half held | 12 x 12-17 min |
+| loop | 4 | search 15-60; main path 13; two DC points and four AC sweeps | 4 x 5-8 min |
+| subadc, detector, switches, start, idac4, logic | 34, 4, 4, 8 (and 8 for the fault), 4, 1 | short decks | ~35 |
 
-Measured in the signoff run of commit 30e5504 above (wall minutes of each run from its files' times,
-8 at once on 8 cores, so CPU-minutes; a niced run of the crossed corners shared the cores):
+Measured in the CI run of commit fcef13f above (wall minutes of each run from its files' times, 8 at once
+on 8 cores, so CPU-minutes; three niced design runs shared the cores for most of it):
 
 | bench | runs | tt (min) | longest (min) | CPU-minutes |
 |---|---|---|---|---|
-| stage | 16 | 9.1 | 12.5 | 159.7 |
-| cal | 12 | 11.8 | 14.1 | 136.9 |
-| loop | 4 | 4.7 | 6.5 | 21.1 |
-| subadc | 34 | 0.3 | 0.5 | 13.2 |
-| detector | 4 | 2.2 | 2.4 | 8.7 |
-| switches | 4 | 0.2 | 0.3 | 0.9 |
-| start | 8 | - | 0.0 | 0.1 |
-| idac4 | 8 | 0.0 | 0.0 | 0.2 |
+| stage | 16 | 16.5 | 17.1 | 234.1 |
+| cal | 12 | 15.9 | 17.6 | 194.7 |
+| loop | 4 | 7.4 | 7.7 | 25.8 |
+| subadc | 34 | 0.7 | 0.7 | 21.0 |
+| detector | 4 | 2.6 | 2.8 | 10.0 |
+| switches | 4 | 0.2 | 0.3 | 1.1 |
+| start | 8 | 0.0 | 0.0 | 0.1 |
+| idac4 | 8 | 0.0 | 0.0 | 0.1 |
 | logic | 1 | 0.0 | 0.0 | 0.0 |
-| all | | | | 340.8 |
+| all | | | | 487.0 |
 
-`signoff run signoff/core.toml` (layout, DRC, LVS, the extracted ringamp's row and the layout fault) takes
-about a minute. That run took 45 minutes on 8 cores and 341 CPU-minutes, less than the third cut's
-because the search now stops at code 4 at ss_cold; the last CI run (clean clone of commit 1c75d0a, the
-third cut) took 57.5 minutes and 428 CPU-minutes, over the aim of 240 (pending `ci_cpu_time`). The
-second cut's CI took 52.6 minutes, the first cut's 91.
+The failed searches run to 60 cycles in every stage, cal and loop run at tt, ss_hot and ss_cold and in
+every mismatch sample, so this cut costs more than the fourth (341 CPU-minutes): 66 minutes on 8 cores,
+over the aim of 240 CPU-minutes and the bar of 60 minutes (pending `ci_cpu_time`). The stage bench now
+stops one cycle after its held step is read, and its 80 MS/s runs carry no ramp (R35: 11 whole-stage
+cycles fewer in each). `signoff run signoff/core.toml` (layout, DRC, LVS, the extracted ringamp's row and
+the layout fault) takes about a minute.

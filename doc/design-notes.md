@@ -106,6 +106,52 @@ aeced59; the rule's figure elsewhere):
   (11 whole-stage cycles less in each 80 MS/s run); it prints sim_cycles. Its cycles: 4 before the logic,
   the search (21-60), 15 after DONE at 50 MS/s or 4 at 80 MS/s, 8 T held and 1 T.
 
+The per-code tables of this cut at the four corners (cal bench, CI run of commit fcef13f). Each cell reads
+main error at the end of PH2 (mV) / replica error at the first and second decision (mV, read where the
+comparators' clock rises) / flag:
+
+| code | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| 0 | 2.54 / -120, 23 / 0 | 5.04 / -310, -212 / 0 | 0.12 / 24, 5 / 1 | 122.58 / -179, -16 / 0 |
+| 1 | 3.59 / -118, 22 / 0 | 2.60 / -310, -212 / 0 | 0.39 / 18, 6 / 1 | 33.73 / -175, -15 / 0 |
+| 2 | 4.75 / -116, 23 / 0 | 0.37 / -309, -214 / 0 | 0.10 / 15, 2 / 1 | 20.28 / -172, -15 / 0 |
+| 3 | 5.09 / -115, 24 / 0 | 4.25 / -309, -215 / 0 | 0.06 / 14, -7 / 1 | 14.59 / -169, -16 / 0 |
+| 4 | 4.57 / -114, 23 / 0 | 9.43 / -310, -218 / 0 | 0.32 / 14, -16 / 1 | 12.35 / -167, -18 / 0 |
+| 5 | 3.67 / -114, 22 / 0 | 14.91 / -311, -220 / 0 | 0.62 / 15, -22 / 1 | 9.81 / -165, -22 / 0 |
+| 6 | 2.67 / -115, 20 / 0 | 20.95 / -312, -223 / 0 | 0.65 / 17, -25 / 1 | 7.03 / -164, -27 / 0 |
+| 7 | 1.69 / -115, 16 / 0 | 27.25 / -313, -226 / 0 | 0.78 / 20, -25 / 1 | 4.82 / -164, -33 / 0 |
+| 8 | 0.67 / -116, 11 / 0 | 34.41 / -315, -229 / 0 | 0.80 / 22, -24 / 1 | 2.95 / -164, -39 / 0 |
+| 9 | 0.14 / -117, 6 / 0 | 40.17 / -317, -233 / 0 | 0.79 / 24, -24 / 1 | 1.29 / -165, -47 / 0 |
+| 10 | 0.63 / -119, 0 / 0 | 46.68 / -318, -236 / 0 | 0.72 / 26, -23 / 1 | 0.14 / -165, -53 / 0 |
+| 11 | 0.72 / -120, -5 / 0 | 53.02 / -320, -240 / 0 | 0.58 / 28, -21 / 1 | 0.21 / -166, -60 / 0 |
+| 12 | 0.54 / -122, -11 / 0 | 59.54 / -323, -243 / 0 | 0.42 / 29, -20 / 1 | 0.14 / -167, -65 / 0 |
+| 13 | 0.28 / -124, -16 / 0 | 65.41 / -325, -247 / 0 | 0.17 / 29, -18 / 1 | 0.12 / -167, -71 / 0 |
+| 14 | 0.05 / -125, -21 / 0 | 70.91 / -327, -251 / 0 | 0.03 / 30, -16 / 1 | 0.36 / -168, -76 / 0 |
+| 15 | 0.19 / -127, -26 / 0 | 75.84 / -329, -255 / 0 | 0.19 / 29, -14 / 1 | 0.64 / -169, -80 / 0 |
+
+Best code (lowest meeting 1.2 mV) and calibrated code: tt 8 and 15 (search failed), ss_hot 2 and 15
+(failed), ff_cold 0 and 0, ss_cold 10 and 15 (failed). The calibrated code's margin (R36): at tt the
+code 15 where the failed search leaves the bias settles to 0.19 mV (0.31 mV in the stage bench), at
+ss_cold to 0.64 mV (0.59 mV), at ff_cold code 0 to 0.12 mV on the full-scale step while the stage's
+mid-size steps miss gain by -16 %, and at ss_hot code 15 misses by far (75.8 mV). At the best code + 1
+the margin would be 0.14 mV at tt, 4.25 mV (none) at ss_hot, 0.39 mV at ff_cold and 0.21 mV at ss_cold.
+
+The replica's error at the first decision against krep, flags transient at the four corners (dev runs on
+commit e5379a9, I1pin = (code + 9) Iu; each cell: range over the 16 codes, mV, and the codes whose flag
+passes):
+
+| krep | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| 1.1 | -51 to -74, flags 0-11 | -268 to -302, none | +1 to +15, all | -93 to -108, none |
+| 1.25 | -81 to -102, none | -286 to -315, none | +10 to +24, all | -125 to -137, none |
+| 1.4 | -108 to -127, none | -300 to -326, none | +18 to +31, all | -153 to -162, none |
+
+- **R25 at the calibrated code.** `make convergence CODE=15` at tt (main path, commit fcef13f): trapezoidal
+  reltol 1e-3 trtol 1 gives 0.2417 mV and -0.1726 %, reltol 1e-4 gives 0.2355 mV and -0.1681 %: 0.006 mV
+  and 0.005 % apart, inside R25's 0.1 mV and 0.02 %; gear at reltol 1e-3 gives 0.2448 mV and -0.2002 %.
+  The reltol 1e-4 gear and 1e-5 runs did not finish within the bench's hour on a loaded machine; the
+  trapezoidal 1e-4 deck was then run by itself.
+
 ## Fourth cut: the detector in circuit, stage 3's pull-up, the CM margin (R7, R19, R27, R28)
 
 - **The detector's redesign (R7) flagged the replica at ss_cold at code 4.** Symptom: with the
@@ -664,8 +710,9 @@ What signoff said of each row over these corners:
 
 ## Rows still missed: attempts
 
-Each row still missed, with the attempts recorded so far (change, figure, run). The fourth cut's figures
-are from the signoff run of commit 30e5504 (README), the third cut's from the CI run of commit ec2a986.
+Each row still missed, with the attempts recorded so far (change, figure, run). The fifth cut's figures
+are from the CI run of commit fcef13f (README), the fourth cut's from the signoff run of commit 30e5504,
+the third cut's from the CI run of commit ec2a986.
 
 - **cal_code_error (and its mismatch run, force agreement).** (1) First cut: identical replica with a
   1.5 ns late PH2 and more switch drive: calibrated at code 1 against best 7 (CI run, commit 0deb076).
@@ -678,16 +725,34 @@ are from the signoff run of commit 30e5504 (README), the third cut's from the CI
   but -12 at ss_cold (flags pass at 4 and 5 on a ringing replica), +4 at ss_hot and ff_cold. (7) Replica
   load halved: slower at ss_hot, rang at ss_cold (dev runs). (8) Stage-3 PMOS at 2 and 1.5 um with FR
   4/25 to 17/50 (the table in the fourth cut's notes): flags at every corner and within +2 of the best
-  code, but the stage's mid-size steps rang (-1.27 % at tt); not kept.
+  code, but the stage's mid-size steps rang (-1.27 % at tt); not kept. (9) Fifth cut, the replica as the
+  main slowed by krep at the main's bias, decisions 1.8 ns apart: with krep 1.1, 1.25 and 1.4 the replica's
+  error at the first decision moves with krep but hardly with the code, so the flags pass at every code
+  or none (+7 at tt, +13 at ss_hot, +5 at ss_cold, 0 at ff_cold with krep 1.4; +6 to +15 over the
+  samples). (10) Decisions 3 ns apart (krep 1.1 and 1.2): spurious passes at codes 2-3 at tt and from code
+  5 at ss_cold on a ringing replica (dev runs).
 - **gain_error.** (1) First cut: -0.252 % at code 7, tt. (2) Second cut, bootstrapped MDAC at code 8:
   -0.48 % at every tolerance. (3) Third cut, stage-3 gates released on AZ and coupling capacitors
   doubled: -0.153 % held at code 8, tt. (4) I3 = Icgm/150: -0.11 % at tt, -0.31 % at ss_hot and -0.65 %
   at ss_cold (code 15 after a failed search), -0.35 % at ff_cold at code 7. (5) Fourth cut: met at tt
   (+0.13 %) and ff_cold (-0.18 % at code 11), -0.27 % at ss_hot (code 15), +16.9 % at ss_cold (code 4).
+- **power, stage_power_tt.** Met on every cut before the fifth (0.73 mW at tt on the fourth). Fifth cut:
+  2.62 mW at tt at code 15, where the failed search leaves the bias; at tt's best code 8 the stage
+  draws about 2.0 mW (dev run). The wiring asks four times the fourth cut's stage-1/2 current. No attempt
+  of its own: it follows the calibration.
+- **residue_settling, gain_error (fifth cut).** ss_hot: 86.5 mV and -25.2 % at code 15; the main meets
+  1.2 mV there at code 2 only. ff_cold: code 0 settles the full-scale step (1.205 mV) but not the ramp
+  (-16.2 %). Attempts on the ringamp with the wiring are in the fifth cut's notes (240 fF stage-3
+  couplings, 24 um sources, 0.2 um stage-1 load kept; a diode on X, a wider stage 3, a 1 um stage-3 NMOS,
+  I3 = Icgm/100 not kept).
 - **residue_settling, phase_margin, gain_error_mismatch.** Met on the third cut at every corner and
   sample; on the fourth cut they miss at ss_cold (1.9 mV; no DC point for the loop bench) and in one
   mismatch sample (-0.64 %), after the calibration there stops at code 4 (cal_code_error above) and
   with the bias-line decoupling (fourth cut's notes). No attempt of their own yet.
+- **gain_error_mismatch (fifth cut).** -0.21 to -0.32 % over the 8 samples at code 15, where every
+  sample's search fails.
+- **phase_margin, cm_phase_margin.** Met at every corner on the fifth cut (59.0 to 88.2 and 61.2 to 87.2
+  deg). Their history:
 - **cm_phase_margin.** (1) Third cut, the first cut's CMFB: 48.7 deg at ss_cold, 49.7 at ff_cold. (2)
   A capacitor on VCMFB or another CS: at most 51.5 and 49.9 deg (AC sweeps, dev runs). (3) The lead
   network CL/RL alone: ~55 deg but VCMFB stranded near 0.25 V. (4) With the PH1 gate: 56.9 to 71.4 deg
