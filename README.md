@@ -48,8 +48,11 @@ reltol 1e-3, trtol 1). Its verdict was SIGNOFF FAIL against the pending list it 
 cut newly misses (power, force_agreement_mismatch, cal_code_tt, stage_power_tt), two pending rows under
 which nothing failed any more (phase_margin, cm_phase_margin), and the detector bench, whose ramp no
 longer reached the high edge at ss_hot (26 cycles a window since commit 87689ef; the rerun's figures are
-given). The committed `signoff/pending` holds exactly what failed. Each figure is the worst over the
-corners and samples its row holds, where it occurred, as signoff printed it.
+given). The committed `signoff/pending` holds exactly what failed: `.ci/run` on a clean clone of commit
+8da4ed7 (05:04 to 06:16 UTC, 72 minutes and ~530 CPU-minutes on 8 cores with nothing else running)
+exited 0 with SIGNOFF OPEN for both configurations, every figure equal to the first run's and the
+detector's edges as given below. Each figure is the worst over the corners and samples its row holds,
+where it occurred, as signoff printed it.
 
 | row | status | figure (worst, where) |
 |---|---|---|
@@ -86,8 +89,8 @@ corners and samples its row holds, where it occurred, as signoff printed it.
 | stage_power_tt | fail | 2.6207 mW (at most 2.4) at tt |
 | startup_leg_off | pass | 0.0156645 uA (at most 0.2) at ff_cold temp=125; 8 values from 2.2421e-07 to 0.015665 |
 | switch_ron | pass | 235.73 Ohm (at most 300) at ss_cold; 4 values from 136.61 to 235.73 |
-| detector_low_edge | pass (rerun) | -9.73 mV (at least -10, at most 10) at ss_cold; -4.92 at ss_hot, -0.46 at tt, +3.76 at ff_cold (detector bench on commit 87689ef, dev run) |
-| detector_high_edge | pass (rerun) | +6.63 mV (at least -10, at most 10) at ff_cold; +5.60 at ss_hot, +2.25 at tt, -1.94 at ss_cold (detector bench on commit 87689ef, dev run) |
+| detector_low_edge | pass (rerun) | -9.73 mV (at least -10, at most 10) at ss_cold; -4.92 at ss_hot, -0.46 at tt, +3.76 at ff_cold (CI run of commit 8da4ed7) |
+| detector_high_edge | pass (rerun) | +6.63 mV (at least -10, at most 10) at ff_cold; +5.60 at ss_hot, +2.25 at tt, -1.94 at ss_cold (CI run of commit 8da4ed7) |
 | idac_monotonic | pass | 0.000456162 LSB (at most 0.5) at ss_cold; 4 values from 0.00022461 to 0.00045616 |
 | replica_off | pass | 9.14391e-05 uA (at most 0.01) at ff_cold; 4 values from 2.8076e-06 to 9.1439e-05 |
 | replica_off_hot_low_supply | pass | 0.000215619 uA (at most 0.01) at ff_cold temp=125 vdd=1.08; 4 values from 6.1797e-05 to 0.00021562 |
@@ -253,7 +256,8 @@ on 8 cores, so CPU-minutes; three niced design runs shared the cores for most of
 
 The failed searches run to 60 cycles in every stage, cal and loop run at tt, ss_hot and ss_cold and in
 every mismatch sample, so this cut costs more than the fourth (341 CPU-minutes): 66 minutes on 8 cores,
-over the aim of 240 CPU-minutes and the bar of 60 minutes (pending `ci_cpu_time`). The stage bench now
+and 72 minutes (~530 CPU-minutes) in the unshared CI run of commit 8da4ed7, over the aim of 240
+CPU-minutes and the bar of 60 minutes (pending `ci_cpu_time`). The stage bench now
 stops one cycle after its held step is read, and its 80 MS/s runs carry no ramp (R35: 11 whole-stage
 cycles fewer in each). `signoff run signoff/core.toml` (layout, DRC, LVS, the extracted ringamp's row and
 the layout fault) takes about a minute.
