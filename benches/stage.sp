@@ -22,7 +22,7 @@
 .param vfs=0.595
 .param vstep=0.1072
 .param nramp={fs > 60e6 ? 0 : 11}
-.param rsrc=50
+.include $ROOT/benches/lib/source.inc
 
 * ---- supplies and references: every source that feeds the IP is counted in its power --------------
 VDD  vdd   0 {vdd}

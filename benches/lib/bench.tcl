@@ -99,10 +99,11 @@ proc bench_supplies {} {
     return "VDD  vdd   0 {vdd}\nVRP  vrefp 0 {vrefp}\nVRN  vrefn 0 {vrefn}\nVCM  vcm   0 {vcm}\n"
 }
 
-# The input pins VINP/VINN, each driven through the driver's source resistance (50 Ohm a side, R37)
+# The input pins VINP/VINN, each driven through the driver's source resistance rsrc (source.inc)
 # from a bench source: pos and neg are the two sources' values (B-source expressions)
 proc bench_input {pos neg} {
-    return "BIP  vsp  0 V = $pos\nBIN  vsn  0 V = $neg\nRSP  vsp  vinp 50\nRSN  vsn  vinn 50\n"
+    set root [pwd]
+    return ".include $root/benches/lib/source.inc\nBIP  vsp  0 V = $pos\nBIN  vsn  0 V = $neg\nRSP  vsp  vinp {rsrc}\nRSN  vsn  vinn {rsrc}\n"
 }
 
 # The phase pins, each from a bench source through the phase driver's resistance rdrv (clock.inc):

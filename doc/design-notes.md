@@ -146,6 +146,20 @@ passes):
 | 1.25 | -81 to -102, none | -286 to -315, none | +10 to +24, all | -125 to -137, none |
 | 1.4 | -108 to -127, none | -300 to -326, none | +18 to +31, all | -153 to -162, none |
 
+- **Why the mapping stays out of reach on this ringamp.** Three facts of the per-code tables above,
+  each at odds with any replica flag. (1) The replica's error at the first decision is set by stage 3's
+  slew, which the code does not set, so it moves by at most 20 mV over the 16 codes at every corner while
+  the offset between corners is 340 mV; krep moves every code together (table below), so one factor
+  gives flags at every code at ff_cold or at none at ss_hot, never a first pass near each corner's best
+  code. (2) The main's error at the end of PH2 is not monotonic in the code: the full-scale step
+  overshoots and crawls back, and the best code is where that tail's zero crossing passes, which a
+  window on the replica's envelope does not see. (3) At ss_hot the main meets 1.2 mV at code 2 alone
+  (2.60 mV at code 1, 4.25 mV at code 3), so even a search landing within one code of the best could
+  not meet residue_settling there. The calibration rows (cal_code_error and its mismatch run,
+  force_agreement and its mismatch run, cal_code_tt) and the rows that follow the failed search's
+  code 15 (power, stage_power_tt, gain_error_mismatch) stay on the pending list with the attempts at the
+  end of these notes. The next step is a ringamp whose early response follows the code: stage 2's
+  resistor, whose drop sets stage 3's dead zone and rest current (R34).
 - **R25 at the calibrated code.** `make convergence CODE=15` at tt (main path, commit fcef13f): trapezoidal
   reltol 1e-3 trtol 1 gives 0.2417 mV and -0.1726 %, reltol 1e-4 gives 0.2355 mV and -0.1681 %: 0.006 mV
   and 0.005 % apart, inside R25's 0.1 mV and 0.02 %; gear at reltol 1e-3 gives 0.2448 mV and -0.2002 %.
@@ -738,8 +752,9 @@ the third cut's from the CI run of commit ec2a986.
   (+0.13 %) and ff_cold (-0.18 % at code 11), -0.27 % at ss_hot (code 15), +16.9 % at ss_cold (code 4).
 - **power, stage_power_tt.** Met on every cut before the fifth (0.73 mW at tt on the fourth). Fifth cut:
   2.62 mW at tt at code 15, where the failed search leaves the bias; at tt's best code 8 the stage
-  draws about 2.0 mW (dev run). The wiring asks four times the fourth cut's stage-1/2 current. No attempt
-  of its own: it follows the calibration.
+  draws about 2.0 mW (dev run). The wiring asks four times the fourth cut's stage-1/2 current. Its
+  attempts are the calibration's (above): the stage's current is the code's, and every attempt that
+  left the search failing left the stage at code 15, 2.62 mW.
 - **residue_settling, gain_error (fifth cut).** ss_hot: 86.5 mV and -25.2 % at code 15; the main meets
   1.2 mV there at code 2 only. ff_cold: code 0 settles the full-scale step (1.205 mV) but not the ramp
   (-16.2 %). Attempts on the ringamp with the wiring are in the fifth cut's notes (240 fF stage-3
@@ -750,7 +765,10 @@ the third cut's from the CI run of commit ec2a986.
   mismatch sample (-0.64 %), after the calibration there stops at code 4 (cal_code_error above) and
   with the bias-line decoupling (fourth cut's notes). No attempt of their own yet.
 - **gain_error_mismatch (fifth cut).** -0.21 to -0.32 % over the 8 samples at code 15, where every
-  sample's search fails.
+  sample's search fails; the nominal figure at that code is -0.24 % at tt, so the samples' spread of
+  about 0.1 % puts half of them outside. Its attempts are the calibration's and gain_error's (above):
+  the third cut met it in every sample at its calibrated code, the fourth missed in one sample (-0.64 %),
+  the fifth misses at the failed search's code 15.
 - **phase_margin, cm_phase_margin.** Met at every corner on the fifth cut (59.0 to 88.2 and 61.2 to 87.2
   deg). Their history:
 - **cm_phase_margin.** (1) Third cut, the first cut's CMFB: 48.7 deg at ss_cold, 49.7 at ff_cold. (2)
