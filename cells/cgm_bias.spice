@@ -7,15 +7,15 @@
 * without the start-up leg.
 
 * ---- beta multiplier -----------------------------------------------------------------------------
-XMN1 VBN VBN VSS VSS sg13_lv_nmos w=2u l=1u  ng=1
+XMN1 VBN VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 * W/L = 2 at 10 uA: V_GS ~0.45 V for headroom at 1.08 V; L = 1u for square law and rout
-XMN2 VBP VBN NS  VSS sg13_lv_nmos w=8u l=1u  ng=4
+XMN2 VBP VBN NS  VSS sg13_lv_nmos w=8u l=1u ng=4
 * K = 4 units of MN1, so gm(MN1) = 1/Rref
-XR1  NS  VSS VSS     rppd         w=2u l=80u
+XR1 NS VSS VSS rppd w=2u l=80u
 * Rref, 40 squares, ~10.4 kOhm: 10 uA at tt; 2u wide for matching
-XMP1 VBN VBP VDD VDD sg13_lv_pmos w=8u l=1u  ng=4
+XMP1 VBN VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=4
 * V_SG ~0.5 V at 10 uA, leaving MN2 and Rref >= 0.3 V at 1.08 V
-XMP2 VBP VBP VDD VDD sg13_lv_pmos w=8u l=1u  ng=4
+XMP2 VBP VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=4
 
 * ---- reference output ----------------------------------------------------------------------------
 XMP3 IREF VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=4

@@ -56,16 +56,16 @@ XSOPN OUTP GSO VCM VSS sg13_lv_nmos w=8u l=0.13u ng=4
 XSONN OUTN GSO VCM VSS sg13_lv_nmos w=8u l=0.13u ng=4
 
 * ---- output-reset booster: PH1 -> SOB -> SO (booster clock) -> SOX (its complement, later) -------
-XSOAN SOB PH1 VSS VSS         sg13_lv_nmos w=0.5u l=0.13u
+XSOAN SOB PH1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * light load on the phase line
-XSOAP SOB PH1 VDD VDD         sg13_lv_pmos w=1u   l=0.13u
-XSOBN SO  SOB VSS VSS         sg13_lv_nmos w=2u   l=0.13u
+XSOAP SOB PH1 VDD VDD sg13_lv_pmos w=1u   l=0.13u
+XSOBN SO  SOB VSS VSS sg13_lv_nmos w=2u   l=0.13u
 * booster clock, ~70 fC of gate charge
-XSOBP SO  SOB VDD VDD         sg13_lv_pmos w=4u   l=0.13u ng=2
-XSOCN SOX SO  VSS VSS         sg13_lv_nmos w=1u   l=0.13u
+XSOBP SO  SOB VDD VDD sg13_lv_pmos w=4u   l=0.13u ng=2
+XSOCN SOX SO  VSS VSS sg13_lv_nmos w=1u   l=0.13u
 * the booster's late complement, so no current is drawn from VCM
-XSOCP SOX SO  VDD VDD         sg13_lv_pmos w=1u   l=0.13u
-XBSO  VCM GSO SO  SOX VDD VSS bootsw
+XSOCP SOX SO  VDD VDD sg13_lv_pmos w=1u   l=0.13u
+XBSO VCM GSO SO SOX VDD VSS bootsw
 * GSO = VCM + ~0.9 VDD while PH1 is high
 
 * ---- wiring --------------------------------------------------------------------------------------

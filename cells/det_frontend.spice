@@ -1,85 +1,62 @@
-* det_frontend: capacitive subtraction of both window edges for the settling detector
-*
-* Four comparator nodes: XLP/XLN (low edge, 0.48 V) and XHP/XHN (high edge, 0.60 V). Each takes one cap
-* CA from a replica output (VOP or VON) and one cap CB from its own reference plate. In the replica's
-* reset (PH1E) the four nodes are held at VREFN (0.3 V, a fixed common mode for the PMOS comparators)
-* while the replica's outputs are reset to VCM; the P-side plates sit at VREFP and the N-side plates at
-* VREFN. In the amplify phase (PH2) the plates swap (P side to VREFN, N side to VREFP), so
-*     V(XLP) - V(XLN) = [CA (V(VOP) - V(VON)) - 2 CBL (VREFP - VREFN)] / Ctot,  zero at Vd = 2 CBL/CA x 0.6 V
-*     V(XHP) - V(XHN) = [CA (V(VOP) - V(VON)) - 2 CBH (VREFP - VREFN)] / Ctot,  zero at Vd = 2 CBH/CA x 0.6 V
-* With CBH = 0.5 CA and CBL = 0.4 CA the edges are 0.60 and 0.48 V (trimmed below for the comparators'
-* kick on each other): capacitor RATIOS times the reference span, with no dependence on gate
-* capacitance (at a threshold both nodes of a pair sit at the same voltage). The plates only ever sit at VREFP (passed by a PMOS) or VREFN (an NMOS), each with 0.78 V of
-* drive at 1.08 V: plates switched to VCM through transmission gates barely moved at ss -40 C and shrank
-* both edges by 40-100 mV in a dev run (review R23's mid-rail problem); plates on the ladder's T240 taps
-* drew ~2 uA a tap and moved the low edge by -18 mV. Each edge has its own plates: a plate shared by the
-* two edges carried one comparator's kick into the other's nodes (dev run).
-* The replica's output common mode moves both nodes of a pair alike (rejected by the two-input
-* comparator); the comparator's kick is common mode, shared between CA (to the replica's ~0.4 pF output)
-* and CB (to a plate held by a switch), so little reaches the replica and almost none differentially.
-* Ports: VOP VON (replica outputs) VREFP VREFN (references) PH1E PH2 (replica's gated phases)
-* XLP XLN XHP XHN (to the comparators) VDD VSS.
+* ==================================================================================================
+* det_frontend.spice : capacitive subtraction of the detector's two window edges
+* ==================================================================================================
 
 .subckt det_frontend VOP VON VREFP VREFN PH1E PH2 XLP XLN XHP XHN VDD VSS
+* Each pair's difference crosses zero at Vd = 2 CB/CA (VREFP - VREFN): 0.48 V with CBL, 0.60 V
+* with CBH. The plates sit only at VREFP or VREFN, because mid-rail plates barely moved at ss -40 C.
 
-* ---- subtraction capacitors (cap_cmim: 1.5 fF/um^2 and 0.04 fF/um of edge) -------------------------
+* ---- subtraction capacitors ---------------------------------------------------------------------
 XCALP VOP XLP cap_cmim w=10u l=10u
-* CA, 151.6 fF: the gain from Vd to a comparator's input is CA/(CA + CB + Cgate) ~ 0.67-0.7, so the
-* comparator's offset counts 1.4-1.5 times at the edge; sigma of each CB/CA ratio ~0.2 % (< 1.2 mV)
+* CA, 151.6 fF: gain ~0.67-0.7 to the comparator; ratio sigma ~0.2 % (< 1.2 mV)
 XCALN VON XLN cap_cmim w=10u l=10u
 XCAHP VOP XHP cap_cmim w=10u l=10u
 XCAHN VON XHN cap_cmim w=10u l=10u
 XCBLP RLP XLP cap_cmim w=10u l=3.985u
-* CBL = 0.4 CA + 0.37 %: l = 3.985u gives 60.90 fF with its edge term (edge 481.8 mV by the ratio): the
-* comparators kick each other through VOP/VON (the far one's input pair swings its drains apart), which
-* widens the window by ~2 mV low and ~3.6 mV high at tt (detector bench, 8 mismatch samples: mean edge
-* errors -1.8 and +4.5 mV at l = 3.97u/4.975u, +0.2 and +0.9 mV here)
+* CBL = 0.4 CA + 0.37 %, 60.90 fF: the comparators' kick on each other widens the window ~2 mV
 XCBLN RLN XLN cap_cmim w=10u l=3.985u
 XCBHP RHP XHP cap_cmim w=10u l=5.05u
-* CBH = 0.5 CA + 1.5 %: l = 5.05u gives 76.97 fF (edge 609.3 mV by the ratio). With the first decision
-* at 3T/4 - 0.9 ns the drive is still recovering from the plates' step while the comparators integrate,
-* and at l = 4.945u the high edge read -8.8 mV at tt and -16.3 mV at ss_cold (detector bench, dev run)
+* CBH = 0.5 CA + 1.5 %, 76.97 fF: the first decision comes while the plates' step still settles
 XCBHN RHN XHN cap_cmim w=10u l=5.05u
 
 * ---- reset of the comparator nodes at VREFN while PH1E is high --------------------------------------
 XSLP XLP PH1E VREFN VSS sg13_lv_nmos w=0.5u l=0.13u
-* NMOS passes 0.3 V with 0.78 V of drive at 1.08 V; minimum size: ~0.1 fC of charge on ~0.25 pF, alike
-* on both nodes of a pair
+* minimum NMOS: 0.78 V of drive at 1.08 V, ~0.1 fC alike on both nodes of a pair
 XSLN XLN PH1E VREFN VSS sg13_lv_nmos w=0.5u l=0.13u
 XSHP XHP PH1E VREFN VSS sg13_lv_nmos w=0.5u l=0.13u
 XSHN XHN PH1E VREFN VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * ---- reference plates: P side VREFP -> VREFN, N side VREFN -> VREFP at PH2's rise ---------------------
-XIPN P2B PH2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* PH2 inverter: drives eight switch gates (~12 fF)
-XIPP P2B PH2 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XPLP RLP PH2 VREFP VDD sg13_lv_pmos w=2u l=0.13u
-* P-side plates at VREFP while PH2 is low (PMOS, 0.78 V of drive): ~1.5 kOhm with <= 76 fF, ~0.1 ns
-XPHP RHP PH2 VREFP VDD sg13_lv_pmos w=2u l=0.13u
-XNLP RLP PH2 VREFN VSS sg13_lv_nmos w=1u l=0.13u
-* P-side plates at VREFN while PH2 is high (NMOS): settled long before the first strobe ~4 ns later
-XNHP RHP PH2 VREFN VSS sg13_lv_nmos w=1u l=0.13u
-XNLN RLN P2B VREFN VSS sg13_lv_nmos w=1u l=0.13u
-* N-side plates at VREFN while PH2 is low
-XNHN RHN P2B VREFN VSS sg13_lv_nmos w=1u l=0.13u
-XPLN RLN P2B VREFP VDD sg13_lv_pmos w=2u l=0.13u
-* N-side plates at VREFP while PH2 is high
-XPHN RHN P2B VREFP VDD sg13_lv_pmos w=2u l=0.13u
+XIPN P2B PH2 VSS   VSS sg13_lv_nmos w=0.5u l=0.13u
+* eight switch gates, ~12 fF
+XIPP P2B PH2 VDD   VDD sg13_lv_pmos w=1u   l=0.13u
+XPLP RLP PH2 VREFP VDD sg13_lv_pmos w=2u   l=0.13u
+* P side at VREFP while PH2 is low: ~1.5 kOhm, ~0.1 ns
+XPHP RHP PH2 VREFP VDD sg13_lv_pmos w=2u   l=0.13u
+XNLP RLP PH2 VREFN VSS sg13_lv_nmos w=1u   l=0.13u
+* P side at VREFN while PH2 is high
+XNHP RHP PH2 VREFN VSS sg13_lv_nmos w=1u   l=0.13u
+XNLN RLN P2B VREFN VSS sg13_lv_nmos w=1u   l=0.13u
+* N side at VREFN while PH2 is low
+XNHN RHN P2B VREFN VSS sg13_lv_nmos w=1u   l=0.13u
+XPLN RLN P2B VREFP VDD sg13_lv_pmos w=2u   l=0.13u
+* N side at VREFP while PH2 is high
+XPHN RHN P2B VREFP VDD sg13_lv_pmos w=2u   l=0.13u
 
-* ---- wiring, estimated: 1 fF + 0.5 fF a device terminal on the node ------------------------------
-CWVOP     VOP     VSS  2f
-CWVON     VON     VSS  2f
-CWVREFP   VREFP   VSS  3f
-CWVREFN   VREFN   VSS  5f
-CWPH1E    PH1E    VSS  3f
-CWPH2     PH2     VSS  4f
-CWXLP     XLP     VSS  2.5f
-CWXLN     XLN     VSS  2.5f
-CWXHP     XHP     VSS  2.5f
-CWXHN     XHN     VSS  2.5f
-CWRLP     RLP     VSS  2.5f
-CWRLN     RLN     VSS  2.5f
-CWRHP     RHP     VSS  2.5f
-CWRHN     RHN     VSS  2.5f
-CWP2B     P2B     VSS  4f
+* ---- wiring, estimated: 1 fF + 0.5 fF a terminal ---------------------------------------------------
+CWVOP   VOP   VSS 2f
+CWVON   VON   VSS 2f
+CWVREFP VREFP VSS 3f
+CWVREFN VREFN VSS 5f
+CWPH1E  PH1E  VSS 3f
+CWPH2   PH2   VSS 4f
+CWXLP   XLP   VSS 2.5f
+CWXLN   XLN   VSS 2.5f
+CWXHP   XHP   VSS 2.5f
+CWXHN   XHN   VSS 2.5f
+CWRLP   RLP   VSS 2.5f
+CWRLN   RLN   VSS 2.5f
+CWRHP   RHP   VSS 2.5f
+CWRHN   RHN   VSS 2.5f
+CWP2B   P2B   VSS 4f
 .ends det_frontend
