@@ -1,109 +1,105 @@
 * ==================================================================================================
 * ref_ladder.spice : resistor reference ladder with decoupled taps
 * ==================================================================================================
-* 40 equal rppd segments of 15 mV from VREFN (0.3 V) to VREFP (0.9 V); node Nk = VREFN + k*15 mV.
-* Taps: T75N = N15 (0.525 V), T75P = N25 (0.675 V), T240N = N4 (0.360 V), T240P = N36 (0.840 V),
-*       T285N = N1 (0.315 V), T285P = N39 (0.885 V).
-* Segment: rppd w=2u l=2u = 293 ohm at tt (260 ohm/sq x 1 sq + 2 x 17.5 ohm heads), so 40 segments = 11.7 kohm
-* and the ladder draws 51 uA from 0.6 V (modest, budget <= 100 uA). 2 um width keeps the 0.01 um edge
-* variation at 0.5 % of a segment; all segments equal, so the tap ratios do not depend on the sheet corner.
-* Decoupling (cap_cmim, 1.5 fF/um^2): the sub-ADC and detector taps take comparator kickback at each strobe;
-* what matters is the difference between the kicks on the two taps of a pair during the decision (see the
-* caps' comments). Each recovers through the tap's Thevenin resistance within the 20 ns cycle. The replica input taps (T285P/N) are sampled by Cs = 200 fF a cycle: 2 pF keeps the
-* charge-sharing step below 30 mV and, at ~0.3 kohm near the ladder's ends, recovers in ~0.6 ns.
-* VDD is not used (the ladder hangs between the references); it is kept for the plan's port list.
-* rppd's third pin is its substrate (bn), tied to VSS.
-.subckt ref_ladder VREFP VREFN T75P T75N T285P T285N T240P T240N VDD VSS
-XR1  VREFN T285N  VSS rppd w=2u l=2u  $ segment 1 of 40: 293 ohm, 15 mV at 51 uA
-XR2  T285N  N2  VSS rppd w=2u l=2u  $ equal segment (ratio-matched)
-XR3  N2  N3  VSS rppd w=2u l=2u  $ equal segment
-XR4  N3  T240N  VSS rppd w=2u l=2u  $ equal segment
-XR5  T240N  N5  VSS rppd w=2u l=2u  $ equal segment
-XR6  N5  N6  VSS rppd w=2u l=2u  $ equal segment
-XR7  N6  N7  VSS rppd w=2u l=2u  $ equal segment
-XR8  N7  N8  VSS rppd w=2u l=2u  $ equal segment
-XR9  N8  N9  VSS rppd w=2u l=2u  $ equal segment
-XR10 N9  N10 VSS rppd w=2u l=2u  $ equal segment
-XR11 N10 N11 VSS rppd w=2u l=2u  $ equal segment
-XR12 N11 N12 VSS rppd w=2u l=2u  $ equal segment
-XR13 N12 N13 VSS rppd w=2u l=2u  $ equal segment
-XR14 N13 N14 VSS rppd w=2u l=2u  $ equal segment
-XR15 N14 T75N VSS rppd w=2u l=2u  $ equal segment
-XR16 T75N N16 VSS rppd w=2u l=2u  $ equal segment
-XR17 N16 N17 VSS rppd w=2u l=2u  $ equal segment
-XR18 N17 N18 VSS rppd w=2u l=2u  $ equal segment
-XR19 N18 N19 VSS rppd w=2u l=2u  $ equal segment
-XR20 N19 N20 VSS rppd w=2u l=2u  $ equal segment
-XR21 N20 N21 VSS rppd w=2u l=2u  $ equal segment
-XR22 N21 N22 VSS rppd w=2u l=2u  $ equal segment
-XR23 N22 N23 VSS rppd w=2u l=2u  $ equal segment
-XR24 N23 N24 VSS rppd w=2u l=2u  $ equal segment
-XR25 N24 T75P VSS rppd w=2u l=2u  $ equal segment
-XR26 T75P N26 VSS rppd w=2u l=2u  $ equal segment
-XR27 N26 N27 VSS rppd w=2u l=2u  $ equal segment
-XR28 N27 N28 VSS rppd w=2u l=2u  $ equal segment
-XR29 N28 N29 VSS rppd w=2u l=2u  $ equal segment
-XR30 N29 N30 VSS rppd w=2u l=2u  $ equal segment
-XR31 N30 N31 VSS rppd w=2u l=2u  $ equal segment
-XR32 N31 N32 VSS rppd w=2u l=2u  $ equal segment
-XR33 N32 N33 VSS rppd w=2u l=2u  $ equal segment
-XR34 N33 N34 VSS rppd w=2u l=2u  $ equal segment
-XR35 N34 N35 VSS rppd w=2u l=2u  $ equal segment
-XR36 N35 T240P VSS rppd w=2u l=2u  $ equal segment
-XR37 T240P N37 VSS rppd w=2u l=2u  $ equal segment
-XR38 N37 N38 VSS rppd w=2u l=2u  $ equal segment
-XR39 N38 T285P VSS rppd w=2u l=2u  $ equal segment
-XR40 T285P VREFP VSS rppd w=2u l=2u  $ segment 40 of 40
-* tap decoupling to VSS
-XC75P  T75P VSS cap_cmim w=51.6u l=51.6u  $ 4.0 pF: the two comparators' unequal kick (gates at 0.675 vs
-*        0.525 V) shifted both thresholds 6.5 mV inward with 1 pF; 4 pF leaves < 1 mV; tau 11 ns < T
-XC75N  T75N VSS cap_cmim w=51.6u l=51.6u  $ 4.0 pF, as T75P
-XC240P T240P VSS cap_cmim w=73u l=73u  $ 8.0 pF: the detector's 8 um x 1 um reference device at 0.84 V kicks ~35 mV.pF
-*        into this tap during the decision (1 pF: low edge -35 mV, 4 pF: -9 mV); 8 pF: ~ -4 mV, tau 8 ns
-XC240N T240N VSS cap_cmim w=73u l=73u  $ 8.0 pF, as T240P (its device at 0.36 V kicks little; kept equal for symmetry)
-XC285P T285P VSS cap_cmim w=36.5u l=36.5u  $ 2.0 pF: replica Cs (200 fF) sampling step < 30 mV, tau ~0.6 ns
-XC285N T285N  VSS cap_cmim w=36.5u l=36.5u  $ 2.0 pF, as T285P
 
-* ---- wiring, estimated: 1 fF + 0.5 fF a device terminal on the node ------------------------------
-CWVREFP   VREFP   VSS  1.5f
-CWVREFN   VREFN   VSS  1.5f
-CWT75P    T75P    VSS  2.5f
-CWT75N    T75N    VSS  2.5f
-CWT285P   T285P   VSS  2.5f
-CWT285N   T285N   VSS  2.5f
-CWT240P   T240P   VSS  2.5f
-CWT240N   T240N   VSS  2.5f
-CWN2      N2      VSS  2f
-CWN3      N3      VSS  2f
-CWN5      N5      VSS  2f
-CWN6      N6      VSS  2f
-CWN7      N7      VSS  2f
-CWN8      N8      VSS  2f
-CWN9      N9      VSS  2f
-CWN10     N10     VSS  2f
-CWN11     N11     VSS  2f
-CWN12     N12     VSS  2f
-CWN13     N13     VSS  2f
-CWN14     N14     VSS  2f
-CWN16     N16     VSS  2f
-CWN17     N17     VSS  2f
-CWN18     N18     VSS  2f
-CWN19     N19     VSS  2f
-CWN20     N20     VSS  2f
-CWN21     N21     VSS  2f
-CWN22     N22     VSS  2f
-CWN23     N23     VSS  2f
-CWN24     N24     VSS  2f
-CWN26     N26     VSS  2f
-CWN27     N27     VSS  2f
-CWN28     N28     VSS  2f
-CWN29     N29     VSS  2f
-CWN30     N30     VSS  2f
-CWN31     N31     VSS  2f
-CWN32     N32     VSS  2f
-CWN33     N33     VSS  2f
-CWN34     N34     VSS  2f
-CWN35     N35     VSS  2f
-CWN37     N37     VSS  2f
-CWN38     N38     VSS  2f
+.subckt ref_ladder VREFP VREFN T75P T75N T285P T285N T240P T240N VDD VSS
+* VDD is not used: the ladder hangs between the references. Equal segments, so the taps do not
+* depend on the sheet corner.
+
+* ---- ladder: 40 segments of 15 mV, ~293 Ohm each (51 uA) ---------------------------------------------
+XR1  VREFN T285N VSS rppd w=2u l=2u
+* 2 um wide: the 0.01 um edge variation stays at 0.5 % of a segment
+XR2  T285N N2    VSS rppd w=2u l=2u
+XR3  N2    N3    VSS rppd w=2u l=2u
+XR4  N3    T240N VSS rppd w=2u l=2u
+XR5  T240N N5    VSS rppd w=2u l=2u
+XR6  N5    N6    VSS rppd w=2u l=2u
+XR7  N6    N7    VSS rppd w=2u l=2u
+XR8  N7    N8    VSS rppd w=2u l=2u
+XR9  N8    N9    VSS rppd w=2u l=2u
+XR10 N9    N10   VSS rppd w=2u l=2u
+XR11 N10   N11   VSS rppd w=2u l=2u
+XR12 N11   N12   VSS rppd w=2u l=2u
+XR13 N12   N13   VSS rppd w=2u l=2u
+XR14 N13   N14   VSS rppd w=2u l=2u
+XR15 N14   T75N  VSS rppd w=2u l=2u
+XR16 T75N  N16   VSS rppd w=2u l=2u
+XR17 N16   N17   VSS rppd w=2u l=2u
+XR18 N17   N18   VSS rppd w=2u l=2u
+XR19 N18   N19   VSS rppd w=2u l=2u
+XR20 N19   N20   VSS rppd w=2u l=2u
+XR21 N20   N21   VSS rppd w=2u l=2u
+XR22 N21   N22   VSS rppd w=2u l=2u
+XR23 N22   N23   VSS rppd w=2u l=2u
+XR24 N23   N24   VSS rppd w=2u l=2u
+XR25 N24   T75P  VSS rppd w=2u l=2u
+XR26 T75P  N26   VSS rppd w=2u l=2u
+XR27 N26   N27   VSS rppd w=2u l=2u
+XR28 N27   N28   VSS rppd w=2u l=2u
+XR29 N28   N29   VSS rppd w=2u l=2u
+XR30 N29   N30   VSS rppd w=2u l=2u
+XR31 N30   N31   VSS rppd w=2u l=2u
+XR32 N31   N32   VSS rppd w=2u l=2u
+XR33 N32   N33   VSS rppd w=2u l=2u
+XR34 N33   N34   VSS rppd w=2u l=2u
+XR35 N34   N35   VSS rppd w=2u l=2u
+XR36 N35   T240P VSS rppd w=2u l=2u
+XR37 T240P N37   VSS rppd w=2u l=2u
+XR38 N37   N38   VSS rppd w=2u l=2u
+XR39 N38   T285P VSS rppd w=2u l=2u
+XR40 T285P VREFP VSS rppd w=2u l=2u
+
+* ---- tap decoupling -------------------------------------------------------------------------------
+XC75P  T75P  VSS cap_cmim w=51.6u l=51.6u
+* 4 pF: the comparators' unequal kick moved both thresholds 6.5 mV inward with 1 pF, < 1 mV here
+XC75N  T75N  VSS cap_cmim w=51.6u l=51.6u
+XC240P T240P VSS cap_cmim w=73u   l=73u
+* 8 pF: the detector's reference device kicks ~35 mV.pF into this tap (1 pF: low edge -35 mV)
+XC240N T240N VSS cap_cmim w=73u   l=73u
+XC285P T285P VSS cap_cmim w=36.5u l=36.5u
+* 2 pF: the replica's 200 fF sample steps the tap < 30 mV, recovered in ~0.6 ns
+XC285N T285N VSS cap_cmim w=36.5u l=36.5u
+
+* ---- wiring, estimated: 1 fF + 0.5 fF a terminal ---------------------------------------------------
+CWVREFP VREFP VSS 1.5f
+CWVREFN VREFN VSS 1.5f
+CWT75P  T75P  VSS 2.5f
+CWT75N  T75N  VSS 2.5f
+CWT285P T285P VSS 2.5f
+CWT285N T285N VSS 2.5f
+CWT240P T240P VSS 2.5f
+CWT240N T240N VSS 2.5f
+CWN2    N2    VSS 2f
+CWN3    N3    VSS 2f
+CWN5    N5    VSS 2f
+CWN6    N6    VSS 2f
+CWN7    N7    VSS 2f
+CWN8    N8    VSS 2f
+CWN9    N9    VSS 2f
+CWN10   N10   VSS 2f
+CWN11   N11   VSS 2f
+CWN12   N12   VSS 2f
+CWN13   N13   VSS 2f
+CWN14   N14   VSS 2f
+CWN16   N16   VSS 2f
+CWN17   N17   VSS 2f
+CWN18   N18   VSS 2f
+CWN19   N19   VSS 2f
+CWN20   N20   VSS 2f
+CWN21   N21   VSS 2f
+CWN22   N22   VSS 2f
+CWN23   N23   VSS 2f
+CWN24   N24   VSS 2f
+CWN26   N26   VSS 2f
+CWN27   N27   VSS 2f
+CWN28   N28   VSS 2f
+CWN29   N29   VSS 2f
+CWN30   N30   VSS 2f
+CWN31   N31   VSS 2f
+CWN32   N32   VSS 2f
+CWN33   N33   VSS 2f
+CWN34   N34   VSS 2f
+CWN35   N35   VSS 2f
+CWN37   N37   VSS 2f
+CWN38   N38   VSS 2f
 .ends ref_ladder
