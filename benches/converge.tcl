@@ -2,10 +2,8 @@
 # ==================================================================================================
 # converge.tcl : settling and gain against the simulator's tolerances
 # ==================================================================================================
-# The main path at one code (SIGNOFF_CODE, or CODE from make), run under each option set below (the
-# later .option line overrides the header's; rN is reltol 1e-N, t1 trtol 1, else ngspice's 7): 4 cycles to settle, a 4-point ramp in the D = +1 region
-# (gain), then -0.595 V and +0.595 V with the second PH2 held 8 T (settling). Not a CI bench: its table
-# chooses the [spice] options (R25) and goes into the design notes. Run: make convergence CODE=n.
+# Outside CI: its table chooses the simulator's options (R25) and goes into the design notes.
+
 source [file join [file dirname [info script]] lib bench.tcl]
 
 set dir   [bench_env SIGNOFF_DIR]

@@ -1,28 +1,11 @@
-* detector bench: the settling detector's two window edges through the replica's output impedance
-* (reviews R16, R18), three output common modes at once, the kick on the driving nodes.
-*
-* Drive: each output (VOP, VON) is a Thevenin model of the replica near settled: an ideal source behind
-* C = 350 fF and R = 2.4 kOhm in parallel (VOP = source + what the detector injects). C is the replica's
-* output node (200 fF load; Cf in series with Cs and the ringamp's input, ~120 fF; the CMFB's 30 fF).
-* R = 1/(w C) at the replica's ringing frequency (period ~2.7-3 ns at tt, dev runs): above it the loop
-* no longer holds its output, which looks like C; below it the loop pulls a disturbance back within
-* ~1/w. Near settled stage 3 sits in its dead zone, so on the kick's time scale (~0.1 ns) only C acts.
-* As the replica, the sources sit at VCM in PH1 and step in PH2 to VCM + dcm +- Vd/2 (0.2 ns edge), with
-* dcm = -50, 0, +50 mV on three detector instances (review R18: +-50 mV of output common mode).
-* Phases (T = 1/fs; the stage's, gated in the replica): PH1E high 0 .. T/2-0.4 ns, PH2 T/2 .. T-0.25 ns,
-* DSTB2 3T/4-0.9 ns .. 3T/4+0.1 ns, DSTB 3T/4+0.9 ns .. T-0.25 ns (50 ps edges), REP_EN high.
-* Vd steps once a cycle: cycles 0..25 from 462.25 mV up in 2 mV steps (low edge, 0.48 V), cycles 26..51
-* from 582.25 mV (high edge, 0.60 V). SETTLED rises once in the first window and falls once in the
-* second (an edge outside its window voids the run). Each edge is the mean of the actual V(VOP,VON) at
-* the first decision (DSTB2's rise) in the two cycles about SETTLED's change (+-1 mV): the drive's own
-* recovery from the front end's reference step (its plates swing 0.6 V at PH2's rise) leaves V(VOP,VON)
-* ~10 mV below its source at the decision, as the replica's own loop would still be settling it.
-* Printed: det_lo_err_mv, det_hi_err_mv (worst over the three CM values, against 480 and 600 mV),
-* det_lo_mv_cm<i>, det_hi_mv_cm<i> (i = 0, 1, 2 for dcm = -50, 0, +50 mV), kick_mv (worst excursion of
-* VOP during a decision from its value at the strobe, dcm = 0), kick_diff_mv (the same, differential),
-* xin_mv and xin_cm_mv (the low comparator's differential input and its common mode at the first
-* decision of the cycle at the edge), xin_kick_mv (swing of its input nodes during a decision),
-* det_delay_ps (DSTB2's rise to the low comparator's decision at the edge, 0.5 mV from it).
+* ==================================================================================================
+* detector.sp : the settling detector's window edges and kick
+* ==================================================================================================
+* Each output is driven as the replica near settled: a source behind 350 fF (the replica's output
+* node) and 2.4 kOhm (1/wC at its ringing frequency), so on the kick's time scale only C acts. Vd
+* steps 2 mV a cycle across each edge at three output common modes (-50, 0, +50 mV), and each edge
+* is read at the first decision, where the drive is still recovering from the plates' step.
+
 .include cells/detector.spice
 
 .param tper={1/fs}

@@ -1,16 +1,8 @@
-* idac4: DC transfer of the 4-bit bias current DAC
-* Iref = 10 uA from an ideal source into IREF (the DAC's own ratios, apart from cgm_bias's drift).
-* Current outputs into ideal loads at VDD - 0.5 V (0.7 V at 1.2 V), where the ringamp's PMOS diodes hold
-* the IB1/IB2 pins. One DC sweep of vcs over 0..15 steps the code: the code bits are ideal sources at 0 or
-* vdd decoded from v(cs) (bench only). REP_EN is an ideal source at vdd, then at 0.
-* Prints at codes 0, 7, 15: ib1m_ua, ib2m_ua, vbcm_m, ib1r_ua, ib2r_ua, vbcm_r (suffix _cN); over all 16
-* codes: iu1_ua (endpoint slope), inl_lsb, dnl_lsb of I1 (endpoint fit, in units), ib2_ratio = I2/I1 and
-* rep_ratio = I1R/I1 at code 15 (the replica's bias fraction FR, 4/25 by design), rep_ratio_c0 at code 0,
-* sat_ratio = I1 at code 15 with the IB1/IB2 pins at 0.16 V (where the ringamp's PMOS diode leaves them at
-* ss_hot, review R21) over I1 at VDD - 0.5 V (1 when the outputs stay saturated), sat_ratio_250 the same
-* at 0.25 V, vbcm_err_mv = worst |VBCM_M - VGS of the ringamp's CM steering device
-* (1u/0.5u) at its balance current I1pin/2|, idd_on_ua = the DAC's own current from VDD at code 15; with REP_EN low at code 15:
-* ib1r_off_ua, ib2r_off_ua, vbcmr_branch_off_ua (drain current of the VBCM_R diode), idd_off_ua.
+* ==================================================================================================
+* idac4.sp : DC transfer of the bias DAC
+* ==================================================================================================
+* Iref is an ideal 10 uA, so the figures are the DAC's own ratios; the outputs sit at VDD - 0.5 V,
+* where the ringamp's diodes hold them, and at 0.16 V and 0.25 V for the saturation ratios.
 
 vpv pvdd 0 {vdd}
 vsup vdd 0 {vdd}

@@ -1,24 +1,11 @@
 #!/usr/bin/env tclsh
 # ==================================================================================================
-# loop.tcl : loop gains of the main ringamp at the calibrated code
+# loop.tcl : loop gains of the main ringamp, calibrated code
 # ==================================================================================================
-# loop_search.sp  the search (replica loop and logic): the calibrated code
-# loop_tran.sp    the main path at that code, input 0 V: the state 2.5 T into a held PH2
-# loop_op.sp      the same path in PH2 with DC equivalents (R9): each summing node at its transient
-#                 offset from Cf's bottom plate (the summing nodes reset to VREFN, so Cf holds ~0.3 V),
-#                 each AC-coupled gate of stages 2 and 3 at the transient's value, all through
-#                 resistors;
-#                 the stage-1 gates' stored offsets found by a servo that puts each output at the
-#                 transient's (75 dB of gain magnifies the microvolts by which the end of PH2 is not at
-#                 rest: VCMFB frozen at its transient value with the gates at theirs left the outputs
-#                 0.3 V away), and VCMFB by a servo that puts the outputs' common mode there
-# loop_ac.sp      that DC point with those offsets held, no servo: it must agree with the transient
-#                 within 5 mV at the outputs, VCMFB and the stage-1 and stage-2 outputs, else the bench
-#                 fails; then Middlebrook's double injection at the ringamp's outputs, differential and
-#                 common mode: T = (Tv Ti - 1)/(Tv + Ti + 2).
-# The resistors are 10 MOhm (VCMFB's 1 MOhm): their corners with the capacitors (< 0.3 MHz) sit far
-# below the loops' unity-gain frequencies; at 1 GOhm the switches' junction leakage moved the point by
-# 260 mV.
+# The AC point is the transient's state 2.5 T into a held PH2, rebuilt at DC: every floating node is
+# held at its transient offset through 10 MOhm (at 1 GOhm the switches' junction leakage moved the
+# point by 260 mV), and it must agree with the transient within 5 mV or the bench fails.
+
 source [file join [file dirname [info script]] lib bench.tcl]
 
 set dir   [bench_env SIGNOFF_DIR]

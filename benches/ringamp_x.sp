@@ -1,22 +1,14 @@
-* ringamp_x bench: the drawn ringamp alone in a gain-of-one switched-capacitor loop, at tt (row ringamp_x_err)
-*
-* The ringamp as extracted from its layout (signoff/core.toml) with ideal bias, ideal switches and ideal
-* 200 fF capacitors around it; no mdac, cmfb, idac4 or cgm_bias. Each side (the ringamp's halves are two
-* single-ended loops) is an inverting charge amplifier: Cs from the input to the summing node, Cf from
-* the summing node to the output.
-*   PH1 (AZ high, 10.25 ns): every stage auto-zeroed; the summing node, Cf's far plate, the output and
-*     Cs's input plate at VCM.
-*   PH2 (EN high, 9.75 ns): Cf's far plate on the output; the input plates step by +-vin/2, so that each
-*     output moves by -+vin/2.
-* The input alternates +-0.5 V differential for three cycles; the figure is read at the end of PH2 of the
-* third: err_mv = |vout + vin| (ideal gain -1), the loop's settling and finite-gain error together.
-* Bias at code 15, where the stage runs at tt in this cut (I1pin 124.5 uA, I2pin 62.2 uA as idac4 gives at
-* tt), VB3N/VB3P at the tt levels of cgm_bias (0.265 V, VDD - 0.32 V), VCMFB at VBCM's level there (0.728 V;
-* each side's loop sets its own output level); a dev run of the bias alone at tt gave these levels.
-* Printed: err_mv, vout_mv (settled differential output), cm_mv (output common mode). Some 10 s of CPU.
+* ==================================================================================================
+* ringamp_x.sp : the extracted ringamp alone, gain of minus one
+* ==================================================================================================
+* Ideal bias, switches and 200 fF capacitors around the drawn ringamp: each half is an inverting
+* charge amplifier. The bias is code 15's at tt (a dev run of the bias alone gave these levels).
+
 .param tper={1/fs}
 .param t0=2n
 .param vin=0.5
+
+* ---- bias at code 15, tt -------------------------------------------------------------------------
 .param i1pin=124.5u
 .param i2pin=62.2u
 

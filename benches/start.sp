@@ -1,11 +1,8 @@
-* start: constant-Gm bias start-up from a zero supply (review R5)
-* XA: cgm_bias (core + start-up leg) under a supply ramp 0 -> vdd in 1 us.
-* XR: cgm_core alone (the bias WITH ITS START-UP LEG REMOVED) on a steady vdd; its operating point,
-*     found from nodesets at the conducting state, is the reference. A stuck leg moves XA, not XR.
-* Prints: iref_pct = IREF(XA) at 3 us / IREF(XR) at the .op, in %; startup_leg_ua = drain current of the
-* leg's injector XSU3 at 3 us; startup_bleed_ua = the leg's always-on pull-up current; vb3n, vb3p (XA);
-* isup_ua = XA's supply current at 3 us; t_start_us = time from 0 at which IREF(XA) first reaches 90 %.
-* IREF goes into a diode-connected NMOS like idac4's input diode (4 fingers of 1u/2u).
+* ==================================================================================================
+* start.sp : start-up of the constant-Gm bias
+* ==================================================================================================
+* XA, the whole bias, starts from a supply ramp; XR, the core without its start-up leg, is held
+* at its conducting state as the reference, so a stuck leg moves XA and not XR.
 
 vsup vdda 0 pwl(0 0 1u {vdd})
 vref vddr 0 {vdd}

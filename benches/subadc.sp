@@ -1,17 +1,11 @@
-* subadc bench: thresholds, decision-valid delay and kickback of the 1.5-bit sub-ADC
-* Ideal references VREFP/VREFN feed ref_ladder; the sub-ADC's clock SMP (the MDAC's PE in the stage) is
-* a pulse at PH1E's timing (high 0 .. T/2-0.40 ns, 50 ps edges); grid times ts_k = k*T + T/2 - 0.375 ns sit
-* at its fall's middle, and the comparators fire some 0.1 ns later, behind the sub-ADC's clock inverters. The input difference
-* Vd (ideal drive, 10 ohm onto 200 fF per side) ramps one step a cycle through window A about -150 mV
-* (cycles 1..N) and then window B about +150 mV (cycles N+1..2N); grid points sit 0.2 mV (or 0.3 mV) off the
-* thresholds (review R15). Pass 1: steps of 2 mV over -190.2..-112.2 and +109.8..+187.8 mV (+-40 mV).
-* Pass 2 (alterparam, same mismatch sample): steps of 0.5 mV over 7 mV about each pass-1 crossing.
-* DP and DN are held by bench sample-and-holds 2 ns after each strobe, so each threshold is one edge of a held
-* signal inside a from/to range: a threshold outside its window leaves no edge, the meas fails, the run is void.
-* Printed: hi_err_mv, lo_err_mv (threshold minus +-150 mV, mid-point between last and first decision, pass 2),
-* dv_delay_ps (SMP fall to DV rise at ~2.25 mV overdrive, worse of the two comparators, pass 2),
-* kick_mv (peak differential kickback, input driven through 300 ohm onto 200 fF: the MDAC's input switch),
-* kick_float_mv (peak single-ended kickback on a floating 200 fF input, the worst case), pass 1.
+* ==================================================================================================
+* subadc.sp : thresholds, delay and kickback of the sub-ADC
+* ==================================================================================================
+* The input ramps a step a cycle through a window about each threshold, 2 mV steps and then, in a
+* second pass on the same mismatch sample, 0.5 mV steps about the first crossing. The grid points sit
+* 0.2 or 0.3 mV off the thresholds, and DP and DN are held 2 ns after each strobe, so a threshold
+* outside its window leaves no edge and voids the run.
+
 .include cells/subadc.spice
 
 * ramp parameters (volts): window starts, step, cycles per window

@@ -1,22 +1,10 @@
-* switches bench: on-resistance of the MDAC's and the CMFB's switches (reviews R11, R23; row switch_ron)
-*
-* The boosted switches work only while their boosters are clocked, so the bench runs the phases as the stage
-* does (T = 1/fs) for eight cycles and steps the level each cycle: 0.3, 0.4 .. 0.9 V (cycles 1..7; cycle 0
-* charges the boosters). A test current of 10 uA is drawn from (or pushed into) each switch's capacitor-side
-* node only while the switch's phase is high, so Ron = |V(driven side) - V(node)| / 10 uA, read 1 ns before
-* the phase falls.
-*   XS (mdac, D = 0): VINP = VINN = OUTP = OUTN = the level. PH1: the input switches (Csa, Csb, Cf; P side);
-*   PH1E: the top-plate switch (summing node to VREFN); PH2: the flip switch (Cf to OUTP) at the level, and
-*   after DV the D = 0 path: Csa to VREFP (PMOS), Csb to VREFN (NMOS), the two reference switch kinds (the
-*   D = +-1 switches are the same kinds at the same sizes).
-*   XC (cmfb): PH1: the output reset (OUTP to VCM).
-* About 17 s of CPU a corner.
-* Printed, Ohm: ron_in_max, ron_flip_max (worst over 0.3-0.9 V), ron_top, ron_refp, ron_refn, ron_cmreset
-* (worst over the cycles), ron_max_ohm (the worst of all; every kind carries the signal or a reference that
-* sets the residue); boost_min_v, the input booster's gate drive V(G) - V(VINP) at its lowest; and
-* stress_max_v, the largest of |V_GS|, |V_GD|, |V_DS| over the input booster's devices and switch at the
-* reading instants (settled levels; limit VDD max = 1.32 V); stress_peak_v, the largest over the whole run
-* of the same voltages in all three booster kinds (input, flip, CMFB reset), switching edges included.
+* ==================================================================================================
+* switches.sp : on-resistance and stress of the MDAC and CMFB switches
+* ==================================================================================================
+* The boosted switches work only while their boosters are clocked, so the phases run as in the stage
+* and the level steps from 0.3 to 0.9 V a cycle. A 10 uA test current flows while each switch's
+* phase is high, and Ron is read 1 ns before the phase falls.
+
 .param itest=10u
 .param tper={1/fs}
 .param t0=5n

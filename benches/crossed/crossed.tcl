@@ -2,9 +2,8 @@
 # ==================================================================================================
 # crossed.tcl : each block's shortest bench at the crossed corners
 # ==================================================================================================
-# Runs signoff sim on benches/crossed/crossed.toml at the crossed corners (outside CI), then writes the
-# table of every row's figure at each corner, failures and runs without a value too, into the design
-# notes between their crossed-corner markers. Usage: tclsh benches/crossed/crossed.tcl ?-j N?
+# Outside CI; it writes its table into the design notes between their crossed-corner markers.
+
 set jobs 4
 if {[llength $argv] == 2 && [lindex $argv 0] eq "-j"} { set jobs [lindex $argv 1] }
 set corners {sf fs ss_hot_typ ss_cold_typ ff_hot_lv ff_cold_wcs ss_hot_bcs}

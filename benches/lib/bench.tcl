@@ -1,7 +1,8 @@
-# bench.tcl: shared procedures of the command benches (cal, loop). Each bench writes its decks into
-# $SIGNOFF_DIR, includes $SIGNOFF_HEADER (models, corner, parameters) and $SIGNOFF_NETLIST (the cells),
-# runs ngspice there, reads the "name = value" lines it prints, and exits non-zero on any failure:
-# a missing environment variable, an ngspice error, a run that did not finish, or a missing figure.
+# ==================================================================================================
+# bench.tcl : shared procedures of the command benches
+# ==================================================================================================
+
+# ---- run, read, fail ------------------------------------------------------------------------------
 
 proc bench_fail {msg} {
     puts stderr "ERROR: $msg"

@@ -1,10 +1,9 @@
 * ==================================================================================================
 * clock.inc : phases and reset of the stage benches
 * ==================================================================================================
-* Needs .param tper, t0, nrst in the deck. The phases run from t0 (PH1 and PH1E high, PH2 and DSTB
-* low before it); reset is released a quarter period before edge nrst, the logic's first edge.
-* The decks bring each phase to its pin through rdrv, the phase driver's output resistance (R37).
+* Needs .param tper, t0 and nrst in the deck.
 
+* phase driver's output resistance
 .param rdrv=100
 
 * ---- phases: logic level, 50 ps edges -------------------------------------------------------------
