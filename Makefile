@@ -1,11 +1,7 @@
-# rubringamp-biascal
-#   make             build what the benches need (the calibration logic's d_cosim library)
-#   make stage       the main job: the whole stage at the typical corner, its results printed
-#   make check       the test command (CI runs it): logic checks, then signoff run on every configuration
-#   make sim BENCH=stage CORNER=tt    one bench at one corner
-#   make convergence CODE=n           settling and gain against the simulator's options, at tt (R25)
-#   make corners-crossed              each block's shortest bench at the crossed corners (outside CI)
-#   make layout                       the drawn core (Magic) into build/layout/, read by signoff/core.toml
+# ==================================================================================================
+# Makefile : build, main job and tests of rubringamp-biascal
+# ==================================================================================================
+
 SHELL := /bin/bash
 CONFIG ?= signoff/rubringamp.toml
 BENCH  ?= stage
@@ -17,19 +13,24 @@ all: cosim
 include rtl/Makefile.inc
 include layout/Makefile.inc
 
+# the main job: the whole stage at tt
 stage: all
 	signoff sim $(CONFIG) stage --corner tt --samples 0
 
+# the test command that CI runs
 check: all layout
 	bash tests/check.sh
 
+# one bench at one corner: make sim BENCH=stage CORNER=tt
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# settling and gain against the simulator's options (R25)
 convergence: all
 	@test -n "$(CODE)" || { echo "make convergence needs CODE=n (the calibrated code at tt)"; exit 1; }
 	CODE=$(CODE) signoff sim benches/converge.toml converge --corner tt --samples 0
 
+# each block's shortest bench at the crossed corners, outside CI
 corners-crossed: all
 	tclsh benches/crossed/crossed.tcl -j 4
 
