@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
-# The project's test command (make check): the logic's own tests, then signoff on every configuration in
-# signoff/, then the pending list. Exits non-zero on any failed test or on SIGNOFF FAIL / ERROR.
+# ==================================================================================================
+# check.sh : the project's test command (make check)
+# ==================================================================================================
 set -uo pipefail
 cd "$(dirname "$0")/.."
 pass=0; fail=0

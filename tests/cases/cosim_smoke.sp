@@ -1,13 +1,8 @@
-cosim_smoke: cal_search through d_cosim/Verilator in ngspice (make cosim-smoke)
-* Needs {vdd} and {fs} (signoff's header, or the make rule's .param line) and $ROOT (signoff
-* substitutes it; make exports it). The detector is an ideal source: SETTLED = VDD when the code is
-* 6 or more (and EN_SET is high). Clock: 50 MHz at fs = 50e6, rising edges at 5 ns + k*T.
-* Timeline (T = 20 ns; the logic waits NW = 12 cycles after each rise of rep_en before a flag counts):
-*   reset low until 4.625 T; search 1 (expect code 6 after 12 + 21 = 33 cycles);
-*   force 9 then 3 (replica on; SETTLED_O held low through the wait, then follows the forced code),
-*   force off (back to code 6, rep_en low);
-*   cal_start pulse, search 2 (code 6 again, 33 cycles);
-*   EN_SET low, cal_start pulse, search 3 never settles (fail, code 15, 12 + 48 = 60 cycles).
+* ==================================================================================================
+* cosim_smoke.sp : the search logic through d_cosim in ngspice
+* ==================================================================================================
+* Needs vdd and fs (signoff's header or the make rule's .param line) and $ROOT. The detector is an
+* ideal source: SETTLED is high from code 6 up while EN_SET is high.
 
 .param tp = {1/fs}
 .param t0 = {0.25/fs}
