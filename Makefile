@@ -6,6 +6,7 @@
 #   make convergence CODE=n           settling and gain against the simulator's options, at tt (R25)
 #   make corners-crossed              each block's shortest bench at the crossed corners (outside CI)
 #   make layout                       the drawn core (Magic) into build/layout/, read by signoff/core.toml
+#   make plots RUN=dir LABEL=text     the datasheet's plots and results tables from a run's folder
 SHELL := /bin/bash
 CONFIG ?= signoff/rubringamp.toml
 BENCH  ?= stage
@@ -16,6 +17,7 @@ all: cosim
 
 include rtl/Makefile.inc
 include layout/Makefile.inc
+include doc/Makefile.inc
 
 stage: all
 	signoff sim $(CONFIG) stage --corner tt --samples 0

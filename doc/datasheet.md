@@ -1,0 +1,203 @@
+# rubringamp-biascal: datasheet
+
+## 1. Description
+
+rubringamp-biascal is the first stage of a 10-bit pipelined current-sense ADC in IHP SG13G2 (1.2 V
+devices). A fully differential 1.5-bit switched-capacitor MDAC of gain two is driven by a three-stage ring
+amplifier (ringamp). The ringamp's third stage is biased from a constant-Gm beta multiplier. Its first and
+second stages take their current from a 4-bit current DAC whose code is set by a calibration search: the
+code steps up from 0 until the settling detector of a replica ringamp reports the replica inside ±60 mV of
+its target at two instants about half the amplify phase. The replica is the main ringamp at the main's
+bias with every capacitance its loop sees 1.4 times larger, so that it is a time-scaled copy of the main.
+
+The residue must settle to 1.2 mV at the end of the amplify phase at 50 MS/s, from -40 to 125 °C on a
+1.08 to 1.32 V supply. Every figure below says whether it comes from the schematic (kit devices with
+estimated wiring), the extracted core or the model.
+
+The block diagram shows the main path, the bias and the calibration loop.
+
+```
+ VINP/VINN ─┬─► subadc (2 × strongarm, clocked from the MDAC's sampling edge) ─► DP DN DV
+            │        │ D
+            ├─► mdac (Cs = Cf = 200 fF a side, bootstrapped switches) ◄── VREFP VREFN
+            │        ⇅ SUMP/SUMN, OUTP/OUTN ──────────────────────────────────► residue
+            │     ringamp (main) ◄── cmfb
+            │        ▲ IB1M IB2M VBCM_M            ▲ VB3N VB3P
+ ref_ladder ┼─► T75 (sub-ADC thresholds), T285 (replica input)
+            │   cgm_bias ─► IREF ─► idac4 ─► main and replica bias
+            │                         ▲ CODE3..0, REP_EN
+            │                   cal_search (logic) ◄── SETTLED
+            └─► replica: ringamp + cmfb + mdac_rep (loads × 1.4) ─► detector (det_frontend,
+                2 × strongarm_det, det_logic: two decisions) ─► SETTLED
+```
+
+## 2. Pins
+
+The stage (`cells/stage.spice`, subcircuit `stage`) has the following pins, in the order of its port list.
+
+| pin | direction | domain | description |
+|---|---|---|---|
+| VINP, VINN | input | analog | differential input, 1.2 Vpp full scale about VCM |
+| OUTP, OUTN | output | analog | residue 2·Vin − D·(VREFP − VREFN), valid at the end of PH2 |
+| VREFP, VREFN | input | reference | MDAC references and the resistor ladder's ends |
+| VCM | input | reference | common-mode level: the outputs' reset level (cmfb) and the replica's input |
+| PH1, PH1E, PH2 | input | logic | track, early sampling edge, amplify |
+| DSTB, DSTB2 | input | logic | the detector's two strobes about half the amplify phase |
+| CODE3..CODE0 | input | logic | bias code from the search logic |
+| REP_EN | input | logic | replica and its bias branches on |
+| SETTLED | output | logic | the detector's flag, high when both decisions lie inside the window |
+| DP, DN, DV | output | logic | sub-ADC decision and its valid flag, low during PH1 |
+| VDD, VSS | supply | | 1.08 to 1.32 V |
+
+The search logic (`rtl/cal_search.sv`, module `cal_search`) drives the code and REP_EN. Its ports are
+listed below.
+
+| port | direction | description |
+|---|---|---|
+| clk | input | logic clock, rising at the start of PH1 |
+| rst_n | input | asynchronous reset, active low |
+| cal_start | input | restarts the search |
+| force_en, force_code[3:0] | input | tester's forced code |
+| settled | input | SETTLED from the stage |
+| code[3:0] | output | to CODE3..CODE0 |
+| rep_en | output | to REP_EN, high from reset until done |
+| done, fail | output | search finished; fail leaves code 15 |
+| settled_o | output | registered flag for the tester |
+
+After every rise of rep_en the logic waits 12 cycles before a flag counts, then judges each code for three
+cycles. The search ends at the first settled code, so done comes at most 60 cycles after reset is
+released.
+
+## 3. Operating conditions
+
+The stage is judged at four corners. The mismatch runs use 8 fixed-seed samples at tt (30 for the
+sub-ADC).
+
+| corner | process | VDD (V) | temperature (°C) | resistors, capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.20 | 27 | typical |
+| ss_hot | slow | 1.08 | 125 | worst case |
+| ff_cold | fast | 1.32 | -40 | best case |
+| ss_cold | slow | 1.08 | -40 | worst case |
+
+The testbench supplies references, clocks and load as follows.
+
+| quantity | value |
+|---|---|
+| VREFP, VREFN, VCM | 0.9 V, 0.3 V, 0.6 V |
+| sample rate | 50 MS/s (T = 20 ns); 80 MS/s for the stretch row |
+| input source | 50 Ω a side |
+| phase drivers | 100 Ω output resistance, 50 ps edges |
+| load | 200 fF a side of cap_cmim (the next stage's sampling capacitors) |
+| power | every source that feeds the stage (VDD, VREFP, VREFN, VCM), averaged over ten cycles after done |
+
+The phases are given in the next table, with t = 0 at the start of a cycle.
+
+| signal | high from | high until |
+|---|---|---|
+| PH1 | 0 | T/2 − 0.25 ns |
+| PH1E | 0 | T/2 − 0.40 ns |
+| PH2 | T/2 | T − 0.25 ns |
+| DSTB2 | 3T/4 − 0.9 ns | 3T/4 |
+| DSTB | 3T/4 + 0.9 ns | T − 0.25 ns |
+| clk | 0 | T/2 |
+
+## 4. Results
+
+The table holds every locked row of the specification and the project's own rows. Each cell is the worst
+value at that corner (over the temperatures, supplies or rates the row names), and the mismatch column
+gives the range over the samples. A row marked pending is on the project's list of open items
+(`signoff/pending`). The view column says what was simulated: schematic means kit devices with estimated
+wiring, and RTL means the search logic alone.
+
+<!-- plots.py: results -->
+<!-- plots.py: end results -->
+
+The calibration and the whole stage at each corner are summarised below. The best code is the lowest code
+at which the main ringamp meets 1.2 mV (cal bench), and the settling and gain error are those of the stage
+bench at the calibrated code.
+
+<!-- plots.py: corners -->
+<!-- plots.py: end corners -->
+
+The following are not met on this cut (CI run of commit 8da4ed7):
+
+- The calibration does not map the code. The replica's error at the first decision barely moves with the
+  code, because stage 3's slew, which the code does not set, fills the replica's first 4 ns. No flag
+  passes at any code at tt, ss_hot and ss_cold, so the search ends there at code 15 with FAIL set, and
+  every flag passes at ff_cold, so the search stops at code 0. The calibration rows (cal_code_error, force_agreement and
+  their mismatch rows, cal_code_tt) miss at those corners.
+- At ss_hot the main meets 1.2 mV at one current only (code 2), and at code 15 the residue misses by far
+  (86.5 mV, gain error -25 %). At ff_cold the code 0 that the search leaves misses the residue row by
+  0.005 mV and the gain of the mid-size steps by far (-16 %).
+- The power at tt is that of code 15, where the failed search leaves the bias (power, stage_power_tt).
+- The model, the logic's bench around it and the logic's flow rows have no bench yet (model_residue,
+  logic_bench, flow_*).
+- Every stage row is judged on the schematic with estimated wiring, not on the extracted core (section 8).
+
+## 5. Calibration
+
+Figure 1 shows, at every forced code, the main ringamp's residue error at the end of PH2 (top), the
+replica's error at the two decisions with the ±60 mV window shaded (middle) and the flag that the detector
+returns (bottom). Open circles mark each corner's best code and triangles the code that the search
+calibrated to.
+
+![Figure 1: settling error, replica error and flag against the bias code](plots/calibration.png)
+
+<!-- plots.py: figures -->
+<!-- plots.py: end figures -->
+
+The main's error is not monotonic in the code. The full-scale step overshoots and then returns slowly with
+stage 3 near its rest current, so the error at the end of PH2 changes sign as the code rises and the
+lowest passing code can be a zero crossing. The replica's error at the first decision is nearly the same at
+every code, which is why the flag does not follow the code on this cut.
+
+## 6. Step response
+
+Figure 2 shows the differential residue for a −0.595 V step followed by a +0.595 V step whose amplify
+phase is held (shaded). The time axis starts at the rise of PH2 of the second step. The lower plot shows the
+distance from the held final value on a log scale, with the 1.2 mV limit dotted and the end of the normal
+amplify phase marked for each trace.
+
+![Figure 2: residue step response and its settling error](plots/step-response.png)
+
+## 7. Model
+
+The real-number SystemVerilog model (`model/rubringamp_model.sv`) gives the residue, the closed-loop gain,
+the settling error and the replica's flag as functions of the code and the temperature. It reads its
+parameters from a text file (`name temp_c value` a line). A name given at several temperatures is
+interpolated linearly, and the per-code names may carry a code suffix (`settle_mv_7`). The parameters are
+listed below.
+
+| name | per code | meaning |
+|---|---|---|
+| vref_v | | reference span VREFP − VREFN (V) |
+| vth_hi_mv, vth_lo_mv | | sub-ADC thresholds, differential (mV) |
+| cs_cf | | sampling to feedback capacitor ratio |
+| cp_cf | | summing-node parasitic capacitance over Cf |
+| a0_db | yes | ringamp DC gain (dB) |
+| offset_mv | yes | residue offset, output referred (mV) |
+| settle_mv | yes | main's residue error at the end of PH2 (mV) |
+| rep_e1_mv, rep_e2_mv | yes | replica's error at the first and second decision (mV) |
+| window_lo_mv, window_hi_mv | | detector window edges about the replica's target (mV) |
+
+The parameter values at each corner, and the model's agreement with the transistors (row model_residue),
+come with the model bench, which is not yet part of this release.
+
+## 8. Layout
+
+The main and replica ringamps and the cmfb are drawn in Magic from the kit's device generators
+(`layout/core.tcl`). The two ringamps are placed side by side in the same orientation.
+
+![Figure 3: the drawn core (ringamp twice and the cmfb)](core-layout.png)
+
+The picture is written by `layout/png.py` (`make layout-png`) from the core's GDS. The DRC, LVS and
+extraction results of the drawn cells are given in the next table.
+
+<!-- plots.py: layout -->
+<!-- plots.py: end layout -->
+
+The extracted ringamp rings with its own wiring (ringamp_x_err), so the stage's rows in section 4 are
+judged on the schematic with estimated wiring. On the schematic the ringamp and the cmfb carry their
+extraction's wiring a node, and every other cell carries 1 fF plus 0.5 fF a device terminal on each node
+and 5 fF on each net between two blocks.
