@@ -1,28 +1,13 @@
-* det_frontend: capacitive subtraction of both window edges for the settling detector
-*
-* Four comparator nodes: XLP/XLN (low edge, 0.48 V) and XHP/XHN (high edge, 0.60 V). Each takes one cap
-* CA from a replica output (VOP or VON) and one cap CB from its own reference plate. In the replica's
-* reset (PH1E) the four nodes are held at VREFN (0.3 V, a fixed common mode for the PMOS comparators)
-* while the replica's outputs are reset to VCM; the P-side plates sit at VREFP and the N-side plates at
-* VREFN. In the amplify phase (PH2) the plates swap (P side to VREFN, N side to VREFP), so
-*     V(XLP) - V(XLN) = [CA (V(VOP) - V(VON)) - 2 CBL (VREFP - VREFN)] / Ctot,  zero at Vd = 2 CBL/CA x 0.6 V
-*     V(XHP) - V(XHN) = [CA (V(VOP) - V(VON)) - 2 CBH (VREFP - VREFN)] / Ctot,  zero at Vd = 2 CBH/CA x 0.6 V
-* With CBH = 0.5 CA and CBL = 0.4 CA the edges are 0.60 and 0.48 V (trimmed below for the comparators'
-* kick on each other): capacitor RATIOS times the reference span, with no dependence on gate
-* capacitance (at a threshold both nodes of a pair sit at the same voltage). The plates only ever sit at VREFP (passed by a PMOS) or VREFN (an NMOS), each with 0.78 V of
-* drive at 1.08 V: plates switched to VCM through transmission gates barely moved at ss -40 C and shrank
-* both edges by 40-100 mV in a dev run (review R23's mid-rail problem); plates on the ladder's T240 taps
-* drew ~2 uA a tap and moved the low edge by -18 mV. Each edge has its own plates: a plate shared by the
-* two edges carried one comparator's kick into the other's nodes (dev run).
-* The replica's output common mode moves both nodes of a pair alike (rejected by the two-input
-* comparator); the comparator's kick is common mode, shared between CA (to the replica's ~0.4 pF output)
-* and CB (to a plate held by a switch), so little reaches the replica and almost none differentially.
-* Ports: VOP VON (replica outputs) VREFP VREFN (references) PH1E PH2 (replica's gated phases)
-* XLP XLN XHP XHN (to the comparators) VDD VSS.
-
+* ==================================================================================================
+* det_frontend.spice : capacitive window subtraction of the settling detector
+* ==================================================================================================
 .subckt det_frontend VOP VON VREFP VREFN PH1E PH2 XLP XLN XHP XHN VDD VSS
 
 * ---- subtraction capacitors (cap_cmim: 1.5 fF/um^2 and 0.04 fF/um of edge) -------------------------
+* Each comparator node takes CA from a replica output and CB from its own reference plate. The plates
+* swap at PH2's rise, so a pair crosses at Vd = 2 CB/CA x (VREFP - VREFN): 0.48 V for CBL = 0.4 CA (low
+* edge, XLP/XLN) and 0.60 V for CBH = 0.5 CA (high edge, XHP/XHN). Gate capacitance does not enter,
+* because at a threshold both nodes of a pair sit at the same voltage.
 XCALP VOP XLP cap_cmim w=10u l=10u
 * CA, 151.6 fF: the gain from Vd to a comparator's input is CA/(CA + CB + Cgate) ~ 0.67-0.7, so the
 * comparator's offset counts 1.4-1.5 times at the edge; sigma of each CB/CA ratio ~0.2 % (< 1.2 mV)
@@ -42,6 +27,7 @@ XCBHP RHP XHP cap_cmim w=10u l=5.05u
 XCBHN RHN XHN cap_cmim w=10u l=5.05u
 
 * ---- reset of the comparator nodes at VREFN while PH1E is high --------------------------------------
+* VREFN is a fixed common mode for the PMOS comparators while the replica's outputs reset to VCM
 XSLP XLP PH1E VREFN VSS sg13_lv_nmos w=0.5u l=0.13u
 * NMOS passes 0.3 V with 0.78 V of drive at 1.08 V; minimum size: ~0.1 fC of charge on ~0.25 pF, alike
 * on both nodes of a pair
@@ -50,6 +36,11 @@ XSHP XHP PH1E VREFN VSS sg13_lv_nmos w=0.5u l=0.13u
 XSHN XHN PH1E VREFN VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * ---- reference plates: P side VREFP -> VREFN, N side VREFN -> VREFP at PH2's rise ---------------------
+* The plates only ever sit at VREFP (a PMOS passes it) or VREFN (an NMOS), each with 0.78 V of drive at
+* 1.08 V. Plates switched to VCM through transmission gates barely moved at ss -40 C and shrank both
+* edges by 40-100 mV, and plates on the ladder's T240 taps drew ~2 uA a tap and moved the low edge by
+* -18 mV (dev runs). Each edge has its own plates, because a shared plate carried one comparator's kick
+* into the other's nodes (dev run).
 XIPN P2B PH2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * PH2 inverter: drives eight switch gates (~12 fF)
 XIPP P2B PH2 VDD VDD sg13_lv_pmos w=1u l=0.13u

@@ -1,23 +1,12 @@
-* det_logic: the detector's comparator clock and its envelope decision (review R28)
-*
-* The two comparators decide twice an amplify phase: on DSTB2 (first decision) and on DSTB (second,
-* 1.8 ns later, about half the replica's ringing period, so that no ringing passes both).
-* CKB = NOR(DSTB, DSTB2) and CK = NOT CKB clock both.
-* Each comparator's SR latch holds its last decision, so the first decision stands from its resolution
-* (within DSTB2) until the second resolves (after DSTB rises).
-* OK1: latch transparent while DSTB is low, D = LOK & HOK; it closes at DSTB's rise, holding the first
-*      decision (the whole DSTB2 pulse and the gap after it to resolve; the second decision comes
-*      >= 0.2 ns after DSTB's rise, so the latch closes first).
-* SETTLED: latch transparent while DSTB is high, D = OK1 & LOK & HOK (both decisions inside the window);
-*      held from DSTB's fall (T - 0.25 ns) to the next DSTB. For the first ~0.3-0.9 ns of DSTB, until the
-*      second decision resolves, it shows OK1 & OK1; the logic reads it at the next CLK edge.
-* While REP_EN is low both latches are cleared, so every rise of REP_EN starts from "not settled"
-* (reviews R17, R29). Each latch: an AOI gate (new value when open, else the held one) and a NOR2
-* with RST = NOT REP_EN. Logic sizes: every node drives a few gates (~5 fF).
-
+* ==================================================================================================
+* det_logic.spice : comparator clock and two-decision flag of the detector
+* ==================================================================================================
 .subckt det_logic LOK HOK DSTB DSTB2 REP_EN CK CKB SETTLED VDD VSS
 
 * ---- comparator clock: CKB low (evaluate) while either strobe is high ------------------------------
+* Both comparators decide on DSTB2 and again on DSTB, 1.8 ns later (about half the replica's ringing
+* period, so that no ringing passes both, R28). Each comparator's SR latch holds the first decision
+* until the second resolves.
 XK1 CKB DSTB  VSS VSS sg13_lv_nmos w=1u l=0.13u
 * NOR2 pull-downs 1u; series pull-ups 4u: CKB drives two tails and four reset gates (~30 fF)
 XK2 CKB DSTB2 VSS VSS sg13_lv_nmos w=1u l=0.13u
@@ -28,6 +17,8 @@ XK5 CK CKB VSS VSS sg13_lv_nmos w=1u l=0.13u
 XK6 CK CKB VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * ---- inverters: the strobe's complement and the clear ------------------------------------------------
+* Both latches are cleared while REP_EN is low, so every rise of REP_EN starts from not settled (R17,
+* R29). Logic sizes: every node drives a few gates (~5 fF).
 XI1 DB DSTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * logic inverters, minimum-ish
 XI2 DB DSTB VDD VDD sg13_lv_pmos w=1u l=0.13u
@@ -35,6 +26,8 @@ XI3 RST REP_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XI4 RST REP_EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * ---- OK1 latch: N1 = NOT(DB.LOK.HOK + DSTB.OK1), OK1 = NOR(N1, RST) ---------------------------------
+* Transparent while DSTB is low, so it closes at DSTB's rise holding the first decision. The second
+* decision comes at least 0.2 ns after DSTB's rise, so the latch closes first.
 XA1 N1 DB A1 VSS sg13_lv_nmos w=1u l=0.13u
 * three-high series pull-down, 1u each
 XA2 A1 LOK A2 VSS sg13_lv_nmos w=1u l=0.13u
@@ -55,6 +48,9 @@ XA13 OK1 N1 A5 VDD sg13_lv_pmos w=1u l=0.13u
 XA14 A5 RST VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * ---- SETTLED latch: N2 = NOT(DSTB.OK1.LOK.HOK + DB.SETTLED), SETTLED = NOR(N2, RST) ---------------
+* Transparent while DSTB is high and held from DSTB's fall (T - 0.25 ns) to the next DSTB. For the first
+* 0.3-0.9 ns of DSTB, until the second decision resolves, it shows OK1 alone. The logic reads it at the
+* next CLK edge.
 XB1 N2 DSTB B1 VSS sg13_lv_nmos w=1u l=0.13u
 * four-high series pull-down, 1u each
 XB2 B1 OK1 B2 VSS sg13_lv_nmos w=1u l=0.13u

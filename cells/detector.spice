@@ -1,15 +1,10 @@
-* detector (parent, included by decks): the replica's settling window, judged on its envelope.
-*
-* A capacitive-subtraction front end (det_frontend) feeds two two-input clocked comparators
-* (strongarm_det) at a fixed common mode (review R18): low edge V(VOP,VON) > 0.8 (VREFP - VREFN) = 0.48 V,
-* high edge V(VOP,VON) < VREFP - VREFN = 0.60 V, both set by capacitor ratios (reference plates swapped
-* between VREFP and VREFN, never at mid-rail). Both comparators decide on
-* DSTB2 and again on DSTB, 1.8 ns later (about half the replica's ringing period), centred on half
-* the amplify phase (reviews R28, R32); SETTLED = both decisions inside the window, held until the
-* next pair, cleared while REP_EN is low (det_logic).
-* Ports: VOP VON (replica outputs) VREFP VREFN (references) PH1E PH2 DSTB DSTB2 (the replica's gated
-* phases) REP_EN SETTLED VDD VSS.
+* ==================================================================================================
+* detector.spice : the replica's settling detector (parent)
+* ==================================================================================================
 .subckt detector VOP VON VREFP VREFN PH1E PH2 DSTB DSTB2 REP_EN SETTLED VDD VSS
+
+* ---- blocks --------------------------------------------------------------------------------------
+* SETTLED is high when both decisions (DSTB2, then DSTB) lie inside the window
 XFE  VOP VON VREFP VREFN PH1E PH2 XLP XLN XHP XHN VDD VSS det_frontend
 * low edge: XLP - XLN = k (Vd - 0.48 V); LOK = 1 when Vd > 0.48 V
 XCLO XLP XLN CK CKB LOK LOB VDD VSS strongarm_det

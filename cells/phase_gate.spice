@@ -1,13 +1,11 @@
-* phase_gate: the replica's phases, each gated by REP_EN
-*
-* Each output = phase AND REP_EN (NAND2 + inverter), with no added delay: the replica's amplify phase is
-* the main's (review R19: a delay set by rppd and cap_cmim follows the passives, not the ringamp). With
-* REP_EN low every replica phase rests low: ringamp disabled, switches open, detector strobes off, so
-* the replica draws no dynamic supply current (review R14). All five paths are the same two gates, so
-* the replica's phases keep the bench's relative timing within a gate's skew.
-* Ports: PH1 PH1E PH2 DSTB DSTB2 (bench phases), REP_EN; RPH1 RPH1E RPH2 RDSTB RDSTB2 (gated).
-
+* ==================================================================================================
+* phase_gate.spice : the replica's phases, gated by REP_EN
+* ==================================================================================================
 .subckt phase_gate PH1 PH1E PH2 DSTB DSTB2 REP_EN RPH1 RPH1E RPH2 RDSTB RDSTB2 VDD VSS
+
+* Each output is phase AND REP_EN through the same two gates, with no added delay: the replica's
+* amplify phase is the main's (R19), and with REP_EN low every replica phase rests low, so the replica
+* draws no dynamic current (R14).
 
 * ---- PH1: drives the replica mdac's PH1 buffer, ringamp AZ inverter, cmfb phase inverter --------------
 XA1 NA REP_EN VDD VDD sg13_lv_pmos w=1u l=0.13u

@@ -1,19 +1,12 @@
 * ==================================================================================================
 * ref_ladder.spice : resistor reference ladder with decoupled taps
 * ==================================================================================================
-* 40 equal rppd segments of 15 mV from VREFN (0.3 V) to VREFP (0.9 V); node Nk = VREFN + k*15 mV.
-* Taps: T75N = N15 (0.525 V), T75P = N25 (0.675 V), T240N = N4 (0.360 V), T240P = N36 (0.840 V),
-*       T285N = N1 (0.315 V), T285P = N39 (0.885 V).
-* Segment: rppd w=2u l=2u = 293 ohm at tt (260 ohm/sq x 1 sq + 2 x 17.5 ohm heads), so 40 segments = 11.7 kohm
-* and the ladder draws 51 uA from 0.6 V (modest, budget <= 100 uA). 2 um width keeps the 0.01 um edge
-* variation at 0.5 % of a segment; all segments equal, so the tap ratios do not depend on the sheet corner.
-* Decoupling (cap_cmim, 1.5 fF/um^2): the sub-ADC and detector taps take comparator kickback at each strobe;
-* what matters is the difference between the kicks on the two taps of a pair during the decision (see the
-* caps' comments). Each recovers through the tap's Thevenin resistance within the 20 ns cycle. The replica input taps (T285P/N) are sampled by Cs = 200 fF a cycle: 2 pF keeps the
-* charge-sharing step below 30 mV and, at ~0.3 kohm near the ladder's ends, recovers in ~0.6 ns.
-* VDD is not used (the ladder hangs between the references); it is kept for the plan's port list.
-* rppd's third pin is its substrate (bn), tied to VSS.
 .subckt ref_ladder VREFP VREFN T75P T75N T285P T285N T240P T240N VDD VSS
+* VDD is unused: the ladder hangs between the references
+
+* ---- 40 equal rppd segments of 15 mV, VREFN to VREFP (node Nk = VREFN + k x 15 mV) -----------------
+* 2 um wide, so the 0.01 um edge variation is 0.5 % of a segment; equal segments keep the tap ratios
+* independent of the sheet corner. rppd's third pin is its substrate, at VSS.
 XR1  VREFN T285N  VSS rppd w=2u l=2u  $ segment 1 of 40: 293 ohm, 15 mV at 51 uA
 XR2  T285N  N2  VSS rppd w=2u l=2u  $ equal segment (ratio-matched)
 XR3  N2  N3  VSS rppd w=2u l=2u  $ equal segment
@@ -54,7 +47,10 @@ XR37 T240P N37 VSS rppd w=2u l=2u  $ equal segment
 XR38 N37 N38 VSS rppd w=2u l=2u  $ equal segment
 XR39 N38 T285P VSS rppd w=2u l=2u  $ equal segment
 XR40 T285P VREFP VSS rppd w=2u l=2u  $ segment 40 of 40
-* tap decoupling to VSS
+
+* ---- tap decoupling to VSS ------------------------------------------------------------------------
+* The comparators kick the taps at each strobe, and each tap recovers through its Thevenin resistance
+* within the cycle
 XC75P  T75P VSS cap_cmim w=51.6u l=51.6u  $ 4.0 pF: the two comparators' unequal kick (gates at 0.675 vs
 *        0.525 V) shifted both thresholds 6.5 mV inward with 1 pF; 4 pF leaves < 1 mV; tau 11 ns < T
 XC75N  T75N VSS cap_cmim w=51.6u l=51.6u  $ 4.0 pF, as T75P

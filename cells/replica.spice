@@ -1,13 +1,6 @@
 * ==================================================================================================
-* replica.spice : the main amplifier slowed by one factor, and its detector
+* replica.spice : the main ringamp slowed by krep, with its detector
 * ==================================================================================================
-* The same ringamp cell at the main's bias (idac4's replica outputs equal the main's) with every
-* capacitance its loop sees krep times the main's, so its response is the main's stretched in time by
-* krep at every corner (review R31). Each cycle it samples the ladder's +-285 mV taps with D = +1 held:
-* its residue steps from reset to 2 x 0.57 - 0.6 = 0.54 V through the reference switches, as the
-* main's full-scale step (R3). Its phases are the main's gated by REP_EN, with no added delay (R19).
-* The detector decides at 3T/4 - 0.9 ns and 3T/4 + 0.9 ns (about half the replica's ringing period of
-* 3-4 ns) and flags SETTLED when both read 0.48 V < V(ROUTP,ROUTN) < 0.60 V (R28, R32).
 .subckt replica T285P T285N VREFP VCM VREFN PH1 PH1E PH2 DSTB DSTB2 REP_EN
 + CODE3 CODE2 CODE1 CODE0 IB1R IB2R VBCM_R VB3NR VB3PR SETTLED VDD VSS
 
@@ -32,6 +25,9 @@
 .param cout  = {krep*(200f + 80f) - 80f - 125f}
 
 * ---- blocks --------------------------------------------------------------------------------------
+* Each cycle the replica samples the ladder's +-285 mV taps with D = +1 held, so its residue steps from
+* reset to 2 x 0.57 - 0.6 = 0.54 V as the main's full-scale step does (R3). Its phases are the main's,
+* gated by REP_EN with no added delay (R19).
 XPG  PH1 PH1E PH2 DSTB DSTB2 REP_EN RPH1 RPH1E RPH2 RDSTB RDSTB2 VDD VSS phase_gate
 XMD  T285P T285N RSUMP RSUMN ROUTP ROUTN VREFP VREFN RPH1 RPH1E RPH2 VDD VSS mdac_rep krep={krep}
 XRA  RSUMP RSUMN ROUTP ROUTN RPH2 RPH1 CODE3 CODE2 CODE1 CODE0 RVCMFB IB1R IB2R VB3NR VB3PR

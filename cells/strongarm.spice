@@ -1,13 +1,11 @@
 * ==================================================================================================
 * strongarm.spice : four-input StrongARM comparator of the sub-ADC
 * ==================================================================================================
-* Decision: Q = 1 when (V(INP) - V(INN)) - (V(REFP) - V(REFN)) > 0, else QB = 1.
-* CLK low: precharge (XA, XB, OA, OB at VDD), Q = QB = 0 (return to zero, so Q|QB is a valid flag).
-* CLK high: evaluate; the side carrying more current (INP+REFN on A, INN+REFP on B) pulls its output low.
-* With input and reference common modes equal, the two sides are mirror images at the threshold, so the
-* threshold sits on the reference difference whatever the pairs' linearity; the offset is set by the
-* four input devices' Vt mismatch (sigma_in ~ 2 x sigma_Vt) plus a small latch share.
 .subckt strongarm INP INN REFP REFN CLK Q QB VDD VSS
+
+* ---- evaluate while CLK is high: Q = 1 when V(INP) - V(INN) > V(REFP) - V(REFN) ----------------------
+* With equal input and reference common modes the two sides mirror each other at the threshold, so it
+* sits on the reference difference whatever the pairs' linearity.
 * tail switch: 4 um, so the tail node falls fast and the integration is short (DV ~0.5 ns at 2 mV, tt);
 * 2 um measured 60 ps slower
 XMT  TAIL CLK VSS  VSS sg13_lv_nmos w=4u l=0.13u ng=1
@@ -23,6 +21,8 @@ XM5  OA OB XA VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XM6  OB OA XB VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XM7  OA OB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XM8  OB OA VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+
+* ---- precharge while CLK is low: Q = QB = 0, so Q or QB is a valid flag -----------------------------
 * precharge switches: 1 um resets 20 fF nodes in < 0.2 ns, well inside the 9.6 ns reset
 XM9  OA CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XM10 OB CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1

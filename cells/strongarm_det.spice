@@ -1,30 +1,14 @@
-* strongarm_det: the settling detector's clocked comparator (double-tail, PMOS input), with an SR latch
-*
-* Reads the detector front end's two nodes, reset at VREFN (0.3 V, a fixed common mode), so PMOS inputs
-* (2.2 mV.um of threshold mismatch in this kit against the NMOS's 3.9) sit well inside their range at
-* 1.08 V. Decision: Q = 1 when V(INP) > V(INN), QB = NOT Q.
-* Two stages (double tail): in evaluation (CK high, CKB low) the input pair charges DA/DB from VSS at
-* rates set by the inputs; DA/DB drive the gates of the second stage's NMOS pair XM5/XM6, the bottom of
-* a latch whose nodes (OA/OB, SA/SB) were precharged to VDD. That pair stays off until DA/DB pass its
-* threshold (~0.4 V), so the latch cannot act before the first stage has integrated: first-stage gain
-* ~(gm/I)(0.5 V) ~ 3-4, then XM5/XM6 integrate their current difference on SA/SB before the latch
-* regenerates. The first cut released a PMOS-held latch whose NMOS tail was on from the strobe's edge:
-* the latch regenerated on its own imbalance while DA/DB were still low, and its offset reached the
-* input undivided (sigma > 100 mV in a dev run, design notes).
-* CK/CKB come from det_logic (one clock for both comparators, so their decisions are simultaneous).
-* Offset (review R7, <= 4 mV at the window edge through the front end's gain of ~0.67): measured alone
-* (build/dev cmp_bs: 16 instances x 2 mismatch samples at tt, binary search of the trip point), sigma
-* 2.3 mV at the input: input pair 1.7 mV (threshold 1.4 mV; its 2 nm of length mismatch counts at the
-* pair's gm/I of ~5), XM5/XM6 1.3 mV, latch 1.1 mV, the rest 0.2 mV (one group's mismatch at a time).
-* At the window edges (detector bench, 8 samples x 3 detectors at tt, with the front end's capacitors
-* and the bench's 2 mV steps): sigma 4.0 mV.
-* Kick (detector bench, tt): 48 mV on the replica's outputs (62 at first), 8.5 mV differential. Cross-
-* coupled dummies on DA/DB (kick neutralisers) halved the differential part but raised the common part
-* at ff -40 C from 72 to 94 mV and moved the edges by under 2 mV, so they were left out.
-
+* ==================================================================================================
+* strongarm_det.spice : double-tail comparator of the settling detector
+* ==================================================================================================
 .subckt strongarm_det INP INN CK CKB Q QB VDD VSS
 
 * ---- first stage: PMOS input pair, integrating on DA/DB --------------------------------------------
+* The inputs sit at the front end's common mode (VREFN, 0.3 V), where a PMOS pair works at 1.08 V with
+* less threshold mismatch than an NMOS (2.2 against 3.9 mV.um). Offset at the window edges: sigma 4.0 mV
+* (detector bench, 8 samples x 3 detectors at tt), 2.3 mV at the input alone. The kick on the replica's
+* outputs is 48 mV common and 8.5 mV differential at tt. Kick neutralisers on DA/DB halved the
+* differential part but raised the common part at ff -40 C from 72 to 94 mV, so they were left out.
 XMT  TAIL CKB VDD  VDD sg13_lv_pmos w=2u l=0.13u
 * tail switch: ~200 uA into the pair at tt, DA/DB (~25 fF) reach XM5's threshold ~0.2 ns after the
 * strobe (0.35 ns at ss -40 C); a 1u tail gave 15 % less offset for 40 % more decision time
@@ -44,6 +28,9 @@ XM3  DA CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XM4  DB CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * ---- second stage: NMOS pair on DA/DB, latch precharged high ----------------------------------------
+* The pair stays off until DA/DB pass its threshold (~0.4 V), so the latch cannot regenerate before the
+* first stage has integrated. A latch whose tail was on from the strobe's edge regenerated on its own
+* imbalance, and its offset reached the input undivided (sigma over 100 mV, first cut).
 XM5  SA DA VSS VSS sg13_lv_nmos w=3u l=0.5u
 * second-stage input, A side: off until DA passes ~0.4 V; 1.5 um^2 (3.2 mV each) divided by the first
 * stage's gain; L = 0.5u for the length mismatch. DA rises faster when INP is lower (more current in

@@ -1,11 +1,10 @@
 * ==================================================================================================
-* subadc.spice : 1.5-bit sub-ADC of the MDAC (parent, included by decks)
+* subadc.spice : 1.5-bit sub-ADC of the MDAC (parent)
 * ==================================================================================================
-* Thresholds at +-150 mV differential from the taps T75P/T75N (VCM +- 75 mV) of ref_ladder. SMP is the
-* MDAC's sampling phase PE: the sub-ADC evaluates after its fall, once the sample is frozen, and
-* returns to zero while it is high, so DP = DN = DV = 0 in PH1 (review R10).
-* DP = 1: VINP - VINN > +150 mV.  DN = 1: VINP - VINN < -150 mV.  DV = 1: both comparators have decided.
 .subckt subadc VINP VINN T75P T75N SMP DP DN DV VDD VSS
+
+* ---- comparators at +-150 mV (T75P/T75N), clocked after the MDAC's sampling edge SMP ----------------
+* DP, DN and DV return to zero while SMP is high (R10)
 * hi comparator: Q = 1 when (VINP - VINN) - (T75P - T75N) > 0
 XCHI VINP VINN T75P T75N CLKC DP QBHI VDD VSS strongarm
 * lo comparator: references swapped, Q = 1 when (VINP - VINN) + 150 mV > 0, so QB = 1 below -150 mV

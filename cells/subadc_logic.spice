@@ -1,9 +1,6 @@
 * ==================================================================================================
 * subadc_logic.spice : clock and decision-valid logic of the sub-ADC
 * ==================================================================================================
-* CLKC = NOT SMP, where SMP is the MDAC's buffered sampling phase (mdac's PE): the comparators reset
-* while it is high and evaluate after its fall.
-* DV = (QHI | QBHI) & (QLO | QBLO) = NOR(NOR(QHI,QBHI), NOR(QLO,QBLO)): both comparators have decided.
 .subckt subadc_logic SMP CLKC QHI QBHI QLO QBLO DV VDD VSS
 
 * ---- clock: three inverters from the MDAC's sampling edge ------------------------------------------

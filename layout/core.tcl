@@ -1,22 +1,12 @@
-# core.tcl: the ringamp (main and replica) and the cmfb, drawn in Magic
-#
-# Run from the project root: make layout, or
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
-# Writes build/layout/{ringamp,cmfb,core}.mag, one .mag per device size (the kit's generators) and
-# build/layout/core.gds (for the picture only). LVS of core compares it with layout/core.spice.
-#
-# Devices come from the kit's own Tcl generators (sg13g2::sg13_lv_nmos_draw, _pmos_draw, cap_cmim_draw,
-# rppd_draw); rings from its guard-ring procedures. Everything else is painted here by hand:
-#   M1  gate bars and stubs, rings        M2  vertical stubs from each source/drain strip and gate
-#   M3  horizontal tracks, one a net       M4  vertical spines between channels and to the capacitors
-#   M5  capacitor bottom plates and tabs   TM1 capacitor top plates and their straps
-# Each transistor row has its source/drain tracks on the side facing the other row and its gate tracks
-# on the far side; the tracks' heights and the spines' x are fixed by hand in the tables below, so
-# that no track or spine of a node runs beside one in phase with it further round the loop (the ringamp's
-# channels also carry a grounded shield between each two tracks).
-# A size change is one line of SIZE; the script stops with a message where the plan no longer fits.
+# ==================================================================================================
+# core.tcl : ringamp, replica and cmfb drawn in Magic
+# ==================================================================================================
+# Devices and guard rings come from the kit's Tcl generators, everything else is painted here. The
+# tracks' heights and the spines' x are fixed by hand in the tables below, so that no track or spine of
+# a node runs beside one in phase with it further round the loop.
 
 # ==== sizes: one line a device (change a size here when the schematic moves) ==========================
+# the script stops with a message where the plan no longer fits a new size
 # name  {kind W L fingers}     (W total, as in the schematic; each finger is W/fingers)
 # name  {cap w l} / {res w l}
 array set SIZE {
@@ -54,6 +44,9 @@ drc off
 snap internal
 
 # ==== drawing helpers (Magic commands only) ===========================================================
+# layers:  M1  gate bars and stubs, rings        M2  vertical stubs from each source/drain strip and gate
+#          M3  horizontal tracks, one a net       M4  vertical spines between channels and to the capacitors
+#          M5  capacitor bottom plates and tabs   TM1 capacitor top plates and their straps
 proc rect {layer x1 y1 x2 y2} {
     if {$x1 > $x2} {set t $x1; set x1 $x2; set x2 $t}
     if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}

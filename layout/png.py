@@ -1,3 +1,6 @@
+# ==================================================================================================
+# png.py : picture of the drawn core (KLayout)
+# ==================================================================================================
 """png.py: a picture of the drawn core for doc/ (KLayout, the kit's layer colours).
 
 Usage: $PYTHON_EXE layout/png.py build/layout/core.gds doc/core-layout.png

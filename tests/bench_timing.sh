@@ -1,7 +1,9 @@
 #!/usr/bin/env bash
-# bench_timing.sh: the plain stage deck's search timing against the logic and the command benches
-# benches/stage.sp writes t0, nrst and nwait as parameters; benches/lib/bench.tcl sets t0 and nrst and
-# reads nwait from rtl/cal_search.sv. A difference would make a bench count cycles the logic does not.
+# ==================================================================================================
+# bench_timing.sh : the benches' search timing against the logic
+# ==================================================================================================
+# benches/stage.sp sets t0, nrst and nwait itself, and benches/lib/bench.tcl sets t0 and nrst and reads
+# nwait from the RTL. A difference would make a bench count cycles that the logic does not.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 get() { sed -n "$2" "$1" | head -n 1; }

@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
-# The project's test command (make check): the logic's own tests, then signoff on every configuration in
-# signoff/, then the pending list. Exits non-zero on any failed test or on SIGNOFF FAIL / ERROR.
+# ==================================================================================================
+# check.sh : the project's test command (make check)
+# ==================================================================================================
 set -uo pipefail
 cd "$(dirname "$0")/.."
 pass=0; fail=0
@@ -9,9 +10,13 @@ run() {
   echo "=== $name: $*"
   if "$@"; then pass=$((pass+1)); echo "=== $name: passed"; else fail=$((fail+1)); echo "=== $name: FAILED"; fi
 }
+# ---- logic ---------------------------------------------------------------------------------------
 run logic-sim make --no-print-directory logic-sim
 run cosim-smoke make --no-print-directory cosim-smoke
 run bench-timing bash tests/bench_timing.sh
+
+# ---- signoff, every configuration ---------------------------------------------------------------
+# OPEN counts as passed: every failure then stands on signoff/pending, which is printed below
 mkdir -p build
 for cfg in signoff/*.toml; do
   case "$cfg" in *.limits.toml) continue ;; esac
