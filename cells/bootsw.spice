@@ -1,22 +1,8 @@
 * ==================================================================================================
 * bootsw.spice : gate booster for bootstrapped NMOS switches
 * ==================================================================================================
-* While CK is low, Cb charges to VDD (CB at VSS through XM1, CT at VDD through XM2) and G is held at VSS.
-* While CK is high, Cb stands between IN and G: CB goes to IN through XM4, CT drives G through XM5, so
-* G = IN + k VDD (k = Cb / (Cb + load), ~0.88 with three 8 um switches) and the switches that G drives
-* keep V_GS ~ k VDD over the whole signal range. Every device sees at most VDD across any two terminals
-* once the nodes settle (X follows CB, XM3's source is CK, which is at VDD while G is boosted).
-* CKB is CK's complement, from the parent. Where IN may take a brief current (a signal, or an output whose
-* value has been sampled) CKB should be the EARLY complement (the inverter that drives CK's buffer): XM1
-* then grounds CB as G starts to fall, CT and G follow it down, and the turn-off takes ~0.15 ns with XM3's
-* V_DS <= 1.31 V (IN gives ~35 fC through XM4 meanwhile). Where IN is a reference (VCM), CKB should be
-* the LATE complement (an inverter after CK): no current from IN, but CB dips ~0.1 V below VSS as G
-* falls, so X - CB reaches ~1.4 V for some 20 ps at ff, -40 C (switches bench, stress_peak_v); with a
-* signal IN the late order also leaves XM3 at ~1.4 V as CK falls ahead of G.
-* XM3 discharges G into CK's driver. The PMOS wells of XM2 and XM5 sit on CT, the highest node.
-* A DC operating point with CK held high does not boost G (there is no charge pump at DC): a bench that
-* takes an .op or .ac with a booster's phase held high must set G itself.
-*
+* A DC operating point with CK held high does not boost G (no charge pump at DC): a bench that takes an
+* .op or .ac with a booster's phase held high must set G itself.
 .subckt bootsw IN G CK CKB VDD VSS
 
 * ---- the boosting capacitor -----------------------------------------------------------------------
@@ -24,6 +10,11 @@ XCB   CT CB cap_cmim w=16.3u l=16.3u
 * Cb ~400 fF: ~7x the gate load of three 8 um switches and the cell's own devices: k ~ 0.88
 
 * ---- precharge (CK low) ----------------------------------------------------------------------------
+* CKB comes from the parent. Where IN may take a brief current (a signal, or a sampled output) it must be
+* the early complement (the inverter that drives CK's buffer): XM1 then grounds CB as G starts to fall,
+* and the turn-off takes ~0.15 ns with XM3's V_DS at most 1.31 V. Where IN is a reference (VCM) it must be
+* the late complement (an inverter after CK), so that IN gives no current, but CB then dips ~0.1 V below
+* VSS and X - CB reaches ~1.4 V for some 20 ps at ff, -40 C (switches bench, stress_peak_v).
 XM1   CB CKB VSS VSS sg13_lv_nmos w=2u l=0.13u
 * CB to VSS: pulls Cb's bottom plate down in ~50 ps at the end of the on phase, so CT drops back to VDD
 XM2   CT G VDD CT sg13_lv_pmos w=1u l=0.13u
@@ -31,7 +22,8 @@ XM2   CT G VDD CT sg13_lv_pmos w=1u l=0.13u
 XM3   G VDD CK VSS sg13_lv_nmos w=6u l=0.13u
 * discharges G into CK (low); while CK is high its source sits at VDD, so V_DS = G - VDD < VDD
 
-* ---- boost (CK high) --------------------------------------------------------------------------------
+* ---- boost (CK high): G = IN + k VDD, k = Cb/(Cb + load) ~ 0.88 -------------------------------------
+* The PMOS wells of XM2 and XM5 sit on CT, the highest node
 XM4   CB G IN VSS sg13_lv_nmos w=3u l=0.13u
 * CB to IN: gate boosted like the switches it serves; the switches' gate charge returns through their
 * channels, so IN gives only ~20 fC as the boost starts (tt)

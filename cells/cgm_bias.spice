@@ -1,15 +1,11 @@
 * ==================================================================================================
 * cgm_bias.spice : constant-Gm bias with its start-up leg
 * ==================================================================================================
-* MN1 and MN2 (4 W/L) share VBN and MN2's source runs through Rref, so gm(MN1) = 1/Rref (0.94 to 1.0
-* over the corners). Icgm follows 1/(mu Cox Rref^2): 9.8 uA at tt, 6.0 uA at ss -40 C, 17 uA at ff
-* 125 C. IREF and the VB3N legs copy MP2, the VB3P legs copy MN1. Each of VB3N/VB3P is one diode of 150
-* copies of a stage-3 device at Icgm, so a stage-3 gate reset there carries I3 = Icgm/150 and its gm
-* tracks the constant-Gm value; VB3NR/VB3PR are the replica's own legs at the main's density. The core
-* is its own subcircuit so that the start bench can take its operating point without the start-up leg.
-
+* The core is its own subcircuit, so that the start bench can take its operating point without the
+* start-up leg.
 .subckt cgm_core IREF VB3N VB3P VB3NR VB3PR VBN VBP VDD VSS
 * ---- beta multiplier -----------------------------------------------------------------------------
+* gm(MN1) = 1/Rref, so Icgm follows 1/(mu Cox Rref^2): 9.8 uA at tt, 6.0 uA at ss -40 C, 17 uA at ff 125 C
 XMN1 VBN VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 *    unit NMOS: W/L = 2 at 10 uA keeps VGS about 0.45 V (headroom at 1.08 V); L = 1u for square law and rout
 XMN2 VBP VBN NS VSS sg13_lv_nmos w=8u l=1u ng=4
@@ -24,6 +20,8 @@ XMP2 VBP VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=4
 XMP3 IREF VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=4
 *    1:1 copy of MP2: IREF = 10 uA at tt into idac4's diode
 * ---- stage-3 rest current I3 = Icgm/150 ----------------------------------------------------------
+* Each of VB3N/VB3P is one diode of 150 stage-3 devices at Icgm, so a stage-3 gate reset there carries
+* Icgm/150 and its gm tracks the constant-Gm value
 XMP4 VB3N VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=4
 *    1:1 copy of MP2: Icgm into the NMOS leg; V_DS = VDD - VB3N > 0.6 V at every corner
 XMN3R VB3N VB3N VSS VSS sg13_lv_nmos w=75u l=0.26u ng=150

@@ -1,18 +1,14 @@
 * ==================================================================================================
 * cmfb.spice : switched-capacitor common-mode feedback of the ringamp
 * ==================================================================================================
-* Sense capacitors CS tie OUTP and OUTN to VCMFB, the gates of the ringamp's CM steering devices. In
-* PH1 the outputs are reset to VCM and VCMFB is set to VBCM (idac4's copy of a steering device at its
-* balance current), so each CS stores VCM - VBCM; in PH2 VCMFB floats and follows the outputs' CM.
-* Refresh capacitors CR, charged to VCM - VBCM in PH1, go across CS in PH2. Each ringamp side already
-* returns its own summing node to its reset level, so this loop only damps and trims the outputs' CM.
-* CL in series with RL loads VCMFB below ~16 MHz and not above ~100 MHz: the path leads near the CM
-* unity-gain frequency (40-80 MHz), which the ringamp's shared bias lines otherwise cost ~10 deg.
-* CL blocks DC, so RL carries no current.
-
 .subckt cmfb OUTP OUTN VCMFB VCM VBCM PH1 PH2 VDD VSS
 
 * ---- sense capacitors and the lead network -------------------------------------------------------
+* CS ties each output to VCMFB, the ringamp's CM steering gates: it stores VCM - VBCM in PH1, and in PH2
+* VCMFB floats and follows the outputs' CM. Each ringamp side returns its own summing node to its reset
+* level, so this loop only damps and trims the outputs' CM. CL in series with RL loads VCMFB below ~16 MHz
+* and not above ~100 MHz, a lead near the CM unity-gain frequency (40-80 MHz) that the ringamp's shared
+* bias lines otherwise cost ~10 deg. CL blocks DC, so RL carries no current.
 XCSP  OUTP VCMFB cap_cmim w=4.5u l=4.5u
 * CS, 30 fF: with CR, 40 fF a side (plan budget); against the steering gates and the switches the CM error
 * reaches VCMFB at ~0.8 above the lead's pole (loop bench, first cut), ~0.13 below its zero (CL added)

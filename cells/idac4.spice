@@ -1,16 +1,12 @@
 * ==================================================================================================
 * idac4.spice : bias DAC of the ringamp's stages 1 and 2
 * ==================================================================================================
-* I1pin = (code + 7) Iu and I2pin = I1pin/2, Iu = 2 Iref/4 (5 uA at tt; 5.8 uA in the idac4 bench,
-* whose pins sit at VDD - 0.5 V, above the diode). VBCM is the ringamp's CM steering device copied at
-* I1pin/4. The replica's branches are the main's devices at the main's currents, on their own gate
-* line GR and group switches: REP_EN low pulls GR to VSS and lifts the group node SRE to VDD, so no
-* switch sits in the main's paths. Every group shares one source switch sized to its current, so each
-* drops the same ~2 mV as the diode's own switch XSD and the drops cancel in the ratio.
-
 .subckt idac4 CODE3 CODE2 CODE1 CODE0 REP_EN IREF IB1M IB2M VBCM_M IB1R IB2R VBCM_R VDD VSS
 
 * ---- input diode ---------------------------------------------------------------------------------
+* I1pin = (code + 7) Iu and I2pin = I1pin/2, Iu = Iref/2 (5 uA at tt; 5.8 uA in the idac4 bench, whose
+* pins sit at VDD - 0.5 V). Every group has one source switch sized to its current, so each drops the
+* same ~2 mV as the diode's own switch XSD and the drops cancel in the ratio.
 XND   IREF   IREF   SD    VSS  sg13_lv_nmos w=16u l=2u ng=32
 * four 4u/2u units at Iref: Iu1 = 2.5 uA at tt; moderate inversion leaves every output saturated at
 * 0.25 V, and L = 2u keeps the current within a few % from 0.25 to 0.7 V at the pin
@@ -57,6 +53,8 @@ XNCM  VBCM_M VBCM_M VSS   VSS  sg13_lv_nmos w=0.5u l=0.5u ng=1
 * stage 1 carries its share
 
 * ---- replica gate line GR ------------------------------------------------------------------------
+* The replica's branches are the main's devices at the main's currents. REP_EN low pulls GR to VSS and
+* lifts the group node SRE to VDD, so no switch sits in the main's paths.
 XRI1  REB    REP_EN VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u
 XRI2  REB    REP_EN VDD   VDD  sg13_lv_pmos w=1u l=0.13u
 XRP   GR     REP_EN IREF  VSS  sg13_lv_nmos w=2u l=0.13u

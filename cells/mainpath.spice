@@ -1,9 +1,10 @@
 * ==================================================================================================
-* mainpath.spice : the main signal path (parent, included by decks)
+* mainpath.spice : sub-ADC, MDAC, ringamp and cmfb (parent)
 * ==================================================================================================
-* sub-ADC -> MDAC (flip-around, gain two) around the main ringamp and its CMFB.
 .subckt mainpath VINP VINN OUTP OUTN VREFP VREFN VCM T75P T75N PH1 PH1E PH2
 + CODE3 CODE2 CODE1 CODE0 IB1 IB2 VBCM VB3N VB3P DP DN DV VDD VSS
+
+* ---- blocks --------------------------------------------------------------------------------------
 XSUB VINP VINN T75P T75N PE DP DN DV VDD VSS subadc
 XMD  VINP VINN SUMP SUMN OUTP OUTN VREFP VCM VREFN DP DN DV PH1 PH1E PH2 PE VDD VSS mdac
 XRA  SUMP SUMN OUTP OUTN PH2 PH1 CODE3 CODE2 CODE1 CODE0 VCMFB IB1 IB2 VB3N VB3P O1P O1N XP XN VDD VSS ringamp

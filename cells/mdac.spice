@@ -1,27 +1,14 @@
 * ==================================================================================================
 * mdac.spice : flip-around 1.5-bit MDAC of gain two
 * ==================================================================================================
-* PH1: the bottom plates of Cs and Cf track VINP/VINN through bootstrapped NMOS switches (gate = VIN +
-* ~0.9 VDD, bootsw); PH1E holds the summing nodes (top plates) at VREFN, a level an NMOS passes with
-* VDD - 0.3 V of gate drive (stage 1 of the ringamp is AC-coupled, so the summing nodes' DC level is free).
-* Each summing node ends PH2 near VREFN (virtual ground); at the start of PH2 the input switches' turn-off
-* charge (common mode, ~-0.2 V) and the first swing (+-0.15 V) take it briefly to -0.1 .. +0.5 V, inside
-* the rails and a junction's forward drop (main-path bench at tt). PH1E's fall samples them (bottom-plate
-* sampling: PH1E falls 0.15 ns before PH1). PE, the buffered PH1E, is brought out to clock the sub-ADC, so
-* that its comparators fire only once the top-plate switches are off (R37).
-* PH2: Cf's bottom plate goes to the output through a bootstrapped switch (flip-around). Cs is split into
-* two equal halves, Csa and Csb, whose bottom plates float until the sub-ADC's decision-valid flag DV
-* rises (review R10), then go to the references by D:
-*   D = +1 (DP): P side both halves to VREFP, N side both to VREFN;  D = -1 (DN): the reverse;
-*   D = 0: on each side Csa to VREFP and Csb to VREFN, whose mean is VCM: no mid-rail switch (R23).
-* Residue: V(OUTP,OUTN) = 2 V(VINP,VINN) - D (VREFP - VREFN).
-* Reference switches: PMOS to VREFP (0.9 V), NMOS to VREFN (0.3 V). The VCM port is kept for the
-* block's port list and is not used inside. Cs and Cf are each two 100 fF units (ratio by unit count).
-* The phases come in at logic level and are buffered here from VDD (their drive counts in the supply).
-*
+* Residue: V(OUTP,OUTN) = 2 V(VINP,VINN) - D (VREFP - VREFN). The VCM port is kept for the block's
+* port list and unused inside.
 .subckt mdac VINP VINN SUMP SUMN OUTP OUTN VREFP VCM VREFN DP DN DV PH1 PH1E PH2 PE VDD VSS
 
 * ---- capacitors: Cs = Csa + Csb = Cf = 200 fF a side, 100 fF units, top plates on the summing node ---
+* In PH2, Cs's half-plates float until DV rises (R10) and then go to the references by D: both halves
+* to VREFP on the P side and to VREFN on the N side for D = +1, the reverse for D = -1, and for D = 0
+* Csa to VREFP and Csb to VREFN on each side, whose mean is VCM, so no switch passes mid-rail (R23)
 XCSPA SUMP BSPA cap_cmim w=8.165u l=8.165u
 * Csa, P side: one 100 fF unit; 200 fF a side sets kT/C (~2.8e-8 V^2 at 125 C) and the gain ratio
 XCSPB SUMP BSPB cap_cmim w=8.165u l=8.165u
@@ -35,6 +22,8 @@ XCFNA SUMN BFN cap_cmim w=8.165u l=8.165u
 XCFNB SUMN BFN cap_cmim w=8.165u l=8.165u
 
 * ---- phase buffers: PH1 -> P1B (boosters' CKB) -> P1 (boosters' CK); PH1E -> PE; PH2 -> P2B -> P2 ---
+* PE, the buffered PH1E, samples (bottom-plate: PH1E falls 0.15 ns before PH1) and is brought out to
+* clock the sub-ADC, so that its comparators fire only once the top-plate switches are off (R37)
 XP1AN P1B PH1 VSS VSS sg13_lv_nmos w=1u l=0.13u
 * first inverter: P1B is the input boosters' CKB; it rises before P1 falls, so each booster grounds its
 * bottom plate as its gate starts to fall (turn-off in ~0.15 ns, XM3's V_DS within VDD; bootsw)
@@ -72,6 +61,10 @@ XSINB BSNB GIN VINN VSS sg13_lv_nmos w=8u l=0.13u ng=4
 XFIN  BFN GIN VINN VSS sg13_lv_nmos w=8u l=0.13u ng=4
 
 * ---- top-plate switches (PH1E): summing nodes to VREFN ----------------------------------------------
+* VREFN is a level an NMOS passes with VDD - 0.3 V of drive, and the ringamp is AC-coupled, so the summing
+* nodes' DC level is free. At the start of PH2 the switches' turn-off charge (~-0.2 V, common mode) and
+* the first swing (+-0.15 V) take them briefly to -0.1 .. +0.5 V, within a junction's forward drop of
+* the rails (main-path bench, tt).
 XTP   SUMP PE VREFN VSS sg13_lv_nmos w=12u l=0.13u ng=6
 * V_GS = VDD - 0.3 V (0.78 V at 1.08 V): ~230 Ohm at ss, -40 C; its channel charge (~7 fC at tt) goes
 * half to the summing node when PE falls, common mode to first order (both sides alike)

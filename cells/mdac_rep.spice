@@ -1,11 +1,6 @@
 * ==================================================================================================
 * mdac_rep.spice : the replica's lean MDAC, D fixed at +1
 * ==================================================================================================
-* The main's capacitors scaled by krep (set by the replica), and the main's phase buffers, bootstrapped
-* input and flip switches and top-plate switches. No decode and no D = 0 path: in PH2 Cs(P) goes to
-* VREFP and Cs(N) to VREFN (the main's D = +1 drive, its two half-plate switches in parallel), from
-* PH2's rise (the replica's DV is always high).
-*
 .subckt mdac_rep VINP VINN SUMP SUMN OUTP OUTN VREFP VREFN PH1 PH1E PH2 VDD VSS krep=1
 
 * ---- capacitors: the main's, krep times larger (Csa and Csb share one bottom plate here) -------------
@@ -58,6 +53,8 @@ XBFN  OUTN GFN P2 P2B VDD VSS bootsw
 XFON  BFN GFN OUTN VSS sg13_lv_nmos w=8u l=0.13u ng=4
 
 * ---- reference switches (PH2), D = +1 -----------------------------------------------------------------
+* No decode and no D = 0 path: from PH2's rise Cs(P) goes to VREFP and Cs(N) to VREFN, the main's
+* D = +1 drive with its two half-plate switches in parallel
 XRP   BSP P2X VREFP VDD sg13_lv_pmos w=40u l=0.13u ng=20
 * Cs(P) to VREFP: the main's two 20 um half-plate switches in one
 XRN   BSN P2 VREFN VSS sg13_lv_nmos w=24u l=0.13u ng=12

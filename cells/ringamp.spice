@@ -1,18 +1,11 @@
 * ==================================================================================================
 * ringamp.spice : three-stage ring amplifier, every stage auto-zeroed
 * ==================================================================================================
-* Each side is its own three-stage loop; the two sides share only VCMFB. Stages 1 and 2 are NMOS
-* inverters under PMOS sources mirrored from IB1 and IB2, AC-coupled and auto-zeroed gate to drain while
-* AZ is high, so O1 and X rest at each stage's own trip point. Stage 3's gates are AC-coupled from X and
-* reset to VB3N/VB3P, where cgm_bias's 150-fold copies carry Icgm, so at rest stage 3 runs at
-* I3 = Icgm/150 whatever the code and no V_GS stacks on another. VCMFB steers O1 of both sides.
-* AZ falls 0.25 ns before EN rises, so every stage holds its level before the summing nodes step.
-* Released on EN, the stage-3 gates kept part of X's swing (-0.53 % of gain). EN and CODE3..CODE0 are
-* not used inside. Per side, I1/2 = I2 = 4 I1pin.
-
+* EN and CODE3..CODE0 are kept in the port list and unused inside
 .subckt ringamp INP INN OUTP OUTN EN AZ CODE3 CODE2 CODE1 CODE0 VCMFB IB1 IB2 VB3N VB3P O1P O1N XP XN VDD VSS
 
 * ---- bias mirrors --------------------------------------------------------------------------------
+* Each side is its own three-stage loop, and the two share only VCMFB. Per side, I1/2 = I2 = 4 I1pin.
 XMB1  IB1 IB1 VDD VDD sg13_lv_pmos w=6u l=0.5u ng=3
 * 2 um fingers; a quarter of the stage-1 sources, as they were widened
 XMT1P O1P IB1 VDD VDD sg13_lv_pmos w=24u l=0.5u ng=12
@@ -29,6 +22,9 @@ XMT2N XN IB2 VDD VDD sg13_lv_pmos w=24u l=0.5u ng=12
 * stage-2 current source, INN side
 
 * ---- stage 1 -------------------------------------------------------------------------------------
+* Stages 1 and 2 are AC-coupled and auto-zeroed gate to drain while AZ is high, so O1 and X rest at each
+* stage's own trip point. AZ falls 0.25 ns before PH2 rises, so every stage holds its level before the
+* summing nodes step. Released on EN instead, the stage-3 gates kept part of X's swing (-0.53 % of gain).
 XCNP  INP GNP cap_cmim w=11.55u l=11.55u
 * 200 fF coupling to the NMOS gate: ~4x the gate with its Miller part; at 100 fF the division cost loop gain
 * (-0.23 % against -0.15 % of gain at tt, dev runs)
@@ -72,6 +68,8 @@ XS2NN G2N AZ XN VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XS2QN G2N AZB XN VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
 * ---- stage 3 -------------------------------------------------------------------------------------
+* The gates are AC-coupled from X and reset to VB3N/VB3P, where cgm_bias's 150-fold copies carry Icgm,
+* so at rest stage 3 runs at Icgm/150 whatever the code
 XC3PP XP GPP cap_cmim w=12.65u l=12.65u
 * 240 fF X -> stage-3 gate: the gate's own wiring (20-30 fF) divided X's swing to 0.76 with 120 fF,
 * and the PMOS then pulled the output up at 28 mV/ns at ss_hot (16.5 mV short at code 15, 1.8 mV with
