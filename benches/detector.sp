@@ -1,33 +1,12 @@
-* detector bench: the settling detector's two window edges through the replica's output impedance
-* (reviews R16, R18), three output common modes at once, the kick on the driving nodes.
-*
-* Drive: each output (VOP, VON) is a Thevenin model of the replica near settled: an ideal source behind
-* C = 350 fF and R = 2.4 kOhm in parallel (VOP = source + what the detector injects). C is the replica's
-* output node (200 fF load; Cf in series with Cs and the ringamp's input, ~120 fF; the CMFB's 30 fF).
-* R = 1/(w C) at the replica's ringing frequency (period ~2.7-3 ns at tt, dev runs): above it the loop
-* no longer holds its output, which looks like C; below it the loop pulls a disturbance back within
-* ~1/w. Near settled stage 3 sits in its dead zone, so on the kick's time scale (~0.1 ns) only C acts.
-* As the replica, the sources sit at VCM in PH1 and step in PH2 to VCM + dcm +- Vd/2 (0.2 ns edge), with
-* dcm = -50, 0, +50 mV on three detector instances (review R18: +-50 mV of output common mode).
-* Phases (T = 1/fs; the stage's, gated in the replica): PH1E high 0 .. T/2-0.4 ns, PH2 T/2 .. T-0.25 ns,
-* DSTB2 3T/4-0.9 ns .. 3T/4+0.1 ns, DSTB 3T/4+0.9 ns .. T-0.25 ns (50 ps edges), REP_EN high.
-* Vd steps once a cycle: cycles 0..25 from 462.25 mV up in 2 mV steps (low edge, 0.48 V), cycles 26..51
-* from 582.25 mV (high edge, 0.60 V). SETTLED rises once in the first window and falls once in the
-* second (an edge outside its window voids the run). Each edge is the mean of the actual V(VOP,VON) at
-* the first decision (DSTB2's rise) in the two cycles about SETTLED's change (+-1 mV): the drive's own
-* recovery from the front end's reference step (its plates swing 0.6 V at PH2's rise) leaves V(VOP,VON)
-* ~10 mV below its source at the decision, as the replica's own loop would still be settling it.
-* Printed: det_lo_err_mv, det_hi_err_mv (worst over the three CM values, against 480 and 600 mV),
-* det_lo_mv_cm<i>, det_hi_mv_cm<i> (i = 0, 1, 2 for dcm = -50, 0, +50 mV), kick_mv (worst excursion of
-* VOP during a decision from its value at the strobe, dcm = 0), kick_diff_mv (the same, differential),
-* xin_mv and xin_cm_mv (the low comparator's differential input and its common mode at the first
-* decision of the cycle at the edge), xin_kick_mv (swing of its input nodes during a decision),
-* det_delay_ps (DSTB2's rise to the low comparator's decision at the edge, 0.5 mV from it).
+* ==================================================================================================
+* detector.sp : window edges of the settling detector
+* ==================================================================================================
 .include cells/detector.spice
 
 .param tper={1/fs}
 .param nw=26
 
+* ---- supplies and references ---------------------------------------------------------------------
 VDD  vdd  0 {vdd}
 VRP  vrefp 0 {vrefp}
 VRN  vrefn 0 {vrefn}
@@ -36,6 +15,7 @@ VPT  pt   0 {1/fs}
 VPV  pvdd 0 {vdd}
 VREN rep_en 0 {vdd}
 
+* ---- the replica's phases as gated in the stage, REP_EN high ---------------------------------------
 VPE   ph1e  0 PULSE({vdd} 0 {tper/2-0.40n} 50p 50p {tper/2+0.40n-50p} {tper})
 VP2   ph2   0 PULSE(0 {vdd} {tper/2} 50p 50p {tper/2-0.25n-50p} {tper})
 VDS2  dstb2 0 PULSE(0 {vdd} {0.75*tper-0.9n} 50p 50p 0.9n {tper})
@@ -44,11 +24,16 @@ VDS   dstb  0 PULSE(0 {vdd} {0.75*tper+0.9n} 50p 50p {tper/4-1.15n-50p} {tper})
 VS    sr    0 PULSE(0 1 {tper/2} 50p 50p {tper/2-0.25n-50p} {tper})
 RS    sr    s 1k
 CS    s     0 0.2p
-* Vd of cycle n (n counted from 0.3 ns into the cycle)
+* ---- Vd of cycle n (n counted from 0.3 ns into the cycle) ------------------------------------------
+* 2 mV a cycle from 462.25 mV (low edge, 0.48 V), then from 582.25 mV (high edge, 0.60 V). SETTLED rises
+* once in the first window and falls once in the second, and an edge outside its window voids the run.
 BNC   nc 0 V = floor((time-0.3n)/{tper})
 BVD   vd 0 V = (v(nc) < {nw-0.5}) ? 0.46225 + 2m*v(nc) : 0.58225 + 2m*(v(nc)-{nw})
 
-* three drives: dcm = -50, 0, +50 mV
+* ---- three drives at dcm = -50, 0, +50 mV of output common mode (R18) -----------------------------
+* Each output is the replica near settled as a Thevenin source: 350 fF (its 200 fF load, Cf in series
+* with Cs and the ringamp's input, the cmfb's 30 fF) in parallel with 2.4 kOhm, 1/(w C) at the replica's
+* ringing frequency. On the kick's time scale (~0.1 ns) only C acts.
 BP0 sp0 0 V = {vcm} + v(s)*(-0.05 + 0.5*v(vd))
 BN0 sn0 0 V = {vcm} + v(s)*(-0.05 - 0.5*v(vd))
 BP1 sp1 0 V = {vcm} + v(s)*(0.5*v(vd))
@@ -80,6 +65,9 @@ CL2 set2 0 10f
 .control
 save v(set0) v(set1) v(set2) v(op0) v(on0) v(op1) v(on1) v(op2) v(on2) v(x1.xlp) v(x1.xln) v(dstb2) v(x1.xclo.ob) v(pt) v(pvdd)
 run
+* ---- edges: the mean Vd at the first decision in the two cycles about SETTLED's change --------------
+* The drive's own recovery from the front end's reference step leaves V(VOP,VON) ~10 mV below its
+* source at the decision, as the replica's own loop would still be settling it.
 let tp = v(pt)[0]
 let vh = v(pvdd)[0]/2
 let nw = 26

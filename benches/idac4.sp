@@ -1,17 +1,8 @@
-* idac4: DC transfer of the 4-bit bias current DAC
-* Iref = 10 uA from an ideal source into IREF (the DAC's own ratios, apart from cgm_bias's drift).
-* Current outputs into ideal loads at VDD - 0.5 V (0.7 V at 1.2 V), where the ringamp's PMOS diodes hold
-* the IB1/IB2 pins. One DC sweep of vcs over 0..15 steps the code: the code bits are ideal sources at 0 or
-* vdd decoded from v(cs) (bench only). REP_EN is an ideal source at vdd, then at 0.
-* Prints at codes 0, 7, 15: ib1m_ua, ib2m_ua, vbcm_m, ib1r_ua, ib2r_ua, vbcm_r (suffix _cN); over all 16
-* codes: iu1_ua (endpoint slope), inl_lsb, dnl_lsb of I1 (endpoint fit, in units), ib2_ratio = I2/I1 and
-* rep_ratio = I1R/I1 at code 15 (the replica's bias fraction FR, 4/25 by design), rep_ratio_c0 at code 0,
-* sat_ratio = I1 at code 15 with the IB1/IB2 pins at 0.16 V (where the ringamp's PMOS diode leaves them at
-* ss_hot, review R21) over I1 at VDD - 0.5 V (1 when the outputs stay saturated), sat_ratio_250 the same
-* at 0.25 V, vbcm_err_mv = worst |VBCM_M - VGS of the ringamp's CM steering device
-* (1u/0.5u) at its balance current I1pin/2|, idd_on_ua = the DAC's own current from VDD at code 15; with REP_EN low at code 15:
-* ib1r_off_ua, ib2r_off_ua, vbcmr_branch_off_ua (drain current of the VBCM_R diode), idd_off_ua.
+* ==================================================================================================
+* idac4.sp : DC transfer of the bias DAC
+* ==================================================================================================
 
+* ---- sources: Iref = 10 uA, the code decoded from v(cs) -------------------------------------------
 vpv pvdd 0 {vdd}
 vsup vdd 0 {vdd}
 vsref vddref 0 {vdd}
@@ -22,7 +13,7 @@ bc2 code2 0 v = {vdd} * (floor(v(cs)/4 + 0.01) - 2*floor(v(cs)/8 + 0.01))
 bc1 code1 0 v = {vdd} * (floor(v(cs)/2 + 0.01) - 2*floor(v(cs)/4 + 0.01))
 bc0 code0 0 v = {vdd} * (floor(v(cs) + 0.01) - 2*floor(v(cs)/2 + 0.01))
 vrep rep_en 0 {vdd}
-* ideal loads at VDD - 0.5 V (I(load) < 0: current sunk by the DAC)
+* ideal loads at VDD - 0.5 V, where the ringamp's PMOS diodes hold the pins (I(load) < 0: sunk by the DAC)
 vl1m ib1m 0 {vdd-0.5}
 vl2m ib2m 0 {vdd-0.5}
 vl1r ib1r 0 {vdd-0.5}
@@ -39,6 +30,7 @@ XMTAIL vtail vtail 0 0 sg13_lv_nmos w=1u l=0.5u
 .save i(vl1m) i(vl2m) i(vl1r) i(vl2r) i(vsup) v(vbcm_m) v(vbcm_r) v(vtail) v(pvdd) @n.xdac.xncr.nsg13_lv_nmos[ids]
 
 .control
+* ---- codes 0, 7, 15 -------------------------------------------------------------------------------
 dc vcs 0 15 1
 let i1 = -1e6 * i(vl1m)
 let i2 = -1e6 * i(vl2m)
@@ -60,7 +52,8 @@ foreach k 0 7 15
   echo "ib2r_ua_c$k = $&e"
   echo "vbcm_r_c$k = $&f"
 end
-* INL and DNL of I1 against the endpoint line, in units of (I1[15] - I1[0]) / 15
+* ---- INL and DNL of I1 against the endpoint line, in units of (I1[15] - I1[0]) / 15 ----------------
+* vbcm_err_mv: worst |VBCM_M - VGS of the steering device at I1pin/2|; idd_on_ua: the DAC's own current
 let lsb = (i1[15] - i1[0]) / 15
 let idx = vector(16)
 let inl = (i1 - i1[0]) / lsb - idx
@@ -80,7 +73,8 @@ echo "rep_ratio = $&rep_ratio"
 echo "rep_ratio_c0 = $&rep_ratio_c0"
 echo "vbcm_err_mv = $&vbcm_err_mv"
 echo "idd_on_ua = $&idd_on_ua"
-* outputs at 0.16 V, code 15 (review R21)
+* ---- saturation: outputs at 0.16 V and 0.25 V, code 15 (R21) -------------------------------------
+* 0.16 V is where the ringamp's PMOS diode leaves the pins at ss_hot; a ratio of 1 means saturated
 let i15 = i1[15]
 let i15r = i1r[15]
 let vlv = v(pvdd)[0] - 0.5
@@ -105,7 +99,7 @@ alter vl1m dc = $vlvs
 alter vl2m dc = $vlvs
 alter vl1r dc = $vlvs
 alter vl2r dc = $vlvs
-* REP_EN low, code 15: every replica branch off
+* ---- REP_EN low, code 15: every replica branch off (R14) ------------------------------------------
 alter vrep dc = 0
 dc vcs 15 15 1
 let ib1r_off = -1e6 * i(vl1r)

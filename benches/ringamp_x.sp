@@ -1,25 +1,16 @@
-* ringamp_x bench: the drawn ringamp alone in a gain-of-one switched-capacitor loop, at tt (row ringamp_x_err)
-*
-* The ringamp as extracted from its layout (signoff/core.toml) with ideal bias, ideal switches and ideal
-* 200 fF capacitors around it; no mdac, cmfb, idac4 or cgm_bias. Each side (the ringamp's halves are two
-* single-ended loops) is an inverting charge amplifier: Cs from the input to the summing node, Cf from
-* the summing node to the output.
-*   PH1 (AZ high, 10.25 ns): every stage auto-zeroed; the summing node, Cf's far plate, the output and
-*     Cs's input plate at VCM.
-*   PH2 (EN high, 9.75 ns): Cf's far plate on the output; the input plates step by +-vin/2, so that each
-*     output moves by -+vin/2.
-* The input alternates +-0.5 V differential for three cycles; the figure is read at the end of PH2 of the
-* third: err_mv = |vout + vin| (ideal gain -1), the loop's settling and finite-gain error together.
-* Bias at code 15, where the stage runs at tt in this cut (I1pin 124.5 uA, I2pin 62.2 uA as idac4 gives at
-* tt), VB3N/VB3P at the tt levels of cgm_bias (0.265 V, VDD - 0.32 V), VCMFB at VBCM's level there (0.728 V;
-* each side's loop sets its own output level); a dev run of the bias alone at tt gave these levels.
-* Printed: err_mv, vout_mv (settled differential output), cm_mv (output common mode). Some 10 s of CPU.
+* ==================================================================================================
+* ringamp_x.sp : the drawn ringamp alone in a gain-of-one loop
+* ==================================================================================================
+* The extracted ringamp with ideal bias, switches and 200 fF capacitors round it, and no mdac, cmfb,
+* idac4 or cgm_bias. Each half is an inverting charge amplifier (Cs in, Cf across).
+
 .param tper={1/fs}
 .param t0=2n
 .param vin=0.5
 .param i1pin=124.5u
 .param i2pin=62.2u
 
+* ---- bias at code 15, the tt levels of idac4 and cgm_bias (dev run of the bias alone) -------------
 VDD  vdd  0 {vdd}
 VCM  vcm  0 {vcm}
 VB3N vb3n 0 0.265
@@ -38,7 +29,8 @@ VSG  sg  0 PWL(0 1 {t0+tper} 1 {t0+tper+0.1n} -1 {t0+2*tper} -1 {t0+2*tper+0.1n}
 BINP inp 0 V = {vcm} + 0.5*{vin}*v(sg)*v(en)/{vdd}
 BINN inn 0 V = {vcm} - 0.5*{vin}*v(sg)*v(en)/{vdd}
 
-* charge amplifiers (ideal capacitors and switches)
+* ---- charge amplifiers (ideal capacitors and switches) --------------------------------------------
+* PH1 (AZ): every stage auto-zeroed, the summing node, Cf's far plate, the output and Cs's input at VCM
 .model SWI sw vt={vdd/2} vh=0 ron=50 roff=1e13
 CSP  inp sump 200f
 CFP  sump fp 200f
@@ -58,7 +50,9 @@ CLN  outn 0 200f
 XRA sump sumn outp outn en az code code code code vcmfb ib1 ib2 vb3n vb3p o1p o1n xp xn vdd 0 ringamp
 
 .tran 20p {t0+3*tper}
+
 .control
+* ---- err_mv = |vout + vin| at the end of the third PH2 (ideal gain -1) ----------------------------
 save v(outp) v(outn) v(pt)
 run
 let tp = v(pt)[0]

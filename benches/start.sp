@@ -1,20 +1,18 @@
-* start: constant-Gm bias start-up from a zero supply (review R5)
-* XA: cgm_bias (core + start-up leg) under a supply ramp 0 -> vdd in 1 us.
-* XR: cgm_core alone (the bias WITH ITS START-UP LEG REMOVED) on a steady vdd; its operating point,
-*     found from nodesets at the conducting state, is the reference. A stuck leg moves XA, not XR.
-* Prints: iref_pct = IREF(XA) at 3 us / IREF(XR) at the .op, in %; startup_leg_ua = drain current of the
-* leg's injector XSU3 at 3 us; startup_bleed_ua = the leg's always-on pull-up current; vb3n, vb3p (XA);
-* isup_ua = XA's supply current at 3 us; t_start_us = time from 0 at which IREF(XA) first reaches 90 %.
-* IREF goes into a diode-connected NMOS like idac4's input diode (4 fingers of 1u/2u).
+* ==================================================================================================
+* start.sp : start-up of the constant-Gm bias from 0 V
+* ==================================================================================================
 
+* ---- supplies: XA's ramps from 0 V in 1 us, XR's is steady ----------------------------------------
 vsup vdda 0 pwl(0 0 1u {vdd})
 vref vddr 0 {vdd}
 vpv pvdd 0 {vdd}
 
+* ---- XA: the bias with its start-up leg; XR: the core alone, the reference ------------------------
+* A stuck leg moves XA and not XR
 XA irefa vb3na vb3pa vb3nra vb3pra vdda 0 cgm_bias
 XR irefr vb3nr vb3pr vb3nrr vb3prr vbnr vbpr vddr 0 cgm_core
 
-* ammeters into the bench's diode loads (bench only)
+* ammeters into diode loads like idac4's input diode (bench only)
 via irefa da 0
 vir irefr dr 0
 XMDA da da 0 0 sg13_lv_nmos w=4u l=2u ng=4
@@ -27,6 +25,7 @@ XMDR dr dr 0 0 sg13_lv_nmos w=4u l=2u ng=4
 .save i(vsup) i(via) i(vir) v(vb3na) v(vb3pa) v(pvdd) @n.xa.xsu3.nsg13_lv_nmos[ids] @n.xa.xsu1.nsg13_lv_pmos[ids]
 
 .control
+* ---- the reference's operating point, then the ramp -----------------------------------------------
 op
 let iref_op = i(vir)
 let vdd_op = v(pvdd)
@@ -47,6 +46,7 @@ if (iref0 < 1e-6)
   echo "error: the reference without its start-up leg holds no current"
   quit 1
 end
+* ---- figures at 3 us, 2 us after the ramp: IREF against the reference, the leg's injector and bleed -
 let th90 = 0.9 * iref0
 meas tran t90 when i(via)=$&th90 cross=1
 let t_start_us = 1e6 * t90

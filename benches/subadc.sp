@@ -1,17 +1,7 @@
-* subadc bench: thresholds, decision-valid delay and kickback of the 1.5-bit sub-ADC
-* Ideal references VREFP/VREFN feed ref_ladder; the sub-ADC's clock SMP (the MDAC's PE in the stage) is
-* a pulse at PH1E's timing (high 0 .. T/2-0.40 ns, 50 ps edges); grid times ts_k = k*T + T/2 - 0.375 ns sit
-* at its fall's middle, and the comparators fire some 0.1 ns later, behind the sub-ADC's clock inverters. The input difference
-* Vd (ideal drive, 10 ohm onto 200 fF per side) ramps one step a cycle through window A about -150 mV
-* (cycles 1..N) and then window B about +150 mV (cycles N+1..2N); grid points sit 0.2 mV (or 0.3 mV) off the
-* thresholds (review R15). Pass 1: steps of 2 mV over -190.2..-112.2 and +109.8..+187.8 mV (+-40 mV).
-* Pass 2 (alterparam, same mismatch sample): steps of 0.5 mV over 7 mV about each pass-1 crossing.
-* DP and DN are held by bench sample-and-holds 2 ns after each strobe, so each threshold is one edge of a held
-* signal inside a from/to range: a threshold outside its window leaves no edge, the meas fails, the run is void.
-* Printed: hi_err_mv, lo_err_mv (threshold minus +-150 mV, mid-point between last and first decision, pass 2),
-* dv_delay_ps (SMP fall to DV rise at ~2.25 mV overdrive, worse of the two comparators, pass 2),
-* kick_mv (peak differential kickback, input driven through 300 ohm onto 200 fF: the MDAC's input switch),
-* kick_float_mv (peak single-ended kickback on a floating 200 fF input, the worst case), pass 1.
+* ==================================================================================================
+* subadc.sp : thresholds, valid delay and kickback of the sub-ADC
+* ==================================================================================================
+
 .include cells/subadc.spice
 
 * ramp parameters (volts): window starts, step, cycles per window
@@ -30,10 +20,13 @@ VPV  pvdd 0 {vdd}
 
 XLAD vrefp vrefn t75p t75n t285p t285n t240p t240n vdd vss ref_ladder
 
+* ---- SMP at PH1E's timing; the comparators fire ~0.1 ns after its fall (ts_k = k T + T/2 - 0.375 ns) --
 VPH  smp  0 PULSE(0 {vdd} 0 50p 50p {1/(2*fs)-0.4n-50p} {1/fs})
 
-* Vd: line A through Vd(ts_1) = va, st a cycle, to ts_nw; jump early in cycle nw+1 (PH1E high);
-* line B through Vd(ts_(nw+1)) = vb, st a cycle, to ts_2nw; then held
+* ---- input ramp: window A about -150 mV, then window B about +150 mV, one step a cycle --------------
+* Every grid point lies 0.2 mV (pass 2: 0.3 mV) off a threshold (R15). Line A runs through
+* Vd(ts_1) = va, st a cycle, to ts_nw and jumps early in cycle nw+1 (PH1E high); line B runs through
+* Vd(ts_(nw+1)) = vb, st a cycle, to ts_2nw, then holds.
 VDR  vdr 0 PWL(0 {va-st*(tper+tsoff)/tper}
 +  {nw*tper+tsoff} {va+st*(nw-1)}
 +  {(nw+1)*tper+0.5n} {va+st*(nw-1)+st*(tper-tsoff+0.5n)/tper}
@@ -61,7 +54,8 @@ CLDP dp 0 5f
 CLDN dn 0 5f
 CLDV dv 0 5f
 
-* sample-and-holds of DP and DN, 2 .. 3 ns after each strobe
+* sample-and-holds of DP and DN, 2 .. 3 ns after each strobe: a threshold is one edge of a held signal
+* inside a from/to range, so a threshold outside its window leaves no edge and voids the run
 VSC  sc 0 PULSE(0 1 {1/(2*fs)-0.4n+25p+2n} 20p 20p 1n {1/fs})
 SHP  dp dph sc 0 SWSH
 SHN  dn dnh sc 0 SWSH
@@ -106,7 +100,8 @@ meas tran vnmin min v(vinn) from=$&tf0 to=$&tf1
 let kp = (vpmax - vpmin + abs(vpmax + vpmin - 2*vp0))/2
 let kn = (vnmax - vnmin + abs(vnmax + vnmin - 2*vn0))/2
 let kick_float_mv = 1000*(kp + kn + abs(kp - kn))/2
-* ---- pass 2: 0.5 mV steps over 7 mV about each crossing ----
+* ---- pass 2: 0.5 mV steps over 7 mV about each crossing (alterparam, same mismatch sample) ----
+* hi_err_mv, lo_err_mv: threshold minus +-150 mV, mid-point of the last and first decision
 let va2 = alast - 4e-3
 let vb2 = bprev - 1e-3
 * carry the pass-1 results across the new plot as shell variables

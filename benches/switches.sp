@@ -1,32 +1,18 @@
-* switches bench: on-resistance of the MDAC's and the CMFB's switches (reviews R11, R23; row switch_ron)
-*
-* The boosted switches work only while their boosters are clocked, so the bench runs the phases as the stage
-* does (T = 1/fs) for eight cycles and steps the level each cycle: 0.3, 0.4 .. 0.9 V (cycles 1..7; cycle 0
-* charges the boosters). A test current of 10 uA is drawn from (or pushed into) each switch's capacitor-side
-* node only while the switch's phase is high, so Ron = |V(driven side) - V(node)| / 10 uA, read 1 ns before
-* the phase falls.
-*   XS (mdac, D = 0): VINP = VINN = OUTP = OUTN = the level. PH1: the input switches (Csa, Csb, Cf; P side);
-*   PH1E: the top-plate switch (summing node to VREFN); PH2: the flip switch (Cf to OUTP) at the level, and
-*   after DV the D = 0 path: Csa to VREFP (PMOS), Csb to VREFN (NMOS), the two reference switch kinds (the
-*   D = +-1 switches are the same kinds at the same sizes).
-*   XC (cmfb): PH1: the output reset (OUTP to VCM).
-* About 17 s of CPU a corner.
-* Printed, Ohm: ron_in_max, ron_flip_max (worst over 0.3-0.9 V), ron_top, ron_refp, ron_refn, ron_cmreset
-* (worst over the cycles), ron_max_ohm (the worst of all; every kind carries the signal or a reference that
-* sets the residue); boost_min_v, the input booster's gate drive V(G) - V(VINP) at its lowest; and
-* stress_max_v, the largest of |V_GS|, |V_GD|, |V_DS| over the input booster's devices and switch at the
-* reading instants (settled levels; limit VDD max = 1.32 V); stress_peak_v, the largest over the whole run
-* of the same voltages in all three booster kinds (input, flip, CMFB reset), switching edges included.
+* ==================================================================================================
+* switches.sp : on-resistance and stress of the MDAC and CMFB switches
+* ==================================================================================================
 .param itest=10u
 .param tper={1/fs}
 .param t0=5n
 
+* ---- supplies and references ---------------------------------------------------------------------
 VDD  vdd  0 {vdd}
 VRP  vrefp 0 {vrefp}
 VRN  vrefn 0 {vrefn}
 VCMS vcm  0 {vcm}
 VBCM vbcm 0 0.44
-* phases (logic level, 50 ps edges), all low before t0 so that the boosters charge first
+* ---- phases as the stage's: the boosters work only while clocked ------------------------------------
+* all low before t0 so that the boosters charge first
 VPH1  ph1  0 PULSE(0 {vdd} {t0} 50p 50p {tper/2-0.25n-50p} {tper})
 VPH1E ph1e 0 PULSE(0 {vdd} {t0} 50p 50p {tper/2-0.40n-50p} {tper})
 VPH2  ph2  0 PULSE(0 {vdd} {t0+tper/2} 50p 50p {tper/2-0.25n-50p} {tper})
@@ -36,6 +22,10 @@ VSIG  vsig 0 PWL(0 0.3 {t0+2*tper-1n} 0.3 {t0+2*tper-0.9n} 0.4 {t0+3*tper-1n} 0.
 + {t0+4*tper-1n} 0.5 {t0+4*tper-0.9n} 0.6 {t0+5*tper-1n} 0.6 {t0+5*tper-0.9n} 0.7
 + {t0+6*tper-1n} 0.7 {t0+6*tper-0.9n} 0.8 {t0+7*tper-1n} 0.8 {t0+7*tper-0.9n} 0.9)
 
+* ---- 10 uA drawn from each switch's capacitor side while its phase is high: Ron = drop / 10 uA -------
+* XS is the mdac at D = 0: PH1 reads the input switches, PH1E the top-plate switch, PH2 the flip switch
+* and, after DV, Csa to VREFP and Csb to VREFN (the D = +-1 switches are the same kinds and sizes). XC is
+* the cmfb, whose output reset is read in PH1.
 XS   vsig vsig sp sn vsig vsig vrefp vcm vrefn 0 0 dv ph1 ph1e ph2 pe vdd 0 mdac
 BSA  xs.bspa 0 I = {itest}*v(ph1)/{vdd}
 BSB  xs.bspb 0 I = {itest}*v(ph1)/{vdd}
@@ -51,6 +41,7 @@ VPZ  pt0  0 {t0}
 .tran 0.1n {t0+8*tper}
 
 .control
+* ---- each cycle: Ron of every kind, 1 ns before its phase falls, and the input booster's drive -------
 run
 let tp = v(pt)[0]
 let tz = v(pt0)[0]
@@ -108,8 +99,10 @@ while k lt 8
   let stress_max_v = max(stress_max_v, vct - vdd0)
   let k = k + 1
 end
+* ---- figures: every kind carries the signal or a reference that sets the residue ------------------
 let ron_max_ohm = max(max(max(ron_in_max, ron_flip_max), max(ron_top, ron_refp)), max(ron_refn, ron_cmreset))
-* transient peaks over the run: the same device voltages in all three booster kinds, edges included
+* transient peaks over the run: the same device voltages in all three booster kinds, edges included (device
+* limit 1.32 V)
 let pk = maximum(v(xs.gip)-v(xs.bspb))
 let pk = max(pk, maximum(v(xs.xbip.ct)-v(xs.xbip.x)))
 let pk = max(pk, maximum(v(xs.gip)-v(xs.p1)))
