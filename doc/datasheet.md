@@ -5,9 +5,9 @@
 rubringamp-biascal is the first stage of a 10-bit pipelined current-sense ADC in IHP SG13G2 (1.2 V
 devices). A fully differential 1.5-bit switched-capacitor MDAC of gain two is driven by a three-stage ring
 amplifier (ringamp). The ringamp's third stage is biased from a constant-Gm beta multiplier. Its first and
-second stages take their current from a 4-bit current DAC whose code is set by a calibration search: the
-code steps up from 0 until the settling detector of a replica ringamp reports the replica inside ±60 mV of
-its target at two instants about half the amplify phase. The replica is the main ringamp at the main's
+second stages take their current from a 4-bit current DAC whose code is set by a calibration search. The
+search steps the code up from 0 until the settling detector of a replica ringamp reports the replica
+inside ±60 mV of its target at two instants about half the amplify phase. The replica is the main ringamp at the main's
 bias with every capacitance its loop sees 1.4 times larger, so that it is a time-scaled copy of the main.
 
 The residue must settle to 1.2 mV at the end of the amplify phase at 50 MS/s, from -40 to 125 °C on a
@@ -40,7 +40,7 @@ The stage (`cells/stage.spice`, subcircuit `stage`) has the following pins, in t
 | VINP, VINN | input | analog | differential input, 1.2 Vpp full scale about VCM |
 | OUTP, OUTN | output | analog | residue 2·Vin − D·(VREFP − VREFN), valid at the end of PH2 |
 | VREFP, VREFN | input | reference | MDAC references and the resistor ladder's ends |
-| VCM | input | reference | common-mode level: the outputs' reset level (cmfb) and the replica's input |
+| VCM | input | reference | common-mode level, to which the main and replica cmfbs reset their outputs |
 | PH1, PH1E, PH2 | input | logic | track, early sampling edge, amplify |
 | DSTB, DSTB2 | input | logic | the detector's two strobes about half the amplify phase |
 | CODE3..CODE0 | input | logic | bias code from the search logic |
@@ -111,6 +111,51 @@ gives the range over the samples. A row marked pending is on the project's list 
 wiring, and RTL means the search logic alone.
 
 <!-- plots.py: results -->
+| row | limit | unit | tt | ss_hot | ff_cold | ss_cold | mismatch (tt) | view | status |
+|---|---|---|---|---|---|---|---|---|---|
+| residue_settling | ≤ 1.2 | mV | 0.3128 | 86.48 | 1.205 | 0.5899 |  | schematic | **missed** (2 of 4), pending |
+| gain_error | ≥ -0.25, ≤ 0.25 | % | -0.2378 | -25.23 | -16.18 | -0.1975 |  | schematic | **missed** (2 of 4), pending |
+| gain_error_mismatch | ≥ -0.25, ≤ 0.25 | % |  |  |  |  | -0.3174 to -0.2076 (8) | schematic | **missed** (4 of 8), pending |
+| phase_margin | ≥ 50 | deg | 79.82 | 88.25 | 59.03 | 76.38 |  | schematic | met |
+| cal_code_error | ≥ -1, ≤ 1 | codes | 7 | 13 | 0 | 5 |  | schematic | **missed** (3 of 4), pending |
+| cal_code_error_mismatch | ≥ -1, ≤ 1 | codes |  |  |  |  | 6 to 15 (8) | schematic | **missed** (8 of 8), pending |
+| cal_cycles | ≤ 64 | cycles | 60 | 60 | 15 | 60 |  | schematic | met |
+| cal_cycles_mismatch | ≤ 64 | cycles |  |  |  |  | 60 to 60 (8) | schematic | met |
+| subadc_hi_error | ≥ -40, ≤ 40 | mV | 0.05 | 0.05 | 0.05 | 0.05 |  | schematic | met |
+| subadc_hi_error_mismatch | ≥ -40, ≤ 40 | mV |  |  |  |  | -19.45 to 15.05 (30) | schematic | met |
+| subadc_lo_error | ≥ -40, ≤ 40 | mV | 0.05 | 0.05 | 0.05 | 0.05 |  | schematic | met |
+| subadc_lo_error_mismatch | ≥ -40, ≤ 40 | mV |  |  |  |  | -13.95 to 23.55 (30) | schematic | met |
+| power | ≤ 2.4 | mW | 2.621 |  |  |  |  | schematic | **missed** (1 of 1), pending |
+| model_residue | ≤ 0.4 | mV |  |  |  |  |  |  | not measured, pending |
+| main_function_tt | ≤ 1.2 | mV | 0.3128 |  |  |  |  | schematic | met |
+| stage_in_range | ≤ 0 | points | 0 | 0 | 0 | 0 |  | schematic | met |
+| start_up | ≥ 90, ≤ 110 | % | 100.1 | 100 | 100.2 | 100 |  | schematic | met |
+| cm_phase_margin | ≥ 50 | deg | 75.85 | 87.18 | 61.24 | 72.09 |  | schematic | met |
+| force_agreement | ≤ 0 | codes | 6 | 0 | 0 | 4 |  | schematic | **missed** (2 of 4), pending |
+| force_agreement_mismatch | ≤ 0 | codes |  |  |  |  | 5 to 9 (8) | schematic | **missed** (8 of 8), pending |
+| logic_bench | ≤ 0 | checks |  |  |  |  |  |  | not measured, pending |
+| logic_reset | ≤ 0 | outputs | 0 |  |  |  |  | RTL | met |
+| flow_violations | ≤ 0 | violations |  |  |  |  |  |  | not measured, pending |
+| flow_setup_slow | ≥ 0 | ns |  |  |  |  |  |  | not measured, pending |
+| flow_hold_slow | ≥ 0 | ns |  |  |  |  |  |  | not measured, pending |
+| flow_setup_fast | ≥ 0 | ns |  |  |  |  |  |  | not measured, pending |
+| flow_hold_fast | ≥ 0 | ns |  |  |  |  |  |  | not measured, pending |
+| residue_settling_80MSps | ≤ 1.2 | mV | 1.818 | 158.1 | 4.965 | 24.53 |  | schematic | **missed** (4 of 4), stretch |
+| pipeline_sndr | ≥ 58 | dB |  |  |  |  |  |  | not measured, stretch |
+| stage_gain_tt | ≥ -0.25, ≤ 0.25 | % | -0.2378 |  |  |  |  | schematic | met |
+| cal_code_tt | ≥ -1, ≤ 1 | codes | 7 |  |  |  |  | schematic | **missed** (1 of 1), pending |
+| stage_in_range_tt | ≤ 0 | points | 0 |  |  |  |  | schematic | met |
+| stage_power_tt | ≤ 2.4 | mW | 2.621 |  |  |  |  | schematic | **missed** (1 of 1), pending |
+| startup_leg_off | ≤ 0.2 | uA | 0.00447 | 0.00114 | 0.01566 | 0.00114 |  | schematic | met |
+| switch_ron | ≤ 300 | Ohm | 172.3 | 231.7 | 136.6 | 235.7 |  | schematic | met |
+| detector_low_edge | ≥ -10, ≤ 10 | mV | -0.4572 | -4.924 | 3.756 | -9.734 |  | schematic | met |
+| detector_high_edge | ≥ -10, ≤ 10 | mV | 2.245 | 5.595 | 6.629 | -1.937 |  | schematic | met |
+| idac_monotonic | ≤ 0.5 | LSB | 0.00029 | 0.000409 | 0.000225 | 0.000456 |  | schematic | met |
+| replica_off | ≤ 0.01 | uA | 2.79e-05 | 6.18e-05 | 9.14e-05 | 2.81e-06 |  | schematic | met |
+| replica_off_hot_low_supply | ≤ 0.01 | uA | 9.2e-05 | 6.18e-05 | 0.000216 | 6.18e-05 |  | schematic | met |
+| logic_rtl_selfcheck | ≤ 0 | checks | 0 |  |  |  |  | RTL | met |
+
+Generated by doc/plots.py from the CI run of commit 8da4ed7 (schematic with estimated wiring).
 <!-- plots.py: end results -->
 
 The calibration and the whole stage at each corner are summarised below. The best code is the lowest code
@@ -118,15 +163,23 @@ at which the main ringamp meets 1.2 mV (cal bench), and the settling and gain er
 bench at the calibrated code.
 
 <!-- plots.py: corners -->
+| corner | calibrated code | best code | cycles | settling (mV) | gain error (%) | PM / CM PM (deg) | flag passes at codes |
+|---|---|---|---|---|---|---|---|
+| tt | 15 (search failed) | 8 | 60 | 0.3128 | -0.2378 | 79.8 / 75.9 | none |
+| ss_hot | 15 (search failed) | 2 | 60 | 86.48 | -25.23 | 88.2 / 87.2 | none |
+| ff_cold | 0 | 0 | 15 | 1.205 | -16.18 | 59.0 / 61.2 | 0 to 15 |
+| ss_cold | 15 (search failed) | 10 | 60 | 0.5899 | -0.1975 | 76.4 / 72.1 | none |
+
+Generated by doc/plots.py from the CI run of commit 8da4ed7 (schematic with estimated wiring).
 <!-- plots.py: end corners -->
 
 The following are not met on this cut (CI run of commit 8da4ed7):
 
 - The calibration does not map the code. The replica's error at the first decision barely moves with the
   code, because stage 3's slew, which the code does not set, fills the replica's first 4 ns. No flag
-  passes at any code at tt, ss_hot and ss_cold, so the search ends there at code 15 with FAIL set, and
-  every flag passes at ff_cold, so the search stops at code 0. The calibration rows (cal_code_error, force_agreement and
-  their mismatch rows, cal_code_tt) miss at those corners.
+  passes at any code at tt, ss_hot and ss_cold, so the search ends there at code 15 with FAIL set. Every
+  flag passes at ff_cold, so the search stops at code 0. The calibration rows (cal_code_error,
+  force_agreement, their mismatch rows and cal_code_tt) miss at those corners.
 - At ss_hot the main meets 1.2 mV at one current only (code 2), and at code 15 the residue misses by far
   (86.5 mV, gain error -25 %). At ff_cold the code 0 that the search leaves misses the residue row by
   0.005 mV and the gain of the mid-size steps by far (-16 %).
@@ -187,7 +240,9 @@ come with the model bench, which is not yet part of this release.
 ## 8. Layout
 
 The main and replica ringamps and the cmfb are drawn in Magic from the kit's device generators
-(`layout/core.tcl`). The two ringamps are placed side by side in the same orientation.
+(`layout/core.tcl`). The replica is placed beside the main ringamp in the same orientation, so that their
+stage 3 devices match, and the cmfb is turned over below the main, joined to its outputs and VCMFB in M5.
+Each ringamp is floor-planned by stage, with the input pair common-centroid on the centre line.
 
 ![Figure 3: the drawn core (ringamp twice and the cmfb)](core-layout.png)
 
@@ -195,6 +250,20 @@ The picture is written by `layout/png.py` (`make layout-png`) from the core's GD
 extraction results of the drawn cells are given in the next table.
 
 <!-- plots.py: layout -->
+| cell | DRC | LVS | area (um²) | extracted wiring (fF) |
+|---|---|---|---|---|
+| cmfb | no violation | 46 devices and 9 ports match | 3874 | 257 |
+| core | no violation | 142 devices and 44 ports match | 32137 | 1286 |
+| ringamp | no violation | 48 devices and 21 ports match | 9998 | 506 |
+
+The rows on the extracted core:
+
+| row | status | figure |
+|---|---|---|
+| ringamp_x_err | **missed**, pending | 4.9239 mV (at most 2) at tt |
+| fault layout_pair_finger | caught | caught by lvs:ringamp: XM1NP is sg13_lv_nmos W=8 L=0.13 in the schematic and W=6 L=0.13 in the layout |
+
+Generated by doc/plots.py from the CI run of commit 8da4ed7 (schematic with estimated wiring).
 <!-- plots.py: end layout -->
 
 The extracted ringamp rings with its own wiring (ringamp_x_err), so the stage's rows in section 4 are
