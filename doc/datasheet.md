@@ -214,6 +214,12 @@ amplify phase marked for each trace.
 
 ![Figure 2: residue step response and its settling error](plots/step-response.png)
 
+The residue at the end of the amplify phase and its held final value are read from the same traces in
+the next table. The error is the residue row's figure.
+
+<!-- plots.py: steps -->
+<!-- plots.py: end steps -->
+
 ## 7. Model
 
 The real-number SystemVerilog model (`model/rubringamp_model.sv`) gives the residue, the closed-loop gain,
