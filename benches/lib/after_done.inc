@@ -1,7 +1,7 @@
 * ==================================================================================================
 * after_done.inc : the count of cycles after the search logic's DONE
 * ==================================================================================================
-* Needs .param tper, t0 in the deck and the logic's DONE on node done.
+* needs .param tper, t0 and the logic's DONE on node done
 
 * ---- DONE's time, held on a capacitor (tracks time, in us, until DONE rises) ------------------------
 BTMU  tmu 0 V = time*1e6

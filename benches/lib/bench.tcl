@@ -1,7 +1,8 @@
-# bench.tcl: shared procedures of the command benches (cal, loop). Each bench writes its decks into
-# $SIGNOFF_DIR, includes $SIGNOFF_HEADER (models, corner, parameters) and $SIGNOFF_NETLIST (the cells),
-# runs ngspice there, reads the "name = value" lines it prints, and exits non-zero on any failure:
-# a missing environment variable, an ngspice error, a run that did not finish, or a missing figure.
+# ==================================================================================================
+# bench.tcl : shared procedures of the command benches
+# ==================================================================================================
+
+# ---- environment and failures ---------------------------------------------------------------------
 
 proc bench_fail {msg} {
     puts stderr "ERROR: $msg"
@@ -29,6 +30,7 @@ proc bench_write {path text} {
     close $f
 }
 
+# ---- running a deck --------------------------------------------------------------------------------
 # Run one deck in $SIGNOFF_DIR; return a dict of every "name = number" line. Fails on an ngspice
 # error, a non-zero exit, a missing end-of-run marker (the deck echoes "run_complete = 1"), or a
 # line "ERROR: ..." printed by the deck's own checks.

@@ -1,10 +1,9 @@
 * ==================================================================================================
 * clock.inc : phases and reset of the stage benches
 * ==================================================================================================
-* Needs .param tper, t0, nrst in the deck. The phases run from t0 (PH1 and PH1E high, PH2 and DSTB
-* low before it); reset is released a quarter period before edge nrst, the logic's first edge.
-* The decks bring each phase to its pin through rdrv, the phase driver's output resistance (R37).
+* needs .param tper, t0, nrst
 
+* ---- phase driver's output resistance, between each source and its pin (R37) ---------------------
 .param rdrv=100
 
 * ---- phases: logic level, 50 ps edges -------------------------------------------------------------
@@ -17,5 +16,6 @@ VPH2  ph2r  0 PULSE(0 {vdd} {t0+tper/2} 50p 50p {tper/2-0.25n-50p} {tper})
 VDST2 dstb2r 0 PULSE(0 {vdd} {t0+3*tper/4-0.9n} 50p 50p 0.9n {tper})
 VDST  dstbr  0 PULSE(0 {vdd} {t0+3*tper/4+0.9n} 50p 50p {tper/4-1.15n-50p} {tper})
 VCLK  clkr  0 PULSE(0 {vdd} {t0} 50p 50p {tper/2-50p} {tper})
+* reset released a quarter period before edge nrst, the logic's first edge
 VRST  rstn  0 PWL(0 0 {t0+(nrst-0.25)*tper} 0 {t0+(nrst-0.25)*tper+50p} {vdd})
 
