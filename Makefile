@@ -12,6 +12,7 @@ all: cosim
 
 include rtl/Makefile.inc
 include layout/Makefile.inc
+include doc/Makefile.inc
 
 # the main job: the whole stage at tt
 stage: all

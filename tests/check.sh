@@ -10,9 +10,13 @@ run() {
   echo "=== $name: $*"
   if "$@"; then pass=$((pass+1)); echo "=== $name: passed"; else fail=$((fail+1)); echo "=== $name: FAILED"; fi
 }
+# ---- logic ---------------------------------------------------------------------------------------
 run logic-sim make --no-print-directory logic-sim
 run cosim-smoke make --no-print-directory cosim-smoke
 run bench-timing bash tests/bench_timing.sh
+
+# ---- signoff, every configuration ---------------------------------------------------------------
+# OPEN counts as passed: every failure then stands on signoff/pending, which is printed below
 mkdir -p build
 for cfg in signoff/*.toml; do
   case "$cfg" in *.limits.toml) continue ;; esac
