@@ -1,0 +1,92 @@
+# ==================================================================================================
+# flow.tcl : the search logic through ORFS, then OpenSTA
+# ==================================================================================================
+# tclsh flow/flow.tcl from the project's root; the run goes to $SIGNOFF_DIR/orfs, else build/flow.
+
+proc fail {message} {
+  puts "ERROR: $message"
+  exit 1
+}
+
+proc run_logged {log args} {
+  if {[catch {exec {*}$args >& $log} message]} {
+    puts [exec tail -n 30 $log]
+    fail "[lindex $args 0] failed, see $log"
+  }
+}
+
+# ---- run folder -----------------------------------------------------------------------------------
+set root [pwd]
+if {![file exists $root/rtl/cal_search.sv]} { fail "run from the project's root" }
+if {[info exists env(SIGNOFF_DIR)]} {
+  set work [file normalize $env(SIGNOFF_DIR)/orfs]
+} else {
+  set work [file normalize $root/build/flow]
+}
+file delete -force $work
+file mkdir $work
+
+foreach name {FLOW_HOME PDK_ROOT} {
+  if {![info exists env($name)]} { fail "$name is not set" }
+}
+set env(CAL_ROOT) $root
+set results $work/results/ihp-sg13g2/cal_search/base
+set reports $work/reports/ihp-sg13g2/cal_search/base
+set logs    $work/logs/ihp-sg13g2/cal_search/base
+
+# ---- flow: synthesis to GDS, then the KLayout DRC -------------------------------------------------
+set make [list make -C $env(FLOW_HOME) DESIGN_CONFIG=$root/flow/config.mk WORK_HOME=$work NUM_CORES=2]
+run_logged $work/flow.log {*}$make finish
+run_logged $work/drc.log  {*}$make drc
+
+# ---- violations -----------------------------------------------------------------------------------
+# detailed routing's last count, its antenna check (nets and pins) and the KLayout deck's markers
+set text [exec cat $logs/5_2_route.log]
+set counts [regexp -all -inline {Number of violations = (\d+)} $text]
+if {![llength $counts]} { fail "no violation count in 5_2_route.log" }
+set route_violations [lindex $counts end]
+
+set nets [regexp -all -inline {Found (\d+) net violations} $text]
+set pins [regexp -all -inline {Found (\d+) pin violations} $text]
+if {![llength $nets] || ![llength $pins]} { fail "no antenna check in 5_2_route.log" }
+set antenna_violations [expr {[lindex $nets end] + [lindex $pins end]}]
+
+# The deck's global density and coverage rules judge a finished chip after its fill. This block is
+# placed among the chip's logic and filled with it, so their markers are printed apart and not summed.
+set drc_file $reports/6_drc.lyrdb
+if {![file exists $drc_file]} { fail "no KLayout DRC report" }
+set text [exec cat $drc_file]
+set density_rules {}
+foreach {- name description} [regexp -all -inline {<name>([^<]+)</name>\s*<description>([^<]*)</description>} $text] {
+  if {[regexp -nocase {density|coverage} $description]} { lappend density_rules $name }
+}
+set drc_violations 0
+set density_markers 0
+foreach {- rule} [regexp -all -inline {<category>'?([^<']+)'?</category>} $text] {
+  if {$rule in $density_rules} { incr density_markers } else { incr drc_violations }
+}
+if {$drc_violations + $density_markers != [regexp -all {<item>} $text]} { fail "unreadable KLayout DRC report" }
+
+puts "route_violations = $route_violations"
+puts "antenna_violations = $antenna_violations"
+puts "drc_violations = $drc_violations"
+puts "density_markers = $density_markers"
+puts "violations = [expr {$route_violations + $antenna_violations + $drc_violations}]"
+
+# ---- slack: one corner loaded at a time -----------------------------------------------------------
+set kit $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+set env(CAL_RESULTS) $results
+foreach {corner lib} [list slow sg13g2_stdcell_slow_1p08V_125C.lib fast sg13g2_stdcell_fast_1p32V_m40C.lib] {
+  set env(CAL_CORNER) $corner
+  set env(CAL_LIB) $kit/$lib
+  set log $work/sta_$corner.log
+  run_logged $log openroad -no_init -no_splash -threads 2 -exit $root/flow/sta.tcl
+  set text [exec cat $log]
+  foreach kind {setup hold} {
+    set figure ${kind}_slack_${corner}_ns
+    if {![regexp -line "^$figure = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
+      fail "no $figure in $log"
+    }
+    puts "$figure = $value"
+  }
+}
