@@ -1,16 +1,47 @@
 #!/usr/bin/env bash
-# logic bench: the search logic's reset test and self-check in Icarus (no circuit corner).
-# Compiles tests/cases/cal_search_tb.sv with rtl/cal_search.sv into $SIGNOFF_DIR, runs it, and prints
+# logic bench: the search logic's reset test and self-checks in Icarus (no circuit corner).
+# Runs into $SIGNOFF_DIR and prints
 #   reset_unknown = outputs still unknown (x or z) after reset (locked row logic_reset)
-#   rtl_failures  = failed checks of the self-checking bench against its reference model of the search
-# Exits non-zero when the compile or the run fails, or a figure is missing.
+#   rtl_failures  = failed checks of tests/cases/cal_search_tb.sv against its reference model of the search
+#   failures      = failed checks of tests/cases/cal_search_model_tb.sv, the logic driven by the stage
+#                   model's flag, summed over the model cases below (locked row logic_bench)
+# A failed check is a figure. Exits non-zero when a compile fails, or a run ends without its figures.
 set -uo pipefail
 dir=${SIGNOFF_DIR:?run this bench through signoff}
+
+# ---- the RTL's own bench ----------------------------------------------------------------------------
 iverilog -g2012 -Wall -o "$dir/cal_search_tb.vvp" tests/cases/cal_search_tb.sv rtl/cal_search.sv \
   > "$dir/iverilog.log" 2>&1 || { echo "ERROR: iverilog failed"; cat "$dir/iverilog.log"; exit 1; }
-( cd "$dir" && vvp -N cal_search_tb.vvp > cal_search_tb.log 2>&1 ) || { echo "ERROR: vvp exited non-zero"; tail -20 "$dir/cal_search_tb.log"; exit 1; }
+( cd "$dir" && vvp -N cal_search_tb.vvp > cal_search_tb.log 2>&1 )
 ru=$(sed -n 's/^reset_unknown = \([0-9][0-9]*\)$/\1/p' "$dir/cal_search_tb.log" | tail -1)
 fl=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$dir/cal_search_tb.log" | tail -1)
-[ -n "$ru" ] && [ -n "$fl" ] || { echo "ERROR: the bench printed no reset_unknown or failures line"; exit 1; }
+[ -n "$ru" ] && [ -n "$fl" ] || { echo "ERROR: the bench printed no reset_unknown or failures line"; tail -20 "$dir/cal_search_tb.log"; exit 1; }
 echo "reset_unknown = $ru"
 echo "rtl_failures = $fl"
+
+# ---- the logic around the model -------------------------------------------------------------------
+# parameter file and die temperatures (C); the first two temperatures also serve the force and
+# restart sequences
+cases=(
+  "cal_model_temps.txt -40 27 125 80"
+  "cal_model_late.txt 27 125"
+  "cal_model_early.txt -40 27"
+)
+iverilog -g2012 -Wall -o "$dir/cal_search_model_tb.vvp" tests/cases/cal_search_model_tb.sv \
+  model/rubringamp_model.sv rtl/cal_search.sv > "$dir/iverilog_model.log" 2>&1 \
+  || { echo "ERROR: iverilog failed"; cat "$dir/iverilog_model.log"; exit 1; }
+total=0
+for entry in "${cases[@]}"; do
+  read -r params temps <<< "$entry"
+  args=()
+  i=0
+  for t in $temps; do args+=("+temp$i=$t"); i=$((i + 1)); done
+  log="$dir/${params%.txt}.log"
+  ( cd "$dir" && vvp -N cal_search_model_tb.vvp "+model_params=$OLDPWD/tests/cases/$params" "${args[@]}" > "$log" 2>&1 )
+  n=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$log" | tail -1)
+  [ -n "$n" ] || { echo "ERROR: $params: the bench printed no failures line"; tail -20 "$log"; exit 1; }
+  grep "^case" "$log" | sed "s/^/${params%.txt}: /"
+  [ "$n" -eq 0 ] || echo "${params%.txt}: $n failed checks, see $log"
+  total=$((total + n))
+done
+echo "failures = $total"
