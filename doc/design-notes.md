@@ -4,6 +4,27 @@ Each design failure met while building the stage: symptom, cause, fix. Rows stil
 recorded attempts at the end. Figures name the bench and corner that gave them; "dev run" means a
 design-time deck run at one corner outside CI, whose deck is not kept.
 
+## The model, the logic's bench, the flow and the datasheet
+
+- **The flow counted 15 KLayout markers on a clean route.** Cause: the deck's global density and
+  coverage rules (Activ, GatPoly, Metal1 to TopMetal2) judge a finished chip after its fill, and the
+  kit's filler fills only inside a seal ring, so a block gets none. Fix: the flow prints them as
+  density_markers beside violations (routing, antenna and every other rule), since this block is
+  filled with the chip's logic around it.
+- **The slow corner's setup slack fell from 0.85 to 0.02 ns once SETTLED's budget took the detector's
+  measured decision time** (2.49 ns at 0.5 mV of overdrive at ss_cold, detector bench). Cause: the SDC
+  that the flow writes for its later steps drops set_timing_derate, so the repair after global routing
+  timed without the 5 % derate. Fix: the derate is set again before global routing, with a 0.3 ns
+  setup margin: 0.068 ns at the slow corner (flow bench, dev run).
+- **SETTLED is captured by several flops at once.** A decision slower than the 2.6 ns budget (under
+  about 0.5 mV of overdrive) could reach done and the code register on opposite sides of a clock edge,
+  ending the search one code high. Open (settled_capture): registering SETTLED once in the logic.
+- **vvp crashed on the logic's bench** while it built a string byte by byte from a plusarg. Fix: one
+  plusarg a temperature.
+- **The stage bench's step-response file came out empty** ("different lengths"): a vector sliced from a
+  transient keeps the plot's whole time scale. Fix: the window is written on its own scale, set after
+  every figure is printed.
+
 ## Fifth cut: wiring, the DAC's range, a time-scaled replica, real sources (R30-R33, R35-R37)
 
 Every schematic now carries its estimated wiring as plain capacitance to VSS (elements named CW...).
