@@ -1,0 +1,470 @@
+#!/usr/bin/env tclsh
+# ==================================================================================================
+# model.tcl : the model's parameters from block runs, and its check
+# ==================================================================================================
+# Four transients at the corner signoff gives, then the model in Icarus:
+#   model_subadc.sp  two sub-ADCs, each ramped across one threshold: thresholds, decision delay
+#   model_loop.sp    the MDAC around the main ringamp with D driven by the bench at the sub-ADC's
+#                    delay: the main's error after a full-scale step at a few codes, and at the
+#                    compared code the held residue at three more inputs (gain, charge ratio, offset,
+#                    and the ringamp's DC gain from its summing nodes)
+#   model_replica.sp the replica loop at a few codes: its error at both decisions, its flag
+#   model_main.sp    the whole main path at the compared code: held residue at inputs near both
+#                    thresholds and near full scale, none of them a fitted point
+# residue_err_mv is the worst |model - transistors| over the compared inputs.
+source [file join [file dirname [info script]] lib bench.tcl]
+
+set dir   [bench_env SIGNOFF_DIR]
+set vdd   [bench_param vdd]
+set temp  [bench_param temp]
+set vref  [expr {[bench_param vrefp] - [bench_param vrefn]}]
+set root  [pwd]
+set params [bench_timing]
+
+# ---- what is simulated --------------------------------------------------------------------------
+set vfs        0.595
+set step_codes {0 2 4 8 12 15}
+set rep_codes  {0 8 15}
+set code_cmp   8
+set fit_points {{-0.595 -1} {0.14 0} {-0.14 0}}
+set cmp_inputs {-0.59 -0.17 -0.13 0.13 0.17 0.59}
+set window_mv  60.0
+# the sub-ADC ramps: 33 steps of 2.5 mV across each threshold, 0.3 mV off the ideal one
+set ramp_steps 33
+set ramp_step  2.5e-3
+set ramp_from  [expr {0.150 - 16*$ramp_step + 0.3e-3}]
+set sim_cycles 0
+
+proc fmt {x} { return [format %.6e $x] }
+
+# PWL source text from a list of {time value} pairs
+proc pwl {name node points} {
+    set s "$name $node 0 PWL("
+    foreach p $points { append s "\n+ [fmt [lindex $p 0]] [fmt [lindex $p 1]]" }
+    return "$s)\n"
+}
+
+# Cycle schedule: one entry a sampled cycle {code vin d held}; a held entry keeps PH2 high through
+# the two cycles after it, whose PH1 is skipped. Returns the cycle numbers of the entries from n0.
+proc schedule_cycles {entries n0} {
+    set n $n0
+    set at {}
+    foreach e $entries {
+        lappend at $n
+        incr n [expr {[lindex $e 3] ? 3 : 1}]
+    }
+    return [list $at $n]
+}
+
+# Bench sources of a schedule: code bits, input, hold, and (with drive_d) the sub-ADC's outputs
+proc schedule_sources {entries at nend n0 {drive_d 0} {tdv 0}} {
+    global T vdd
+    set code0 [lindex $entries 0 0]
+    set bits {3 {} 2 {} 1 {} 0 {}}
+    foreach b {3 2 1 0} { dict set bits $b [list [list 0 [expr {(($code0 >> $b) & 1) * $vdd}]]] }
+    set vin  [list [list 0 [lindex $entries 0 1]]]
+    set hold [list {0 0}]
+    set dv   [list {0 0}]
+    set dp   [list {0 0}]
+    set dn   [list {0 0}]
+    foreach e $entries n $at {
+        lassign $e code v d held
+        set tc [expr {[tat $n] + 0.2e-9}]
+        foreach b {3 2 1 0} {
+            set l [dict get $bits $b]
+            set old [lindex $l end 1]
+            lappend l [list $tc $old] [list [expr {$tc + 50e-12}] [expr {(($code >> $b) & 1) * $vdd}]]
+            dict set bits $b $l
+        }
+        set ti [expr {[tat $n] + 0.3e-9}]
+        lappend vin [list $ti [lindex $vin end 1]] [list [expr {$ti + 0.5e-9}] $v]
+        set next [expr {$n + ($held ? 3 : 1)}]
+        if {$held} {
+            set h0 [tat $n [expr {0.5 + 0.1e-9/$T}]]
+            set h1 [tat [expr {$n + 2}] [expr {0.5 + 0.1e-9/$T}]]
+            lappend hold [list $h0 0] [list [expr {$h0 + 20e-12}] 1] [list $h1 1] [list [expr {$h1 + 20e-12}] 0]
+        }
+        # DV rises tdv after PH1E falls and returns to zero as the next PH1E rises (R10)
+        set r0 [tat $n [expr {0.5 + (-0.40e-9 + $tdv)/$T}]]
+        set r1 [expr {[tat $next] + 0.1e-9}]
+        foreach name {dv dp dn} want {1 1 -1} {
+            set on [expr {$name eq "dv" || $d == $want}]
+            lappend $name [list $r0 0] [list [expr {$r0 + 50e-12}] [expr {$on * $vdd}]] \
+                [list $r1 [expr {$on * $vdd}]] [list [expr {$r1 + 50e-12}] 0]
+        }
+    }
+    set s ""
+    foreach b {3 2 1 0} { append s [pwl VC$b code$b [dict get $bits $b]] }
+    append s [pwl VVD vdr $vin] "RVD vdr vds 1k\nCVD vds 0 0.1p\n"
+    append s [bench_input {{vcm} + 0.5*v(vds)} {{vcm} - 0.5*v(vds)}]
+    append s [pwl VHLD hld $hold]
+    if {$drive_d} {
+        foreach name {dv dp dn} {
+            append s [pwl VD[string toupper $name] ${name}r [set $name]] "RD[string toupper $name] ${name}r $name {rdrv}\n"
+        }
+    }
+    return $s
+}
+
+# ---- 1. sub-ADC thresholds ------------------------------------------------------------------------
+# Two sub-ADCs, each on its own ladder, one ramped up across +150 mV and one across -150 mV, a step a
+# cycle through 50 Ohm a side; each clocked as the MDAC's PE clocks it.
+set nramp [expr {$ramp_steps + 2}]
+set deck "* model bench, sub-ADC thresholds (generated by benches/model.tcl)\n"
+append deck [bench_includes {subadc} 0] [bench_supplies] $params [bench_clock {VPH1E}] "
+XLDH vrefp vrefn t75p t75n t285p t285n t240p t240n vdd 0 ref_ladder
+XLDL vrefp vrefn u75p u75n u285p u285n u240p u240n vdd 0 ref_ladder
+RPE  ph1er smp {rdrv}
+BRH  rh 0 V = [expr {$ramp_from}] + [expr {$ramp_step}]*max(0, floor((time-{t0}-0.3n)/{tper}) - 1)
+RRH  rh rhs 1k
+CRH  rhs 0 0.1p
+BHP  hp 0 V = {vcm} + 0.5*v(rhs)
+BHN  hn 0 V = {vcm} - 0.5*v(rhs)
+RHP  hp hip 50
+RHN  hn hin 50
+BLP  lp 0 V = {vcm} + 0.5*v(rhs) - 0.15
+BLN  ln 0 V = {vcm} - 0.5*v(rhs) + 0.15
+RLP  lp lip 50
+RLN  ln lin 50
+XSH  hip hin t75p t75n smp hdp hdn hdv vdd 0 subadc
+XSL  lip lin u75p u75n smp ldp ldn ldv vdd 0 subadc
+CHP  hip 0 200f
+CHN  hin 0 200f
+CLP  lip 0 200f
+CLN  lin 0 200f
+.tran 0.5n [tat [expr {$nramp + 1}]] 0 2n uic
+.control
+save v(hdp) v(ldn) v(hdv) v(ldv) v(smp)
+run
+let vh = [expr {$vdd/2}]
+"
+# cycle k + 1 carries ramp point k; its decision is read 3 ns after the clock falls
+for {set k 0} {$k < $ramp_steps} {incr k} {
+    set ts [tat [expr {$k + 1}] [expr {0.5 + 2.6e-9/$T}]]
+    append deck "meas tran hd$k find v(hdp) at=$ts\nmeas tran ld$k find v(ldn) at=$ts\n"
+    append deck "echo \"hdp$k = \$&hd$k\"\necho \"ldn$k = \$&ld$k\"\n"
+}
+set kl [expr {$ramp_steps}]
+append deck "meas tran dvh trig v(smp) val=[expr {$vdd/2}] fall=1 td=[tat $kl] targ v(hdv) val=[expr {$vdd/2}] rise=1 td=[tat $kl]
+meas tran dvl trig v(smp) val=[expr {$vdd/2}] fall=1 td=[tat 1] targ v(ldv) val=[expr {$vdd/2}] rise=1 td=[tat 1]
+let dv_delay_ps = 1e12*max(dvh, dvl)
+echo \"dv_delay_ps = \$&dv_delay_ps\"
+echo \"run_complete = 1\"
+.endc
+.end
+"
+bench_write [file join $dir model_subadc.sp] $deck
+set rs [bench_run $dir [file join $dir model_subadc.sp]]
+
+# threshold: between the last point on one side and the first on the other; exactly one crossing
+proc threshold {figs prefix rising deck} {
+    global ramp_steps ramp_step ramp_from vdd
+    set cross -1
+    set prev [expr {[bench_get $figs ${prefix}0 $deck] > $vdd/2}]
+    if {$prev == $rising} { bench_fail "$deck: $prefix is already set at the ramp's first point" }
+    for {set k 1} {$k < $ramp_steps} {incr k} {
+        set b [expr {[bench_get $figs $prefix$k $deck] > $vdd/2}]
+        if {$b != $prev} {
+            if {$cross >= 0} { bench_fail "$deck: $prefix changes more than once along the ramp" }
+            set cross $k
+        }
+        set prev $b
+    }
+    if {$cross < 0} { bench_fail "$deck: $prefix never changes along the ramp (threshold outside +-40 mV)" }
+    return [expr {$ramp_from + ($cross - 0.5)*$ramp_step}]
+}
+set vth_hi [threshold $rs hdp 1 model_subadc.sp]
+set vth_lo [expr {[threshold $rs ldn 0 model_subadc.sp] - 0.3}]
+set tdv    [expr {1e-12*[bench_get $rs dv_delay_ps model_subadc.sp]}]
+incr sim_cycles [expr {$nramp + 1}]
+
+# ---- 2. the MDAC around the main ringamp, D from the bench -----------------------------------------
+# PE lags PH1E by about 90 ps inside the MDAC; DV follows it by the sub-ADC's own delay.
+set entries {}
+lappend entries [list [lindex $step_codes 0] 0.0 0 0] [list [lindex $step_codes 0] 0.0 0 0]
+foreach c $step_codes {
+    lappend entries [list $c [expr {-$vfs}] -1 0] [list $c $vfs 1 1]
+    if {$c == $code_cmp} { foreach p $fit_points { lappend entries [list $c [lindex $p 0] [lindex $p 1] 1] } }
+}
+lassign [schedule_cycles $entries 0] at nend
+set deck "* model bench, the MDAC loop with D from the bench (generated by benches/model.tcl)\n"
+append deck [bench_includes {} 0] [bench_supplies] $params [bench_clock {VPH1 VPH1E VPH2}]
+append deck [bench_phase_pins {ph1 ph1e ph2} 1] [schedule_sources $entries $at $nend 0 1 [expr {$tdv + 90e-12}]]
+append deck "XLAD vrefp vrefn t75p t75n t285p t285n t240p t240n vdd 0 ref_ladder
+XBIA iref vb3n vb3p vb3nr vb3pr vdd 0 cgm_bias
+XDAC code3 code2 code1 code0 0 iref ib1m ib2m vbcm_m ib1r ib2r vbcm_r vdd 0 idac4
+VTR1 ib1r 0 {vdd-0.5}
+VTR2 ib2r 0 {vdd-0.5}
+XMD  vinp vinn sump sumn outp outn vrefp vcm vrefn dp dn dv ph1 ph1e ph2 pe vdd 0 mdac
+XRA  sump sumn outp outn ph2 ph1 code3 code2 code1 code0 vcmfb ib1m ib2m vb3n vb3p o1p o1n xp xn vdd 0 ringamp
+XCM  outp outn vcmfb vcm vbcm_m ph1 ph2 vdd 0 cmfb
+* wiring, estimated as in mainpath: 5 fF on every net that joins two blocks
+CWVINP  vinp  0 5f
+CWVINN  vinn  0 5f
+CWPE    pe    0 5f
+CWDP    dp    0 5f
+CWDN    dn    0 5f
+CWDV    dv    0 5f
+CWSUMP  sump  0 5f
+CWSUMN  sumn  0 5f
+CWOUTP  outp  0 5f
+CWOUTN  outn  0 5f
+CWVCM   vcm   0 5f
+CWVCMFB vcmfb 0 5f
+CWPH1   ph1   0 5f
+CWPH2   ph2   0 5f
+XLDP outp 0 cap_cmim w=11.55u l=11.55u
+XLDN outn 0 cap_cmim w=11.55u l=11.55u
+.ic v(xbia.vbn)=0.42 v(xbia.vbp)=0.68 v(vcmfb)=0.44 v(outp)={vcm} v(outn)={vcm}
+.tran 0.5n [tat $nend] 0 2n uic
+.control
+save v(outp) v(outn) v(sump) v(sumn) v(code3) v(code2) v(code1) v(code0)
+run
+let vo = v(outp) - v(outn)
+let vs = v(sump) - v(sumn)
+"
+set i 0
+foreach e $entries n $at {
+    if {[lindex $e 3]} {
+        set te [tat [expr {$n + 1}] [expr {-0.55e-9/$T}]]
+        set tf [tat [expr {$n + 3}] [expr {-0.55e-9/$T}]]
+        append deck "meas tran ve$i find vo at=$te\nmeas tran vf$i find vo at=$tf\nmeas tran sf$i find vs at=$tf\n"
+        append deck "echo \"end_mv$i = \$&ve$i\"\necho \"final_v$i = \$&vf$i\"\necho \"sum_v$i = \$&sf$i\"\n"
+        foreach b {3 2 1 0} { append deck "meas tran cb$b$i find v(code$b) at=$te\necho \"code${b}_$i = \$&cb$b$i\"\n" }
+    }
+    incr i
+}
+append deck "echo \"run_complete = 1\"\n.endc\n.end\n"
+bench_write [file join $dir model_loop.sp] $deck
+set rl [bench_run $dir [file join $dir model_loop.sp]]
+incr sim_cycles $nend
+
+proc code_read {figs i deck} {
+    global vdd
+    set c 0
+    foreach b {3 2 1 0} { if {[bench_get $figs code${b}_$i $deck] > $vdd/2} { incr c [expr {1 << $b}] } }
+    return $c
+}
+
+# per-code settling (signed, end of PH2 against the held value) and the held points at code_cmp
+set settle {}
+set held {}
+set i 0
+foreach e $entries {
+    lassign $e c v d h
+    if {$h} {
+        if {[code_read $rl $i model_loop.sp] != $c} { bench_fail "model_loop.sp: code $c was not set at entry $i" }
+        set ve [bench_get $rl end_mv$i model_loop.sp]
+        set vf [bench_get $rl final_v$i model_loop.sp]
+        set vs [bench_get $rl sum_v$i model_loop.sp]
+        if {$v == $vfs && $d == 1 && ![dict exists $settle $c]} { dict set settle $c [expr {1000*($ve - $vf)}] }
+        if {$c == $code_cmp} { lappend held [list $v $d $vf $vs] }
+    }
+    incr i
+}
+
+# gain from the input (d = 0 pair), from the reference (d = +-1 pair), offset; DC gain from the
+# summing nodes across the full-scale pair
+proc held_point {held v d} {
+    foreach p $held { if {[lindex $p 0] == $v && [lindex $p 1] == $d} { return $p } }
+    bench_fail "model_loop.sp: no held point at vin $v, d $d"
+}
+lassign [held_point $held 0.14 0]            - - r3 s3
+lassign [held_point $held -0.14 0]           - - r4 s4
+lassign [held_point $held $vfs 1]            - - r1 s1
+lassign [held_point $held [expr {-$vfs}] -1] - - r2 s2
+set gin   [expr {($r3 - $r4)/0.28}]
+set off   [expr {($r3 + $r4)/2 - 0.0}]
+set gref  [expr {($gin*2*$vfs - ($r1 - $r2))/(2*$vref)}]
+set dsum  [expr {$s1 - $s2}]
+if {$dsum == 0.0} { bench_fail "model_loop.sp: the summing nodes did not move between the full-scale points" }
+set a0    [expr {abs(($r1 - $r2)/$dsum)}]
+set cs_cf [expr {$gref/($gin - $gref)}]
+set kloop [expr {$gin - $gref}]
+# beta = Cf/(Cs + Cf + Cp) from the loop factor k = A beta/(1 + A beta)
+if {$kloop >= 1.0 || $kloop <= 0.0} { bench_fail "model_loop.sp: loop factor $kloop outside (0, 1)" }
+set cp_cf [expr {$a0*(1.0/$kloop - 1.0) - 1.0 - $cs_cf}]
+
+# ---- 3. the replica loop at a few codes ---------------------------------------------------------------
+# The first code runs rep_first cycles from the start (the replica, its CMFB and bias lines settle),
+# every later code rep_hold cycles; each code is read in its last cycle, where the comparators' clock
+# rises (as the cal bench reads it), and its flag just before the next cycle.
+set rep_first 6
+set rep_hold  2
+set reads {}
+set n 0
+
+
+foreach c $rep_codes {
+    set len [expr {$n == 0 ? $rep_first : $rep_hold}]
+    lappend reads [list $c [expr {$n + $len - 1}] $n]
+    incr n $len
+}
+set nrep $n
+set deck "* model bench, the replica loop at a few codes (generated by benches/model.tcl)\n"
+append deck [bench_includes {detector replica} 0] [bench_supplies] $params [bench_clock {VPH1 VPH1E VPH2 VDST VDST2}]
+append deck [bench_phase_pins {ph1 ph1e ph2 dstb dstb2}] "VREN  rep_en 0 {vdd}\n"
+foreach b {3 2 1 0} {
+    set pts {}
+    set old [expr {(([lindex $rep_codes 0] >> $b) & 1) * $vdd}]
+    lappend pts [list 0 $old]
+    foreach r $reads {
+        set tc [expr {[tat [lindex $r 2]] + 0.2e-9}]
+        set new [expr {(([lindex $r 0] >> $b) & 1) * $vdd}]
+        lappend pts [list $tc $old] [list [expr {$tc + 50e-12}] $new]
+        set old $new
+    }
+    append deck [pwl VC$b code$b $pts]
+}
+append deck [bench_replica_loop] "
+.tran 0.5n [tat $nrep] 0 2n uic
+.control
+save v(settled) v(xrep.routp) v(xrep.routn) v(xrep.xdet.ck)
+run
+"
+foreach r $reads {
+    lassign $r c nr
+    append deck "meas tran fl$c find v(settled) at=[tat [expr {$nr + 1}] -0.005]
+meas tran ta$c when v(xrep.xdet.ck)=[expr {$vdd/2}] rise=1 from=[tat $nr [expr {0.75 - 1.0e-9/$T}]]
+meas tran tb$c when v(xrep.xdet.ck)=[expr {$vdd/2}] rise=1 from=[tat $nr [expr {0.75 + 0.8e-9/$T}]]
+meas tran rp$c find v(xrep.routp) at=\$&ta$c
+meas tran rn$c find v(xrep.routn) at=\$&ta$c
+meas tran sp$c find v(xrep.routp) at=\$&tb$c
+meas tran sn$c find v(xrep.routn) at=\$&tb$c
+let e1_$c = 1000*(rp$c - rn$c) - 540
+let e2_$c = 1000*(sp$c - sn$c) - 540
+echo \"rep_flag$c = \$&fl$c\"
+echo \"rep_e1_mv$c = \$&e1_$c\"
+echo \"rep_e2_mv$c = \$&e2_$c\"
+"
+}
+append deck "echo \"run_complete = 1\"\n.endc\n.end\n"
+bench_write [file join $dir model_replica.sp] $deck
+set rr [bench_run $dir [file join $dir model_replica.sp]]
+incr sim_cycles $nrep
+
+# ---- 4. the whole main path at the compared code ----------------------------------------------------
+set entries [list [list $code_cmp 0.0 0 0] [list $code_cmp 0.0 0 0]]
+foreach v $cmp_inputs { lappend entries [list $code_cmp $v 0 1] }
+lassign [schedule_cycles $entries 0] at nend
+set deck "* model bench, the main path at code $code_cmp (generated by benches/model.tcl)\n"
+append deck [bench_includes {subadc mainpath} 0] [bench_supplies] $params [bench_clock {VPH1 VPH1E VPH2}]
+append deck [bench_phase_pins {ph1 ph1e ph2} 1] [schedule_sources $entries $at $nend 0] [bench_main_path] "
+.tran 0.5n [tat $nend] 0 2n uic
+.control
+save v(outp) v(outn) v(dp) v(dn)
+run
+let vo = v(outp) - v(outn)
+"
+set i 0
+foreach e $entries n $at {
+    if {[lindex $e 3]} {
+        set tf [tat [expr {$n + 3}] [expr {-0.55e-9/$T}]]
+        set td [tat [expr {$n + 1}] [expr {-0.55e-9/$T}]]
+        append deck "meas tran vf$i find vo at=$tf\nmeas tran dp$i find v(dp) at=$td\nmeas tran dn$i find v(dn) at=$td\n"
+        append deck "echo \"main_v$i = \$&vf$i\"\necho \"main_dp$i = \$&dp$i\"\necho \"main_dn$i = \$&dn$i\"\n"
+    }
+    incr i
+}
+append deck "echo \"run_complete = 1\"\n.endc\n.end\n"
+bench_write [file join $dir model_main.sp] $deck
+set rm [bench_run $dir [file join $dir model_main.sp]]
+incr sim_cycles $nend
+
+set main_res {}
+set main_d {}
+set i 0
+foreach e $entries {
+    if {[lindex $e 3]} {
+        lappend main_res [bench_get $rm main_v$i model_main.sp]
+        set dp [expr {[bench_get $rm main_dp$i model_main.sp] > $vdd/2}]
+        set dn [expr {[bench_get $rm main_dn$i model_main.sp] > $vdd/2}]
+        if {$dp && $dn} { bench_fail "model_main.sp: both sub-ADC decisions set at entry $i" }
+        lappend main_d [expr {$dp - $dn}]
+    }
+    incr i
+}
+
+# ---- 5. the parameter file --------------------------------------------------------------------------
+set t [format %g $temp]
+set p "# rubringamp model parameters, corner [bench_env SIGNOFF_CORNER] (written by benches/model.tcl)\n"
+append p [format "%-14s %6s %14.6g\n" vref_v $t $vref]
+append p [format "%-14s %6s %14.6g\n" vth_hi_mv $t [expr {1000*$vth_hi}]]
+append p [format "%-14s %6s %14.6g\n" vth_lo_mv $t [expr {1000*$vth_lo}]]
+append p [format "%-14s %6s %14.8g\n" cs_cf $t $cs_cf]
+append p [format "%-14s %6s %14.8g\n" cp_cf $t $cp_cf]
+append p [format "%-14s %6s %14.8g\n" a0_db $t [expr {20*log10($a0)}]]
+append p [format "%-14s %6s %14.6g\n" offset_mv $t [expr {1000*$off}]]
+foreach c $step_codes { append p [format "%-14s %6s %14.6g\n" settle_mv_$c $t [dict get $settle $c]] }
+foreach c $rep_codes {
+    append p [format "%-14s %6s %14.6g\n" rep_e1_mv_$c $t [bench_get $rr rep_e1_mv$c model_replica.sp]]
+    append p [format "%-14s %6s %14.6g\n" rep_e2_mv_$c $t [bench_get $rr rep_e2_mv$c model_replica.sp]]
+}
+append p [format "%-14s %6s %14.6g\n" window_lo_mv $t [expr {-$window_mv}]]
+append p [format "%-14s %6s %14.6g\n" window_hi_mv $t $window_mv]
+set pfile [file join $dir model_params.txt]
+bench_write $pfile $p
+
+# ---- 6. the model in Icarus -------------------------------------------------------------------------
+set sv "module model_check;\n  rubringamp_model model();\n  initial begin\n"
+set i 0
+foreach v $cmp_inputs {
+    append sv "    \$display(\"model_res_mv$i = %.6f\", 1000.0*model.residue_v($v, $code_cmp, $temp));\n"
+    append sv "    \$display(\"model_d$i = %0d\", model.decision($v, $temp));\n"
+    incr i
+}
+append sv "    for (int c = 0; c < 16; c++) \$display(\"code %2d  settle_err_mv %8.3f  rep_err_mv %8.2f  flag %0d\", c,
+      model.settle_err_mv(c, $temp), model.rep_err_mv(c, $temp), model.flag(c, $temp));
+    \$display(\"model_gain_err_pct = %.6f\", model.gain_err_pct($code_cmp, $temp));
+    \$display(\"model_settle_mv = %.6f\", model.settle_err_mv($code_cmp, $temp));
+    \$display(\"model_best_code = %0d\", model.best_code($temp));
+    \$display(\"model_cal_code = %0d\", model.cal_code($temp));
+"
+foreach c $rep_codes { append sv "    \$display(\"model_flag$c = %0d\", model.flag($c, $temp));\n" }
+append sv "    \$display(\"model_complete = 1\");\n    \$finish;\n  end\nendmodule\n"
+bench_write [file join $dir model_check.sv] $sv
+set vvp [file join $dir model_check.vvp]
+if {[catch {exec iverilog -g2012 -o $vvp [file join $dir model_check.sv] [file join $root model rubringamp_model.sv] 2>@1} msg]} {
+    bench_fail "iverilog failed on the model: $msg"
+}
+if {[catch {exec vvp -N $vvp +model_params=$pfile 2>@1} out]} { bench_fail "the model stopped: $out" }
+bench_write [file join $dir model_check.log] $out
+set mf [dict create]
+foreach line [split $out "\n"] {
+    if {[regexp {^([a-z_0-9]+) = ([-+0-9.eE]+)$} $line -> k v]} { dict set mf $k $v }
+}
+if {![dict exists $mf model_complete]} { bench_fail "the model printed no end marker (see model_check.log)" }
+puts $out
+
+# ---- figures ----------------------------------------------------------------------------------------
+set worst 0.0
+set i 0
+foreach v $cmp_inputs r $main_res d $main_d {
+    set m  [bench_get $mf model_res_mv$i model_check.log]
+    set md [expr {int([bench_get $mf model_d$i model_check.log])}]
+    set err [expr {$m - 1000*$r}]
+    if {abs($err) > $worst} { set worst [expr {abs($err)}] }
+    puts [format "vin %+7.3f V  d %+d (model %+d)  residue %+9.3f mV  model %+9.3f mV  difference %+7.3f mV" \
+        $v $d $md [expr {1000*$r}] $m $err]
+    incr i
+}
+set fd 0
+foreach c $rep_codes {
+    set ft [expr {[bench_get $rr rep_flag$c model_replica.sp] > $vdd/2}]
+    if {$ft != int([bench_get $mf model_flag$c model_check.log])} { incr fd }
+}
+puts "residue_err_mv = $worst"
+puts "gain_err_pct = [bench_get $mf model_gain_err_pct model_check.log]"
+puts "settle_err_mv = [bench_get $mf model_settle_mv model_check.log]"
+puts "best_code = [bench_get $mf model_best_code model_check.log]"
+puts "cal_code = [bench_get $mf model_cal_code model_check.log]"
+puts "flag_disagree = $fd"
+puts "vth_hi_mv = [expr {1000*$vth_hi}]"
+puts "vth_lo_mv = [expr {1000*$vth_lo}]"
+puts "dv_delay_ps = [expr {1e12*$tdv}]"
+puts "cs_cf = $cs_cf"
+puts "cp_cf = $cp_cf"
+puts "a0_db = [expr {20*log10($a0)}]"
+puts "offset_mv = [expr {1000*$off}]"
+puts "sim_cycles = $sim_cycles"
+exit 0
