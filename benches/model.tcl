@@ -13,6 +13,7 @@
 #                    thresholds and near full scale, none of them a fitted point
 # residue_err_mv is the worst |model - transistors| over the compared inputs.
 source [file join [file dirname [info script]] lib bench.tcl]
+source [file join [file dirname [info script]] .. model model_fit.tcl]
 
 set dir   [bench_env SIGNOFF_DIR]
 set vdd   [bench_param vdd]
@@ -108,7 +109,11 @@ proc schedule_sources {entries at nend n0 {drive_d 0} {tdv 0}} {
 }
 
 # ---- 0. the model's own check --------------------------------------------------------------------
-# Known answers from model/model_tb_params.txt, then a garbled parameter file, which must stop it.
+# Known answers for the fit procedures and for the model (model/model_tb_params.txt), then a garbled
+# parameter file, which must stop the model.
+if {[catch {exec tclsh [file join $root model model_fit_test.tcl] 2>@1} out] || ![regexp -line {^fit_failures = 0$} $out]} {
+    bench_fail "the fit procedures' check failed:\n$out"
+}
 set tbv [file join $dir model_tb.vvp]
 if {[catch {exec iverilog -g2012 -o $tbv [file join $root model model_tb.sv] [file join $root model rubringamp_model.sv] 2>@1} msg]} {
     bench_fail "iverilog failed on the model's check: $msg"
@@ -181,25 +186,18 @@ echo \"run_complete = 1\"
 bench_write [file join $dir model_subadc.sp] $deck
 set rs [bench_run $dir [file join $dir model_subadc.sp]]
 
-# threshold: between the last point on one side and the first on the other; exactly one crossing
-proc threshold {figs prefix rising deck} {
-    global ramp_steps ramp_step ramp_from vdd
-    set cross -1
-    set prev [expr {[bench_get $figs ${prefix}0 $deck] > $vdd/2}]
-    if {$prev == $rising} { bench_fail "$deck: $prefix is already set at the ramp's first point" }
-    for {set k 1} {$k < $ramp_steps} {incr k} {
-        set b [expr {[bench_get $figs $prefix$k $deck] > $vdd/2}]
-        if {$b != $prev} {
-            if {$cross >= 0} { bench_fail "$deck: $prefix changes more than once along the ramp" }
-            set cross $k
-        }
-        set prev $b
-    }
-    if {$cross < 0} { bench_fail "$deck: $prefix never changes along the ramp (threshold outside -5..+55 mV of its own)" }
-    return [expr {$ramp_from + ($cross - 0.5)*$ramp_step}]
+proc ramp_decisions {figs prefix deck} {
+    global ramp_steps vdd
+    set l {}
+    for {set k 0} {$k < $ramp_steps} {incr k} { lappend l [expr {[bench_get $figs $prefix$k $deck] > $vdd/2}] }
+    return $l
 }
-set vth_hi [threshold $rs hdp 1 model_subadc.sp]
-set vth_lo [expr {-[threshold $rs ldn 1 model_subadc.sp]}]
+foreach name {vth_hi vth_lo} prefix {hdp ldn} sign {1 -1} {
+    if {[catch {ramp_threshold [ramp_decisions $rs $prefix model_subadc.sp] $ramp_from $ramp_step 1} v]} {
+        bench_fail "model_subadc.sp: $prefix: $v (the ramp spans -5..+55 mV about its ideal threshold)"
+    }
+    set $name [expr {$sign*$v}]
+}
 set tdv    [expr {1e-12*[bench_get $rs dv_delay_ps model_subadc.sp]}]
 incr sim_cycles [expr {$nramp + 1}]
 
@@ -286,10 +284,12 @@ proc code_read {figs i deck} {
 
 # per-code settling (signed, end of PH2 against the held value)
 set settle {}
+set step_final {}
 foreach c $step_codes {
     set pts [loop_deck model_loop_$c [list [list $c 0.0 0 0] [list $c [expr {-$vfs}] -1 0] [list $c $vfs 1 1]]]
     lassign [lindex $pts 0] - - ve vf
     dict set settle $c [expr {1000*($ve - $vf)}]
+    dict set step_final $c $vf
 }
 
 # The held residue at code_cmp, the points in the order the main path's compared inputs take, since a
@@ -300,48 +300,35 @@ set held [loop_deck model_loop_fit $entries]
 
 # Least squares of residue = gin vin - gref d Vref + off over the held points, and of the output
 # against the summing nodes' difference for the ringamp's DC gain
-proc det3 {m} {
-    lassign $m r0 r1 r2
-    lassign $r0 a b c; lassign $r1 d e f; lassign $r2 g h i
-    return [expr {$a*($e*$i - $f*$h) - $b*($d*$i - $f*$g) + $c*($d*$h - $e*$g)}]
-}
-proc solve3 {m y} {
-    set d [det3 $m]
-    if {abs($d) < 1e-30} { bench_fail "model_loop_fit.sp: the fit's points do not decide its parameters" }
-    set x {}
-    for {set k 0} {$k < 3} {incr k} {
-        set mk {}
-        foreach row $m yv $y { lappend mk [lreplace $row $k $k $yv] }
-        lappend x [expr {[det3 $mk]/$d}]
-    }
-    return $x
-}
-set ata {{0 0 0} {0 0 0} {0 0 0}}
-set aty {0 0 0}
-set n 0
-set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+set points {}
+set sums {}
+set outs {}
 foreach p $held {
     lassign $p v d - vf vs
-    set row [list $v [expr {-$d*$vref}] 1.0]
-    for {set i 0} {$i < 3} {incr i} {
-        lset aty $i [expr {[lindex $aty $i] + [lindex $row $i]*$vf}]
-        for {set j 0} {$j < 3} {incr j} {
-            lset ata $i $j [expr {[lindex $ata $i $j] + [lindex $row $i]*[lindex $row $j]}]
-        }
-    }
-    set sx  [expr {$sx + $vs}];     set sy  [expr {$sy + $vf}]
-    set sxx [expr {$sxx + $vs*$vs}]; set sxy [expr {$sxy + $vs*$vf}]
-    incr n
+    lappend points [list $v $d $vf]
+    lappend sums $vs
+    lappend outs $vf
 }
-lassign [solve3 $ata $aty] gin gref off
-set vsum [expr {$n*$sxx - $sx*$sx}]
-if {$vsum <= 0.0} { bench_fail "model_loop_fit.sp: the summing nodes did not move between the held points" }
-set a0    [expr {abs(($n*$sxy - $sx*$sy)/$vsum)}]
+if {[catch {fit_residue $points $vref} x]} { bench_fail "model_loop_fit.sp: $x" }
+lassign $x gin gref off
+if {[catch {fit_slope $sums $outs} x]} { bench_fail "model_loop_fit.sp: summing nodes: $x" }
+set a0 [expr {abs($x)}]
 set cs_cf [expr {$gref/($gin - $gref)}]
 set kloop [expr {$gin - $gref}]
 # beta = Cf/(Cs + Cf + Cp) from the loop factor k = A beta/(1 + A beta)
 if {$kloop >= 1.0 || $kloop <= 0.0} { bench_fail "model_loop_fit.sp: loop factor $kloop outside (0, 1)" }
 set cp_cf [expr {$a0*(1.0/$kloop - 1.0) - 1.0 - $cs_cf}]
+
+# The DC gain at the other codes from each code's held full-scale residue, with the charge ratio,
+# parasitics and offset of code_cmp: k = (residue - off)/((1 + Cs/Cf) vfs - (Cs/Cf) Vref)
+set beta [expr {1.0/(1.0 + $cs_cf + $cp_cf)}]
+set a0_code {}
+foreach c $step_codes {
+    if {$c == $code_cmp} { dict set a0_code $c $a0; continue }
+    set k [expr {([dict get $step_final $c] - $off)/((1.0 + $cs_cf)*$vfs - $cs_cf*$vref)}]
+    if {$k <= 0.0 || $k >= 1.0} { bench_fail "model_loop_$c.sp: loop factor $k outside (0, 1)" }
+    dict set a0_code $c [expr {1.0/($beta*(1.0/$k - 1.0))}]
+}
 
 # ---- 3. the replica loop at a few codes ---------------------------------------------------------------
 # One deck a code, for the same reason as the MDAC loop's: the replica, its CMFB and bias lines settle
@@ -436,7 +423,7 @@ append p [format "%-14s %6s %14.6g\n" vth_hi_mv $t [expr {1000*$vth_hi}]]
 append p [format "%-14s %6s %14.6g\n" vth_lo_mv $t [expr {1000*$vth_lo}]]
 append p [format "%-14s %6s %14.8g\n" cs_cf $t $cs_cf]
 append p [format "%-14s %6s %14.8g\n" cp_cf $t $cp_cf]
-append p [format "%-14s %6s %14.8g\n" a0_db $t [expr {20*log10($a0)}]]
+foreach c $step_codes { append p [format "%-14s %6s %14.8g\n" a0_db_$c $t [expr {20*log10([dict get $a0_code $c])}]] }
 append p [format "%-14s %6s %14.6g\n" offset_mv $t [expr {1000*$off}]]
 foreach c $step_codes { append p [format "%-14s %6s %14.6g\n" settle_mv_$c $t [dict get $settle $c]] }
 foreach c $rep_codes {
@@ -456,12 +443,14 @@ foreach v $cmp_inputs {
     append sv "    \$display(\"model_d$i = %0d\", model.decision($v, $temp));\n"
     incr i
 }
-append sv "    for (int c = 0; c < 16; c++) \$display(\"code %2d  settle_err_mv %8.3f  rep_err_mv %8.2f  flag %0d\", c,
-      model.settle_err_mv(c, $temp), model.rep_err_mv(c, $temp), model.flag(c, $temp));
+append sv "    for (int c = 0; c < 16; c++) \$display(\"code %2d  settle_err_mv %8.3f  gain_err_pct %8.3f  rep_err_mv %8.2f  flag %0d\", c,
+      model.settle_err_mv(c, $temp), model.gain_err_pct(c, $temp), model.rep_err_mv(c, $temp), model.flag(c, $temp));
     \$display(\"model_gain_err_pct = %.6f\", model.gain_err_pct($code_cmp, $temp));
     \$display(\"model_settle_mv = %.6f\", model.settle_err_mv($code_cmp, $temp));
     \$display(\"model_best_code = %0d\", model.best_code($temp));
     \$display(\"model_cal_code = %0d\", model.cal_code($temp));
+    \$display(\"model_gain_cal_pct = %.6f\", model.gain_err_pct(model.cal_code($temp), $temp));
+    \$display(\"model_settle_cal_mv = %.6f\", model.settle_err_mv(model.cal_code($temp), $temp));
 "
 foreach c $rep_codes { append sv "    \$display(\"model_flag$c = %0d\", model.flag($c, $temp));\n" }
 append sv "    \$display(\"model_complete = 1\");\n    \$finish;\n  end\nendmodule\n"
@@ -480,13 +469,13 @@ if {![dict exists $mf model_complete]} { bench_fail "the model printed no end ma
 puts $out
 
 # ---- figures ----------------------------------------------------------------------------------------
-set worst 0.0
+set diffs {}
 set i 0
 foreach v $cmp_inputs r $main_res d $main_d {
     set m  [bench_get $mf model_res_mv$i model_check.log]
     set md [expr {int([bench_get $mf model_d$i model_check.log])}]
     set err [expr {$m - 1000*$r}]
-    if {abs($err) > $worst} { set worst [expr {abs($err)}] }
+    lappend diffs $err
     puts [format "vin %+7.3f V  d %+d (model %+d)  residue %+9.3f mV  model %+9.3f mV  difference %+7.3f mV" \
         $v $d $md [expr {1000*$r}] $m $err]
     incr i
@@ -496,11 +485,15 @@ foreach c $rep_codes {
     set ft [lindex [dict get $rep $c] 2]
     if {$ft != int([bench_get $mf model_flag$c model_check.log])} { incr fd }
 }
+lassign [worst_abs $diffs] worst at
 puts "residue_err_mv = $worst"
+puts "residue_err_at_v = [lindex $cmp_inputs $at]"
 puts "gain_err_pct = [bench_get $mf model_gain_err_pct model_check.log]"
 puts "settle_err_mv = [bench_get $mf model_settle_mv model_check.log]"
 puts "best_code = [bench_get $mf model_best_code model_check.log]"
 puts "cal_code = [bench_get $mf model_cal_code model_check.log]"
+puts "gain_err_cal_pct = [bench_get $mf model_gain_cal_pct model_check.log]"
+puts "settle_err_cal_mv = [bench_get $mf model_settle_cal_mv model_check.log]"
 puts "flag_disagree = $fd"
 puts "vth_hi_mv = [expr {1000*$vth_hi}]"
 puts "vth_lo_mv = [expr {1000*$vth_lo}]"
