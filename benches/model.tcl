@@ -3,7 +3,7 @@
 # model.tcl : the model's parameters from block runs, and its check
 # ==================================================================================================
 source [file join [file dirname [info script]] lib bench.tcl]
-source [file join [file dirname [info script]] .. model model_fit.tcl]
+source [file join [file dirname [info script]] lib model_fit.tcl]
 
 set dir   [bench_env SIGNOFF_DIR]
 set vdd   [bench_param vdd]
@@ -99,16 +99,16 @@ proc schedule_sources {entries at {drive_d 0} {tdv 0}} {
 }
 
 # ---- 0. the model's own check --------------------------------------------------------------------
-# Known answers for the fit procedures and for the model (model/model_tb_params.txt), then a garbled
+# Known answers for the fit procedures and for the model (tests/cases/model_tb_params.txt), then a garbled
 # parameter file, which must stop the model.
-if {[catch {exec tclsh [file join $root model model_fit_test.tcl] 2>@1} out] || ![regexp -line {^fit_failures = 0$} $out]} {
+if {[catch {exec tclsh [file join $root tests cases model_fit_test.tcl] 2>@1} out] || ![regexp -line {^fit_failures = 0$} $out]} {
     bench_fail "the fit procedures' check failed:\n$out"
 }
 set tbv [file join $dir model_tb.vvp]
-if {[catch {exec iverilog -g2012 -o $tbv [file join $root model model_tb.sv] [file join $root model rubringamp_model.sv] 2>@1} msg]} {
+if {[catch {exec iverilog -g2012 -o $tbv [file join $root tests cases model_tb.sv] [file join $root model rubringamp_model.sv] 2>@1} msg]} {
     bench_fail "iverilog failed on the model's check: $msg"
 }
-if {[catch {exec vvp -N $tbv +model_params=[file join $root model model_tb_params.txt] 2>@1} out]} {
+if {[catch {exec vvp -N $tbv +model_params=[file join $root tests cases model_tb_params.txt] 2>@1} out]} {
     bench_fail "the model's check stopped: $out"
 }
 if {![regexp -line {^failures = ([0-9]+)$} $out -> nfail]} { bench_fail "the model's check printed no failures line" }

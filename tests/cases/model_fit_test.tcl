@@ -2,7 +2,7 @@
 # model_fit_test.tcl : known answers for model_fit.tcl
 # ==================================================================================================
 # Prints "fit_failures = N"; sourced by the model bench, runnable alone with tclsh.
-source [file join [file dirname [info script]] model_fit.tcl]
+source [file join [file dirname [info script]] .. .. benches lib model_fit.tcl]
 
 set fit_failures 0
 
