@@ -1,11 +1,9 @@
 #!/usr/bin/env bash
-# logic bench: the search logic's reset test and self-checks in Icarus (no circuit corner).
-# Runs into $SIGNOFF_DIR and prints
-#   reset_unknown = outputs still unknown (x or z) after reset (locked row logic_reset)
-#   rtl_failures  = failed checks of tests/cases/cal_search_tb.sv against its reference model of the search
-#   failures      = failed checks of tests/cases/cal_search_model_tb.sv, the logic driven by the stage
-#                   model's flag, summed over the model cases below (locked row logic_bench)
-# A failed check is a figure. Exits non-zero when a compile fails, or a run ends without its figures.
+# ==================================================================================================
+# logic.sh : the search logic's reset test and self-checks in Icarus
+# ==================================================================================================
+# A failed check is a figure; a failed compile or a run without its figures exits non-zero.
+
 set -uo pipefail
 dir=${SIGNOFF_DIR:?run this bench through signoff}
 

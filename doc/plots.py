@@ -445,6 +445,38 @@ def step_table(steps):
     return "\n".join(lines)
 
 
+MODEL_COLUMNS = [("vth_hi_mv", "threshold (mV)", "{:+.1f}"), ("cs_cf", "Cs/Cf", "{:.4f}"),
+                 ("cp_cf", "Cp/Cf", "{:.2f}"), ("a0_db", "A0 at code 8 (dB)", "{:.1f}"),
+                 ("offset_mv", "offset (mV)", "{:+.2f}"), ("gain_err_pct", "gain error (%)", "{:+.3f}"),
+                 ("best_code", "best code", "{:.0f}"), ("cal_code", "flag's code", "{:.0f}"),
+                 ("residue_err_mv", "residue against transistors (mV)", "{:.3f}")]
+
+
+def model_table(runs):
+    """The model bench's printed parameters and figures at each corner, from its command.log."""
+    found = {}
+    for run in runs:
+        spec = spec_dir(run)
+        for corner in CORNERS:
+            log = os.path.join(spec, "model", corner, "command.log")
+            if corner not in found and os.path.isfile(log):
+                found[corner] = printed_figures(log)
+    if not found:
+        raise RunError("no model bench (spec/model/CORNER/command.log) in " + " ".join(runs))
+    lines = ["| corner | " + " | ".join(title for _, title, _ in MODEL_COLUMNS) + " |",
+             "|---" * (len(MODEL_COLUMNS) + 1) + "|"]
+    for corner in CORNERS:
+        if corner not in found:
+            continue
+        cells = []
+        for name, _, form in MODEL_COLUMNS:
+            if name not in found[corner]:
+                raise RunError(f"the model bench at {corner} printed no {name}")
+            cells.append(form.format(found[corner][name]))
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 def replace_block(text, name, body):
     begin, end = f"<!-- plots.py: {name} -->", f"<!-- plots.py: end {name} -->"
     pattern = re.compile(re.escape(begin) + r".*?" + re.escape(end), re.S)
@@ -491,6 +523,7 @@ def main():
                 text = replace_block(text, "results", results_table(values, report.get("rows", {}))
                                      + "\n\n" + source)
                 text = replace_block(text, "corners", corner_table(values, cal) + "\n\n" + source)
+                text = replace_block(text, "model", model_table(args.runs) + "\n\n" + source)
                 if "core" in report:
                     text = replace_block(text, "layout", layout_table(report["core"]) + "\n\n" + source)
                 else:

@@ -23,7 +23,7 @@ fail path's code and the calibration rows miss. Every unmet row is on the pendin
 (ringamp twice and the cmfb) is redrawn at this cut's sizes, DRC- and LVS-clean; the extracted ringamp
 rings (4.9 mV on its own row), so the stage's rows are still judged on the schematic with its wiring.
 
-## Block diagram
+## 1. Block diagram
 
 ```
  VINP/VINN ─┬─► mainpath: subadc (strongarm ×2, clocked by PE) ─► DP DN DV ─► mdac (Cs = Cf = 200 fF,
@@ -40,7 +40,7 @@ rings (4.9 mV on its own row), so the stage's rows are still judged on the schem
                 det_frontend (capacitive subtraction) ─► strongarm_det ×2 ─► det_logic (two decisions)
 ```
 
-## Results
+## 2. Results
 
 Every locked row and the project's own rows, from `.ci/run` on a clean clone of commit fcef13f (2026-12-21,
 03:52 to 04:59 UTC, 66 minutes on 8 cores; schematic with estimated wiring, trapezoidal integration,
@@ -128,47 +128,33 @@ Status by view:
 Only `SIGNOFF PASS` is signed off; with the committed pending list this stage ends `SIGNOFF OPEN`, every
 unmet item on `signoff/pending` (printed by CI).
 
-## Set-up
+## 3. Set-up
 
-On a fresh machine of this project's kind (the EDA tools and the IHP kit are on it), from the root:
+On a fresh machine of this project's kind (the EDA tools and the IHP kit are on it), two commands from the
+project's root do all that is needed:
 
     make stage     # the main job: builds the logic's d_cosim library, runs the whole stage at tt
-    make check     # the tests: logic bench, d_cosim smoke test, signoff run on every configuration
+    make check     # the tests: logic benches, d_cosim smoke test, signoff run on every configuration
 
-`make check` is what `.ci/run` calls. `make sim BENCH=cal CORNER=ss_hot` runs one bench at one corner;
-`make convergence CODE=n` runs the convergence study (R25); `make corners-crossed` runs each block's
-shortest bench at the crossed corners and writes its table into the design notes.
+`make check` is what `.ci/run` calls. `make sim BENCH=cal CORNER=ss_hot` runs one bench at one corner,
+`make convergence CODE=n` the convergence study (R25), `make corners-crossed` each block's shortest bench
+at the crossed corners, and `make plots RUN=folder LABEL="..."` the datasheet's plots and tables from a
+run's folder (it installs numpy and matplotlib into a venv under build/ the first time).
 
-## Tools the project needs
+## 4. Tools the project needs
 
-- `signoff` (the project's sign-off; `signoff help`): it runs every bench at every corner and mismatch
-  sample and judges each figure against the locked limits. Its last line is the verdict; only
-  `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure stands on the pending list.
-- ngspice 45 with d_cosim and `ngspice vlnggen` (Verilator 5), Icarus Verilog (logic bench), Yosys with
-  read_slang (`make logic-synth`), Magic and KLayout (the drawn core; `$PYTHON_EXE` with the klayout
-  module for its picture), Tcl (command benches), GNU make, the IHP SG13G2 kit under `$PDK_ROOT`.
+- `signoff` (the project's sign-off; `signoff help`) runs every bench at every corner and mismatch sample
+  and judges each figure against the locked limits. Its last line is the verdict, and only `SIGNOFF PASS`
+  is signed off. `SIGNOFF OPEN` means every failure stands on the pending list.
+- ngspice 45 with d_cosim and `ngspice vlnggen` (Verilator 5), Icarus Verilog (the logic's benches and the
+  model), OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2) and KLayout (the logic's
+  flow and its DRC), Yosys with read_slang, Magic (the drawn core; `$PYTHON_EXE` with the klayout module
+  for its picture), Tcl, GNU make and the IHP SG13G2 kit under `$PDK_ROOT`.
 
-## Interface (stage)
+The stage's pins and the search logic's ports are tabulated in the datasheet (`doc/datasheet.md`,
+section 2).
 
-| port | dir | domain | description |
-|---|---|---|---|
-| VINP, VINN | in | analog | differential input, 1.2 Vpp full scale about VCM |
-| OUTP, OUTN | out | analog | residue, 2·Vin − D·(VREFP − VREFN), valid at the end of PH2 |
-| VREFP, VREFN, VCM | in | reference | 0.9, 0.3, 0.6 V from the bench |
-| PH1, PH1E, PH2 | in | logic | phases: track, sample, amplify |
-| DSTB, DSTB2 | in | logic | the detector's two strobes around half the amplify phase (replica only) |
-| CODE3..0 | in | logic | bias code from the search logic (or forced by the tester through it) |
-| REP_EN | in | logic | replica and its bias on (calibration, forced mode) |
-| SETTLED | out | logic | detector's flag: both decisions inside the window, held to the next pair |
-| DP, DN, DV | out | logic | sub-ADC decision and its valid flag, zero in PH1 |
-| VDD, VSS | supply | | 1.08 to 1.32 V |
-
-The search logic (`rtl/cal_search.sv`): clk, rst_n, cal_start, force_en, force_code[3:0], settled →
-code[3:0], rep_en, done, fail, settled_o (the tester's pin). After every rise of rep_en (reset release,
-cal_start, entering force mode) it waits 12 cycles before a flag counts; three cycles a code; done on
-edge 60 at the worst.
-
-## Where the design departs from the plan
+## 5. Where the design departs from the plan
 
 - **Ringamp (R1, R20, R22, R34).** No CMOS-switch resistor in stage 2 yet (pending
   `ringamp_stage2_resistor`): each side is three stages, every one reset at its own level while PH1 (AZ)
@@ -207,24 +193,37 @@ edge 60 at the worst.
   DC point from servos described in its header.
 - **Simulator options (R25).** Trapezoidal integration, reltol 1e-3, trtol 1 in every deck (the
   convergence tables in the design notes, last run on the third cut at its calibrated code 7).
+- **Model (R12).** `model/rubringamp_model.sv` takes its parameters at each corner from the model bench's
+  own block runs, one temperature a corner; the sub-ADC's thresholds are read at the MDAC's input, where
+  they lie outside ±150 mV (pending `subadc_threshold_in_place`), and the detector's window is its
+  design value (±60 mV). The pipeline bench (stretch) builds eight stages and a 2-bit back end from the
+  model at the stage's calibrated code, with noise from `.noise` of the sampling network only.
+- **Logic's flow.** The flow counts the KLayout deck's global density and coverage markers apart
+  (`density_markers`), since the block gets its fill with the chip's logic around it; every other rule,
+  routing and antenna violation is in `flow.violations`. SETTLED's input budget spans DSTB's rise plus
+  the detector's decision time at ss_cold (2.5 ns).
 - **Layout.** `layout/core.tcl` draws the ringamp (main and replica) and the cmfb at this cut's sizes;
   `signoff/core.toml` (kind analog) checks DRC, LVS, one row on the extracted ringamp alone and the
   planted layout fault. The layout keys are not yet in `signoff/rubringamp.toml` (pending
   `core_extracted_rows`).
 
-## Files
+## 6. Files
+
+The project's folders hold the following.
 
 | folder | what |
 |---|---|
 | `cells/` | one block a file: ringamp, cmfb, mdac (and mdac_rep), bootsw, cgm_bias, idac4, strongarm, strongarm_det, det_frontend, det_logic, subadc_logic, ref_ladder, phase_gate; parents subadc, detector, replica, mainpath, stage |
 | `rtl/` | cal_search.sv, its d_cosim top, `Makefile.inc` (Verilator build, logic tests) |
-| `benches/` | stage, subadc, start, switches, detector, idac4 (decks); cal, loop (Tcl); logic; `lib/` shared deck pieces and Tcl; `converge.tcl` (R25) and `crossed/` (crossed corners), outside CI |
+| `model/` | rubringamp_model.sv, the stage's real-number model |
+| `benches/` | stage, subadc, start, switches, detector, idac4, ringamp_x (decks); cal, loop, model, pipeline (Tcl); logic; `lib/` shared deck pieces, Tcl and the model's fit procedures; `converge.tcl` (R25) and `crossed/` (crossed corners), outside CI |
+| `flow/` | the search logic through OpenROAD-flow-scripts and OpenSTA: `flow.tcl`, its config, SDC and hooks |
 | `signoff/` | `rubringamp.limits.toml` (locked copy), `rubringamp.toml` (benches, cells, project rows, faults), `core.toml` (the drawn core, kind analog), `pending` |
-| `layout/` | `core.tcl` (Magic Tcl with the kit's device generators), `Makefile.inc` (`make layout`), `core.spice` (the core's netlist for LVS), `png.py` (writes the picture `doc/core-layout.png`) |
-| `tests/` | `check.sh` (the test command), `bench_timing.sh` (the benches' search timing against the logic), `cases/` (logic bench, d_cosim smoke deck), `faults/` (planted faults) |
-| `doc/` | design notes, review table, second review's cases, the layout's picture (written by `layout/png.py`) |
+| `layout/` | `core.tcl` (Magic Tcl with the kit's device generators), `Makefile.inc` (`make layout`), `core.spice` (the core's netlist for LVS), `png.py` (writes `doc/core-layout.png`) |
+| `tests/` | `check.sh` (the test command), `bench_timing.sh`, `cases/` (the logic's and the model's benches and their inputs, d_cosim smoke deck, the flow's known reports), `faults/` (planted faults) |
+| `doc/` | datasheet and its plots (`plots.py`, `Makefile.inc`, `plots/`, generated from a named run), design notes, review table, second review's cases, the layout's picture |
 
-## CPU budget and bench run times
+## 7. CPU budget and bench run times
 
 The plan (R26, R35): about 620 PSP devices cost ~8 ms a Newton iteration; a 20 ns cycle takes ~300 time
 points, most of them at the phases' edges. Measured CPU a cycle on the first cut, tt: the whole stage

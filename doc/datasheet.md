@@ -248,8 +248,25 @@ listed below.
 | rep_e1_mv, rep_e2_mv | yes | replica's error at the first and second decision (mV) |
 | window_lo_mv, window_hi_mv | | detector window edges about the replica's target (mV) |
 
-The parameter values at each corner, and the model's agreement with the transistors (row model_residue),
-come with the model bench, which is not yet part of this release.
+The model writes its equations as follows. The sub-ADC decides d = +1 above vth_hi, −1 below vth_lo and
+0 between. The loop factor is k = Aβ/(1 + Aβ) with β = 1/(1 + Cs/Cf + Cp/Cf), so the residue is
+k·((1 + Cs/Cf)·vin − d·(Cs/Cf)·Vref) + offset and the closed-loop gain is (1 + Cs/Cf)·k. The settling
+error at a code is |settle_mv|, and the flag is set when both of the replica's errors lie inside the
+window. A name given at several codes or temperatures is interpolated linearly between them.
+
+The model bench (`benches/model.tcl`) takes the parameters at each corner from short block runs: the
+sub-ADC at the MDAC's input, ramped through 50 Ω (thresholds); the MDAC loop at codes 0, 2, 8, 12 and 15
+with a held full-scale step (settling and each code's DC gain); six held points at code 8 (Cs/Cf, Cp/Cf,
+offset); and the replica at codes 0, 8 and 15 (errors at both decisions). It then compares the model's
+settled residue with the whole main path's at code 8, at six inputs that were not fit points. The
+parameters and figures at each corner are given below.
+
+<!-- plots.py: model -->
+<!-- plots.py: end model -->
+
+The thresholds at the MDAC's input lie outside the sub-ADC's own ±150 mV (section 4): the comparators fire
+about 0.13 ns after the sampling edge, while the bootstrapped input switches are still turning off. The
+1.5-bit redundancy absorbs this, and the residue stays inside the next stage's range at every corner.
 
 ## 8. Layout
 
@@ -284,3 +301,38 @@ The extracted ringamp rings with its own wiring (ringamp_x_err), so the stage's 
 judged on the schematic with estimated wiring. On the schematic the ringamp and the cmfb carry their
 extraction's wiring a node, and every other cell carries 1 fF plus 0.5 fF a device terminal on each node
 and 5 fF on each net between two blocks.
+
+## 9. Search logic and its flow
+
+The search logic is synthesised and routed by the kit's stock OpenROAD flow (platform ihp-sg13g2) from
+`flow/flow.tcl`, then timed by OpenSTA with one Liberty corner loaded at a time (slow 1.08 V 125 °C and
+fast 1.32 V −40 °C) and a 5 % derate. Its figures are rows flow_violations to flow_hold_fast in
+section 4. The port budgets in `flow/cal_search.sdc` are given in the next table, with times from the
+rise of CLK.
+
+| port | budget |
+|---|---|
+| clk | 20 ns period, 0.2 ns setup and 0.1 ns hold uncertainty |
+| settled | changes from DSTB's rise (15.9 ns) until 18.5 ns: the detector's decision at ss_cold with 0.5 mV at a comparator (2.5 ns) and its latch |
+| rst_n, cal_start, force_en, force_code | from the tester, 1 to 8 ns |
+| code, rep_en | valid 2 ns after CLK, early in PH1; loaded with idac4's switch gates (20 to 100 fF, rep_en 560 fF) |
+
+The KLayout deck's global density and coverage rules judge a chip after its fill, which a block gets
+with the chip's logic around it, so their markers are printed apart (density_markers) and every other
+marker, routing and antenna violation counts in flow_violations.
+
+The logic's bench around the model (`tests/cases/cal_search_model_tb.sv`, row logic_bench) drives the
+search with the model's flag at the code on the pins, presented with the detector's timing, from three
+parameter files: a flag whose first passing code moves with temperature (codes 4, 8, 10 and 12 at −40,
+27, 80 and 125 °C), one where no code passes at 27 °C (the fail path), and one where every code passes.
+It checks the calibrated code, the cycle count, rep_en at done, the flag held low through the start-up
+wait, force mode at every code, and restarts by cal_start during and after a search.
+
+## 10. Pipeline estimate
+
+The pipeline bench (`benches/pipeline.tcl`, stretch row pipeline_sndr) builds a 10-bit converter from
+the model: eight 1.5-bit stages, each the model at its calibrated code (stages 2 to 8 with their noise scaled),
+and a 2-bit back end, driven by a 1024-point sine at 509/1024 of the sample rate. Its parameters come from the model
+bench's block runs at tt at each temperature end. Noise is an estimate: ngspice has no periodic noise
+analysis, so the sampling network's `.noise` is integrated and drawn as seeded values a sample; the
+ringamp's amplify-phase noise is not included.
