@@ -8,20 +8,19 @@ settling detector (two StrongARM comparators behind a capacitive front end) repo
 ±60 mV of its target at two instants around half the amplify phase. Target: residue settled to 1.2 mV at
 50 MS/s from -40 to 125 C on 1.08 to 1.32 V, over corners and mismatch, with its core drawn and extracted.
 
-This is the fifth cut. Every schematic now carries its estimated wiring (the ringamp and the cmfb
-their drawn core's extraction), and with it the ringamp needs four times the fourth cut's stage-1/2
-current: stage 3's couplings are 240 fF, the stage-1/2 sources 24 um, and the DAC gives I1 = (code + 7)
-Iu, so that the main meets 1.2 mV at a code of 13 or below at every corner. The replica is the main slowed
-by one factor (krep = 1.4 on every capacitance its loop sees, at the main's bias), its two decisions
-are 1.8 ns apart about half the amplify phase, and the stage is driven through 50 Ohm a side and 100
-Ohm phase drivers, with the sub-ADC clocked after the sample is frozen. The calibration does not map
-the code: the replica's error at the first decision barely moves with the code (stage 3's slew, which the
-code does not set, fills the first 4 ns), so the search fails to code 15 at tt, ss_hot and ss_cold and
-stops at code 0 at ff_cold. Residue settling, gain and phase margin are met at tt, ss_cold and (margin)
-every corner; ss_hot, where the main meets 1.2 mV at one current only, ff_cold's gain, the power at the
-fail path's code and the calibration rows miss. Every unmet row is on the pending list. The core
-(ringamp twice and the cmfb) is redrawn at this cut's sizes, DRC- and LVS-clean; the extracted ringamp
-rings (4.9 mV on its own row), so the stage's rows are still judged on the schematic with its wiring.
+This is the fifth cut with its model, logic flow and datasheet. Every schematic carries its estimated
+wiring (the ringamp and the cmfb their drawn core's extraction). The replica is the main slowed by one
+factor (krep = 1.4 on every capacitance its loop sees, at the main's bias), and the stage is driven
+through 50 Ohm a side and 100 Ohm phase drivers. The calibration does not map the code: the replica's
+error at the first decision barely moves with the code, because stage 3's slew, which the code does not
+set, fills the first 4 ns. The search therefore fails to code 15 at tt, ss_hot and ss_cold and stops at
+code 0 at ff_cold. Residue settling and gain are met at tt and ss_cold and the phase margins at every
+corner; ss_hot, ff_cold's gain, the power at the fail path's code and the calibration rows miss, each on
+the pending list. A real-number model follows the transistors' settled residue within 0.15 mV at every
+corner, the search logic passes its bench around the model and goes through the kit's OpenROAD flow with
+no violation and positive slack, and the datasheet (`doc/datasheet.md`) gives every figure by corner.
+The core (ringamp twice and the cmfb) is DRC- and LVS-clean; the extracted ringamp rings (4.9 mV on its
+own row), so the stage's rows are still judged on the schematic with its wiring.
 
 ## 1. Block diagram
 
@@ -42,17 +41,12 @@ rings (4.9 mV on its own row), so the stage's rows are still judged on the schem
 
 ## 2. Results
 
-Every locked row and the project's own rows, from `.ci/run` on a clean clone of commit fcef13f (2026-12-21,
-03:52 to 04:59 UTC, 66 minutes on 8 cores; schematic with estimated wiring, trapezoidal integration,
-reltol 1e-3, trtol 1). Its verdict was SIGNOFF FAIL against the pending list it carried: rows that this
-cut newly misses (power, force_agreement_mismatch, cal_code_tt, stage_power_tt), two pending rows under
-which nothing failed any more (phase_margin, cm_phase_margin), and the detector bench, whose ramp no
-longer reached the high edge at ss_hot (26 cycles a window since commit 87689ef; the rerun's figures are
-given). The committed `signoff/pending` holds exactly what failed: `.ci/run` on a clean clone of commit
-8da4ed7 (05:04 to 06:16 UTC, 72 minutes and ~530 CPU-minutes on 8 cores with nothing else running)
-exited 0 with SIGNOFF OPEN for both configurations, every figure equal to the first run's and the
-detector's edges as given below. Each figure is the worst over the corners and samples its row holds,
-where it occurred, as signoff printed it.
+Every locked row and the project's own rows, from `.ci/run` on a clean clone of commit 8e809a2 with
+`../shared` beside it and an empty HOME (2026-12-21, 08:58 to 10:13 UTC, 75 minutes on 8 cores;
+schematic with estimated wiring, trapezoidal integration, reltol 1e-3, trtol 1). It exited 0 with SIGNOFF
+OPEN for both configurations: every failure stands on `signoff/pending`. Each figure is the worst over
+the corners and samples its row holds, where it occurred, as signoff printed it. The datasheet
+(`doc/datasheet.md`, section 4) gives the same rows corner by corner.
 
 | row | status | figure (worst, where) |
 |---|---|---|
@@ -68,52 +62,59 @@ where it occurred, as signoff printed it.
 | subadc_hi_error_mismatch | pass | -19.45 mV (at least -40, at most 40) at tt sample 27; 30 values from -19.45 to 15.05 |
 | subadc_lo_error | pass | 0.05 mV (at least -40, at most 40) at tt; 4 values from 0.05 to 0.05 |
 | subadc_lo_error_mismatch | pass | 23.55 mV (at least -40, at most 40) at tt sample 8; 30 values from -13.95 to 23.55 |
-| power | fail | 2.6207 mW (at most 2.4) at tt |
-| model_residue | fail (pending) | there is no [[bench]] named model yet |
+| power | fail (pending) | 2.6207 mW (at most 2.4) at tt |
+| model_residue | pass | 0.151 mV (at most 0.4) at ff_cold; 4 values from 0.0734 to 0.151 |
 | main_function_tt | pass | 0.3128 mV (at most 1.2) at tt |
 | stage_in_range | pass | 0 points (at most 0) at tt; 4 values from 0 to 0 |
 | start_up | pass | 100.189 % (at least 90, at most 110) at ff_cold temp=125; 8 values from 99.999 to 100.19 |
 | cm_phase_margin | pass | 61.238 deg (at least 50) at ff_cold; 4 values from 61.238 to 87.175 |
 | force_agreement | fail (pending) | 6 codes (at most 0) at tt; 4 values from 0 to 6, 2 outside |
-| force_agreement_mismatch | fail | 9 codes (at most 0) at tt sample 2; 8 values from 5 to 9, 8 outside |
-| logic_bench | fail (pending) | 1 of 1 runs gave no value: at tt, no line 'failures = number' was printed (only: reset_unknown, rtl_failures); see build/signoff/rubringamp/spec/logic/tt/command.log |
+| force_agreement_mismatch | fail (pending) | 9 codes (at most 0) at tt sample 2; 8 values from 5 to 9, 8 outside |
+| logic_bench | pass | 0 checks (at most 0) at tt |
 | logic_reset | pass | 0 outputs (at most 0) at tt |
-| flow_violations | fail (pending) | there is no [[bench]] named flow yet |
-| flow_setup_slow | fail (pending) | there is no [[bench]] named flow yet |
-| flow_hold_slow | fail (pending) | there is no [[bench]] named flow yet |
-| flow_setup_fast | fail (pending) | there is no [[bench]] named flow yet |
-| flow_hold_fast | fail (pending) | there is no [[bench]] named flow yet |
+| flow_violations | pass | 0 violations (at most 0) at tt |
+| flow_setup_slow | pass | 0.0681 ns (at least 0) at tt |
+| flow_hold_slow | pass | 0.3815 ns (at least 0) at tt |
+| flow_setup_fast | pass | 0.7847 ns (at least 0) at tt |
+| flow_hold_fast | pass | 0.0997 ns (at least 0) at tt |
 | stage_gain_tt | pass | -0.237826 % (at least -0.25, at most 0.25) at tt |
-| cal_code_tt | fail | 7 codes (at least -1, at most 1) at tt |
+| cal_code_tt | fail (pending) | 7 codes (at least -1, at most 1) at tt |
 | stage_in_range_tt | pass | 0 points (at most 0) at tt |
-| stage_power_tt | fail | 2.6207 mW (at most 2.4) at tt |
+| stage_power_tt | fail (pending) | 2.6207 mW (at most 2.4) at tt |
 | startup_leg_off | pass | 0.0156645 uA (at most 0.2) at ff_cold temp=125; 8 values from 2.2421e-07 to 0.015665 |
 | switch_ron | pass | 235.73 Ohm (at most 300) at ss_cold; 4 values from 136.61 to 235.73 |
-| detector_low_edge | pass (rerun) | -9.73 mV (at least -10, at most 10) at ss_cold; -4.92 at ss_hot, -0.46 at tt, +3.76 at ff_cold (CI run of commit 8da4ed7) |
-| detector_high_edge | pass (rerun) | +6.63 mV (at least -10, at most 10) at ff_cold; +5.60 at ss_hot, +2.25 at tt, -1.94 at ss_cold (CI run of commit 8da4ed7) |
+| detector_low_edge | pass | -9.73395 mV (at least -10, at most 10) at ss_cold; 4 values from -9.734 to 3.7557 |
+| detector_high_edge | pass | 6.62895 mV (at least -10, at most 10) at ff_cold; 4 values from -1.9365 to 6.6289 |
+| model_gain_tt | pass | -0.1314 % (at least -0.25, at most 0.25) at tt |
 | idac_monotonic | pass | 0.000456162 LSB (at most 0.5) at ss_cold; 4 values from 0.00022461 to 0.00045616 |
 | replica_off | pass | 9.14391e-05 uA (at most 0.01) at ff_cold; 4 values from 2.8076e-06 to 9.1439e-05 |
 | replica_off_hot_low_supply | pass | 0.000215619 uA (at most 0.01) at ff_cold temp=125 vdd=1.08; 4 values from 6.1797e-05 to 0.00021562 |
 | logic_rtl_selfcheck | pass | 0 checks (at most 0) at tt |
+| residue_settling_80MSps | stretch, missed | 158.123 mV (at most 1.2) at ss_hot fs=80000000.0; 4 values from 1.8179 to 158.12 |
+| pipeline_sndr | stretch, missed | 34.99 dB (at least 58) at tt temp=125; 52.01 dB at tt temp=-40 (model) |
 
-The whole stage at each corner, from the same run (stage, cal and loop benches; the best code is the
-cal bench's, from its main table):
+The planted faults are all caught in the same run: startup_leg_stuck by start_up (837 % at ff_cold), the
+MDAC's Cf unit by model_gain_tt (-0.80 %), the early vote by logic_bench (50 failed checks), and the
+layout's swapped finger by LVS of the ringamp (`signoff run signoff/core.toml`).
 
-| corner | calibrated code (best) | cycles | settling (mV) | gain error (%) | power (mW) | PM / CM PM (deg) |
-|---|---|---|---|---|---|---|
-| tt | 15, search failed (8) | 60 | 0.31 | -0.24 | 2.62 | 79.8 / 75.9 |
-| ss_hot | 15, search failed (2) | 60 | 86.5 | -25.2 | 2.22 | 88.2 / 87.2 |
-| ff_cold | 0 (0) | 15 | 1.205 | -16.2 | 1.34 | 59.0 / 61.2 |
-| ss_cold | 15, search failed (10) | 60 | 0.59 | -0.20 | 1.35 | 76.4 / 72.1 |
+The whole stage at each corner, from the same run (stage, cal, loop and model benches; the best code is
+the cal bench's, from its main table):
 
-The best codes meet the DAC's range test (R30: at most 13 at every corner, 2 or more at tt). No flag
-passes at any code at tt, ss_hot and ss_cold, and every flag passes at ff_cold (the per-code tables are in
-the design notes). At 80 MS/s (stretch) the settling reaches 158 mV at ss_hot (1.82 mV at ff_cold, 4.97 at
-tt, 24.5 at ss_cold). Over the 8 mismatch samples at tt the search fails in every one (code 15); the gain
-error is -0.21 to -0.32 %. The drawn core: `signoff run signoff/core.toml` in the same run, DRC and LVS of
-ringamp, cmfb and core clean, the layout fault caught, `ringamp_x` 4.92 mV on the extracted ringamp at tt
-(pending). The crossed corners (`make corners-crossed` on commit fcef13f) meet every row of the blocks'
-short benches and of the loop bench at all seven crossings (design notes).
+| corner | calibrated code (best) | cycles | settling (mV) | gain error (%) | power (mW) | PM / CM PM (deg) | model vs transistors (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 15, search failed (8) | 60 | 0.31 | -0.24 | 2.62 | 79.8 / 75.9 | 0.073 |
+| ss_hot | 15, search failed (2) | 60 | 86.5 | -25.2 | 2.22 | 88.2 / 87.2 | 0.082 |
+| ff_cold | 0 (0) | 15 | 1.205 | -16.2 | 1.34 | 59.0 / 61.2 | 0.151 |
+| ss_cold | 15, search failed (10) | 60 | 0.59 | -0.20 | 1.35 | 76.4 / 72.1 | 0.140 |
+
+No flag passes at any code at tt, ss_hot and ss_cold, and every flag passes at ff_cold (the per-code
+tables are in the design notes and the datasheet's Figure 1). Over the 8 mismatch samples at tt the search
+fails in every one (code 15) and the gain error is -0.21 to -0.32 %. The logic's flow has 0 violations
+(15 global density markers counted apart, see section 5) and setup and hold slacks of 0.068 and 0.382 ns
+at the slow corner, 0.785 and 0.100 ns at the fast one. The drawn core: DRC and LVS of ringamp, cmfb and
+core clean, `ringamp_x` 4.92 mV on the extracted ringamp at tt (pending). The crossed corners (`make
+corners-crossed` on commit fcef13f, whose circuits this run shares) meet every row of the blocks' short
+benches and of the loop bench at all seven crossings (design notes).
 
 Status by view:
 
@@ -121,8 +122,10 @@ Status by view:
 |---|---|---|
 | schematic (cells/) | every block on kit devices with its estimated wiring, fifth cut | `signoff run signoff/rubringamp.toml` (kind models) |
 | schematic simulation | every locked transistor row measured at every corner and sample; the search fails at tt, ss_hot and ss_cold and stops at code 0 at ff_cold | the run above, `spec` |
-| logic | Icarus self-check (190 checks) and reset test pass; d_cosim smoke test passes; in the stage through d_cosim | `make logic-sim`, `make cosim-smoke`, `logic` bench |
-| layout, extraction, DRC, LVS | ringamp (main and replica) and cmfb redrawn at this cut's sizes in `layout/core.tcl`; DRC clean and LVS matched for ringamp, cmfb and core; the layout fault caught (`doc/core-layout.png`) | `signoff run signoff/core.toml` |
+| model | parameters from its own block runs at each corner; settled residue within 0.15 mV of the transistors'; the pipeline estimate from it | `model` and `pipeline` benches |
+| logic | Icarus self-check (190 checks), reset test and the bench around the model (three parameter files, 0 failures) pass; d_cosim smoke test passes; in the stage through d_cosim | `logic` bench, `make logic-sim`, `make cosim-smoke` |
+| logic's flow | ORFS (ihp-sg13g2) to a routed, DRC-checked block; OpenSTA at the slow and fast corners with a 5 % derate | `flow` bench |
+| layout, extraction, DRC, LVS | ringamp (main and replica) and cmfb in `layout/core.tcl`; DRC clean and LVS matched for ringamp, cmfb and core; the layout fault caught (`doc/core-layout.png`) | `signoff run signoff/core.toml` |
 | extracted simulation | the ringamp alone (`ringamp_x`, tt, 4.92 mV, pending); the stage's rows on the schematic | pending `core_extracted_rows` |
 
 Only `SIGNOFF PASS` is signed off; with the committed pending list this stage ends `SIGNOFF OPEN`, every
@@ -192,7 +195,8 @@ section 2).
   transients that each hold only the blocks that act; the loop bench takes its code from the search and its
   DC point from servos described in its header.
 - **Simulator options (R25).** Trapezoidal integration, reltol 1e-3, trtol 1 in every deck (the
-  convergence tables in the design notes, last run on the third cut at its calibrated code 7).
+  convergence tables in the design notes; on this cut at code 15, where the failed search leaves the
+  bias at tt, reltol 1e-3 lies 0.006 mV and 0.005 % from 1e-4).
 - **Model (R12).** `model/rubringamp_model.sv` takes its parameters at each corner from the model bench's
   own block runs, one temperature a corner; the sub-ADC's thresholds are read at the MDAC's input, where
   they lie outside ±150 mV (pending `subadc_threshold_in_place`), and the detector's window is its
@@ -228,7 +232,7 @@ The project's folders hold the following.
 The plan (R26, R35): about 620 PSP devices cost ~8 ms a Newton iteration; a 20 ns cycle takes ~300 time
 points, most of them at the phases' edges. Measured CPU a cycle on the first cut, tt: the whole stage
 with the logic 13 s, the replica loop with the logic 7 s, the replica loop without it 4.7 s, the main
-path 5 s. Cycles a run in this cut:
+path 5 s. Cycles a run in this cut, and the budget that the plan set for each bench before it was written:
 
 | bench | runs | cycles a run | budget (CPU-min) |
 |---|---|---|---|
@@ -236,27 +240,29 @@ path 5 s. Cycles a run in this cut:
 | cal | 12 (4 corners, 8 samples) | search 15-60 (replica loop, logic); flags 64 (replica loop); main 84, half held | 12 x 12-17 min |
 | loop | 4 | search 15-60; main path 13; two DC points and four AC sweeps | 4 x 5-8 min |
 | subadc, detector, switches, start, idac4, logic | 34, 4, 4, 8 (and 8 for the fault), 4, 1 | short decks | ~35 |
+| model | 4 | sub-ADC at the MDAC's input; MDAC loop at 5 codes; fit at code 8; replica at 3 codes; main path at code 8 (87 cycles in all) | 4 x 4 min |
+| pipeline | 2 (tt, -40 and 125 C) | the model bench's runs, then the model in Icarus (1024 samples) | 2 x 7 min |
+| flow | 1 | ORFS on the search logic, 2 threads, then OpenSTA twice | 4 min |
 
-Measured in the CI run of commit fcef13f above (wall minutes of each run from its files' times, 8 at once
-on 8 cores, so CPU-minutes; three niced design runs shared the cores for most of it):
+Measured in the CI run of commit 8e809a2 above (wall minutes of each run from its files' times, 8 at
+once on 8 cores with nothing else running, so CPU-minutes):
 
 | bench | runs | tt (min) | longest (min) | CPU-minutes |
 |---|---|---|---|---|
-| stage | 16 | 16.5 | 17.1 | 234.1 |
-| cal | 12 | 15.9 | 17.6 | 194.7 |
-| loop | 4 | 7.4 | 7.7 | 25.8 |
-| subadc | 34 | 0.7 | 0.7 | 21.0 |
-| detector | 4 | 2.6 | 2.8 | 10.0 |
-| switches | 4 | 0.2 | 0.3 | 1.1 |
-| start | 8 | 0.0 | 0.0 | 0.1 |
-| idac4 | 8 | 0.0 | 0.0 | 0.1 |
-| logic | 1 | 0.0 | 0.0 | 0.0 |
-| all | | | | 487.0 |
+| stage | 16 | 13.8 | 17.6 | 228.1 |
+| cal | 12 | 15.8 | 17.6 | 191.6 |
+| loop | 4 | 7.7 | 8.1 | 27.3 |
+| subadc | 34 | 0.6 | 0.8 | 23.2 |
+| model | 4 | 3.5 | 3.8 | 14.4 |
+| detector | 4 | 3.2 | 4.0 | 13.6 |
+| pipeline | 2 | 6.7 | 6.7 | 13.3 |
+| flow | 1 | 3.2 | 3.2 | 3.2 (2 threads) |
+| switches, start, idac4, logic | 4, 8, 8, 1 | 0.3 | 0.3 | 1.6 |
+| faults (start, model, logic) | | | | about 4 |
+| all | | | | about 520 |
 
 The failed searches run to 60 cycles in every stage, cal and loop run at tt, ss_hot and ss_cold and in
-every mismatch sample, so this cut costs more than the fourth (341 CPU-minutes): 66 minutes on 8 cores,
-and 72 minutes (~530 CPU-minutes) in the unshared CI run of commit 8da4ed7, over the aim of 240
-CPU-minutes and the bar of 60 minutes (pending `ci_cpu_time`). The stage bench now
-stops one cycle after its held step is read, and its 80 MS/s runs carry no ramp (R35: 11 whole-stage
-cycles fewer in each). `signoff run signoff/core.toml` (layout, DRC, LVS, the extracted ringamp's row and
-the layout fault) takes about a minute.
+every mismatch sample, so the stage and cal benches take 420 CPU-minutes: 75 minutes on 8 cores, over
+the aim of 240 CPU-minutes and the bar of 60 minutes (pending `ci_cpu_time`). The model's cut added
+about 35 CPU-minutes (model, pipeline, flow and two faults). `signoff run signoff/core.toml` (layout,
+DRC, LVS, the extracted ringamp's row and the layout fault) takes about a minute.

@@ -18,7 +18,7 @@ the README's results table and in the run it names.
 | R9 loop bench DC point | `benches/loop.tcl`: each summing node at its offset from Cf's bottom plate and every AC-coupled gate held through 10 MOhm at the transient's values 2.5 T into a held PH2; the stage-1 offsets from a servo on each output (read at the servo's source) and VCMFB from a servo on the outputs' common mode (held through 1 MOhm); fails when the .op differs from the transient by more than 5 mV at the outputs, VCMFB and the stage-1 and stage-2 outputs (`op_dev_mv`) | printed |
 | R10 stale D, short time to PH2 | `strongarm` returns to zero in PH1; `mdac` waits for DV; `subadc.dv_delay_ps` | printed |
 | R11 switches at VCM, stage-1 headroom | `switches` bench (`ron_max_ohm`, project row `switch_ron`) | printed |
-| R12 SNDR budget | the model's pipeline run (pipeline_sndr), not built yet | pending (`pipeline_sndr`) |
+| R12 SNDR budget | the model carries each code's settling and DC gain from its own block runs (`model` bench, model_residue 0.073 to 0.151 mV); the pipeline bench builds eight stages and a back end from it (stretch row pipeline_sndr) | run in the CI run of commit 8e809a2: 52.0 dB at -40 C and 35.0 dB at 125 C, the stage's settling at its flag's code setting both |
 | R13 CI time | README: budget and measured CPU-minutes per bench | printed |
 | R14 replica off, leaving force mode | `idac4.ib1r_off_ua` (`replica_off`); `phase_gate`; `cal.i_after_done_ua`; REP_EN checks in `benches/lib/bench.tcl` (search) and the logic bench's force cases | printed |
 | R15 ramp points on thresholds | `stage` bench: 11 points 107 mV apart, none within 40 mV of +-150 mV | built |
@@ -45,7 +45,7 @@ the README's results table and in the run it names.
 | R36 the settling budget at the calibrated code | the cal bench's per-code main table at each corner (design notes, fifth cut): the calibrated code's margin | recorded |
 | R37 the gain depends on the driver's impedance | every bench drives the input through 50 Ohm a side (`bench_input`, `stage.sp`) and the phases through 100 Ohm (`rdrv`); the sub-ADC is clocked from the MDAC's sampling edge PE through three inverters; the gain with and without 50 Ohm in the design notes | built |
 | R38 the core's floor plan sets its wiring | `layout/core.tcl` redrawn for the new sizes (rows wider, rings from the rows); the wiring a node of the new extraction in the design notes | the floor plan by stage is the ringamp's next cut (pending `core_extracted_rows`) |
-| case 1: detector result cleared on the reading edge | the detector holds its decision until the next pair of decisions; only the sub-ADC's comparators return to zero | fixed; the flow's input constraint for SETTLED is pending (`flow_settled_constraint`) |
+| case 1: detector result cleared on the reading edge | the detector holds its decision until the next pair of decisions; only the sub-ADC's comparators return to zero | fixed; the flow's SDC holds SETTLED from DSTB's rise to 2.6 ns after it (the detector's decision at ss_cold), setup slack 0.068 ns at the slow corner (flow bench, CI run of commit 8e809a2); its single capture in the logic is open (`settled_capture`) |
 | case 2: flag passes below the best code | `cal` per-code table and `code_err` | see results |
 | crossed corners | `make corners-crossed` (`benches/crossed/`): each block's shortest bench at sf, fs, ss 1.08 V hot and cold with typical passives, ff hot at 1.08 V, ff with slow passives, ss with fast passives; the table in the design notes | run; the replica's leakage at ff 1.08 V 125 C mended and kept as row `replica_off_hot_low_supply` |
 | the core drawn | `layout/core.tcl`, `signoff/core.toml` (DRC, LVS, `ringamp_x` row on the extracted ringamp, layout fault `tests/faults/layout_pair_finger.patch`) | built; the stage's rows on the extraction pending (`core_extracted_rows`) |
