@@ -18,7 +18,25 @@ design-time deck run at one corner outside CI, whose deck is not kept.
   setup margin: 0.068 ns at the slow corner (flow bench, dev run).
 - **SETTLED is captured by several flops at once.** A decision slower than the 2.6 ns budget (under
   about 0.5 mV of overdrive) could reach done and the code register on opposite sides of a clock edge,
-  ending the search one code high. Open (settled_capture): registering SETTLED once in the logic.
+  ending the search one code high. Open (settled_capture). A plain register in front of the logic reads
+  each code's second decision at the vote, one that the replica's start can still fake; one way that
+  keeps three cycles a code is to register the vote alone, step the code at once, and step it back as
+  done rises one cycle later.
+- **The model put the sub-ADC's thresholds at +-156.5 mV at ff_cold, and its residue missed the
+  transistors' by 599.6 mV at +-0.17 V** (model bench, dev run). Cause: the sub-ADC alone decides at
+  +-150 mV, but at the MDAC's input its comparators fire about 0.13 ns after PE falls, while the
+  bootstrapped input switches still turn off, and the input pins move by about 3 % of the input there;
+  the comparators' kick through 50 Ohm adds 4-6 mV. Fix in the model bench: the thresholds are measured
+  at the MDAC's input (+-162.8 mV at tt, +-152.8 at ss_hot and ss_cold, +-192.8 at ff_cold). Open in
+  the design (subadc_threshold_in_place): the redundancy absorbs it, but ff_cold sits 42.8 mV out.
+- **A held residue remembers the point held before it.** Symptom: the model missed by 0.29 mV at tt and
+  0.36 mV at ss_cold when its fit points ran in another order than the compared inputs. Cause: a held
+  +0.14 V input read 279.417 mV after two cycles at 0 V and 279.274 mV after a held +0.59 V (main path,
+  dev runs). Fix: the fit points run in the compared inputs' order: 0.07 to 0.15 mV.
+- **The replica's error still moved 5 cycles after a jump from code 8 to 15** (its CMFB follows a code
+  change over several cycles). Fix: the model bench runs one replica deck a code, the bias settled
+  before the phases start.
+
 - **vvp crashed on the logic's bench** while it built a string byte by byte from a plusarg. Fix: one
   plusarg a temperature.
 - **The stage bench's step-response file came out empty** ("different lengths"): a vector sliced from a
