@@ -508,7 +508,7 @@ deck): the main first meets 1.2 mV at code 8 (main error 52.0, 13.8, 1.26, 3.74,
 
 | replica (bias fraction, extra load a side) | flags, codes 0-15 | first pass | main best |
 |---|---|---|---|
-| 1/2, 200 fF (the detector helper's choice on the first-cut ringamp) | 0 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 | 1 | 8 |
+| 1/2, 200 fF (the first cut's choice, on its ringamp) | 0 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 | 1 | 8 |
 | 1/2, 100 fF | 0 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 | 1 | 8 |
 | 1/2, 50 fF | 0 0 1 1 1 0 0 0 0 0 0 0 0 1 1 1 | 2 | 8 |
 | 1/2, none (kept) | 0 0 1 1 1 1 0 0 1 1 1 1 1 1 1 1 | 2 | 8 |
