@@ -49,15 +49,7 @@ for {set k 0} {$k < 16} {incr k} {
     set ev [expr {$e0 + 3*$k + 3}]
     append deck "meas tran fl$k find v(settled) at=[tat $ev -0.005]
 meas tran cd$k find v(cd) at=[tat $ev -0.005]
-meas tran ta$k when v(xrep.xdet.ck)=[expr {$vdd/2}] rise=1 from=[tat [expr {$ev - 1}] [expr {0.75 - 1.0e-9/$T}]]
-meas tran tb$k when v(xrep.xdet.ck)=[expr {$vdd/2}] rise=1 from=[tat [expr {$ev - 1}] [expr {0.75 + 0.8e-9/$T}]]
-meas tran rp$k find v(xrep.routp) at=\$&ta$k
-meas tran rn$k find v(xrep.routn) at=\$&ta$k
-meas tran sp$k find v(xrep.routp) at=\$&tb$k
-meas tran sn$k find v(xrep.routn) at=\$&tb$k
-let flag$k = (fl$k gt vh)
-let rep_e1_mv$k = 1000*(rp$k - rn$k) - 540
-let rep_e2_mv$k = 1000*(sp$k - sn$k) - 540
+[bench_replica_reads [expr {$ev - 1}] $k]let flag$k = (fl$k gt vh)
 let rep_cm_mv$k = 500*(sp$k + sn$k)
 echo \"flag$k = \$&flag$k\"
 echo \"code_at$k = \$&cd$k\"

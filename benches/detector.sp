@@ -7,6 +7,7 @@
 * is read at the first decision, where the drive is still recovering from the plates' step.
 
 .include cells/detector.spice
+.include $ROOT/benches/lib/strobe.inc
 
 .param tper={1/fs}
 .param nw=26
@@ -17,12 +18,13 @@ VRN  vrefn 0 {vrefn}
 VCM  vcm  0 {vcm}
 VPT  pt   0 {1/fs}
 VPV  pvdd 0 {vdd}
+VPS  psep 0 {tdsep}
 VREN rep_en 0 {vdd}
 
 VPE   ph1e  0 PULSE({vdd} 0 {tper/2-0.40n} 50p 50p {tper/2+0.40n-50p} {tper})
 VP2   ph2   0 PULSE(0 {vdd} {tper/2} 50p 50p {tper/2-0.25n-50p} {tper})
-VDS2  dstb2 0 PULSE(0 {vdd} {0.75*tper-0.9n} 50p 50p 0.9n {tper})
-VDS   dstb  0 PULSE(0 {vdd} {0.75*tper+0.9n} 50p 50p {tper/4-1.15n-50p} {tper})
+VDS2  dstb2 0 PULSE(0 {vdd} {0.75*tper-tdsep} 50p 50p {tdsep} {tper})
+VDS   dstb  0 PULSE(0 {vdd} {0.75*tper+tdsep} 50p 50p {tper/4-tdsep-0.25n-50p} {tper})
 * s: 0 in reset, 1 in the amplify phase (the replica's output step, smoothed)
 VS    sr    0 PULSE(0 1 {tper/2} 50p 50p {tper/2-0.25n-50p} {tper})
 RS    sr    s 1k
@@ -61,10 +63,11 @@ CL2 set2 0 10f
 
 .tran 0.5n {2*nw*tper} 0 2n
 .control
-save v(set0) v(set1) v(set2) v(op0) v(on0) v(op1) v(on1) v(op2) v(on2) v(x1.xlp) v(x1.xln) v(dstb2) v(x1.xclo.ob) v(pt) v(pvdd)
+save v(set0) v(set1) v(set2) v(op0) v(on0) v(op1) v(on1) v(op2) v(on2) v(x1.xlp) v(x1.xln) v(dstb2) v(x1.xclo.ob) v(pt) v(pvdd) v(psep)
 run
 let tp = v(pt)[0]
 let vh = v(pvdd)[0]/2
+let tsep = v(psep)[0]
 let nw = 26
 let ta0 = tp
 let ta1 = nw*tp
@@ -80,12 +83,12 @@ foreach i 0 1 2
   meas tran th$i when v(set$i)=$&vh fall=1 from=$&tb0 to=$&tb1
   let kl = floor(tl$i/tp)
   let kh = floor(th$i/tp)
-  let t1 = (kl-1)*tp + 0.75*tp - 0.9e-9
-  let t2 = kl*tp + 0.75*tp - 0.9e-9
+  let t1 = (kl-1)*tp + 0.75*tp - tsep
+  let t2 = kl*tp + 0.75*tp - tsep
   meas tran la find vdi at=$&t1
   meas tran lb find vdi at=$&t2
-  let t1 = (kh-1)*tp + 0.75*tp - 0.9e-9
-  let t2 = kh*tp + 0.75*tp - 0.9e-9
+  let t1 = (kh-1)*tp + 0.75*tp - tsep
+  let t2 = kh*tp + 0.75*tp - tsep
   meas tran ha find vdi at=$&t1
   meas tran hb find vdi at=$&t2
   let lo = 500*(la + lb)
@@ -108,8 +111,8 @@ let kmax = 0
 let kdmax = 0
 let xkmax = 0
 foreach c 8 11 14
-  foreach s -0.9 0.9
-    let ts = $c*tp + 0.75*tp + $s*1e-9
+  foreach s -1 1
+    let ts = $c*tp + 0.75*tp + $s*tsep
     let te = ts + 0.6e-9
     meas tran p0 find dp at=$&ts
     meas tran d0 find dd at=$&ts
@@ -141,7 +144,7 @@ echo "kick_diff_mv = $&kick_diff_mv"
 echo "xin_kick_mv = $&xin_kick_mv"
 * the low comparator's input at the first decision of the cycle where SETTLED rose (dcm = 0)
 let kl = floor(tl1/tp)
-let tx = kl*tp + 0.75*tp - 0.9e-9
+let tx = kl*tp + 0.75*tp - tsep
 meas tran xp find v(x1.xlp) at=$&tx
 meas tran xn find v(x1.xln) at=$&tx
 let xin_mv = 1000*(xp - xn)

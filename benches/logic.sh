@@ -8,7 +8,7 @@ set -uo pipefail
 dir=${SIGNOFF_DIR:?run this bench through signoff}
 
 # ---- the RTL's own bench ----------------------------------------------------------------------------
-iverilog -g2012 -Wall -o "$dir/cal_search_tb.vvp" tests/cases/cal_search_tb.sv rtl/cal_search.sv \
+iverilog -g2012 -Wall -I tests/cases -o "$dir/cal_search_tb.vvp" tests/cases/cal_search_tb.sv rtl/cal_search.sv \
   > "$dir/iverilog.log" 2>&1 || { echo "ERROR: iverilog failed"; cat "$dir/iverilog.log"; exit 1; }
 ( cd "$dir" && vvp -N cal_search_tb.vvp > cal_search_tb.log 2>&1 )
 ru=$(sed -n 's/^reset_unknown = \([0-9][0-9]*\)$/\1/p' "$dir/cal_search_tb.log" | tail -1)
@@ -25,7 +25,7 @@ cases=(
   "cal_model_late.txt 27 125"
   "cal_model_early.txt -40 27"
 )
-iverilog -g2012 -Wall -o "$dir/cal_search_model_tb.vvp" tests/cases/cal_search_model_tb.sv \
+iverilog -g2012 -Wall -I tests/cases -o "$dir/cal_search_model_tb.vvp" tests/cases/cal_search_model_tb.sv \
   model/rubringamp_model.sv rtl/cal_search.sv > "$dir/iverilog_model.log" 2>&1 \
   || { echo "ERROR: iverilog failed"; cat "$dir/iverilog_model.log"; exit 1; }
 total=0

@@ -341,17 +341,9 @@ foreach c $rep_codes {
 save v(settled) v(xrep.routp) v(xrep.routn) v(xrep.xdet.ck)
 run
 meas tran fl find v(settled) at=[tat [expr {$rep_read + 1}] -0.005]
-meas tran ta when v(xrep.xdet.ck)=[expr {$vdd/2}] rise=1 from=[tat $rep_read [expr {0.75 - 1.0e-9/$T}]]
-meas tran tb when v(xrep.xdet.ck)=[expr {$vdd/2}] rise=1 from=[tat $rep_read [expr {0.75 + 0.8e-9/$T}]]
-meas tran rp find v(xrep.routp) at=\$&ta
-meas tran rn find v(xrep.routn) at=\$&ta
-meas tran sp find v(xrep.routp) at=\$&tb
-meas tran sn find v(xrep.routn) at=\$&tb
-let e1 = 1000*(rp - rn) - 540
-let e2 = 1000*(sp - sn) - 540
-echo \"rep_flag = \$&fl\"
-echo \"rep_e1_mv = \$&e1\"
-echo \"rep_e2_mv = \$&e2\"
+[bench_replica_reads $rep_read {}]echo \"rep_flag = \$&fl\"
+echo \"rep_e1_mv = \$&rep_e1_mv\"
+echo \"rep_e2_mv = \$&rep_e2_mv\"
 echo \"run_complete = 1\"
 .endc
 .end

@@ -91,6 +91,15 @@ proc bench_rtl_nwait {} {
     return $n
 }
 
+# The strobes' offset from 3T/4 in seconds, as benches/lib/strobe.inc gives it to the decks
+proc bench_strobe_sep {} {
+    set path [file join [pwd] benches lib strobe.inc]
+    if {[catch {set f [open $path r]} msg]} { bench_fail "cannot read $path: $msg" }
+    set text [read $f]; close $f
+    if {![regexp -line {^\.param tdsep=([0-9.]+)n$} $text -> ns]} { bench_fail "no .param tdsep=...n in $path" }
+    return [expr {$ns*1e-9}]
+}
+
 # A time n cycles (and a fraction) after t0, for the decks
 proc tat {n {frac 0.0}} { global t0 T; return [format %.6e [expr {$t0 + ($n + $frac)*$T}]] }
 
@@ -237,6 +246,26 @@ echo \"run_complete = 1\"
     if {[bench_get $r repen_rst $name.sp] < $half} { bench_fail "REP_EN low during reset: the logic did not load" }
     if {[bench_get $r repen_done $name.sp] > $half} { bench_fail "REP_EN still high after DONE (R14)" }
     return $r
+}
+
+# The replica's error at both decisions of cycle n, read where the comparators' clock rises (the phase
+# gate and the detector delay it 0.2-0.4 ns past each strobe): ngspice lines that set rep_e1_mv<tag> and
+# rep_e2_mv<tag> against the replica's 0.54 V target, and rp/rn/sp/sn<tag> at the two instants
+proc bench_replica_reads {n tag} {
+    global T
+    set vdd [bench_param vdd]
+    set sep [bench_strobe_sep]
+    set from1 [tat $n [expr {0.75 - ($sep + 0.1e-9)/$T}]]
+    set from2 [tat $n [expr {0.75 + ($sep - 0.1e-9)/$T}]]
+    return "meas tran ta$tag when v(xrep.xdet.ck)=[expr {$vdd/2}] rise=1 from=$from1
+meas tran tb$tag when v(xrep.xdet.ck)=[expr {$vdd/2}] rise=1 from=$from2
+meas tran rp$tag find v(xrep.routp) at=\$&ta$tag
+meas tran rn$tag find v(xrep.routn) at=\$&ta$tag
+meas tran sp$tag find v(xrep.routp) at=\$&tb$tag
+meas tran sn$tag find v(xrep.routn) at=\$&tb$tag
+let rep_e1_mv$tag = 1000*(rp$tag - rn$tag) - 540
+let rep_e2_mv$tag = 1000*(sp$tag - sn$tag) - 540
+"
 }
 
 # The phases of benches/lib/clock.inc, keeping only the sources named in keep (VPH1 VPH1E VPH2 VDST

@@ -46,14 +46,7 @@ module cal_search_model_tb;
   // ---- checks -------------------------------------------------------------------------------------
   int npass = 0, nfail = 0;
 
-  task automatic check(input bit ok, input string what);
-    if (ok) npass++;
-    else begin
-      nfail++;
-      $display("FAIL %0t: %s (code %0d rep_en %b done %b fail %b settled_o %b)", $time, what,
-               code, rep_en, done, fail, settled_o);
-    end
-  endtask
+  `include "check_task.svh"
 
   // ---- detector ------------------------------------------------------------------------------------
   real temp_c = 27.0;

@@ -36,14 +36,7 @@ module cal_search_tb;
   int npass = 0, nfail = 0, nunknown = 0, nreset_unknown = 0;
   bit checking_x = 1'b0;
 
-  task automatic check(input bit ok, input string what);
-    if (ok) npass++;
-    else begin
-      nfail++;
-      $display("FAIL %0t: %s (code %0d rep_en %b done %b fail %b settled_o %b)", $time, what,
-               code, rep_en, done, fail, settled_o);
-    end
-  endtask
+  `include "check_task.svh"
 
   // ---- detector model
   int thr = 16;        // first settled code (16: never)

@@ -38,7 +38,7 @@ the README's results table and in the run it names.
 | R29 force mode skips the wait | `rtl/cal_search.sv`: entering force mode runs the wait, leaving it before done restarts the search; logic bench cases; `cal_flags.sp` reads each forced code only after the wait | printed |
 | R30 the DAC cannot reach ss_cold's current | `cells/idac4.spice`: I1pin = (code + 7) Iu, Iu = Iref/2; the cal bench's main table (`main_err_mv<k>`, `best_code`) at every corner and sample; the choice from two dev tables covering 3 to 24 units (design notes, fifth cut) | built; best codes in the README's results |
 | R31 the replica's mapping rests on a current fraction | `cells/replica.spice`: the same ringamp at the main's bias, every capacitance its loop sees krep = 1.4 times the main's (mdac_rep, output load, summing nodes, O1 and X through the ringamp's new pins); the cal bench's per-code table (`rep_e1_mv<k>`, `rep_e2_mv<k>`, `flag<k>`, `first_flag`) at every corner and sample; the krep sweep 1.1 to 1.4 in the design notes | built; the flag does not follow the code (pending `cal_mapping`, `cal_code_error`) |
-| R32 two decisions can both fall on a ringing replica's crossings | `benches/lib/clock.inc`: DSTB2 and DSTB at 3T/4 -+ 0.9 ns (half the replica's ringing period); `det_logic` passes only when both decisions pass; `cal.flag_reversals` | built; 3 ns was one whole period at ss_cold (design notes) |
+| R32 two decisions can both fall on a ringing replica's crossings | `benches/lib/strobe.inc` (read by every bench, the cal and model benches' replica reads and the flow's SDC): DSTB2 and DSTB at 3T/4 -+ 0.9 ns (half the replica's ringing period); `det_logic` passes only when both decisions pass; `cal.flag_reversals` | built; 3 ns was one whole period at ss_cold (design notes) |
 | R33 no schematic carries wire loads | CW elements on every node of every cell: ringamp and cmfb from the drawn core's extraction, the rest by the rule in the design notes; the LVS views (`build/lvs/`) are the drawn cells less their CW lines | built; the wire-load table in the design notes |
 | R34 no CMOS-switch resistor in stage 2 | the ringamp's next cut: stage 2's resistor with its gates boosted about its ends, and the rest-level table | pending (`ringamp_stage2_resistor`) |
 | R35 CI's CPU time | the stage bench stops after its held step and carries no ramp above 60 MS/s (`sim_cycles`); the README's per-bench CPU table from the final CI run | recorded |
