@@ -46,7 +46,6 @@ module cal_search_model_tb;
   // ---- checks -------------------------------------------------------------------------------------
   int npass = 0, nfail = 0;
 
-  `include "check_task.svh"
 
   // ---- detector ------------------------------------------------------------------------------------
   real temp_c = 27.0;
@@ -100,14 +99,7 @@ module cal_search_model_tb;
   int edges = 0;   // rising edges since the last restart
   always @(posedge clk) edges++;
 
-  // reset released a quarter period before a rising edge, so that edge is edge 1
-  task automatic reset_release();
-    @(negedge clk);
-    rst_n = 1'b0;
-    #(T / 4);
-    rst_n = 1'b1;
-    edges = 0;
-  endtask
+  `include "logic_tb_tasks.svh"
 
   // cal_start sampled on the next rising edge, which is then edge 0 of the new search
   task automatic pulse_cal_start();

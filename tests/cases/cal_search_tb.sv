@@ -36,7 +36,6 @@ module cal_search_tb;
   int npass = 0, nfail = 0, nunknown = 0, nreset_unknown = 0;
   bit checking_x = 1'b0;
 
-  `include "check_task.svh"
 
   // ---- detector model
   int thr = 16;        // first settled code (16: never)
@@ -86,14 +85,7 @@ module cal_search_tb;
   int edges = 0;  // rising edges since the last reset release or cal_start sample
   always @(posedge clk) edges <= (cal_start ? 0 : edges + 1);
 
-  // release reset a quarter period before a rising edge, so that edge is edge 1
-  task automatic reset_release();
-    @(negedge clk);
-    rst_n = 1'b0;
-    #(T / 4);
-    rst_n = 1'b1;
-    edges = 0;
-  endtask
+  `include "logic_tb_tasks.svh"
 
   // wait for done (or a limit of rising edges); returns the edge count
   task automatic wait_done(input int limit, output int n);
