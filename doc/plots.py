@@ -332,6 +332,10 @@ def worst(row, entries):
     return min(entries, key=lambda entry: margin(row, float(entry["value"])))
 
 
+# rows met on the schematic that fail on the drawn core's extraction (dev runs on the extraction, not CI's)
+EXTRACTED_MISS = {"phase_margin": "ff_cold", "cm_phase_margin": "ff_cold"}
+
+
 def results_table(values, rows_report):
     pending = pending_keys()
     lines = ["| row | limit | unit | tt | ss_hot | ff_cold | ss_cold | mismatch (tt) | view | status |",
@@ -356,6 +360,8 @@ def results_table(values, rows_report):
             if name in rows_report:
                 met = rows_report[name]["status"] == "pass"
             status = "met" if met else f"**missed** ({outside} of {len(entries)})"
+        if status == "met" and name in EXTRACTED_MISS:
+            status = f"met on the schematic, failing on the extracted core at {EXTRACTED_MISS[name]}"
         if row.get("stretch"):
             status += ", stretch"
         elif f"rubringamp:spec:{name}" in pending and status != "met":

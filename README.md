@@ -14,13 +14,16 @@ factor (krep = 1.4 on every capacitance its loop sees, at the main's bias), and 
 through 50 Ohm a side and 100 Ohm phase drivers. The calibration does not map the code: the replica's
 error at the first decision barely moves with the code, because stage 3's slew, which the code does not
 set, fills the first 4 ns. The search therefore fails to code 15 at tt, ss_hot and ss_cold and stops at
-code 0 at ff_cold. Residue settling and gain are met at tt and ss_cold and the phase margins at every
-corner; ss_hot, ff_cold's gain, the power at the fail path's code and the calibration rows miss, each on
-the pending list. A real-number model follows the transistors' settled residue within 0.15 mV at every
+code 0 at ff_cold. Residue settling and gain are met at tt (1.2 V, 27 C) and ss_cold. With typical
+devices at 1.32 V and -40 C (the search keeps code 0) and fast devices at 1.32 V and 125 C (the search
+fails) both rows fail. The phase margins are met at every corner; ss_hot, ff_cold's gain, the power at
+the fail path's code and the calibration rows miss, each on the pending list. A real-number model follows the transistors' settled residue within 0.15 mV at every
 corner, the search logic passes its bench around the model and goes through the kit's OpenROAD flow with
 no violation and positive slack, and the datasheet (`doc/datasheet.md`) gives every figure by corner.
 The core (ringamp twice and the cmfb) is DRC- and LVS-clean; the extracted ringamp rings (4.9 mV on its
-own row), so the stage's rows are still judged on the schematic with its wiring.
+own row), so the stage's rows are still judged on the schematic with its wiring. On the extracted core
+the stage fails the residue row at ss_cold, the gain row at tt and ss_cold, and both phase-margin rows at
+ff_cold.
 
 ## 1. Block diagram
 

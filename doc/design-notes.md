@@ -139,8 +139,7 @@ aeced59; the rule's figure elsewhere):
   forced, dev runs). One inverter on PE was tried and let part of the kick into the sample at ff_cold
   (-0.28 % against -0.22 %).
 - **The sub-ADC decides later.** dv_delay 795 ps at tt (504 before) and 1450 ps at ss_cold (991): PE lags
-  PH1E by ~90 ps, the inverters add ~110 ps and the wiring ~90 ps. D still arrives before the MDAC uses it
-  (the Cs plates float until DV). A faster latch is open.
+  PH1E by ~90 ps, the inverters add ~110 ps and the wiring ~90 ps. A faster latch is open.
 - **CPU (R35).** The stage bench stops one cycle after its held step and, above 60 MS/s, carries no ramp
   (11 whole-stage cycles less in each 80 MS/s run); it prints sim_cycles. Its cycles: 4 before the logic,
   the search (21-60), 15 after DONE at 50 MS/s or 4 at 80 MS/s, 8 T held and 1 T.
