@@ -5,8 +5,11 @@
 *   k = 2..12   ramp, 11 points 107 mV apart over +-0.536 V differential, none within 40 mV of the
 *               +-150 mV thresholds (R15); 3 to 4 points a D region for its slope
 *   k = 13, 14  full-scale steps, -0.595 then +0.595 V; the second PH2 is held for its final value
-* Above 60 MS/s the bench reads settling alone, so the ramp is left out and the steps come at k = 2, 3.
-* The transient stops one cycle after the held step's final value is read.
+*   k = 23 on   turn-round steps, two cycles each: the opposite full scale, then the step, whose PH2
+*               is held for its final value; +-165, +-185, +-205 mV (the in-place thresholds lie in
+*               152-193 mV, so one of them is 0-20 mV past each), +-250 mV, then -0.595 V after +0.595
+* Above 60 MS/s the bench reads settling alone, so the ramp and the turn-round steps are left out and
+* the full-scale steps come at k = 2, 3. The transient stops one cycle after the last final value.
 .include cells/subadc.spice
 .include cells/mainpath.spice
 .include cells/detector.spice
@@ -22,6 +25,14 @@
 .param vfs=0.595
 .param vstep=0.1072
 .param nramp={fs > 60e6 ? 0 : 11}
+.param nturn={fs > 60e6 ? 0 : 9}
+.param nthold=4
+.param tlen={nthold + 2}
+.param kturn={4 + nramp + nhold}
+.param vt1=0.165
+.param vt2=0.185
+.param vt3=0.205
+.param vt4=0.25
 .include $ROOT/benches/lib/source.inc
 
 * ---- supplies and references: every source that feeds the IP is counted in its power --------------
@@ -37,6 +48,10 @@ VPN  pnr  0 {nrst}
 VPW  pnw  0 {nwait}
 VPH  pnh  0 {nhold}
 VPA  pna  0 {nramp}
+VPU  pnu  0 {nturn}
+VPL  pnl  0 {nthold}
+VPK  pku  0 {kturn}
+VPD  pad  0 {tadv}
 VPR  pvr  0 {vrefp}
 VPM  pvm  0 {vcm}
 VPF  pvf  0 {vrefn}
@@ -46,23 +61,35 @@ VPF  pvf  0 {vrefn}
 .include $ROOT/benches/lib/after_done.inc
 RCLK  clkr  clk   {rdrv}
 XLOG  clk rstn 0 0 0 0 0 0 settled code3 code2 code1 code0 rep_en done fail settled_o vdd 0 cal_logic
-BHLD  hldr 0 V = (v(kh) > {2.5+nramp}) ? 1 : 0
+* ---- held PH2s: the full-scale step's, then each turn-round step's (q counts from the first of them)
+BTQ   tq   0 V = v(kh) - {kturn} - 1
+BTR   tr   0 V = v(tq) - {tlen}*floor(v(tq)/{tlen} + 1e-3)
+BHLD  hldr 0 V = ((v(kh) > {2.5+nramp}) && (v(kh) < {2.5+nramp+nhold})) ||
++ ((v(tq) > -0.5) && (v(tq) < {nturn*tlen - 0.5}) && (v(tr) < {nthold - 0.5})) ? 1 : 0
 RHLD  hldr hld 1k
 CHLD  hld  0 20f
-BEND  kend 0 V = (v(kh) > {3.5+nramp+nhold}) ? 1 : 0
+BEND  kend 0 V = (v(kh) > {kturn + nturn*tlen - 0.5}) ? 1 : 0
 BPH1  ph1d   0 V = v(ph1r)*(1-v(hld))
+BPS   psd    0 V = v(psr)*(1-v(hld))
 BPH1E ph1ed  0 V = v(ph1er)*(1-v(hld))
 BPH2  ph2d   0 V = max(v(ph2r), {vdd}*v(hld))
 BDST  dstbd  0 V = v(dstbr)*(1-v(hld))
 BDST2 dstb2d 0 V = v(dstb2r)*(1-v(hld))
 RPH1  ph1d   ph1   {rdrv}
+RPS   psd    ps    {rdrv}
 RPH1E ph1ed  ph1e  {rdrv}
 RPH2  ph2d   ph2   {rdrv}
 RDST  dstbd  dstb  {rdrv}
 RDST2 dstb2d dstb2 {rdrv}
 
 * ---- input, differential, by k, through the driver's source resistance ----------------------------
-BVD   vd 0 V = (v(kc) < 1.5) ? 0 : (v(kc) < {1.5+nramp}) ? {vstep}*(v(kc) - 7) : (v(kc) < {2.5+nramp}) ? {-vfs} : {vfs}
+* turn-round step j: sign +, - by turns for j < 8 and - for the last; after the opposite full scale
+BTJ   tj 0 V = floor((v(kc) - {kturn})/{tlen} + 1e-3)
+BTS   ts 0 V = (v(tj) < 7.5) ? 1 - 2*(v(tj) - 2*floor(v(tj)/2 + 1e-3)) : -1
+BTA   ta 0 V = (v(tj) < 1.5) ? {vt1} : (v(tj) < 3.5) ? {vt2} : (v(tj) < 5.5) ? {vt3} : (v(tj) < 7.5) ? {vt4} : {vfs}
+BTV   tv 0 V = (v(kc) - {kturn} - {tlen}*v(tj) < 0.5) ? -v(ts)*{vfs} : v(ts)*v(ta)
+BVD   vd 0 V = (v(kc) < 1.5) ? 0 : (v(kc) < {1.5+nramp}) ? {vstep}*(v(kc) - 7) : (v(kc) < {2.5+nramp}) ? {-vfs} :
++ (v(kc) < {kturn - 0.5}) || (v(tj) > {nturn - 0.5}) ? {vfs} : v(tv)
 * smoothed (0.2 ns) so that the input adds no break points of its own
 RVD   vd vds 1k
 CVD   vds 0 0.2p
@@ -72,7 +99,7 @@ RSP   vsp  vinp {rsrc}
 RSN   vsn  vinn {rsrc}
 
 * ---- the stage and its load: the next stage's sampling capacitors, 200 fF a side of cap_cmim -------
-XST   vinp vinn outp outn vrefp vrefn vcm ph1 ph1e ph2 dstb dstb2 code3 code2 code1 code0 rep_en settled
+XST   vinp vinn outp outn vrefp vrefn vcm ph1 ps ph1e ph2 dstb dstb2 code3 code2 code1 code0 rep_en settled
 + dp dn dv vdd 0 stage
 XLDP  outp 0 cap_cmim w=11.55u l=11.55u
 XLDN  outn 0 cap_cmim w=11.55u l=11.55u
@@ -82,12 +109,12 @@ XLDN  outn 0 cap_cmim w=11.55u l=11.55u
 + v(outp)=0.6 v(outn)=0.6
 
 * 2 ns largest step: the held PH2 and the idle start are static
-.tran 0.5n {t0+(nrst+nwait+48+6+nramp+nhold)*tper} 0 2n uic
+.tran 0.5n {t0+(nrst+nwait+48+6+nramp+nhold+nturn*tlen)*tper} 0 2n uic
 
 .control
-save v(outp) v(outn) v(dp) v(dn) v(vd) v(done) v(rep_en) v(code3) v(code2) v(code1) v(code0)
+save v(outp) v(outn) v(dp) v(dn) v(dv) v(vd) v(done) v(rep_en) v(code3) v(code2) v(code1) v(code0)
 + v(xst.xrep.routp) v(xst.xrep.routn) v(settled) v(xst.vb3n) v(pt) v(pvdd) v(pt0) v(pnr) v(pnw) v(pnh)
-+ v(pvr) v(pvm) v(pvf) v(pna) v(kend) i(vdd) i(vrp) i(vrn) i(vcm)
++ v(pvr) v(pvm) v(pvf) v(pna) v(pnu) v(pnl) v(pku) v(pad) v(kend) i(vdd) i(vrp) i(vrn) i(vcm)
 stop when v(kend) > 0.5
 run
 let tp = v(pt)[0]
@@ -98,6 +125,10 @@ let nrs = v(pnr)[0]
 let nw = v(pnw)[0]
 let nh = v(pnh)[0]
 let nra = v(pna)[0]
+let ntu = v(pnu)[0]
+let nth = v(pnl)[0]
+let ktu = v(pku)[0]
+let tadv_s = v(pad)[0]
 * ---- the logic loaded: REP_EN high in reset
 let trc = tz + tp
 meas tran repen_rst find v(rep_en) at=$&trc
@@ -127,7 +158,7 @@ end
 let rep_cm_min_mv = 1e4
 let c = 0
 while c le cal_code
-  let tv = tz + (nrs + nw + 3*c + 1)*tp + 0.75*tp - 0.05e-9
+  let tv = tz + (nrs + nw + 3*c + 1)*tp + 0.75*tp - tadv_s - 0.05e-9
   meas tran rcp find v(xst.xrep.routp) at=$&tv
   meas tran rcn find v(xst.xrep.routn) at=$&tv
   let rcm = 500*(rcp + rcn)
@@ -211,6 +242,41 @@ meas tran vhalf find vo at=$&thf
 meas tran vend find vo at=$&tpe
 meas tran vfin find vo at=$&tfin
 let settle_err_mv = 1000*abs(vend - vfin)
+* ---- turn-round steps: residue at the normal end of PH2 against the held one, D in the middle of PH2,
+* ---- and DV's lead on PH2's rise (negative when D comes late)
+let turn_err_mv = 0
+let turn_worst_in_mv = 0
+let dv_lead_min_ps = 1e6
+let j = 0
+while j lt ntu
+  let ks = ktu + j*(nth + 2) + 1
+  let tsm = tz + (kd + ks + 0.75)*tp
+  let tse = tz + (kd + ks + 1)*tp - 0.55e-9
+  let tsf = tz + (kd + ks + nth + 0.5)*tp
+  let tsp = tz + (kd + ks - 0.25)*tp
+  meas tran tvin find v(vd) at=$&tsm
+  meas tran tvpr find v(vd) at=$&tsp
+  meas tran tdp find v(dp) at=$&tsm
+  meas tran tdn find v(dn) at=$&tsm
+  meas tran tve find vo at=$&tse
+  meas tran tvf find vo at=$&tsf
+  let tsa = tz + (kd + ks)*tp + 1e-9
+  let tsb = tz + (kd + ks + 0.5)*tp + 5e-9
+  meas tran tdvr when v(dv)=$&vh rise=1 from=$&tsa to=$&tsb
+  let tlead = 1e12*(tz + (kd + ks + 0.5)*tp - tadv_s - tdvr)
+  let dv_lead_min_ps = min(dv_lead_min_ps, tlead)
+  let td = (tdp gt vh) - (tdn gt vh)
+  let terr = 1000*abs(tve - tvf)
+  let tin = 1000*tvin
+  let tpr = 1000*tvpr
+  let tfm = 1000*tvf
+  echo "turn-round step $&j: input $&tin mV after $&tpr mV, D $&td ($&tlead ps before PH2), final residue $&tfm mV, error $&terr mV"
+  if terr gt turn_err_mv
+    let turn_err_mv = terr
+    let turn_worst_in_mv = tin
+  end
+  let j = j + 1
+end
 * ---- analog figures beside the counts
 meas tran vb3n find v(xst.vb3n) at=$&tdone
 let vb3n_mv = 1000*vb3n
@@ -238,6 +304,11 @@ if nra gt 0
   echo "power_mw = $&power_mw"
   echo "power_vdd_mw = $&power_vdd_mw"
   echo "power_ref_mw = $&power_ref_mw"
+end
+if ntu gt 0
+  echo "turn_err_mv = $&turn_err_mv"
+  echo "turn_worst_in_mv = $&turn_worst_in_mv"
+  echo "dv_lead_min_ps = $&dv_lead_min_ps"
 end
 echo "vb3n_mv = $&vb3n_mv"
 echo "vout_cm_mv = $&vout_cm_mv"

@@ -5,6 +5,7 @@
 * and the level steps from 0.3 to 0.9 V a cycle. A 10 uA test current flows while each switch's
 * phase is high, and Ron is read 1 ns before the phase falls.
 
+.include $ROOT/benches/lib/sample.inc
 .param itest=10u
 .param tper={1/fs}
 .param t0=5n
@@ -16,7 +17,7 @@ VCMS vcm  0 {vcm}
 VBCM vbcm 0 0.44
 * phases (logic level, 50 ps edges), all low before t0 so that the boosters charge first
 VPH1  ph1  0 PULSE(0 {vdd} {t0} 50p 50p {tper/2-0.25n-50p} {tper})
-VPH1E ph1e 0 PULSE(0 {vdd} {t0} 50p 50p {tper/2-0.40n-50p} {tper})
+VPS   ps   0 PULSE(0 {vdd} {t0} 50p 50p {tper/2-tsmp-50p} {tper})
 VPH2  ph2  0 PULSE(0 {vdd} {t0+tper/2} 50p 50p {tper/2-0.25n-50p} {tper})
 VDV   dv   0 PULSE(0 {vdd} {t0+tper/2+0.3n} 50p 50p {tper/2-0.55n-50p} {tper})
 * the level: 0.3 V in cycles 0 and 1, then +0.1 V a cycle, changed 1 ns before each PH1 rises
@@ -24,11 +25,11 @@ VSIG  vsig 0 PWL(0 0.3 {t0+2*tper-1n} 0.3 {t0+2*tper-0.9n} 0.4 {t0+3*tper-1n} 0.
 + {t0+4*tper-1n} 0.5 {t0+4*tper-0.9n} 0.6 {t0+5*tper-1n} 0.6 {t0+5*tper-0.9n} 0.7
 + {t0+6*tper-1n} 0.7 {t0+6*tper-0.9n} 0.8 {t0+7*tper-1n} 0.8 {t0+7*tper-0.9n} 0.9)
 
-XS   vsig vsig sp sn vsig vsig vrefp vcm vrefn 0 0 dv ph1 ph1e ph2 pe vdd 0 mdac
+XS   vsig vsig sp sn vsig vsig vrefp vcm vrefn 0 0 dv ph1 ps ph2 pe vdd 0 mdac
 BSA  xs.bspa 0 I = {itest}*v(ph1)/{vdd}
 BSB  xs.bspb 0 I = {itest}*v(ph1)/{vdd}
 BSF  xs.bfp  0 I = {itest}*(v(ph1) + v(ph2))/{vdd}
-BST  sp      0 I = {itest}*v(ph1e)/{vdd}
+BST  sp      0 I = {itest}*v(ps)/{vdd}
 BRP  xs.bspa 0 I = {itest}*v(dv)/{vdd}
 BRN  0 xs.bspb I = {itest}*v(dv)/{vdd}
 XC   cop con cfb vcm vbcm ph1 ph2 vdd 0 cmfb
@@ -36,12 +37,14 @@ BCO  cop 0 I = {itest}*v(ph1)/{vdd}
 
 VPT  pt   0 {tper}
 VPZ  pt0  0 {t0}
+VTS  psmp 0 {tsmp}
 .tran 0.1n {t0+8*tper}
 
 .control
 run
 let tp = v(pt)[0]
 let tz = v(pt0)[0]
+let ts = v(psmp)[0]
 let vdd0 = v(vdd)[0]
 let vrn0 = v(vrefn)[0]
 let vrp0 = v(vrefp)[0]
@@ -57,7 +60,7 @@ let boost_min_v = 10
 let stress_max_v = 0
 let k = 1
 while k lt 8
-  let t1 = tz + k*tp + tp/2 - 1.4e-9
+  let t1 = tz + k*tp + tp/2 - ts - 1e-9
   let t2 = tz + k*tp + tp - 1.3e-9
   meas tran lv find v(vsig) at=$&t1
   meas tran vsa find v(xs.bspa) at=$&t1

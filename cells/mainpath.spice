@@ -2,11 +2,11 @@
 * mainpath.spice : the main signal path (parent)
 * ==================================================================================================
 
-.subckt mainpath VINP VINN OUTP OUTN VREFP VREFN VCM T75P T75N PH1 PH1E PH2
+.subckt mainpath VINP VINN OUTP OUTN VREFP VREFN VCM T75P T75N PH1 PS PH2
 + CODE3 CODE2 CODE1 CODE0 IB1 IB2 VBCM VB3N VB3P DP DN DV VDD VSS
 
 XSUB VINP VINN T75P T75N PE DP DN DV VDD VSS subadc
-XMD VINP VINN SUMP SUMN OUTP OUTN VREFP VCM VREFN DP DN DV PH1 PH1E PH2 PE VDD VSS mdac
+XMD VINP VINN SUMP SUMN OUTP OUTN VREFP VCM VREFN DP DN DV PH1 PS PH2 PE VDD VSS mdac
 XRA SUMP SUMN OUTP OUTN PH2 PH1 CODE3 CODE2 CODE1 CODE0 VCMFB IB1 IB2 VB3N VB3P O1P O1N XP XN VDD VSS ringamp
 XCM OUTP OUTN VCMFB VCM VBCM PH1 PH2 VDD VSS cmfb
 
@@ -24,5 +24,6 @@ CWOUTN  OUTN  VSS 5f
 CWVCM   VCM   VSS 5f
 CWVCMFB VCMFB VSS 5f
 CWPH1   PH1   VSS 5f
+CWPS    PS    VSS 5f
 CWPH2   PH2   VSS 5f
 .ends mainpath

@@ -2,9 +2,9 @@
 * mdac.spice : flip-around 1.5-bit MDAC of gain two
 * ==================================================================================================
 
-.subckt mdac VINP VINN SUMP SUMN OUTP OUTN VREFP VCM VREFN DP DN DV PH1 PH1E PH2 PE VDD VSS
+.subckt mdac VINP VINN SUMP SUMN OUTP OUTN VREFP VCM VREFN DP DN DV PH1 PS PH2 PE VDD VSS
 * VCM is not used inside: D = 0 puts Csa on VREFP and Csb on VREFN, whose mean is VCM. PE,
-* the buffered PH1E, clocks the sub-ADC, so its comparators fire after the sample is frozen.
+* the buffered PS, clocks the sub-ADC, so its comparators fire after the sample is frozen.
 
 * ---- capacitors: Cs = Csa + Csb = Cf = 200 fF a side, 100 fF units, top plates on the summing node ---
 XCSPA SUMP BSPA cap_cmim w=8.165u l=8.165u
@@ -25,8 +25,8 @@ XP1AP P1B PH1  VDD VDD sg13_lv_pmos w=2u l=0.13u
 XP1BN P1  P1B  VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
 * P1: two boosters' gate charge, ~2 x 130 fC
 XP1BP P1  P1B  VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
-XPEAN PEB PH1E VSS VSS sg13_lv_nmos w=1u l=0.13u
-XPEAP PEB PH1E VDD VDD sg13_lv_pmos w=2u l=0.13u
+XPEAN PEB PS   VSS VSS sg13_lv_nmos w=1u l=0.13u
+XPEAP PEB PS   VDD VDD sg13_lv_pmos w=2u l=0.13u
 XPEBN PE  PEB  VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
 * PE, the sampling edge: ~50 fF in ~40 ps
 XPEBP PE  PEB  VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
@@ -48,7 +48,7 @@ XSINA BSNA GIN VINN VSS sg13_lv_nmos w=8u l=0.13u ng=4
 XSINB BSNB GIN VINN VSS sg13_lv_nmos w=8u l=0.13u ng=4
 XFIN  BFN  GIN VINN VSS sg13_lv_nmos w=8u l=0.13u ng=4
 
-* ---- top-plate switches (PH1E): summing nodes to VREFN ----------------------------------------------
+* ---- top-plate switches (PS): summing nodes to VREFN ----------------------------------------------
 XTP SUMP PE VREFN VSS sg13_lv_nmos w=12u l=0.13u ng=6
 * ~230 Ohm at ss -40 C; its ~7 fC of channel charge is common mode
 XTN SUMN PE VREFN VSS sg13_lv_nmos w=12u l=0.13u ng=6
@@ -124,7 +124,7 @@ CWDP    DP    VSS 3f
 CWDN    DN    VSS 3f
 CWDV    DV    VSS 2f
 CWPH1   PH1   VSS 2f
-CWPH1E  PH1E  VSS 2f
+CWPS    PS    VSS 2f
 CWPH2   PH2   VSS 2f
 CWPE    PE    VSS 3f
 CWBSPA  BSPA  VSS 3f

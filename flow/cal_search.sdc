@@ -36,15 +36,18 @@ set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max 8.0 $tester_inputs
 set_input_delay {*}$outside -min 1.0 $tester_inputs
 
-# SETTLED can change from DSTB's rise (3T/4 + tdsep, strobe.inc), when the flag latch opens, until the second
+# SETTLED can change from DSTB's rise (3T/4 - tadv + tdsep, sample.inc and strobe.inc), when the flag latch opens, until the second
 # decision has resolved and passed the latch: 2.5 ns at ss_cold for 0.5 mV at a comparator's input
 # (the detector bench's det_delay_ps), 0.3 to 0.8 ns at the other corners, and 0.1 ns of latch.
 # The clear on a fall of rep_en comes sooner, but the logic ignores the flag from that edge on.
 set strobe_file [open $::env(CAL_ROOT)/benches/lib/strobe.inc r]
 if {![regexp -line {^\.param tdsep=([0-9.]+)n$} [read $strobe_file] -> tdsep]} { error "no tdsep in strobe.inc" }
 close $strobe_file
-set_input_delay {*}$outside -max [expr {0.75 * $period + $tdsep + 2.6}] [get_ports settled]
-set_input_delay {*}$outside -min [expr {0.75 * $period + $tdsep}] [get_ports settled]
+set sample_file [open $::env(CAL_ROOT)/benches/lib/sample.inc r]
+if {![regexp -line {^\.param tadv=([0-9.]+)n$} [read $sample_file] -> tadv]} { error "no tadv in sample.inc" }
+close $sample_file
+set_input_delay {*}$outside -max [expr {0.75 * $period - $tadv + $tdsep + 2.6}] [get_ports settled]
+set_input_delay {*}$outside -min [expr {0.75 * $period - $tadv + $tdsep}] [get_ports settled]
 
 # The code and rep_en must reach idac4 within 2 ns of the CLK rise, early in PH1.
 set_output_delay {*}$outside -max [expr {$period - 2.0}] [all_outputs]

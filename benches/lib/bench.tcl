@@ -91,14 +91,18 @@ proc bench_rtl_nwait {} {
     return $n
 }
 
-# The strobes' offset from 3T/4 in seconds, as benches/lib/strobe.inc gives it to the decks
-proc bench_strobe_sep {} {
-    set path [file join [pwd] benches lib strobe.inc]
+# A time in seconds that a file in benches/lib gives the decks as .param NAME=...n
+proc bench_lib_time {file name} {
+    set path [file join [pwd] benches lib $file]
     if {[catch {set f [open $path r]} msg]} { bench_fail "cannot read $path: $msg" }
     set text [read $f]; close $f
-    if {![regexp -line {^\.param tdsep=([0-9.]+)n$} $text -> ns]} { bench_fail "no .param tdsep=...n in $path" }
+    if {![regexp -line "^\\.param $name=(\[0-9.\]+)n\$" $text -> ns]} { bench_fail "no .param $name=...n in $path" }
     return [expr {$ns*1e-9}]
 }
+# the strobes' offset from their centre, PS's lead on PH2, and PH2's and the strobes' lead on T/2, 3T/4
+proc bench_strobe_sep {} { return [bench_lib_time strobe.inc tdsep] }
+proc bench_sample_lead {} { return [bench_lib_time sample.inc tsmp] }
+proc bench_amp_lead {} { return [bench_lib_time sample.inc tadv] }
 
 # A time n cycles (and a fraction) after t0, for the decks
 proc tat {n {frac 0.0}} { global t0 T; return [format %.6e [expr {$t0 + ($n + $frac)*$T}]] }
@@ -117,11 +121,11 @@ proc bench_input {pos neg} {
 }
 
 # The phase pins, each from a bench source through the phase driver's resistance rdrv (clock.inc):
-# pins among ph1 ph1e ph2 dstb dstb2; held = 1 gates them with the node hld (PH2 held high)
+# pins among ph1 ps ph1e ph2 dstb dstb2; held = 1 gates them with the node hld (PH2 held high)
 proc bench_phase_pins {pins {held 0}} {
     set s ""
     foreach pin $pins {
-        set src [dict get {ph1 ph1r ph1e ph1er ph2 ph2r dstb dstbr dstb2 dstb2r} $pin]
+        set src [dict get {ph1 ph1r ps psr ph1e ph1er ph2 ph2r dstb dstbr dstb2 dstb2r} $pin]
         if {!$held} {
             set e "v($src)"
         } elseif {$pin eq "ph2"} {
@@ -129,7 +133,7 @@ proc bench_phase_pins {pins {held 0}} {
         } else {
             set e "v($src)*(1-v(hld))"
         }
-        set name [dict get {ph1 PH1 ph1e PH1E ph2 PH2 dstb DST dstb2 DST2} $pin]
+        set name [dict get {ph1 PH1 ps PS ph1e PH1E ph2 PH2 dstb DST dstb2 DST2} $pin]
         append s [format "%-6s %-7s 0 V = %s\n" B$name ${pin}d $e]
         append s [format "%-6s %-7s %-6s {rdrv}\n" R$name ${pin}d $pin]
     }
@@ -158,7 +162,7 @@ XBIA iref vb3n vb3p vb3nr vb3pr vdd 0 cgm_bias
 XDAC code3 code2 code1 code0 0 iref ib1m ib2m vbcm_m ib1r ib2r vbcm_r vdd 0 idac4
 VTR1 ib1r 0 {vdd-0.5}
 VTR2 ib2r 0 {vdd-0.5}
-XMP  vinp vinn outp outn vrefp vrefn vcm t75p t75n ph1 ph1e ph2
+XMP  vinp vinn outp outn vrefp vrefn vcm t75p t75n ph1 ps ph2
 + code3 code2 code1 code0 ib1m ib2m vbcm_m vb3n vb3p dp dn dv vdd 0 mainpath
 XLDP outp 0 cap_cmim w=11.55u l=11.55u
 XLDN outn 0 cap_cmim w=11.55u l=11.55u
@@ -211,7 +215,7 @@ let cal_code = 8*(c3 gt vh) + 4*(c2 gt vh) + 2*(c1 gt vh) + (c0 gt vh)
 * the replica at the strobe of each vote (R17)
 let c = 0
 while c le cal_code
-  let tv = tz + ([expr {$nrst + $nwait + 1}] + 3*c)*tp + 0.75*tp - 0.05e-9
+  let tv = tz + ([expr {$nrst + $nwait + 1}] + 3*c)*tp + 0.75*tp - [bench_amp_lead] - 0.05e-9
   meas tran rcp find v(xrep.routp) at=\$&tv
   meas tran rcn find v(xrep.routn) at=\$&tv
   let rcm = 500*(rcp + rcn)
@@ -255,8 +259,9 @@ proc bench_replica_reads {n tag} {
     global T
     set vdd [bench_param vdd]
     set sep [bench_strobe_sep]
-    set from1 [tat $n [expr {0.75 - ($sep + 0.1e-9)/$T}]]
-    set from2 [tat $n [expr {0.75 + ($sep - 0.1e-9)/$T}]]
+    set adv [bench_amp_lead]
+    set from1 [tat $n [expr {0.75 - ($adv + $sep + 0.1e-9)/$T}]]
+    set from2 [tat $n [expr {0.75 - ($adv - $sep + 0.1e-9)/$T}]]
     return "meas tran ta$tag when v(xrep.xdet.ck)=[expr {$vdd/2}] rise=1 from=$from1
 meas tran tb$tag when v(xrep.xdet.ck)=[expr {$vdd/2}] rise=1 from=$from2
 meas tran rp$tag find v(xrep.routp) at=\$&ta$tag

@@ -28,7 +28,7 @@ ff_cold.
 ## 1. Block diagram
 
 ```
- VINP/VINN ─┬─► mainpath: subadc (strongarm ×2, clocked by PE) ─► DP DN DV ─► mdac (Cs = Cf = 200 fF,
+ VINP/VINN ─┬─► mainpath: subadc (strongarm ×2, clocked by PS) ─► DP DN DV ─► mdac (Cs = Cf = 200 fF,
             │             bootstrapped switches, bootsw) ◄── VREFP VREFN
             │             mdac ⇄ ringamp (main) ◄── cmfb ◄── VBCM_M      OUTP/OUTN ──► residue
             │                        ▲ IB1M IB2M, VB3N/VB3P                      (bench: 200 fF a side)
@@ -180,6 +180,11 @@ section 2).
   the MDAC's VCM port is unused. It brings its sampling edge PE out, and the sub-ADC is clocked from PE
   through three inverters, so its comparators' kick lands after the sample is frozen. The replica has its
   own lean copy, `mdac_rep` (D fixed at +1).
+- **Timing (R10).** The plan's PH1E (T/2 - 0.40 ns) now samples the replica alone. The main MDAC samples
+  on a phase of its own, PS, 2 ns before PH2, so the sub-ADC's D is valid when PH2 rises and the Cs
+  plates no longer float into the amplify phase (with them floating, steps that turn the output round
+  missed 1.2 mV at ss_cold). PH2 and the strobes come 1 ns before T/2 and 3T/4, so the amplify phase is
+  10.75 ns and the track phase 8.75 ns at 50 MS/s; the strobes keep their place after PH2's rise.
 - **Replica (R19, R31).** The same ringamp at the main's bias, with every capacitance its loop sees 1.4
   times the main's (krep): mdac_rep's capacitors, its output load, its summing nodes, and its stage-1 and
   stage-2 outputs through dummy devices and cap_cmim. Its phases have no added delay.
@@ -201,9 +206,8 @@ section 2).
   convergence tables in the design notes; on this cut at code 15, where the failed search leaves the
   bias at tt, reltol 1e-3 lies 0.006 mV and 0.005 % from 1e-4).
 - **Model (R12).** `model/rubringamp_model.sv` takes its parameters at each corner from the model bench's
-  own block runs, one temperature a corner; the sub-ADC's thresholds are read at the MDAC's input, where
-  they lie outside ±150 mV (pending `subadc_threshold_in_place`), and the detector's window is its
-  design value (±60 mV). The pipeline bench (stretch) builds eight stages and a 2-bit back end from the
+  own block runs, one temperature a corner; the sub-ADC's thresholds are read at the MDAC's input (within
+  8 mV of ±150 mV since PS), and the detector's window is its design value (±60 mV). The pipeline bench (stretch) builds eight stages and a 2-bit back end from the
   model at the stage's calibrated code, with noise from `.noise` of the sampling network only.
 - **Logic's flow.** The flow counts the KLayout deck's global density and coverage markers apart
   (`density_markers`), since the block gets its fill with the chip's logic around it; every other rule,

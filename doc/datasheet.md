@@ -42,8 +42,8 @@ The stage (`cells/stage.spice`, subcircuit `stage`) has the following pins, in t
 | OUTP, OUTN | output | analog | residue 2·Vin − D·(VREFP − VREFN), valid at the end of PH2 |
 | VREFP, VREFN | input | reference | MDAC references and the resistor ladder's ends |
 | VCM | input | reference | common-mode level, to which the main and replica cmfbs reset their outputs |
-| PH1, PH1E, PH2 | input | logic | track, early sampling edge, amplify |
-| DSTB, DSTB2 | input | logic | the detector's two strobes about half the amplify phase |
+| PH1, PS, PH1E, PH2 | input | logic | track and reset, the main MDAC's sampling edge, the replica's sampling edge, amplify |
+| DSTB, DSTB2 | input | logic | the detector's two strobes, 5 ns ∓ 0.9 ns after PH2 rises |
 | CODE3..CODE0 | input | logic | bias code from the search logic |
 | REP_EN | input | logic | replica and its bias branches on |
 | SETTLED | output | logic | the detector's flag, high when both decisions lie inside the window |
@@ -96,12 +96,17 @@ The phases are given in the next table, with t = 0 at the start of a cycle.
 
 | signal | high from | high until |
 |---|---|---|
-| PH1 | 0 | T/2 − 0.25 ns |
-| PH1E | 0 | T/2 − 0.40 ns |
-| PH2 | T/2 | T − 0.25 ns |
-| DSTB2 | 3T/4 − 0.9 ns | 3T/4 |
-| DSTB | 3T/4 + 0.9 ns | T − 0.25 ns |
+| PH1 | 0 | T/2 − 1.25 ns |
+| PS | 0 | T/2 − 3.0 ns |
+| PH1E | 0 | T/2 − 1.40 ns |
+| PH2 | T/2 − 1.0 ns | T − 0.25 ns |
+| DSTB2 | 3T/4 − 1.9 ns | 3T/4 − 1.0 ns |
+| DSTB | 3T/4 − 0.1 ns | T − 0.25 ns |
 | clk | 0 | T/2 |
+
+The main MDAC samples on the fall of PS and the sub-ADC decides from there, so D is valid before PH2
+rises and the Cs plates go to their references as the amplify phase starts. PH1E samples the replica
+alone. The amplify phase (10.75 ns at 50 MS/s) is 2 ns longer than the track phase.
 
 ## 4. Results
 
@@ -192,9 +197,6 @@ The following are not met on this cut (CI run of commit 8e809a2):
   and the gain over the mismatch samples at that code spreads to -0.32 % (gain_error_mismatch).
 - The stretch rows miss: the residue at 80 MS/s, and the pipeline built from the model (52.0 dB at
   -40 °C and 35.0 dB at 125 °C, where this stage's settling at code 15 sets it).
-- At the MDAC's input the sub-ADC's thresholds lie at ±152.8 to ±192.8 mV (model bench), outside the
-  ±150 mV that the sub-ADC reaches alone, because its comparators fire while the input switches still
-  turn off. The redundancy absorbs it (stage_in_range is met), but it is open.
 - Every stage row is judged on the schematic with estimated wiring, not on the extracted core (section 8).
   On the extracted core the stage fails the residue row at ss_cold, the gain row at tt and ss_cold, and
   both phase-margin rows at ff_cold.

@@ -4,6 +4,44 @@ Each design failure met while building the stage: symptom, cause, fix. Rows stil
 recorded attempts at the end. Figures name the bench and corner that gave them; "dev run" means a
 design-time deck run at one corner outside CI, whose deck is not kept.
 
+## Sixth cut: D before PH2 and a longer amplify phase (R10)
+
+- **Steps that turn the output round missed 1.2 mV at ss_cold** (stage bench's turn-round steps on the
+  fifth cut, dev runs): 13.9 mV for +165 mV after -595 mV and 12.6 mV for its mirror, 0.7 to 2.1 mV for
+  +-185 to +-250 mV, against 0.30 mV at tt. Cause: the Cs plates float until DV, so the flipped Cf first
+  drives the output toward the input, and D came 0.9 ns after PH2 rose at ss_cold (1.1 ns just past a
+  threshold). The bench held only the rising full-scale step, which never turns round. Fix: the bench
+  holds nine more steps (row residue_turn_round), the main MDAC samples on a phase of its own, PS, 2 ns
+  before PH2, so D is valid before PH2 rises at every corner, and PH2 and the strobes start 1 ns before
+  T/2 and 3T/4 (tadv): 0.45 mV at tt and 0.77 mV at ss_cold, with D valid 0.46 ns (ss_cold) to
+  1.36 ns (ff_cold) before PH2 rises (dev runs); ff_cold and ss_hot still miss with the calibration.
+- **With D early the ringamp settled worse at ss_cold** (PS 2 ns ahead, PH2 at T/2, dev run): the
+  turn-round steps left 1.1 to 1.4 mV and the gain fell to -0.29 %; with PS 3 ns ahead, 1.4 mV and
+  -0.34 %. Cause: the output no longer starts with Cs floating, where the loop's feedback factor is
+  highest, and it reaches the last millivolt about 8 ns into PH2. Fix: the longer amplify phase
+  (turn-round steps 0.77 mV with tadv = 1 ns, 0.47 with 1.5 ns, 0.52 with 2 ns). The gain at ss_cold is
+  not recovered (next entry).
+- **The gain at ss_cold moved from -0.20 to -0.40 %** (ramp's D = 0 region; -0.44 and -0.46 % with tadv
+  1.5 and 2 ns). Cause: the ringamp stops about 0.4 mV short at its input and then drifts away from the
+  ideal residue (at +-107 mV the output passes the ideal level 6 ns into PH2 and ends 0.9 to 1.1 mV on
+  the other side), so more time in PH2 moves the end further; the fifth cut's late D and floating Cs
+  ended the D = 0 points closer. Open: the ringamp's creep after lock (ringamp_creep_r22) and its
+  accuracy at ss_cold; gain_error stays pending.
+- **Input switches opened on a copy of PE: gain -6.8 % at tt** (first attempt, dev run). The sub-ADC was
+  clocked from the input switches' phase so that its kick stayed off the bottom plates. Cause: the
+  ringamp's auto-zero, which ends with PH1, stores the summing nodes' level, and the switches' turn-off
+  before it couples their boosted gate swing (the input plus VDD) into the floating bottom plates, so the
+  stored level follows the input. Fix: the input switches open with AZ on PH1 as before; only the top
+  plates and the sub-ADC move to PS.
+- **The detector's high edge moved from 2.2 to 6.2 mV at tt** when the replica shared the earlier edge
+  (detector bench, dev run): its comparator nodes float from PH1E's fall and leak while they float. Fix:
+  PH1E keeps its place 0.4 ns before PH2 for the replica and the detector; PS is the main MDAC's alone.
+- **The sub-ADC's thresholds at the MDAC's input moved in.** With PS the comparators fire 1.75 ns before
+  the input switches open, on settled pins, and read +-152.8 mV at tt, ss_hot and ss_cold and +-157.8 mV
+  at ff_cold (model bench, dev runs), against +-152.8 to +-192.8 mV on the fifth cut.
+- **Every turn-round hold came two cycles early.** Cause: ngspice pastes a brace expression into a
+  B-source as text, so v(kh) - {kturn + 1} read as v(kh) - kturn + 1. Fix: {kturn} - 1.
+
 ## The model, the logic's bench, the flow and the datasheet
 
 - **The flow counted 15 KLayout markers on a clean route.** Cause: the deck's global density and
@@ -27,8 +65,8 @@ design-time deck run at one corner outside CI, whose deck is not kept.
   +-150 mV, but at the MDAC's input its comparators fire about 0.13 ns after PE falls, while the
   bootstrapped input switches still turn off, and the input pins move by about 3 % of the input there;
   the comparators' kick through 50 Ohm adds 4-6 mV. Fix in the model bench: the thresholds are measured
-  at the MDAC's input (+-162.8 mV at tt, +-152.8 at ss_hot and ss_cold, +-192.8 at ff_cold). Open in
-  the design (subadc_threshold_in_place): the redundancy absorbs it, but ff_cold sits 42.8 mV out.
+  at the MDAC's input (+-162.8 mV at tt, +-152.8 at ss_hot and ss_cold, +-192.8 at ff_cold). The sixth
+  cut's PS brings them within 8 mV of +-150 mV.
 - **A held residue remembers the point held before it.** Symptom: the model missed by 0.29 mV at tt and
   0.36 mV at ss_cold when its fit points ran in another order than the compared inputs. Cause: a held
   +0.14 V input read 279.417 mV after two cycles at 0 V and 279.274 mV after a held +0.59 V (main path,
@@ -139,7 +177,8 @@ aeced59; the rule's figure elsewhere):
   forced, dev runs). One inverter on PE was tried and let part of the kick into the sample at ff_cold
   (-0.28 % against -0.22 %).
 - **The sub-ADC decides later.** dv_delay 795 ps at tt (504 before) and 1450 ps at ss_cold (991): PE lags
-  PH1E by ~90 ps, the inverters add ~110 ps and the wiring ~90 ps. A faster latch is open.
+  PH1E by ~90 ps, the inverters add ~110 ps and the wiring ~90 ps. The sixth cut samples earlier
+  instead (PS).
 - **CPU (R35).** The stage bench stops one cycle after its held step and, above 60 MS/s, carries no ramp
   (11 whole-stage cycles less in each 80 MS/s run); it prints sim_cycles. Its cycles: 4 before the logic,
   the search (21-60), 15 after DONE at 50 MS/s or 4 at 80 MS/s, 8 T held and 1 T.
@@ -766,6 +805,12 @@ Each row still missed, with the attempts recorded so far (change, figure, run). 
 are from the CI run of commit fcef13f (README), the fourth cut's from the signoff run of commit 30e5504,
 the third cut's from the CI run of commit ec2a986.
 
+- **residue_turn_round (sixth cut).** Fifth cut: 13.9 mV at ss_cold (D after PH2), 38.3 at ff_cold and
+  107.3 at ss_hot, 0.30 at tt (dev runs). (1) The input switches on a copy of PE and the sub-ADC behind
+  them: gain -6.8 % at tt. (2) PS 2 ns before PH2, PH2 at T/2: 1.41 mV at ss_cold (3 ns: 1.40), gain there
+  -0.29 % (-0.34). (3) PH2 and the strobes 1, 1.5 and 2 ns earlier: 0.77, 0.47 and 0.52 mV at ss_cold,
+  gain there -0.40, -0.44 and -0.46 %; kept at 1 ns. It still misses at ff_cold (23.2 mV, code 0, the
+  ringamp rings) and ss_hot (78.7 mV, code 15), where the calibration's misses set it (dev runs).
 - **cal_code_error (and its mismatch run, force agreement).** (1) First cut: identical replica with a
   1.5 ns late PH2 and more switch drive: calibrated at code 1 against best 7 (CI run, commit 0deb076).
   (2) Second cut, replica at half bias with the main's load: first flag at code 1 against best 8. (3)
@@ -788,6 +833,8 @@ the third cut's from the CI run of commit ec2a986.
   doubled: -0.153 % held at code 8, tt. (4) I3 = Icgm/150: -0.11 % at tt, -0.31 % at ss_hot and -0.65 %
   at ss_cold (code 15 after a failed search), -0.35 % at ff_cold at code 7. (5) Fourth cut: met at tt
   (+0.13 %) and ff_cold (-0.18 % at code 11), -0.27 % at ss_hot (code 15), +16.9 % at ss_cold (code 4).
+  (6) Sixth cut, D valid before PH2 and the amplify phase 1 ns longer: -0.17 % at tt, but -0.40 % at
+  ss_cold against the fifth cut's -0.20 % (the turn-round attempts above give its range, -0.29 to -0.46 %).
 - **power, stage_power_tt.** Met on every cut before the fifth (0.73 mW at tt on the fourth). Fifth cut:
   2.62 mW at tt at code 15, where the failed search leaves the bias; at tt's best code 8 the stage
   draws about 2.0 mW (dev run). The wiring asks four times the fourth cut's stage-1/2 current. Its
