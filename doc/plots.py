@@ -249,9 +249,10 @@ def step_order(item):
 def plot_step(steps, path, label):
     figure, (ax_wave, ax_error) = plt.subplots(2, 1, figsize=(7.0, 6.2),
                                                gridspec_kw={"height_ratios": [1.2, 1]})
-    for (corner, fs), (header, data, _) in sorted(steps.items(), key=step_order):
-        period = header["period_ns"]
-        rise = 1.5 * period
+    for (corner, fs), (header, data, raw) in sorted(steps.items(), key=step_order):
+        if "ph2_rise_ns" not in header:
+            raise RunError(f"{raw}: no '# ph2_rise_ns' line (a stage bench from before PS)")
+        rise = header["ph2_rise_ns"]
         time = data["t_ns"] - rise
         residue = data["vo_mv"]
         style = "-" if fs == 50e6 else "--"

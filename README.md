@@ -8,22 +8,27 @@ settling detector (two StrongARM comparators behind a capacitive front end) repo
 ±60 mV of its target at two instants around half the amplify phase. Target: residue settled to 1.2 mV at
 50 MS/s from -40 to 125 C on 1.08 to 1.32 V, over corners and mismatch, with its core drawn and extracted.
 
-This is the fifth cut with its model, logic flow and datasheet. Every schematic carries its estimated
-wiring (the ringamp and the cmfb their drawn core's extraction). The replica is the main slowed by one
-factor (krep = 1.4 on every capacitance its loop sees, at the main's bias), and the stage is driven
-through 50 Ohm a side and 100 Ohm phase drivers. The calibration does not map the code: the replica's
-error at the first decision barely moves with the code, because stage 3's slew, which the code does not
-set, fills the first 4 ns. The search therefore fails to code 15 at tt, ss_hot and ss_cold and stops at
-code 0 at ff_cold. Residue settling and gain are met at tt (1.2 V, 27 C) and ss_cold. With typical
-devices at 1.32 V and -40 C (the search keeps code 0) and fast devices at 1.32 V and 125 C (the search
-fails) both rows fail. The phase margins are met at every corner; ss_hot, ff_cold's gain, the power at
-the fail path's code and the calibration rows miss, each on the pending list. A real-number model follows the transistors' settled residue within 0.15 mV at every
-corner, the search logic passes its bench around the model and goes through the kit's OpenROAD flow with
-no violation and positive slack, and the datasheet (`doc/datasheet.md`) gives every figure by corner.
-The core (ringamp twice and the cmfb) is DRC- and LVS-clean; the extracted ringamp rings (4.9 mV on its
-own row), so the stage's rows are still judged on the schematic with its wiring. On the extracted core
-the stage fails the residue row at ss_cold, the gain row at tt and ss_cold, and both phase-margin rows at
-ff_cold.
+This is the sixth cut. Every schematic carries its estimated wiring (the ringamp and the cmfb their
+drawn core's extraction). The main MDAC samples on a phase of its own, 2 ns before the amplify phase,
+so the sub-ADC's decision is ready when the amplify phase starts, and that phase is 1 ns longer than
+the track phase. The replica is the main slowed by one factor (krep = 1.4 on every capacitance its loop
+sees, at the main's bias), and the stage is driven through 50 Ohm a side and 100 Ohm phase drivers. The
+calibration does not map the code: the replica's error at the first decision barely moves with the
+code, because stage 3's slew, which the code does not set, fills the first 4 ns. The search therefore
+fails to code 15 at tt, ss_hot and ss_cold and stops at code 0 at ff_cold.
+
+Residue settling is met at tt (1.2 V, 27 C) and ss_cold, and so is the residue after steps that turn
+the output round (the project's row residue_turn_round). The gain is met at tt and over the mismatch
+samples, but misses at ss_cold (-0.40 %). With typical devices at 1.32 V and -40 C (the search keeps
+code 0) and fast devices at 1.32 V and 125 C (the search fails) the residue and gain rows fail (fifth
+cut). The phase margins are met at every corner; ss_hot, ff_cold, the power at the fail path's code and
+the calibration rows miss, each on the pending list. A real-number model follows the transistors'
+settled residue within 0.27 mV at every corner, the search logic passes its bench around the model and
+goes through the kit's OpenROAD flow with no violation and positive slack, and the datasheet
+(`doc/datasheet.md`) gives every figure by corner. The core (ringamp twice and the cmfb) is DRC- and
+LVS-clean; the extracted ringamp rings (4.9 mV on its own row), so the stage's rows are still judged
+on the schematic with its wiring. On the extracted core the stage fails the residue row at ss_cold, the
+gain row at tt and ss_cold, and both phase-margin rows at ff_cold (fifth cut; not rerun on this cut).
 
 ## 1. Block diagram
 
@@ -44,60 +49,63 @@ ff_cold.
 
 ## 2. Results
 
-Every locked row and the project's own rows, from `.ci/run` on a clean clone of commit 8e809a2 with
-`../shared` beside it and an empty HOME (2026-12-21, 08:58 to 10:13 UTC, 75 minutes on 8 cores;
-schematic with estimated wiring, trapezoidal integration, reltol 1e-3, trtol 1). It exited 0 with SIGNOFF
-OPEN for both configurations: every failure stands on `signoff/pending`. Each figure is the worst over
+Every locked row and the project's own rows, from `.ci/run` on a clean clone of commit bcd7cc1 with
+`../shared` beside it and an empty HOME (2026-12-21, 21:57 to 22:35 UTC, 38 minutes on 8 cores;
+schematic with estimated wiring, trapezoidal integration, reltol 1e-3, trtol 1). The core's
+configuration ended SIGNOFF OPEN; the stage's ended SIGNOFF FAIL for one item alone, the pending row of
+gain_error_mismatch, which that run met and which is removed since. Every other failure stands on
+`signoff/pending`. Each figure is the worst over
 the corners and samples its row holds, where it occurred, as signoff printed it. The datasheet
 (`doc/datasheet.md`, section 4) gives the same rows corner by corner.
 
 | row | status | figure (worst, where) |
 |---|---|---|
-| residue_settling | fail (pending) | 86.4775 mV (at most 1.2) at ss_hot; 4 values from 0.3128 to 86.478, 2 outside |
-| gain_error | fail (pending) | -25.2301 % (at least -0.25, at most 0.25) at ss_hot; 4 values from -25.23 to -0.19749, 2 outside |
-| gain_error_mismatch | fail (pending) | -0.317421 % (at least -0.25, at most 0.25) at tt sample 2; 8 values from -0.31742 to -0.20763, 4 outside |
-| phase_margin | pass | 59.0332 deg (at least 50) at ff_cold; 4 values from 59.033 to 88.245 |
-| cal_code_error | fail (pending) | 13 codes (at least -1, at most 1) at ss_hot; 4 values from 0 to 13, 3 outside |
-| cal_code_error_mismatch | fail (pending) | 15 codes (at least -1, at most 1) at tt sample 1; 8 values from 6 to 15, 8 outside |
+| residue_settling | fail (pending) | 81.0277 mV (at most 1.2) at ss_hot; 4 values from 0.115 to 81.028, 2 outside |
+| gain_error | fail (pending) | -22.6671 % (at least -0.25, at most 0.25) at ss_hot; 4 values from -22.667 to 10.662, 3 outside |
+| gain_error_mismatch | pass | -0.245228 % (at least -0.25, at most 0.25) at tt sample 7; 8 values from -0.24523 to -0.14157 |
+| phase_margin | pass | 58.9505 deg (at least 50) at ff_cold; 4 values from 58.95 to 88.254 |
+| cal_code_error | fail (pending) | 15 codes (at least -1, at most 1) at tt; 4 values from -4 to 15, 3 outside |
+| cal_code_error_mismatch | fail (pending) | 15 codes (at least -1, at most 1) at tt sample 3; 8 values from 11 to 15, 8 outside |
 | cal_cycles | pass | 60 cycles (at most 64) at tt; 4 values from 15 to 60 |
 | cal_cycles_mismatch | pass | 60 cycles (at most 64) at tt sample 1; 8 values from 60 to 60 |
 | subadc_hi_error | pass | 0.05 mV (at least -40, at most 40) at tt; 4 values from 0.05 to 0.05 |
 | subadc_hi_error_mismatch | pass | -19.45 mV (at least -40, at most 40) at tt sample 27; 30 values from -19.45 to 15.05 |
 | subadc_lo_error | pass | 0.05 mV (at least -40, at most 40) at tt; 4 values from 0.05 to 0.05 |
 | subadc_lo_error_mismatch | pass | 23.55 mV (at least -40, at most 40) at tt sample 8; 30 values from -13.95 to 23.55 |
-| power | fail (pending) | 2.6207 mW (at most 2.4) at tt |
-| model_residue | pass | 0.151 mV (at most 0.4) at ff_cold; 4 values from 0.0734 to 0.151 |
-| main_function_tt | pass | 0.3128 mV (at most 1.2) at tt |
+| power | fail (pending) | 2.62175 mW (at most 2.4) at tt |
+| model_residue | pass | 0.2681 mV (at most 0.4) at ss_hot; 4 values from 0.0218 to 0.2681 |
+| main_function_tt | pass | 0.459 mV (at most 1.2) at tt |
 | stage_in_range | pass | 0 points (at most 0) at tt; 4 values from 0 to 0 |
 | start_up | pass | 100.189 % (at least 90, at most 110) at ff_cold temp=125; 8 values from 99.999 to 100.19 |
-| cm_phase_margin | pass | 61.238 deg (at least 50) at ff_cold; 4 values from 61.238 to 87.175 |
-| force_agreement | fail (pending) | 6 codes (at most 0) at tt; 4 values from 0 to 6, 2 outside |
-| force_agreement_mismatch | fail (pending) | 9 codes (at most 0) at tt sample 2; 8 values from 5 to 9, 8 outside |
+| cm_phase_margin | pass | 61.1613 deg (at least 50) at ff_cold; 4 values from 61.161 to 87.171 |
+| force_agreement | fail (pending) | 9 codes (at most 0) at tt; 4 values from 0 to 9, 3 outside |
+| force_agreement_mismatch | fail (pending) | 9 codes (at most 0) at tt sample 3; 8 values from 8 to 9, 8 outside |
 | logic_bench | pass | 0 checks (at most 0) at tt |
 | logic_reset | pass | 0 outputs (at most 0) at tt |
 | flow_violations | pass | 0 violations (at most 0) at tt |
-| flow_setup_slow | pass | 0.0681 ns (at least 0) at tt |
-| flow_hold_slow | pass | 0.3815 ns (at least 0) at tt |
-| flow_setup_fast | pass | 0.7847 ns (at least 0) at tt |
-| flow_hold_fast | pass | 0.0997 ns (at least 0) at tt |
-| stage_gain_tt | pass | -0.237826 % (at least -0.25, at most 0.25) at tt |
-| cal_code_tt | fail (pending) | 7 codes (at least -1, at most 1) at tt |
+| flow_setup_slow | pass | 0.6616 ns (at least 0) at tt |
+| flow_hold_slow | pass | 0.3825 ns (at least 0) at tt |
+| flow_setup_fast | pass | 1.3218 ns (at least 0) at tt |
+| flow_hold_fast | pass | 0.1002 ns (at least 0) at tt |
+| residue_turn_round | fail (pending) | 78.7257 mV (at most 1.2) at ss_hot; 4 values from 0.4518 to 78.726, 2 outside |
+| stage_gain_tt | pass | -0.17193 % (at least -0.25, at most 0.25) at tt |
+| cal_code_tt | fail (pending) | 15 codes (at least -1, at most 1) at tt |
 | stage_in_range_tt | pass | 0 points (at most 0) at tt |
-| stage_power_tt | fail (pending) | 2.6207 mW (at most 2.4) at tt |
+| stage_power_tt | fail (pending) | 2.62175 mW (at most 2.4) at tt |
 | startup_leg_off | pass | 0.0156645 uA (at most 0.2) at ff_cold temp=125; 8 values from 2.2421e-07 to 0.015665 |
-| switch_ron | pass | 235.73 Ohm (at most 300) at ss_cold; 4 values from 136.61 to 235.73 |
+| switch_ron | pass | 235.55 Ohm (at most 300) at ss_cold; 4 values from 136.61 to 235.55 |
 | detector_low_edge | pass | -9.73395 mV (at least -10, at most 10) at ss_cold; 4 values from -9.734 to 3.7557 |
 | detector_high_edge | pass | 6.62895 mV (at least -10, at most 10) at ff_cold; 4 values from -1.9365 to 6.6289 |
-| model_gain_tt | pass | -0.1314 % (at least -0.25, at most 0.25) at tt |
+| model_gain_tt | pass | -0.0943 % (at least -0.25, at most 0.25) at tt |
 | idac_monotonic | pass | 0.000456162 LSB (at most 0.5) at ss_cold; 4 values from 0.00022461 to 0.00045616 |
 | replica_off | pass | 9.14391e-05 uA (at most 0.01) at ff_cold; 4 values from 2.8076e-06 to 9.1439e-05 |
 | replica_off_hot_low_supply | pass | 0.000215619 uA (at most 0.01) at ff_cold temp=125 vdd=1.08; 4 values from 6.1797e-05 to 0.00021562 |
 | logic_rtl_selfcheck | pass | 0 checks (at most 0) at tt |
-| residue_settling_80MSps | stretch, missed | 158.123 mV (at most 1.2) at ss_hot fs=80000000.0; 4 values from 1.8179 to 158.12 |
-| pipeline_sndr | stretch, missed | 34.99 dB (at least 58) at tt temp=125; 52.01 dB at tt temp=-40 (model) |
+| residue_settling_80MSps | stretch, missed | 130.629 mV (at most 1.2) at ss_hot fs=80000000.0; 4 values from 0.6895 to 130.63, 3 outside |
+| pipeline_sndr | stretch, missed | 36.0871 dB (at least 58) at tt temp=125; 2 values from 36.087 to 40.987, 2 outside (model) |
 
 The planted faults are all caught in the same run: startup_leg_stuck by start_up (837 % at ff_cold), the
-MDAC's Cf unit by model_gain_tt (-0.80 %), the early vote by logic_bench (50 failed checks), and the
+MDAC's Cf unit by model_gain_tt (-0.76 %), the early vote by logic_bench (50 failed checks), and the
 layout's swapped finger by LVS of the ringamp (`signoff run signoff/core.toml`).
 
 The whole stage at each corner, from the same run (stage, cal, loop and model benches; the best code is
@@ -105,27 +113,30 @@ the cal bench's, from its main table):
 
 | corner | calibrated code (best) | cycles | settling (mV) | gain error (%) | power (mW) | PM / CM PM (deg) | model vs transistors (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 15, search failed (8) | 60 | 0.31 | -0.24 | 2.62 | 79.8 / 75.9 | 0.073 |
-| ss_hot | 15, search failed (2) | 60 | 86.5 | -25.2 | 2.22 | 88.2 / 87.2 | 0.082 |
-| ff_cold | 0 (0) | 15 | 1.205 | -16.2 | 1.34 | 59.0 / 61.2 | 0.151 |
-| ss_cold | 15, search failed (10) | 60 | 0.59 | -0.20 | 1.35 | 76.4 / 72.1 | 0.140 |
+| tt | 15, search failed (0) | 60 | 0.46 | -0.17 | 2.62 | 79.6 / 75.7 | 0.186 |
+| ss_hot | 15, search failed (none) | 60 | 81.0 | -22.7 | 2.22 | 88.3 / 87.2 | 0.268 |
+| ff_cold | 0 (4) | 15 | 9.0 | +10.7 | 1.34 | 59.0 / 61.2 | 0.022 |
+| ss_cold | 15, search failed (4) | 60 | 0.12 | -0.40 | 1.36 | 76.4 / 72.0 | 0.097 |
 
 No flag passes at any code at tt, ss_hot and ss_cold, and every flag passes at ff_cold (the per-code
 tables are in the design notes and the datasheet's Figure 1). Over the 8 mismatch samples at tt the search
-fails in every one (code 15) and the gain error is -0.21 to -0.32 %. The logic's flow has 0 violations
-(15 global density markers counted apart, see section 5) and setup and hold slacks of 0.068 and 0.382 ns
-at the slow corner, 0.785 and 0.100 ns at the fast one. The drawn core: DRC and LVS of ringamp, cmfb and
+fails in every one (code 15) and the gain error is -0.14 to -0.245 % (met by 0.005 %, within the
+simulator options' uncertainty; pending `gain_error_mismatch_margin`). The residue after the turn-round
+steps is 0.45 mV at tt and 0.77 mV at ss_cold, 23.2 mV at ff_cold and 78.7 mV at ss_hot, with D valid
+0.46 ns (ss_cold) to 1.36 ns (ff_cold) before PH2 rises. The logic's flow has 0 violations (15 global
+density markers counted apart, see section 5) and setup and hold slacks of 0.662 and 0.383 ns at the
+slow corner, 1.322 and 0.100 ns at the fast one. The drawn core: DRC and LVS of ringamp, cmfb and
 core clean, `ringamp_x` 4.92 mV on the extracted ringamp at tt (pending). The crossed corners (`make
-corners-crossed` on commit fcef13f, whose circuits this run shares) meet every row of the blocks' short
-benches and of the loop bench at all seven crossings (design notes).
+corners-crossed` on commit fcef13f, the fifth cut's circuits and timing; not rerun on this cut) met every
+row of the blocks' short benches and of the loop bench at all seven crossings (design notes).
 
 Status by view:
 
 | view / check | status | shown by |
 |---|---|---|
-| schematic (cells/) | every block on kit devices with its estimated wiring, fifth cut | `signoff run signoff/rubringamp.toml` (kind models) |
+| schematic (cells/) | every block on kit devices with its estimated wiring, sixth cut | `signoff run signoff/rubringamp.toml` (kind models) |
 | schematic simulation | every locked transistor row measured at every corner and sample; the search fails at tt, ss_hot and ss_cold and stops at code 0 at ff_cold | the run above, `spec` |
-| model | parameters from its own block runs at each corner; settled residue within 0.15 mV of the transistors'; the pipeline estimate from it | `model` and `pipeline` benches |
+| model | parameters from its own block runs at each corner; settled residue within 0.27 mV of the transistors'; the pipeline estimate from it | `model` and `pipeline` benches |
 | logic | Icarus self-check (190 checks), reset test and the bench around the model (three parameter files, 0 failures) pass; d_cosim smoke test passes; in the stage through d_cosim | `logic` bench, `make logic-sim`, `make cosim-smoke` |
 | logic's flow | ORFS (ihp-sg13g2) to a routed, DRC-checked block; OpenSTA at the slow and fast corners with a 5 % derate | `flow` bench |
 | layout, extraction, DRC, LVS | ringamp (main and replica) and cmfb in `layout/core.tcl`; DRC clean and LVS matched for ringamp, cmfb and core; the layout fault caught (`doc/core-layout.png`) | `signoff run signoff/core.toml` |
@@ -199,7 +210,8 @@ section 2).
 - **Search logic (R17, R29).** A 12-cycle wait after every rise of rep_en; done on edge 60 at the worst.
 - **Benches (R13, R26, R35, R37).** The input reaches the stage through 50 Ohm a side and every phase
   through 100 Ohm with 50 ps edges. The stage bench's ramp has 11 points (3 to 4 a D region) and a PH2 held
-  8 T; it stops one cycle after the held step and carries no ramp above 60 MS/s. The cal bench runs three
+  8 T, then nine turn-round steps (after the opposite full scale, each PH2 held 4 T); it stops one cycle
+  after the last held step and carries neither the ramp nor the turn-round steps above 60 MS/s. The cal bench runs three
   transients that each hold only the blocks that act; the loop bench takes its code from the search and its
   DC point from servos described in its header.
 - **Simulator options (R25).** Trapezoidal integration, reltol 1e-3, trtol 1 in every deck (the
@@ -207,8 +219,9 @@ section 2).
   bias at tt, reltol 1e-3 lies 0.006 mV and 0.005 % from 1e-4).
 - **Model (R12).** `model/rubringamp_model.sv` takes its parameters at each corner from the model bench's
   own block runs, one temperature a corner; the sub-ADC's thresholds are read at the MDAC's input (within
-  8 mV of ±150 mV since PS), and the detector's window is its design value (±60 mV). The pipeline bench (stretch) builds eight stages and a 2-bit back end from the
-  model at the stage's calibrated code, with noise from `.noise` of the sampling network only.
+  8 mV of ±150 mV since PS), and the detector's window is its design value (±60 mV). The pipeline bench
+  (stretch) builds eight stages and a 2-bit back end from the model at the stage's calibrated code, with
+  noise from `.noise` of the sampling network only.
 - **Logic's flow.** The flow counts the KLayout deck's global density and coverage markers apart
   (`density_markers`), since the block gets its fill with the chip's logic around it; every other rule,
   routing and antenna violation is in `flow.violations`. SETTLED's input budget spans DSTB's rise plus
@@ -243,7 +256,7 @@ path 5 s. Cycles a run in this cut, and the budget that the plan set for each be
 
 | bench | runs | cycles a run | budget (CPU-min) |
 |---|---|---|---|
-| stage | 16 (4 corners, 8 samples, 4 at 80 MS/s) | 4 + search (15-60) + 15 after DONE (4 at 80 MS/s, no ramp) + 8 T held + 1 | 16 x 6-17 min |
+| stage | 16 (4 corners, 8 samples, 4 at 80 MS/s) | 4 + search (15-60) + 15 after DONE + 8 T held + 9 turn-round steps of 2 cycles and 4 T held + 1 (80 MS/s: 4 after DONE, no ramp or turn-round steps) | 16 x 6-17 min |
 | cal | 12 (4 corners, 8 samples) | search 15-60 (replica loop, logic); flags 64 (replica loop); main 84, half held | 12 x 12-17 min |
 | loop | 4 | search 15-60; main path 13; two DC points and four AC sweeps | 4 x 5-8 min |
 | subadc, detector, switches, start, idac4, logic | 34, 4, 4, 8 (and 8 for the fault), 4, 1 | short decks | ~35 |
@@ -251,25 +264,27 @@ path 5 s. Cycles a run in this cut, and the budget that the plan set for each be
 | pipeline | 2 (tt, -40 and 125 C) | the model bench's runs, then the model in Icarus (1024 samples) | 2 x 7 min |
 | flow | 1 | ORFS on the search logic, 2 threads, then OpenSTA twice | 4 min |
 
-Measured in the CI run of commit 8e809a2 above (wall minutes of each run from its files' times, 8 at
+Measured in the CI run of commit bcd7cc1 above (wall minutes of each run from its files' times, 8 at
 once on 8 cores with nothing else running, so CPU-minutes):
 
 | bench | runs | tt (min) | longest (min) | CPU-minutes |
 |---|---|---|---|---|
-| stage | 16 | 13.8 | 17.6 | 228.1 |
-| cal | 12 | 15.8 | 17.6 | 191.6 |
-| loop | 4 | 7.7 | 8.1 | 27.3 |
-| subadc | 34 | 0.6 | 0.8 | 23.2 |
-| model | 4 | 3.5 | 3.8 | 14.4 |
-| detector | 4 | 3.2 | 4.0 | 13.6 |
-| pipeline | 2 | 6.7 | 6.7 | 13.3 |
-| flow | 1 | 3.2 | 3.2 | 3.2 (2 threads) |
-| switches, start, idac4, logic | 4, 8, 8, 1 | 0.3 | 0.3 | 1.6 |
-| faults (start, model, logic) | | | | about 4 |
-| all | | | | about 520 |
+| stage | 16 | 9.1 | 9.5 | 127.8 |
+| cal | 12 | 6.6 | 6.9 | 76.4 |
+| loop | 4 | 3.0 | 3.0 | 10.5 |
+| subadc | 34 | 0.2 | 0.3 | 8.8 |
+| model | 4 | 1.6 | 1.7 | 6.6 |
+| pipeline | 2 | 2.5 | 2.5 | 4.9 |
+| detector | 4 | 1.1 | 1.2 | 4.6 |
+| flow | 1 | 1.0 | 1.0 | 1.0 (2 threads) |
+| switches, start, idac4, logic | 4, 8, 8, 1 | 0.1 | 0.1 | 0.6 |
+| faults (start, model, logic) | | | | about 3 |
+| all | | | | about 245 |
 
 The failed searches run to 60 cycles in every stage, cal and loop run at tt, ss_hot and ss_cold and in
-every mismatch sample, so the stage and cal benches take 420 CPU-minutes: 75 minutes on 8 cores, over
-the aim of 240 CPU-minutes and the bar of 60 minutes (pending `ci_cpu_time`). The model's cut added
-about 35 CPU-minutes (model, pipeline, flow and two faults). `signoff run signoff/core.toml` (layout,
+every mismatch sample, so the stage and cal benches take 204 CPU-minutes. The run took 38 minutes on
+8 cores, within the bar of 60 minutes and just over the aim of 240 CPU-minutes (pending
+`ci_cpu_time`). The turn-round steps add 54 cycles to each 50 MS/s stage run, most of them held; the
+benches this cut left unchanged ran in about half the time they took in the fifth cut's CI run on the
+same 8 cores. `signoff run signoff/core.toml` (layout,
 DRC, LVS, the extracted ringamp's row and the layout fault) takes about a minute.

@@ -120,50 +120,51 @@ come from the model, whose parameters are taken from block runs on the schematic
 <!-- plots.py: results -->
 | row | limit | unit | tt | ss_hot | ff_cold | ss_cold | mismatch (tt) | view | status |
 |---|---|---|---|---|---|---|---|---|---|
-| residue_settling | ≤ 1.2 | mV | 0.3128 | 86.48 | 1.205 | 0.5899 |  | schematic | **missed** (2 of 4), pending |
-| gain_error | ≥ -0.25, ≤ 0.25 | % | -0.2378 | -25.23 | -16.18 | -0.1975 |  | schematic | **missed** (2 of 4), pending |
-| gain_error_mismatch | ≥ -0.25, ≤ 0.25 | % |  |  |  |  | -0.3174 to -0.2076 (8) | schematic | **missed** (4 of 8), pending |
-| phase_margin | ≥ 50 | deg | 79.82 | 88.25 | 59.03 | 76.38 |  | schematic | met on the schematic, failing on the extracted core at ff_cold |
-| cal_code_error | ≥ -1, ≤ 1 | codes | 7 | 13 | 0 | 5 |  | schematic | **missed** (3 of 4), pending |
-| cal_code_error_mismatch | ≥ -1, ≤ 1 | codes |  |  |  |  | 6 to 15 (8) | schematic | **missed** (8 of 8), pending |
+| residue_settling | ≤ 1.2 | mV | 0.459 | 81.03 | 8.996 | 0.115 |  | schematic | **missed** (2 of 4), pending |
+| gain_error | ≥ -0.25, ≤ 0.25 | % | -0.1719 | -22.67 | 10.66 | -0.3983 |  | schematic | **missed** (3 of 4), pending |
+| gain_error_mismatch | ≥ -0.25, ≤ 0.25 | % |  |  |  |  | -0.2452 to -0.1416 (8) | schematic | met |
+| phase_margin | ≥ 50 | deg | 79.64 | 88.25 | 58.95 | 76.43 |  | schematic | met on the schematic, failing on the extracted core at ff_cold |
+| cal_code_error | ≥ -1, ≤ 1 | codes | 15 | -1 | -4 | 11 |  | schematic | **missed** (3 of 4), pending |
+| cal_code_error_mismatch | ≥ -1, ≤ 1 | codes |  |  |  |  | 11 to 15 (8) | schematic | **missed** (8 of 8), pending |
 | cal_cycles | ≤ 64 | cycles | 60 | 60 | 15 | 60 |  | schematic | met |
 | cal_cycles_mismatch | ≤ 64 | cycles |  |  |  |  | 60 to 60 (8) | schematic | met |
 | subadc_hi_error | ≥ -40, ≤ 40 | mV | 0.05 | 0.05 | 0.05 | 0.05 |  | schematic | met |
 | subadc_hi_error_mismatch | ≥ -40, ≤ 40 | mV |  |  |  |  | -19.45 to 15.05 (30) | schematic | met |
 | subadc_lo_error | ≥ -40, ≤ 40 | mV | 0.05 | 0.05 | 0.05 | 0.05 |  | schematic | met |
 | subadc_lo_error_mismatch | ≥ -40, ≤ 40 | mV |  |  |  |  | -13.95 to 23.55 (30) | schematic | met |
-| power | ≤ 2.4 | mW | 2.621 |  |  |  |  | schematic | **missed** (1 of 1), pending |
-| model_residue | ≤ 0.4 | mV | 0.0734 | 0.0816 | 0.151 | 0.1404 |  | schematic | met |
-| main_function_tt | ≤ 1.2 | mV | 0.3128 |  |  |  |  | schematic | met |
+| power | ≤ 2.4 | mW | 2.622 |  |  |  |  | schematic | **missed** (1 of 1), pending |
+| model_residue | ≤ 0.4 | mV | 0.1861 | 0.2681 | 0.0218 | 0.0968 |  | schematic | met |
+| main_function_tt | ≤ 1.2 | mV | 0.459 |  |  |  |  | schematic | met |
 | stage_in_range | ≤ 0 | points | 0 | 0 | 0 | 0 |  | schematic | met |
 | start_up | ≥ 90, ≤ 110 | % | 100.1 | 100 | 100.2 | 100 |  | schematic | met |
-| cm_phase_margin | ≥ 50 | deg | 75.85 | 87.18 | 61.24 | 72.09 |  | schematic | met on the schematic, failing on the extracted core at ff_cold |
-| force_agreement | ≤ 0 | codes | 6 | 0 | 0 | 4 |  | schematic | **missed** (2 of 4), pending |
-| force_agreement_mismatch | ≤ 0 | codes |  |  |  |  | 5 to 9 (8) | schematic | **missed** (8 of 8), pending |
+| cm_phase_margin | ≥ 50 | deg | 75.68 | 87.17 | 61.16 | 71.96 |  | schematic | met on the schematic, failing on the extracted core at ff_cold |
+| force_agreement | ≤ 0 | codes | 9 | 0 | 3 | 8 |  | schematic | **missed** (3 of 4), pending |
+| force_agreement_mismatch | ≤ 0 | codes |  |  |  |  | 8 to 9 (8) | schematic | **missed** (8 of 8), pending |
 | logic_bench | ≤ 0 | checks | 0 |  |  |  |  | RTL | met |
 | logic_reset | ≤ 0 | outputs | 0 |  |  |  |  | RTL | met |
 | flow_violations | ≤ 0 | violations | 0 |  |  |  |  | RTL | met |
-| flow_setup_slow | ≥ 0 | ns | 0.0681 |  |  |  |  | RTL | met |
-| flow_hold_slow | ≥ 0 | ns | 0.3815 |  |  |  |  | RTL | met |
-| flow_setup_fast | ≥ 0 | ns | 0.7847 |  |  |  |  | RTL | met |
-| flow_hold_fast | ≥ 0 | ns | 0.0997 |  |  |  |  | RTL | met |
-| residue_settling_80MSps | ≤ 1.2 | mV | 1.818 | 158.1 | 4.965 | 24.53 |  | schematic | **missed** (4 of 4), stretch |
-| pipeline_sndr | ≥ 58 | dB | 34.99 |  |  |  |  | schematic | **missed** (2 of 2), stretch |
-| stage_gain_tt | ≥ -0.25, ≤ 0.25 | % | -0.2378 |  |  |  |  | schematic | met |
-| cal_code_tt | ≥ -1, ≤ 1 | codes | 7 |  |  |  |  | schematic | **missed** (1 of 1), pending |
+| flow_setup_slow | ≥ 0 | ns | 0.6616 |  |  |  |  | RTL | met |
+| flow_hold_slow | ≥ 0 | ns | 0.3825 |  |  |  |  | RTL | met |
+| flow_setup_fast | ≥ 0 | ns | 1.322 |  |  |  |  | RTL | met |
+| flow_hold_fast | ≥ 0 | ns | 0.1002 |  |  |  |  | RTL | met |
+| residue_settling_80MSps | ≤ 1.2 | mV | 0.6895 | 130.6 | 2.361 | 16.61 |  | schematic | **missed** (3 of 4), stretch |
+| pipeline_sndr | ≥ 58 | dB | 36.09 |  |  |  |  | schematic | **missed** (2 of 2), stretch |
+| residue_turn_round | ≤ 1.2 | mV | 0.4518 | 78.73 | 23.24 | 0.7723 |  | schematic | **missed** (2 of 4), pending |
+| stage_gain_tt | ≥ -0.25, ≤ 0.25 | % | -0.1719 |  |  |  |  | schematic | met |
+| cal_code_tt | ≥ -1, ≤ 1 | codes | 15 |  |  |  |  | schematic | **missed** (1 of 1), pending |
 | stage_in_range_tt | ≤ 0 | points | 0 |  |  |  |  | schematic | met |
-| stage_power_tt | ≤ 2.4 | mW | 2.621 |  |  |  |  | schematic | **missed** (1 of 1), pending |
+| stage_power_tt | ≤ 2.4 | mW | 2.622 |  |  |  |  | schematic | **missed** (1 of 1), pending |
 | startup_leg_off | ≤ 0.2 | uA | 0.00447 | 0.00114 | 0.01566 | 0.00114 |  | schematic | met |
-| switch_ron | ≤ 300 | Ohm | 172.3 | 231.7 | 136.6 | 235.7 |  | schematic | met |
-| detector_low_edge | ≥ -10, ≤ 10 | mV | -0.4572 | -4.924 | 3.756 | -9.734 |  | schematic | met |
+| switch_ron | ≤ 300 | Ohm | 172.4 | 231.6 | 136.6 | 235.6 |  | schematic | met |
+| detector_low_edge | ≥ -10, ≤ 10 | mV | -0.4571 | -4.924 | 3.756 | -9.734 |  | schematic | met |
 | detector_high_edge | ≥ -10, ≤ 10 | mV | 2.245 | 5.595 | 6.629 | -1.937 |  | schematic | met |
-| model_gain_tt | ≥ -0.25, ≤ 0.25 | % | -0.1314 |  |  |  |  | schematic | met |
+| model_gain_tt | ≥ -0.25, ≤ 0.25 | % | -0.0943 |  |  |  |  | schematic | met |
 | idac_monotonic | ≤ 0.5 | LSB | 0.00029 | 0.000409 | 0.000225 | 0.000456 |  | schematic | met |
 | replica_off | ≤ 0.01 | uA | 2.79e-05 | 6.18e-05 | 9.14e-05 | 2.81e-06 |  | schematic | met |
 | replica_off_hot_low_supply | ≤ 0.01 | uA | 9.2e-05 | 6.18e-05 | 0.000216 | 6.18e-05 |  | schematic | met |
 | logic_rtl_selfcheck | ≤ 0 | checks | 0 |  |  |  |  | RTL | met |
 
-Generated by doc/plots.py from CI run of commit 8e809a2.
+Generated by doc/plots.py from CI run of commit bcd7cc1.
 <!-- plots.py: end results -->
 
 The calibration and the whole stage at each corner are summarised below. The best code is the lowest code
@@ -173,33 +174,41 @@ bench at the calibrated code.
 <!-- plots.py: corners -->
 | corner | calibrated code | best code | cycles | settling (mV) | gain error (%) | PM / CM PM (deg) | flag passes at codes |
 |---|---|---|---|---|---|---|---|
-| tt | 15 (search failed) | 8 | 60 | 0.3128 | -0.2378 | 79.8 / 75.9 | none |
-| ss_hot | 15 (search failed) | 2 | 60 | 86.48 | -25.23 | 88.2 / 87.2 | none |
-| ff_cold | 0 | 0 | 15 | 1.205 | -16.18 | 59.0 / 61.2 | 0 to 15 |
-| ss_cold | 15 (search failed) | 10 | 60 | 0.5899 | -0.1975 | 76.4 / 72.1 | none |
+| tt | 15 (search failed) | 0 | 60 | 0.459 | -0.1719 | 79.6 / 75.7 | none |
+| ss_hot | 15 (search failed) | none | 60 | 81.03 | -22.67 | 88.3 / 87.2 | none |
+| ff_cold | 0 | 4 | 15 | 8.996 | 10.66 | 59.0 / 61.2 | 0 to 15 |
+| ss_cold | 15 (search failed) | 4 | 60 | 0.115 | -0.3983 | 76.4 / 72.0 | none |
 
-Generated by doc/plots.py from CI run of commit 8e809a2.
+Generated by doc/plots.py from CI run of commit bcd7cc1.
 <!-- plots.py: end corners -->
 
-The following are not met on this cut (CI run of commit 8e809a2):
+The following are not met on this cut (CI run of commit bcd7cc1):
 
 - The calibration does not map the code. The replica's error at the first decision barely moves with the
   code, because stage 3's slew, which the code does not set, fills the replica's first 4 ns. No flag
   passes at any code at tt, ss_hot and ss_cold, so the search ends there at code 15 with FAIL set. Every
   flag passes at ff_cold, so the search stops at code 0. The calibration rows (cal_code_error,
-  force_agreement, their mismatch rows and cal_code_tt) miss at those corners. Residue settling and gain
-  are met at tt (1.2 V, 27 °C) and ss_cold. With typical devices at 1.32 V and −40 °C (the search keeps
-  code 0) and fast devices at 1.32 V and 125 °C (the search fails) both rows fail.
-- At ss_hot the main meets 1.2 mV at one current only (code 2), and at code 15 the residue misses by far
-  (86.5 mV, gain error -25 %). At ff_cold the code 0 that the search leaves misses the residue row by
-  0.005 mV and the gain of the mid-size steps by far (-16 %).
-- The power at tt is that of code 15, where the failed search leaves the bias (power, stage_power_tt),
-  and the gain over the mismatch samples at that code spreads to -0.32 % (gain_error_mismatch).
-- The stretch rows miss: the residue at 80 MS/s, and the pipeline built from the model (52.0 dB at
-  -40 °C and 35.0 dB at 125 °C, where this stage's settling at code 15 sets it).
+  force_agreement, their mismatch rows and cal_code_tt) miss at those corners. Residue settling is met at
+  tt (1.2 V, 27 °C) and ss_cold, and the gain at tt. With typical devices at 1.32 V and −40 °C (the
+  search keeps code 0) and fast devices at 1.32 V and 125 °C (the search fails) both rows fail (fifth
+  cut).
+- At ss_hot the main meets 1.2 mV at no code, and at code 15 the residue misses by far (81.0 mV, gain
+  error −23 %). At ff_cold the code 0 that the search leaves rings on the full-scale step (9.0 mV) and
+  on the mid-size steps (gain error +10.7 %).
+- At ss_cold the gain error is −0.40 % (the ramp's D = 0 region). With D valid when PH2 rises and the
+  longer amplify phase the ringamp stops short of the small residues and drifts; the fifth cut, whose
+  Cs plates floated into PH2, read −0.20 % there.
+- The residue after steps that turn the output round (residue_turn_round) misses at ff_cold (23.2 mV)
+  and ss_hot (78.7 mV), where the calibration's misses set it. Over the mismatch samples at tt, which
+  the row does not judge, the falling full-scale step leaves up to 1.87 mV (one sample of 8).
+- The power at tt is that of code 15, where the failed search leaves the bias (power, stage_power_tt).
+  The gain over the mismatch samples at that code is met by 0.005 %, within the simulator options'
+  uncertainty.
+- The stretch rows miss: the residue at 80 MS/s, and the pipeline built from the model (41.0 dB at
+  −40 °C and 36.1 dB at 125 °C, where this stage's settling at code 15 sets it).
 - Every stage row is judged on the schematic with estimated wiring, not on the extracted core (section 8).
   On the extracted core the stage fails the residue row at ss_cold, the gain row at tt and ss_cold, and
-  both phase-margin rows at ff_cold.
+  both phase-margin rows at ff_cold (fifth cut; not rerun on this cut).
 
 ## 5. Calibration
 
@@ -211,7 +220,7 @@ calibrated to.
 ![Figure 1: settling error, replica error and flag against the bias code](plots/calibration.png)
 
 <!-- plots.py: figures -->
-Figures 1 and 2 are generated by doc/plots.py from CI run of commit 8e809a2.
+Figures 1 and 2 are generated by doc/plots.py from CI run of commit bcd7cc1.
 <!-- plots.py: end figures -->
 
 The main's error is not monotonic in the code. The full-scale step overshoots and then returns slowly with
@@ -234,16 +243,16 @@ the next table. The error is the residue row's figure.
 <!-- plots.py: steps -->
 | corner | rate (MS/s) | code | residue at the end of PH2 (mV) | held final value (mV) | error (mV) |
 |---|---|---|---|---|---|
-| tt | 50 | 15 | 588.32 | 588.63 | 0.313 |
-| ss_hot | 50 | 15 | 499.21 | 585.69 | 86.477 |
-| ff_cold | 50 | 0 | 587.81 | 589.01 | 1.205 |
-| ss_cold | 50 | 15 | 588.35 | 588.94 | 0.590 |
-| tt | 80 | 15 | 590.42 | 588.60 | 1.818 |
-| ss_hot | 80 | 15 | 426.97 | 585.09 | 158.123 |
-| ff_cold | 80 | 15 | 583.87 | 588.84 | 4.965 |
-| ss_cold | 80 | 15 | 563.56 | 588.10 | 24.534 |
+| tt | 50 | 15 | 588.82 | 589.28 | 0.459 |
+| ss_hot | 50 | 15 | 505.53 | 586.56 | 81.027 |
+| ff_cold | 50 | 0 | 580.56 | 589.55 | 8.996 |
+| ss_cold | 50 | 15 | 589.63 | 589.74 | 0.115 |
+| tt | 80 | 15 | 589.93 | 589.24 | 0.689 |
+| ss_hot | 80 | 15 | 455.53 | 586.16 | 130.629 |
+| ff_cold | 80 | 15 | 587.06 | 589.43 | 2.361 |
+| ss_cold | 80 | 15 | 572.31 | 588.92 | 16.611 |
 
-Generated by doc/plots.py from CI run of commit 8e809a2.
+Generated by doc/plots.py from CI run of commit bcd7cc1.
 <!-- plots.py: end steps -->
 
 ## 7. Model
@@ -282,12 +291,12 @@ parameters and figures at each corner are given below.
 <!-- plots.py: model -->
 | corner | threshold (mV) | Cs/Cf | Cp/Cf | A0 at code 8 (dB) | offset (mV) | gain error (%) | best code | flag's code | residue against transistors (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | +162.8 | 1.0012 | 1.00 | 64.0 | -0.19 | -0.131 | 8 | 15 | 0.073 |
-| ss_hot | +152.8 | 1.0011 | 0.60 | 56.2 | -0.12 | -0.347 | 2 | 15 | 0.082 |
-| ff_cold | +192.8 | 1.0011 | 1.25 | 65.9 | -0.27 | -0.109 | 0 | 0 | 0.151 |
-| ss_cold | +152.8 | 1.0006 | 1.01 | 68.5 | +0.00 | -0.082 | 10 | 15 | 0.140 |
+| tt | +152.8 | 1.0001 | 0.80 | 69.0 | -0.00 | -0.094 | 0 | 15 | 0.186 |
+| ss_hot | +152.8 | 1.0001 | 0.39 | 57.6 | -0.00 | -0.308 | 16 | 15 | 0.268 |
+| ff_cold | +157.8 | 1.0001 | 1.01 | 71.8 | -0.01 | -0.073 | 6 | 0 | 0.022 |
+| ss_cold | +152.8 | 0.9999 | 0.14 | 72.0 | +0.07 | -0.057 | 8 | 15 | 0.097 |
 
-Generated by doc/plots.py from CI run of commit 8e809a2.
+Generated by doc/plots.py from CI run of commit bcd7cc1.
 <!-- plots.py: end model -->
 
 The thresholds at the MDAC's input lie outside the sub-ADC's own ±150 mV (section 4), because the comparators fire
@@ -320,12 +329,13 @@ The rows on the extracted core:
 | ringamp_x_err | **missed**, pending | 4.9239 mV (at most 2) at tt |
 | fault layout_pair_finger | caught | caught by lvs:ringamp: XM1NP is sg13_lv_nmos W=8 L=0.13 in the schematic and W=6 L=0.13 in the layout |
 
-Generated by doc/plots.py from CI run of commit 8e809a2.
+Generated by doc/plots.py from CI run of commit bcd7cc1.
 <!-- plots.py: end layout -->
 
 The extracted ringamp rings with its own wiring (ringamp_x_err), so the stage's rows in section 4 are
 judged on the schematic with estimated wiring. On the extracted core the stage fails the residue row at
-ss_cold, the gain row at tt and ss_cold, and both phase-margin rows at ff_cold. On the schematic the ringamp and the cmfb carry their
+ss_cold, the gain row at tt and ss_cold, and both phase-margin rows at ff_cold (fifth cut). On the
+schematic the ringamp and the cmfb carry their
 extraction's wiring a node, and every other cell carries 1 fF plus 0.5 fF a device terminal on each node
 and 5 fF on each net between two blocks.
 
@@ -364,8 +374,8 @@ bench's block runs at tt at each temperature end. Noise is an estimate: ngspice 
 analysis, so the sampling network's `.noise` is integrated and drawn as seeded values a sample; the
 ringamp's amplify-phase noise is not included.
 
-Its SNDR is 52.0 dB at −40 °C and 35.0 dB at 125 °C (CI run of commit 8e809a2), against the stretch
+Its SNDR is 41.0 dB at −40 °C and 36.1 dB at 125 °C (CI run of commit bcd7cc1), against the stretch
 row's 58 dB. The stage's settling error at the code its flag gives sets both: at 125 °C no flag passes
-and code 15 misses by 32 mV, and at −40 °C the flag first passes at code 6, where the error interpolated
-between codes 2 and 8 (−1.5 and 6.4 mV) is a few millivolts (the model bench's runs inside the pipeline
-bench, tt).
+and code 15 misses by 27 mV, and at −40 °C the flag first passes at code 6, where the error interpolated
+between codes 2 and 8 (47.8 and 1.4 mV) is 16.9 mV (the model bench's runs inside the pipeline bench,
+tt).

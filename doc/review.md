@@ -45,7 +45,7 @@ the README's results table and in the run it names.
 | R36 the settling budget at the calibrated code | the cal bench's per-code main table at each corner (design notes, fifth cut): the calibrated code's margin | recorded |
 | R37 the gain depends on the driver's impedance | every bench drives the input through 50 Ohm a side (`bench_input`, `stage.sp`) and the phases through 100 Ohm (`rdrv`); the sub-ADC is clocked from the MDAC's sampling edge PE (from PS) through three inverters; the gain with and without 50 Ohm in the design notes | built |
 | R38 the core's floor plan sets its wiring | `layout/core.tcl` redrawn for the new sizes (rows wider, rings from the rows); the wiring a node of the new extraction in the design notes | the floor plan by stage is the ringamp's next cut (pending `core_extracted_rows`) |
-| Turn-round steps missed 1.2 mV at ss_cold: D came after PH2 | `stage` bench's held turn-round steps (row residue_turn_round); sub-ADC on PS, 2 ns before PH2; amplify phase 1 ns longer | met at tt and ss_cold; ff_cold and ss_hot pending with the calibration |
+| Turn-round steps missed 1.2 mV at ss_cold: D after PH2 | `stage` bench's held turn-round steps (row residue_turn_round); sub-ADC on PS, 2 ns before PH2; amplify phase 1 ns longer | met at tt, ss_cold; ff_cold, ss_hot pending with the calibration |
 | case 1: detector result cleared on the reading edge | the detector holds its decision until the next pair of decisions; only the sub-ADC's comparators return to zero | fixed; the flow's SDC holds SETTLED from DSTB's rise to 2.6 ns after it (the detector's decision at ss_cold), setup slack 0.068 ns at the slow corner (flow bench, CI run of commit 8e809a2); its single capture in the logic is open (`settled_capture`) |
 | case 2: flag passes below the best code | `cal` per-code table and `code_err` | see results |
 | crossed corners | `make corners-crossed` (`benches/crossed/`): each block's shortest bench at sf, fs, ss 1.08 V hot and cold with typical passives, ff hot at 1.08 V, ff with slow passives, ss with fast passives; the table in the design notes | run; the replica's leakage at ff 1.08 V 125 C mended and kept as row `replica_off_hot_low_supply` |
