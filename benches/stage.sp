@@ -5,9 +5,10 @@
 *   k = 2..12   ramp, 11 points 107 mV apart over +-0.536 V differential, none within 40 mV of the
 *               +-150 mV thresholds (R15); 3 to 4 points a D region for its slope
 *   k = 13, 14  full-scale steps, -0.595 then +0.595 V; the second PH2 is held for its final value
-*   k = 23 on   turn-round steps, two cycles each: the opposite full scale, then the step, whose PH2
-*               is held for its final value; +-165, +-185, +-205 mV (the in-place thresholds lie in
-*               152-193 mV, so one of them is 0-20 mV past each), +-250 mV, then -0.595 V after +0.595
+*   k = 23 on   turn-round steps, six cycles each: the opposite full scale, then the step, whose PH2
+*               is held 4 T for its final value; +-165, +-185, +-205 mV (in place the thresholds read
+*               152-158 mV, and 152-193 mV with D after PH2, so one step is 0-20 mV past each), +-250 mV,
+*               then -0.595 V after +0.595
 * Above 60 MS/s the bench reads settling alone, so the ramp and the turn-round steps are left out and
 * the full-scale steps come at k = 2, 3. The transient stops one cycle after the last final value.
 .include cells/subadc.spice

@@ -49,12 +49,10 @@ gain row at tt and ss_cold, and both phase-margin rows at ff_cold (fifth cut; no
 
 ## 2. Results
 
-Every locked row and the project's own rows, from `.ci/run` on a clean clone of commit bcd7cc1 with
-`../shared` beside it and an empty HOME (2026-12-21, 21:57 to 22:35 UTC, 38 minutes on 8 cores;
-schematic with estimated wiring, trapezoidal integration, reltol 1e-3, trtol 1). The core's
-configuration ended SIGNOFF OPEN; the stage's ended SIGNOFF FAIL for one item alone, the pending row of
-gain_error_mismatch, which that run met and which is removed since. Every other failure stands on
-`signoff/pending`. Each figure is the worst over
+Every locked row and the project's own rows, from `.ci/run` on a clean clone of commit d0e736f with
+`../shared` beside it and an empty HOME (2026-12-21, 22:38 to 23:15 UTC, 37 minutes on 8 cores;
+schematic with estimated wiring, trapezoidal integration, reltol 1e-3, trtol 1). It exited 0 with SIGNOFF
+OPEN for both configurations: every failure stands on `signoff/pending`. Each figure is the worst over
 the corners and samples its row holds, where it occurred, as signoff printed it. The datasheet
 (`doc/datasheet.md`, section 4) gives the same rows corner by corner.
 
@@ -264,27 +262,26 @@ path 5 s. Cycles a run in this cut, and the budget that the plan set for each be
 | pipeline | 2 (tt, -40 and 125 C) | the model bench's runs, then the model in Icarus (1024 samples) | 2 x 7 min |
 | flow | 1 | ORFS on the search logic, 2 threads, then OpenSTA twice | 4 min |
 
-Measured in the CI run of commit bcd7cc1 above (wall minutes of each run from its files' times, 8 at
+Measured in the CI run of commit d0e736f above (wall minutes of each run from its files' times, 8 at
 once on 8 cores with nothing else running, so CPU-minutes):
 
 | bench | runs | tt (min) | longest (min) | CPU-minutes |
 |---|---|---|---|---|
-| stage | 16 | 9.1 | 9.5 | 127.8 |
-| cal | 12 | 6.6 | 6.9 | 76.4 |
-| loop | 4 | 3.0 | 3.0 | 10.5 |
-| subadc | 34 | 0.2 | 0.3 | 8.8 |
-| model | 4 | 1.6 | 1.7 | 6.6 |
-| pipeline | 2 | 2.5 | 2.5 | 4.9 |
-| detector | 4 | 1.1 | 1.2 | 4.6 |
-| flow | 1 | 1.0 | 1.0 | 1.0 (2 threads) |
+| stage | 16 | 8.7 | 9.9 | 128.7 |
+| cal | 12 | 6.9 | 8.5 | 90.7 |
+| loop | 4 | 3.1 | 3.2 | 11.3 |
+| subadc | 34 | 0.3 | 0.4 | 9.7 |
+| model | 4 | 1.6 | 1.6 | 6.3 |
+| pipeline | 2 | 2.9 | 2.9 | 5.5 |
+| detector | 4 | 1.2 | 1.5 | 5.1 |
+| flow | 1 | 0.9 | 0.9 | 0.9 (2 threads) |
 | switches, start, idac4, logic | 4, 8, 8, 1 | 0.1 | 0.1 | 0.6 |
 | faults (start, model, logic) | | | | about 3 |
-| all | | | | about 245 |
+| all | | | | about 260 |
 
 The failed searches run to 60 cycles in every stage, cal and loop run at tt, ss_hot and ss_cold and in
-every mismatch sample, so the stage and cal benches take 204 CPU-minutes. The run took 38 minutes on
-8 cores, within the bar of 60 minutes and just over the aim of 240 CPU-minutes (pending
-`ci_cpu_time`). The turn-round steps add 54 cycles to each 50 MS/s stage run, most of them held; the
-benches this cut left unchanged ran in about half the time they took in the fifth cut's CI run on the
-same 8 cores. `signoff run signoff/core.toml` (layout,
+every mismatch sample, so the stage and cal benches take 219 CPU-minutes. The run took 37 minutes on
+8 cores, within the bar of 60 minutes and over the aim of 240 CPU-minutes (pending `ci_cpu_time`). The
+turn-round steps add 54 cycles to each 50 MS/s stage run, most of them held; the benches this cut left
+unchanged ran in about half the time they took in the fifth cut's CI run on the same 8 cores. `signoff run signoff/core.toml` (layout,
 DRC, LVS, the extracted ringamp's row and the layout fault) takes about a minute.

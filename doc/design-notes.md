@@ -14,7 +14,7 @@ design-time deck run at one corner outside CI, whose deck is not kept.
   holds nine more steps (row residue_turn_round), the main MDAC samples on a phase of its own, PS, 2 ns
   before PH2, so D is valid before PH2 rises at every corner, and PH2 and the strobes start 1 ns before
   T/2 and 3T/4 (tadv): 0.45 mV at tt and 0.77 mV at ss_cold, with D valid 0.46 ns (ss_cold) to
-  1.36 ns (ff_cold) before PH2 rises (dev runs and the CI run of commit bcd7cc1); ff_cold and ss_hot
+  1.36 ns (ff_cold) before PH2 rises (dev runs and the CI run of commit d0e736f); ff_cold and ss_hot
   still miss with the calibration. Over the 8 mismatch samples at tt, which the row does not judge, the
   worst step is the falling full-scale one, 0.30 to 1.87 mV (one sample over 1.2 mV).
 - **With D early the ringamp settled worse at ss_cold** (PS 2 ns ahead, PH2 at T/2, dev run): the

@@ -18,7 +18,7 @@ the README's results table and in the run it names.
 | R9 loop bench DC point | `benches/loop.tcl`: each summing node at its offset from Cf's bottom plate and every AC-coupled gate held through 10 MOhm at the transient's values 2.5 T into a held PH2; the stage-1 offsets from a servo on each output (read at the servo's source) and VCMFB from a servo on the outputs' common mode (held through 1 MOhm); fails when the .op differs from the transient by more than 5 mV at the outputs, VCMFB and the stage-1 and stage-2 outputs (`op_dev_mv`) | printed |
 | R10 stale D, short time to PH2 | `strongarm` returns to zero in PH1; `mdac` waits for DV; the sub-ADC fires on the main MDAC's own sampling phase PS, 2 ns before PH2 (`benches/lib/sample.inc`), so D is valid before PH2 rises (`stage.dv_lead_min_ps`); `subadc.dv_delay_ps` | printed |
 | R11 switches at VCM, stage-1 headroom | `switches` bench (`ron_max_ohm`, project row `switch_ron`) | printed |
-| R12 SNDR budget | the model carries each code's settling and DC gain from its own block runs (`model` bench, model_residue 0.073 to 0.151 mV); the pipeline bench builds eight stages and a back end from it (stretch row pipeline_sndr) | run in the CI run of commit 8e809a2: 52.0 dB at -40 C and 35.0 dB at 125 C, the stage's settling at its flag's code setting both |
+| R12 SNDR budget | the model carries each code's settling and DC gain from its own block runs (`model` bench, model_residue 0.022 to 0.268 mV); the pipeline bench builds eight stages and a back end from it (stretch row pipeline_sndr) | run in the CI run of commit d0e736f: 41.0 dB at -40 C and 36.1 dB at 125 C, the stage's settling at its flag's code setting both |
 | R13 CI time | README: budget and measured CPU-minutes per bench | printed |
 | R14 replica off, leaving force mode | `idac4.ib1r_off_ua` (`replica_off`); `phase_gate`; `cal.i_after_done_ua`; REP_EN checks in `benches/lib/bench.tcl` (search) and the logic bench's force cases | printed |
 | R15 ramp points on thresholds | `stage` bench: 11 points 107 mV apart, none within 40 mV of +-150 mV | built |
@@ -41,12 +41,12 @@ the README's results table and in the run it names.
 | R32 two decisions can both fall on a ringing replica's crossings | `benches/lib/strobe.inc` (read by every bench, the cal and model benches' replica reads and the flow's SDC): DSTB2 and DSTB 5 ns -+ 0.9 ns after PH2 rises (3T/4 - tadv, `benches/lib/sample.inc`; half the replica's ringing period apart); `det_logic` passes only when both decisions pass; `cal.flag_reversals` | built; 3 ns was one whole period at ss_cold (design notes) |
 | R33 no schematic carries wire loads | CW elements on every node of every cell: ringamp and cmfb from the drawn core's extraction, the rest by the rule in the design notes; the LVS views (`build/lvs/`) are the drawn cells less their CW lines | built; the wire-load table in the design notes |
 | R34 no CMOS-switch resistor in stage 2 | the ringamp's next cut: stage 2's resistor with its gates boosted about its ends, and the rest-level table | pending (`ringamp_stage2_resistor`) |
-| R35 CI's CPU time | the stage bench stops after its held step and carries no ramp above 60 MS/s (`sim_cycles`); the README's per-bench CPU table from the final CI run | recorded |
+| R35 CI's CPU time | the stage bench stops after its last held step and carries no ramp or turn-round steps above 60 MS/s (`sim_cycles`); the README's per-bench CPU table from the final CI run | recorded |
 | R36 the settling budget at the calibrated code | the cal bench's per-code main table at each corner (design notes, fifth cut): the calibrated code's margin | recorded |
 | R37 the gain depends on the driver's impedance | every bench drives the input through 50 Ohm a side (`bench_input`, `stage.sp`) and the phases through 100 Ohm (`rdrv`); the sub-ADC is clocked from the MDAC's sampling edge PE (from PS) through three inverters; the gain with and without 50 Ohm in the design notes | built |
 | R38 the core's floor plan sets its wiring | `layout/core.tcl` redrawn for the new sizes (rows wider, rings from the rows); the wiring a node of the new extraction in the design notes | the floor plan by stage is the ringamp's next cut (pending `core_extracted_rows`) |
 | Turn-round steps missed 1.2 mV at ss_cold: D after PH2 | `stage` bench's held turn-round steps (row residue_turn_round); sub-ADC on PS, 2 ns before PH2; amplify phase 1 ns longer | met at tt, ss_cold; ff_cold, ss_hot pending with the calibration |
-| case 1: detector result cleared on the reading edge | the detector holds its decision until the next pair of decisions; only the sub-ADC's comparators return to zero | fixed; the flow's SDC holds SETTLED from DSTB's rise to 2.6 ns after it (the detector's decision at ss_cold), setup slack 0.068 ns at the slow corner (flow bench, CI run of commit 8e809a2); its single capture in the logic is open (`settled_capture`) |
+| case 1: detector result cleared on the reading edge | the detector holds its decision until the next pair of decisions; only the sub-ADC's comparators return to zero | fixed; the flow's SDC holds SETTLED from DSTB's rise to 2.6 ns after it (the detector's decision at ss_cold), setup slack 0.662 ns at the slow corner (flow bench, CI run of commit d0e736f); its single capture in the logic is open (`settled_capture`) |
 | case 2: flag passes below the best code | `cal` per-code table and `code_err` | see results |
 | crossed corners | `make corners-crossed` (`benches/crossed/`): each block's shortest bench at sf, fs, ss 1.08 V hot and cold with typical passives, ff hot at 1.08 V, ff with slow passives, ss with fast passives; the table in the design notes | run; the replica's leakage at ff 1.08 V 125 C mended and kept as row `replica_off_hot_low_supply` |
 | the core drawn | `layout/core.tcl`, `signoff/core.toml` (DRC, LVS, `ringamp_x` row on the extracted ringamp, layout fault `tests/faults/layout_pair_finger.patch`) | built; the stage's rows on the extraction pending (`core_extracted_rows`) |
