@@ -8,6 +8,7 @@
 
 .include cells/detector.spice
 .include $ROOT/benches/lib/strobe.inc
+.include $ROOT/benches/lib/sample.inc
 
 .param tper={1/fs}
 .param nw=26
@@ -21,7 +22,7 @@ VPV  pvdd 0 {vdd}
 VPS  psep 0 {tdsep}
 VREN rep_en 0 {vdd}
 
-VPE   ph1e  0 PULSE({vdd} 0 {tper/2-0.40n} 50p 50p {tper/2+0.40n-50p} {tper})
+VPE   ph1e  0 PULSE({vdd} 0 {tper/2-tph1e} 50p 50p {tper/2+tph1e-50p} {tper})
 VP2   ph2   0 PULSE(0 {vdd} {tper/2} 50p 50p {tper/2-0.25n-50p} {tper})
 VDS2  dstb2 0 PULSE(0 {vdd} {0.75*tper-tdsep} 50p 50p {tdsep} {tper})
 VDS   dstb  0 PULSE(0 {vdd} {0.75*tper+tdsep} 50p 50p {tper/4-tdsep-0.25n-50p} {tper})

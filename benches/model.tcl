@@ -77,7 +77,7 @@ proc schedule_sources {entries at {drive_d 0} {tdv 0}} {
             lappend hold [list $h0 0] [list [expr {$h0 + 20e-12}] 1] [list $h1 1] [list [expr {$h1 + 20e-12}] 0]
         }
         # DV rises tdv after PS falls and returns to zero as the next PS rises (R10)
-        set r0 [tat $n [expr {0.5 + ($tdv - [bench_sample_lead] - [bench_amp_lead])/$T}]]
+        set r0 [tat $n [expr {0.5 + ($tdv - [bench_ps_lead])/$T}]]
         set r1 [expr {[tat $next] + 0.1e-9}]
         foreach name {dv dp dn} want {1 1 -1} {
             set on [expr {$name eq "dv" || $d == $want}]
@@ -159,7 +159,7 @@ run
 # cycle k + 1 carries ramp point k, and cycle steps + 1 a full-scale input; a decision is read 3 ns
 # after PS falls
 for {set k 0} {$k < $ramp_steps} {incr k} {
-    set ts [tat [expr {$k + 1}] [expr {0.5 + (3e-9 - [bench_sample_lead] - [bench_amp_lead])/$T}]]
+    set ts [tat [expr {$k + 1}] [expr {0.5 + (3e-9 - [bench_ps_lead])/$T}]]
     append deck "meas tran hd$k find v(hdp) at=$ts\nmeas tran ld$k find v(ldn) at=$ts\n"
     append deck "echo \"hdp$k = \$&hd$k\"\necho \"ldn$k = \$&ld$k\"\n"
 }

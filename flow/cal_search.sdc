@@ -40,12 +40,15 @@ set_input_delay {*}$outside -min 1.0 $tester_inputs
 # decision has resolved and passed the latch: 2.5 ns at ss_cold for 0.5 mV at a comparator's input
 # (the detector bench's det_delay_ps), 0.3 to 0.8 ns at the other corners, and 0.1 ns of latch.
 # The clear on a fall of rep_en comes sooner, but the logic ignores the flag from that edge on.
-set strobe_file [open $::env(CAL_ROOT)/benches/lib/strobe.inc r]
-if {![regexp -line {^\.param tdsep=([0-9.]+)n$} [read $strobe_file] -> tdsep]} { error "no tdsep in strobe.inc" }
-close $strobe_file
-set sample_file [open $::env(CAL_ROOT)/benches/lib/sample.inc r]
-if {![regexp -line {^\.param tadv=([0-9.]+)n$} [read $sample_file] -> tadv]} { error "no tadv in sample.inc" }
-close $sample_file
+proc bench_lib_ns {file name} {
+    set handle [open $::env(CAL_ROOT)/benches/lib/$file r]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line "^\\.param $name=(\[0-9.\]+)n\$" $text -> ns]} { error "no .param $name=...n in $file" }
+    return $ns
+}
+set tdsep [bench_lib_ns strobe.inc tdsep]
+set tadv  [bench_lib_ns sample.inc tadv]
 set_input_delay {*}$outside -max [expr {0.75 * $period - $tadv + $tdsep + 2.6}] [get_ports settled]
 set_input_delay {*}$outside -min [expr {0.75 * $period - $tadv + $tdsep}] [get_ports settled]
 

@@ -103,6 +103,8 @@ proc bench_lib_time {file name} {
 proc bench_strobe_sep {} { return [bench_lib_time strobe.inc tdsep] }
 proc bench_sample_lead {} { return [bench_lib_time sample.inc tsmp] }
 proc bench_amp_lead {} { return [bench_lib_time sample.inc tadv] }
+# PS's fall before T/2
+proc bench_ps_lead {} { return [expr {[bench_sample_lead] + [bench_amp_lead]}] }
 
 # A time n cycles (and a fraction) after t0, for the decks
 proc tat {n {frac 0.0}} { global t0 T; return [format %.6e [expr {$t0 + ($n + $frac)*$T}]] }

@@ -11,7 +11,7 @@
 * ---- phases: logic level, 50 ps edges -------------------------------------------------------------
 VPH1  ph1r  0 PULSE({vdd} 0 {t0+tper/2-tadv-0.25n} 50p 50p {tper/2+tadv+0.25n-50p} {tper})
 VPS   psr   0 PULSE({vdd} 0 {t0+tper/2-tadv-tsmp} 50p 50p {tper/2+tadv+tsmp-50p} {tper})
-VPH1E ph1er 0 PULSE({vdd} 0 {t0+tper/2-tadv-0.40n} 50p 50p {tper/2+tadv+0.40n-50p} {tper})
+VPH1E ph1er 0 PULSE({vdd} 0 {t0+tper/2-tadv-tph1e} 50p 50p {tper/2+tadv+tph1e-50p} {tper})
 VPH2  ph2r  0 PULSE(0 {vdd} {t0+tper/2-tadv} 50p 50p {tper/2+tadv-0.25n-50p} {tper})
 * the detector's two strobes (strobe.inc)
 VDST2 dstb2r 0 PULSE(0 {vdd} {t0+3*tper/4-tadv-tdsep} 50p 50p {tdsep} {tper})
