@@ -26,10 +26,11 @@ check: all layout
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# settling and gain against the simulator's options (R25)
+# settling, gain and a turn-round step against the simulator's options and largest step (R25):
+# make convergence CODE=n [CORNER=c]
 convergence: all
-	@test -n "$(CODE)" || { echo "make convergence needs CODE=n (the calibrated code at tt)"; exit 1; }
-	CODE=$(CODE) signoff sim benches/converge.toml converge --corner tt --samples 0
+	@test -n "$(CODE)" || { echo "make convergence needs CODE=n (the stage's code at CORNER)"; exit 1; }
+	CODE=$(CODE) signoff sim benches/converge.toml converge --corner $(CORNER) --samples 0
 
 # each block's shortest bench at the crossed corners, outside CI
 corners-crossed: all

@@ -39,7 +39,7 @@ append deck [bench_includes {detector replica} 0] [bench_supplies] $params [benc
 append deck "[bench_phase_pins {ph1 ph1e ph2 dstb dstb2}]VREN  rep_en 0 {vdd}
 BCD   cd 0 V = max(0, min(15, floor((floor((time-{t0}-0.2n)/{tper}) - $e0)/3)))
 [bench_code_bits cd][bench_replica_loop]
-.tran 0.5n [tat [expr {$e0 + 49}]] 0 2n uic
+.tran 0.5n [tat [expr {$e0 + 49}]] 0 {tmax} uic
 .control
 save v(settled) v(xrep.routp) v(xrep.routn) v(xrep.xdet.ck) v(cd)
 run
@@ -83,7 +83,7 @@ BVD   vdr 0 V = (v(nc) < -0.5 || v(nc) > 79.5) ? 0 : (v(pc) < 0.5) ? 0 : (v(pc) 
 RVD   vdr vds 1k
 CVD   vds 0 0.2p
 [bench_input {{vcm} + 0.5*v(vds)} {{vcm} - 0.5*v(vds)}][bench_code_bits cd][bench_main_path]
-.tran 0.5n [tat [expr {$n0 + 81}]] 0 2n uic
+.tran 0.5n [tat [expr {$n0 + 81}]] 0 {tmax} uic
 .control
 save v(outp) v(outn) v(cd)
 run

@@ -58,7 +58,7 @@ BHLD  hldr 0 V = (time > [tat $nset 0.5] + 0.1n) ? 1 : 0
 RHLD  hldr hld 1k
 CHLD  hld  0 20f
 [bench_phase_pins {ph1 ps ph2} 1]$top
-.tran 0.5n [tat [expr {$nset + 3}]] 0 2n uic
+.tran 0.5n [tat [expr {$nset + 3}]] 0 {tmax} uic
 .control
 run
 "

@@ -109,8 +109,7 @@ XLDN  outn 0 cap_cmim w=11.55u l=11.55u
 .ic v(xst.xbia.vbn)=0.42 v(xst.xbia.vbp)=0.68 v(xst.xmp.vcmfb)=0.44 v(xst.xrep.rvcmfb)=0.44
 + v(outp)=0.6 v(outn)=0.6
 
-* 2 ns largest step: the held PH2 and the idle start are static
-.tran 0.5n {t0+(nrst+nwait+48+6+nramp+nhold+nturn*tlen)*tper} 0 2n uic
+.tran 0.5n {t0+(nrst+nwait+48+6+nramp+nhold+nturn*tlen)*tper} 0 {tmax} uic
 
 .control
 save v(outp) v(outn) v(dp) v(dn) v(dv) v(vd) v(done) v(rep_en) v(code3) v(code2) v(code1) v(code0)

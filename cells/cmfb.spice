@@ -40,10 +40,13 @@ XS1EN VCMFB PH1  VBCM VSS sg13_lv_nmos w=2u   l=0.13u
 XS1EP VCMFB PH1B VBCM VDD sg13_lv_pmos w=4u   l=0.13u
 
 * ---- PH2: CR across the sense capacitors ---------------------------------------------------------
-XS2AN RTP PH2  OUTP  VSS sg13_lv_nmos w=0.3u l=0.13u
-XS2AP RTP PH2B OUTP  VDD sg13_lv_pmos w=0.6u l=0.13u
-XS2BN RTN PH2  OUTN  VSS sg13_lv_nmos w=0.3u l=0.13u
-XS2BP RTN PH2B OUTN  VDD sg13_lv_pmos w=0.6u l=0.13u
+XS2AN RTP PH2  OUTP  VSS sg13_lv_nmos w=3u   l=0.13u ng=2
+* 10 x the PH1 gates: CR's top plate follows the output within the slew at ss -40 C, where a 0.3 um
+* gate passing 0.5-0.7 V is nearly off and CR's late charge pulled the settled residue ~1 mV toward
+* zero in the ringamp's last nanoseconds (-0.40 % of gain); it opens with PH2's fall, after the residue
+XS2AP RTP PH2B OUTP  VDD sg13_lv_pmos w=6u   l=0.13u ng=3
+XS2BN RTN PH2  OUTN  VSS sg13_lv_nmos w=3u   l=0.13u ng=2
+XS2BP RTN PH2B OUTN  VDD sg13_lv_pmos w=6u   l=0.13u ng=3
 XS2CN RBP PH2  VCMFB VSS sg13_lv_nmos w=0.3u l=0.13u
 XS2CP RBP PH2B VCMFB VDD sg13_lv_pmos w=0.6u l=0.13u
 XS2DN RBN PH2  VCMFB VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -70,23 +73,23 @@ XBSO VCM GSO SO SOX VDD VSS bootsw
 
 * ---- wiring --------------------------------------------------------------------------------------
 * drawn core's extraction, each net's total coupling lumped to VSS
-CWOUTP  OUTP  VSS 17.48f
-CWOUTN  OUTN  VSS 20.32f
-CWVCMFB VCMFB VSS 29.32f
-CWVCM   VCM   VSS 34.72f
-CWVBCM  VBCM  VSS 23.81f
-CWPH1   PH1   VSS 8.93f
-CWPH2   PH2   VSS 11.79f
-CWPH1B  PH1B  VSS 13.95f
-CWPH2B  PH2B  VSS 13.01f
-CWRTP   RTP   VSS 13.01f
-CWRTN   RTN   VSS 10.92f
-CWRBP   RBP   VSS 12.86f
-CWRBN   RBN   VSS 12.82f
-CWNL1   NL1   VSS 2.80f
+CWOUTP  OUTP  VSS 23.27f
+CWOUTN  OUTN  VSS 25.26f
+CWVCMFB VCMFB VSS 30.09f
+CWVCM   VCM   VSS 35.30f
+CWVBCM  VBCM  VSS 24.60f
+CWPH1   PH1   VSS 9.05f
+CWPH2   PH2   VSS 12.43f
+CWPH1B  PH1B  VSS 14.15f
+CWPH2B  PH2B  VSS 14.13f
+CWRTP   RTP   VSS 18.75f
+CWRTN   RTN   VSS 15.70f
+CWRBP   RBP   VSS 12.61f
+CWRBN   RBN   VSS 12.47f
+CWNL1   NL1   VSS 2.73f
 CWNL2   NL2   VSS 0.07f
 CWSOB   SOB   VSS 11.94f
-CWSO    SO    VSS 26.04f
-CWSOX   SOX   VSS 12.84f
-CWGSO   GSO   VSS 29.70f
+CWSO    SO    VSS 26.78f
+CWSOX   SOX   VSS 13.15f
+CWGSO   GSO   VSS 31.23f
 .ends cmfb

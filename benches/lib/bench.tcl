@@ -195,7 +195,7 @@ proc bench_search {dir name} {
 RCLK  clkr clk {rdrv}
 XLOG  clk rstn 0 0 0 0 0 0 settled code3 code2 code1 code0 rep_en done fail settled_o vdd 0 cal_logic
 [bench_replica_loop]
-.tran 0.5n [tat $ndone] 0 2n uic
+.tran 0.5n [tat $ndone] 0 {tmax} uic
 .control
 save v(done) v(fail) v(rep_en) v(code3) v(code2) v(code1) v(code0) v(settled)
 + v(xrep.routp) v(xrep.routn) i(vdd)

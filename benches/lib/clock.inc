@@ -5,6 +5,9 @@
 
 * phase driver's output resistance
 .param rdrv=100
+* the transients' largest step: after its slew the ringamp crawls over its last millivolt for several
+* nanoseconds, and a 2 ns step read that residue up to 0.3 mV off at ss_cold (convergence run)
+.param tmax=0.25n
 .include $ROOT/benches/lib/strobe.inc
 .include $ROOT/benches/lib/sample.inc
 
