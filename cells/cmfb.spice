@@ -20,7 +20,8 @@ XCRP RTP RBP cap_cmim w=2.6u l=2.6u
 * CR, 10 fF: a quarter of CS, a quarter of the error refreshed a cycle
 XCRN RTN RBN cap_cmim w=2.6u l=2.6u
 XIPN PH1B PH1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* phase inverters: each drives a few small switch gates
+* phase inverters: PH1B drives small switch gates, PH2B also the two 6 um PMOS (lags PH2 by ~0.18 ns
+* at ss -40 C)
 XIPP PH1B PH1 VDD VDD sg13_lv_pmos w=1u   l=0.13u
 XIQN PH2B PH2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XIQP PH2B PH2 VDD VDD sg13_lv_pmos w=1u   l=0.13u
@@ -43,7 +44,7 @@ XS1EP VCMFB PH1B VBCM VDD sg13_lv_pmos w=4u   l=0.13u
 XS2AN RTP PH2  OUTP  VSS sg13_lv_nmos w=3u   l=0.13u ng=2
 * 10 x the PH1 gates: CR's top plate follows the output within the slew at ss -40 C, where a 0.3 um
 * gate passing 0.5-0.7 V is nearly off and CR's late charge pulled the settled residue ~1 mV toward
-* zero in the ringamp's last nanoseconds (-0.40 % of gain); it opens with PH2's fall, after the residue
+* zero in the ringamp's last nanoseconds (-0.40 % of gain)
 XS2AP RTP PH2B OUTP  VDD sg13_lv_pmos w=6u   l=0.13u ng=3
 XS2BN RTN PH2  OUTN  VSS sg13_lv_nmos w=3u   l=0.13u ng=2
 XS2BP RTN PH2B OUTN  VDD sg13_lv_pmos w=6u   l=0.13u ng=3

@@ -17,18 +17,18 @@ calibration does not map the code: the replica's error at the first decision bar
 code, because stage 3's slew, which the code does not set, fills the first 4 ns. The search therefore
 fails to code 15 at tt, ss_hot and ss_cold and stops at code 0 at ff_cold.
 
-Residue settling is met at tt (1.2 V, 27 C) and ss_cold, and so is the residue after steps that turn
-the output round (the project's row residue_turn_round). The gain is met at tt and over the mismatch
-samples, but misses at ss_cold (-0.40 %). With typical devices at 1.32 V and -40 C (the search keeps
-code 0) and fast devices at 1.32 V and 125 C (the search fails) the residue and gain rows fail (fifth
-cut). The phase margins are met at every corner; ss_hot, ff_cold, the power at the fail path's code and
-the calibration rows miss, each on the pending list. A real-number model follows the transistors'
-settled residue within 0.27 mV at every corner, the search logic passes its bench around the model and
-goes through the kit's OpenROAD flow with no violation and positive slack, and the datasheet
-(`doc/datasheet.md`) gives every figure by corner. The core (ringamp twice and the cmfb) is DRC- and
-LVS-clean; the extracted ringamp rings (4.9 mV on its own row), so the stage's rows are still judged
-on the schematic with its wiring. On the extracted core the stage fails the residue row at ss_cold, the
-gain row at tt and ss_cold, and both phase-margin rows at ff_cold (fifth cut; not rerun on this cut).
+Residue settling, the gain and the residue after steps that turn the output round (the project's row
+residue_turn_round) are met at tt (1.2 V, 27 C) and ss_cold, and the gain over the mismatch samples.
+With typical devices at 1.32 V and -40 C (the search keeps code 0) and fast devices at 1.32 V and 125 C
+(the search fails) the residue and gain rows fail (fifth cut). The phase margins are met at every
+corner; ss_hot, ff_cold, the power at the fail path's code and the calibration rows miss, each on the
+pending list. A real-number model follows the transistors' settled residue within 0.27 mV at every
+corner, the search logic passes its bench around the model and goes through the kit's OpenROAD flow
+with no violation and positive slack, and the datasheet (`doc/datasheet.md`) gives every figure by
+corner. The core (ringamp twice and the cmfb) is DRC- and LVS-clean; the extracted ringamp rings
+(4.9 mV on its own row), so the stage's rows are still judged on the schematic with its wiring. On the
+extracted core the stage fails the residue row at ss_cold, the gain row at tt and ss_cold, and both
+phase-margin rows at ff_cold (fifth cut; not rerun on this cut).
 
 ## 1. Block diagram
 
@@ -49,35 +49,35 @@ gain row at tt and ss_cold, and both phase-margin rows at ff_cold (fifth cut; no
 
 ## 2. Results
 
-Every locked row and the project's own rows, from `.ci/run` on a clean clone of commit d0e736f with
-`../shared` beside it and an empty HOME (2026-12-21, 22:38 to 23:15 UTC, 37 minutes on 8 cores;
-schematic with estimated wiring, trapezoidal integration, reltol 1e-3, trtol 1). It exited 0 with SIGNOFF
-OPEN for both configurations: every failure stands on `signoff/pending`. Each figure is the worst over
-the corners and samples its row holds, where it occurred, as signoff printed it. The datasheet
-(`doc/datasheet.md`, section 4) gives the same rows corner by corner.
+Every locked row and the project's own rows, from `.ci/run` on a clean clone of commit 38bfbdf with
+`../shared` beside it and an empty HOME (2026-12-22, 01:34 to 02:14 UTC, 40 minutes on 8 cores;
+schematic with estimated wiring, trapezoidal integration, reltol 1e-3, trtol 1, largest step 0.25 ns).
+It exited 0 with SIGNOFF OPEN for both configurations: every failure stands on `signoff/pending`. Each
+figure is the worst over the corners and samples its row holds, where it occurred, as signoff printed
+it. The datasheet (`doc/datasheet.md`, section 4) gives the same rows corner by corner.
 
 | row | status | figure (worst, where) |
 |---|---|---|
-| residue_settling | fail (pending) | 81.0277 mV (at most 1.2) at ss_hot; 4 values from 0.115 to 81.028, 2 outside |
-| gain_error | fail (pending) | -22.6671 % (at least -0.25, at most 0.25) at ss_hot; 4 values from -22.667 to 10.662, 3 outside |
-| gain_error_mismatch | pass | -0.245228 % (at least -0.25, at most 0.25) at tt sample 7; 8 values from -0.24523 to -0.14157 |
-| phase_margin | pass | 58.9505 deg (at least 50) at ff_cold; 4 values from 58.95 to 88.254 |
-| cal_code_error | fail (pending) | 15 codes (at least -1, at most 1) at tt; 4 values from -4 to 15, 3 outside |
-| cal_code_error_mismatch | fail (pending) | 15 codes (at least -1, at most 1) at tt sample 3; 8 values from 11 to 15, 8 outside |
+| residue_settling | fail (pending) | 85.4554 mV (at most 1.2) at ss_hot; 4 values from 0.0805 to 85.455, 2 outside |
+| gain_error | fail (pending) | -23.1845 % (at least -0.25, at most 0.25) at ss_hot; 4 values from -23.184 to -0.11833, 2 outside |
+| gain_error_mismatch | pass | -0.239316 % (at least -0.25, at most 0.25) at tt sample 2; 8 values from -0.23932 to -0.13293 |
+| phase_margin | pass | 60.2338 deg (at least 50) at ff_cold; 4 values from 60.234 to 88.208 |
+| cal_code_error | fail (pending) | 13 codes (at least -1, at most 1) at ss_hot; 4 values from -1 to 13, 3 outside |
+| cal_code_error_mismatch | fail (pending) | 15 codes (at least -1, at most 1) at tt sample 1; 8 values from 8 to 15, 8 outside |
 | cal_cycles | pass | 60 cycles (at most 64) at tt; 4 values from 15 to 60 |
 | cal_cycles_mismatch | pass | 60 cycles (at most 64) at tt sample 1; 8 values from 60 to 60 |
 | subadc_hi_error | pass | 0.05 mV (at least -40, at most 40) at tt; 4 values from 0.05 to 0.05 |
 | subadc_hi_error_mismatch | pass | -19.45 mV (at least -40, at most 40) at tt sample 27; 30 values from -19.45 to 15.05 |
 | subadc_lo_error | pass | 0.05 mV (at least -40, at most 40) at tt; 4 values from 0.05 to 0.05 |
 | subadc_lo_error_mismatch | pass | 23.55 mV (at least -40, at most 40) at tt sample 8; 30 values from -13.95 to 23.55 |
-| power | fail (pending) | 2.62175 mW (at most 2.4) at tt |
-| model_residue | pass | 0.2681 mV (at most 0.4) at ss_hot; 4 values from 0.0218 to 0.2681 |
-| main_function_tt | pass | 0.459 mV (at most 1.2) at tt |
+| power | fail (pending) | 2.62293 mW (at most 2.4) at tt |
+| model_residue | pass | 0.2665 mV (at most 0.4) at ss_hot; 4 values from 0.0102 to 0.2665 |
+| main_function_tt | pass | 0.432 mV (at most 1.2) at tt |
 | stage_in_range | pass | 0 points (at most 0) at tt; 4 values from 0 to 0 |
 | start_up | pass | 100.189 % (at least 90, at most 110) at ff_cold temp=125; 8 values from 99.999 to 100.19 |
-| cm_phase_margin | pass | 61.1613 deg (at least 50) at ff_cold; 4 values from 61.161 to 87.171 |
-| force_agreement | fail (pending) | 9 codes (at most 0) at tt; 4 values from 0 to 9, 3 outside |
-| force_agreement_mismatch | fail (pending) | 9 codes (at most 0) at tt sample 3; 8 values from 8 to 9, 8 outside |
+| cm_phase_margin | pass | 61.8564 deg (at least 50) at ff_cold; 4 values from 61.856 to 87.191 |
+| force_agreement | fail (pending) | 7 codes (at most 0) at tt; 4 values from 0 to 7, 2 outside |
+| force_agreement_mismatch | fail (pending) | 10 codes (at most 0) at tt sample 6; 8 values from 7 to 10, 8 outside |
 | logic_bench | pass | 0 checks (at most 0) at tt |
 | logic_reset | pass | 0 outputs (at most 0) at tt |
 | flow_violations | pass | 0 violations (at most 0) at tt |
@@ -85,22 +85,22 @@ the corners and samples its row holds, where it occurred, as signoff printed it.
 | flow_hold_slow | pass | 0.3825 ns (at least 0) at tt |
 | flow_setup_fast | pass | 1.3218 ns (at least 0) at tt |
 | flow_hold_fast | pass | 0.1002 ns (at least 0) at tt |
-| residue_turn_round | fail (pending) | 78.7257 mV (at most 1.2) at ss_hot; 4 values from 0.4518 to 78.726, 2 outside |
-| stage_gain_tt | pass | -0.17193 % (at least -0.25, at most 0.25) at tt |
-| cal_code_tt | fail (pending) | 15 codes (at least -1, at most 1) at tt |
+| residue_turn_round | fail (pending) | 83.0211 mV (at most 1.2) at ss_hot; 4 values from 0.4432 to 83.021, 2 outside |
+| stage_gain_tt | pass | -0.160634 % (at least -0.25, at most 0.25) at tt |
+| cal_code_tt | fail (pending) | 8 codes (at least -1, at most 1) at tt |
 | stage_in_range_tt | pass | 0 points (at most 0) at tt |
-| stage_power_tt | fail (pending) | 2.62175 mW (at most 2.4) at tt |
+| stage_power_tt | fail (pending) | 2.62293 mW (at most 2.4) at tt |
 | startup_leg_off | pass | 0.0156645 uA (at most 0.2) at ff_cold temp=125; 8 values from 2.2421e-07 to 0.015665 |
-| switch_ron | pass | 235.55 Ohm (at most 300) at ss_cold; 4 values from 136.61 to 235.55 |
+| switch_ron | pass | 235.45 Ohm (at most 300) at ss_cold; 4 values from 136.62 to 235.45 |
 | detector_low_edge | pass | -9.73395 mV (at least -10, at most 10) at ss_cold; 4 values from -9.734 to 3.7557 |
 | detector_high_edge | pass | 6.62895 mV (at least -10, at most 10) at ff_cold; 4 values from -1.9365 to 6.6289 |
-| model_gain_tt | pass | -0.0943 % (at least -0.25, at most 0.25) at tt |
+| model_gain_tt | pass | -0.0947 % (at least -0.25, at most 0.25) at tt |
 | idac_monotonic | pass | 0.000456162 LSB (at most 0.5) at ss_cold; 4 values from 0.00022461 to 0.00045616 |
 | replica_off | pass | 9.14391e-05 uA (at most 0.01) at ff_cold; 4 values from 2.8076e-06 to 9.1439e-05 |
 | replica_off_hot_low_supply | pass | 0.000215619 uA (at most 0.01) at ff_cold temp=125 vdd=1.08; 4 values from 6.1797e-05 to 0.00021562 |
 | logic_rtl_selfcheck | pass | 0 checks (at most 0) at tt |
-| residue_settling_80MSps | stretch, missed | 130.629 mV (at most 1.2) at ss_hot fs=80000000.0; 4 values from 0.6895 to 130.63, 3 outside |
-| pipeline_sndr | stretch, missed | 36.0871 dB (at least 58) at tt temp=125; 2 values from 36.087 to 40.987, 2 outside (model) |
+| residue_settling_80MSps | stretch, missed | 140.253 mV (at most 1.2) at ss_hot fs=80000000.0; 4 values from 0.8092 to 140.25, 3 outside |
+| pipeline_sndr | stretch, missed | 35.3202 dB (at least 58) at tt temp=125; 2 values from 35.32 to 49.977, 2 outside (model) |
 
 The planted faults are all caught in the same run: startup_leg_stuck by start_up (837 % at ff_cold), the
 MDAC's Cf unit by model_gain_tt (-0.76 %), the early vote by logic_bench (50 failed checks), and the
@@ -111,17 +111,18 @@ the cal bench's, from its main table):
 
 | corner | calibrated code (best) | cycles | settling (mV) | gain error (%) | power (mW) | PM / CM PM (deg) | model vs transistors (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 15, search failed (0) | 60 | 0.46 | -0.17 | 2.62 | 79.6 / 75.7 | 0.186 |
-| ss_hot | 15, search failed (none) | 60 | 81.0 | -22.7 | 2.22 | 88.3 / 87.2 | 0.268 |
-| ff_cold | 0 (4) | 15 | 9.0 | +10.7 | 1.34 | 59.0 / 61.2 | 0.022 |
-| ss_cold | 15, search failed (4) | 60 | 0.12 | -0.40 | 1.36 | 76.4 / 72.0 | 0.097 |
+| tt | 15, search failed (7) | 60 | 0.43 | -0.16 | 2.62 | 79.9 / 76.0 | 0.179 |
+| ss_hot | 15, search failed (2) | 60 | 85.5 | -23.2 | 2.23 | 88.2 / 87.2 | 0.267 |
+| ff_cold | 0 (1) | 15 | 1.66 | -4.90 | 1.34 | 60.2 / 61.9 | 0.010 |
+| ss_cold | 15, search failed (9) | 60 | 0.08 | -0.12 | 1.36 | 76.4 / 72.4 | 0.110 |
 
 No flag passes at any code at tt, ss_hot and ss_cold, and every flag passes at ff_cold (the per-code
 tables are in the design notes and the datasheet's Figure 1). Over the 8 mismatch samples at tt the search
-fails in every one (code 15) and the gain error is -0.14 to -0.245 % (met by 0.005 %, within the
-simulator options' uncertainty; pending `gain_error_mismatch_margin`). The residue after the turn-round
-steps is 0.45 mV at tt and 0.77 mV at ss_cold, 23.2 mV at ff_cold and 78.7 mV at ss_hot, with D valid
-0.46 ns (ss_cold) to 1.36 ns (ff_cold) before PH2 rises. The logic's flow has 0 violations (15 global
+fails in every one (code 15) and the gain error is -0.133 to -0.239 % (met by 0.011 %; at tt the
+options lie within 0.001 % of the convergence reference). The residue after the turn-round steps is
+0.44 mV at tt and 0.84 mV at ss_cold, 24.8 mV at ff_cold and 83.0 mV at ss_hot, with D valid 0.46 ns
+(ss_cold) to 1.36 ns (ff_cold) before PH2 rises; over the mismatch samples at tt, which that row does
+not judge, the falling full-scale step leaves up to 2.06 mV (sample 6). The logic's flow has 0 violations (15 global
 density markers counted apart, see section 5) and setup and hold slacks of 0.662 and 0.383 ns at the
 slow corner, 1.322 and 0.100 ns at the fast one. The drawn core: DRC and LVS of ringamp, cmfb and
 core clean, `ringamp_x` 4.92 mV on the extracted ringamp at tt (pending). The crossed corners (`make
@@ -204,7 +205,8 @@ section 2).
   ringing period apart, SETTLED only when both pass.
 - **Bias lines and CMFB (R27).** 500 fF from each IB1/IB2 mirror gate line to VDD (in idac4, main and
   replica), and in the cmfb a lead network on VCMFB (500 fF in series with ~20 kOhm to VSS) with a PH1
-  switch that sets VCMFB to VBCM.
+  switch that sets VCMFB to VBCM. The cmfb's PH2 gates that put the refresh capacitors across the sense
+  capacitors are 3/6 um, so that the refresh charge reaches the outputs during the slew at ss_cold.
 - **Search logic (R17, R29).** A 12-cycle wait after every rise of rep_en; done on edge 60 at the worst.
 - **Benches (R13, R26, R35, R37).** The input reaches the stage through 50 Ohm a side and every phase
   through 100 Ohm with 50 ps edges. The stage bench's ramp has 11 points (3 to 4 a D region) and a PH2 held
@@ -212,9 +214,11 @@ section 2).
   after the last held step and carries neither the ramp nor the turn-round steps above 60 MS/s. The cal bench runs three
   transients that each hold only the blocks that act; the loop bench takes its code from the search and its
   DC point from servos described in its header.
-- **Simulator options (R25).** Trapezoidal integration, reltol 1e-3, trtol 1 in every deck (the
-  convergence tables in the design notes; on this cut at code 15, where the failed search leaves the
-  bias at tt, reltol 1e-3 lies 0.006 mV and 0.005 % from 1e-4).
+- **Simulator options (R25).** Trapezoidal integration, reltol 1e-3, trtol 1 in every deck, and a
+  largest step of 0.25 ns (`tmax`) in every deck that reads the residue (the convergence tables in the
+  design notes; on this cut at code 15, where the failed search leaves the bias, these lie within
+  0.031 mV and 0.0008 % of reltol 1e-4 at 0.1 ns at ss_cold and within 0.004 mV at tt, where a 2 ns
+  step read the turn-round residue 0.31 mV high).
 - **Model (R12).** `model/rubringamp_model.sv` takes its parameters at each corner from the model bench's
   own block runs, one temperature a corner; the sub-ADC's thresholds are read at the MDAC's input (within
   8 mV of ±150 mV since PS), and the detector's window is its design value (±60 mV). The pipeline bench
@@ -262,26 +266,27 @@ path 5 s. Cycles a run in this cut, and the budget that the plan set for each be
 | pipeline | 2 (tt, -40 and 125 C) | the model bench's runs, then the model in Icarus (1024 samples) | 2 x 7 min |
 | flow | 1 | ORFS on the search logic, 2 threads, then OpenSTA twice | 4 min |
 
-Measured in the CI run of commit d0e736f above (wall minutes of each run from its files' times, 8 at
+Measured in the CI run of commit 38bfbdf above (wall minutes of each run from its files' times, 8 at
 once on 8 cores with nothing else running, so CPU-minutes):
 
 | bench | runs | tt (min) | longest (min) | CPU-minutes |
 |---|---|---|---|---|
-| stage | 16 | 8.7 | 9.9 | 128.7 |
-| cal | 12 | 6.9 | 8.5 | 90.7 |
-| loop | 4 | 3.1 | 3.2 | 11.3 |
-| subadc | 34 | 0.3 | 0.4 | 9.7 |
-| model | 4 | 1.6 | 1.6 | 6.3 |
-| pipeline | 2 | 2.9 | 2.9 | 5.5 |
-| detector | 4 | 1.2 | 1.5 | 5.1 |
-| flow | 1 | 0.9 | 0.9 | 0.9 (2 threads) |
-| switches, start, idac4, logic | 4, 8, 8, 1 | 0.1 | 0.1 | 0.6 |
+| stage | 16 | 9.6 | 10.0 | 138.0 |
+| cal | 12 | 7.8 | 7.9 | 88.6 |
+| loop | 4 | 3.3 | 3.4 | 12.0 |
+| model | 4 | 2.9 | 2.9 | 10.3 |
+| subadc | 34 | 0.3 | 0.3 | 9.2 |
+| pipeline | 2 | 4.0 | 4.0 | 7.7 |
+| detector | 4 | 1.3 | 1.5 | 5.1 |
+| flow | 1 | 1.1 | 1.1 | 1.1 (2 threads) |
+| switches, start, idac4, logic | 4, 8, 8, 1 | 0.1 | 0.2 | 0.8 |
 | faults (start, model, logic) | | | | about 3 |
-| all | | | | about 260 |
+| all | | | | about 276 |
 
 The failed searches run to 60 cycles in every stage, cal and loop run at tt, ss_hot and ss_cold and in
-every mismatch sample, so the stage and cal benches take 219 CPU-minutes. The run took 37 minutes on
+every mismatch sample, so the stage and cal benches take 227 CPU-minutes. The run took 40 minutes on
 8 cores, within the bar of 60 minutes and over the aim of 240 CPU-minutes (pending `ci_cpu_time`). The
-turn-round steps add 54 cycles to each 50 MS/s stage run, most of them held; the benches this cut left
-unchanged ran in about half the time they took in the fifth cut's CI run on the same 8 cores. `signoff run signoff/core.toml` (layout,
-DRC, LVS, the extracted ringamp's row and the layout fault) takes about a minute.
+turn-round steps add 54 cycles to each 50 MS/s stage run, most of them held; with the 0.25 ns largest step the
+model bench went from 6.3 to 10.3 CPU-minutes and the stage bench from 128.7 to 138.0 (CI run of commit
+d0e736f against this one). `signoff run signoff/core.toml` (layout, DRC, LVS, the extracted ringamp's
+row and the layout fault) takes about a minute.

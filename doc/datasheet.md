@@ -120,26 +120,26 @@ come from the model, whose parameters are taken from block runs on the schematic
 <!-- plots.py: results -->
 | row | limit | unit | tt | ss_hot | ff_cold | ss_cold | mismatch (tt) | view | status |
 |---|---|---|---|---|---|---|---|---|---|
-| residue_settling | ≤ 1.2 | mV | 0.459 | 81.03 | 8.996 | 0.115 |  | schematic | **missed** (2 of 4), pending |
-| gain_error | ≥ -0.25, ≤ 0.25 | % | -0.1719 | -22.67 | 10.66 | -0.3983 |  | schematic | **missed** (3 of 4), pending |
-| gain_error_mismatch | ≥ -0.25, ≤ 0.25 | % |  |  |  |  | -0.2452 to -0.1416 (8) | schematic | met |
-| phase_margin | ≥ 50 | deg | 79.64 | 88.25 | 58.95 | 76.43 |  | schematic | met on the schematic, failing on the extracted core at ff_cold |
-| cal_code_error | ≥ -1, ≤ 1 | codes | 15 | -1 | -4 | 11 |  | schematic | **missed** (3 of 4), pending |
-| cal_code_error_mismatch | ≥ -1, ≤ 1 | codes |  |  |  |  | 11 to 15 (8) | schematic | **missed** (8 of 8), pending |
+| residue_settling | ≤ 1.2 | mV | 0.432 | 85.46 | 1.655 | 0.0805 |  | schematic | **missed** (2 of 4), pending |
+| gain_error | ≥ -0.25, ≤ 0.25 | % | -0.1606 | -23.18 | -4.904 | -0.1183 |  | schematic | **missed** (2 of 4), pending |
+| gain_error_mismatch | ≥ -0.25, ≤ 0.25 | % |  |  |  |  | -0.2393 to -0.1329 (8) | schematic | met |
+| phase_margin | ≥ 50 | deg | 79.92 | 88.21 | 60.23 | 76.41 |  | schematic | met on the schematic, failing on the extracted core at ff_cold |
+| cal_code_error | ≥ -1, ≤ 1 | codes | 8 | 13 | -1 | 6 |  | schematic | **missed** (3 of 4), pending |
+| cal_code_error_mismatch | ≥ -1, ≤ 1 | codes |  |  |  |  | 8 to 15 (8) | schematic | **missed** (8 of 8), pending |
 | cal_cycles | ≤ 64 | cycles | 60 | 60 | 15 | 60 |  | schematic | met |
 | cal_cycles_mismatch | ≤ 64 | cycles |  |  |  |  | 60 to 60 (8) | schematic | met |
 | subadc_hi_error | ≥ -40, ≤ 40 | mV | 0.05 | 0.05 | 0.05 | 0.05 |  | schematic | met |
 | subadc_hi_error_mismatch | ≥ -40, ≤ 40 | mV |  |  |  |  | -19.45 to 15.05 (30) | schematic | met |
 | subadc_lo_error | ≥ -40, ≤ 40 | mV | 0.05 | 0.05 | 0.05 | 0.05 |  | schematic | met |
 | subadc_lo_error_mismatch | ≥ -40, ≤ 40 | mV |  |  |  |  | -13.95 to 23.55 (30) | schematic | met |
-| power | ≤ 2.4 | mW | 2.622 |  |  |  |  | schematic | **missed** (1 of 1), pending |
-| model_residue | ≤ 0.4 | mV | 0.1861 | 0.2681 | 0.0218 | 0.0968 |  | schematic | met |
-| main_function_tt | ≤ 1.2 | mV | 0.459 |  |  |  |  | schematic | met |
+| power | ≤ 2.4 | mW | 2.623 |  |  |  |  | schematic | **missed** (1 of 1), pending |
+| model_residue | ≤ 0.4 | mV | 0.1787 | 0.2665 | 0.0102 | 0.1096 |  | schematic | met |
+| main_function_tt | ≤ 1.2 | mV | 0.432 |  |  |  |  | schematic | met |
 | stage_in_range | ≤ 0 | points | 0 | 0 | 0 | 0 |  | schematic | met |
 | start_up | ≥ 90, ≤ 110 | % | 100.1 | 100 | 100.2 | 100 |  | schematic | met |
-| cm_phase_margin | ≥ 50 | deg | 75.68 | 87.17 | 61.16 | 71.96 |  | schematic | met on the schematic, failing on the extracted core at ff_cold |
-| force_agreement | ≤ 0 | codes | 9 | 0 | 3 | 8 |  | schematic | **missed** (3 of 4), pending |
-| force_agreement_mismatch | ≤ 0 | codes |  |  |  |  | 8 to 9 (8) | schematic | **missed** (8 of 8), pending |
+| cm_phase_margin | ≥ 50 | deg | 75.99 | 87.19 | 61.86 | 72.41 |  | schematic | met on the schematic, failing on the extracted core at ff_cold |
+| force_agreement | ≤ 0 | codes | 7 | 0 | 0 | 3 |  | schematic | **missed** (2 of 4), pending |
+| force_agreement_mismatch | ≤ 0 | codes |  |  |  |  | 7 to 10 (8) | schematic | **missed** (8 of 8), pending |
 | logic_bench | ≤ 0 | checks | 0 |  |  |  |  | RTL | met |
 | logic_reset | ≤ 0 | outputs | 0 |  |  |  |  | RTL | met |
 | flow_violations | ≤ 0 | violations | 0 |  |  |  |  | RTL | met |
@@ -147,24 +147,24 @@ come from the model, whose parameters are taken from block runs on the schematic
 | flow_hold_slow | ≥ 0 | ns | 0.3825 |  |  |  |  | RTL | met |
 | flow_setup_fast | ≥ 0 | ns | 1.322 |  |  |  |  | RTL | met |
 | flow_hold_fast | ≥ 0 | ns | 0.1002 |  |  |  |  | RTL | met |
-| residue_settling_80MSps | ≤ 1.2 | mV | 0.6895 | 130.6 | 2.361 | 16.61 |  | schematic | **missed** (3 of 4), stretch |
-| pipeline_sndr | ≥ 58 | dB | 36.09 |  |  |  |  | schematic | **missed** (2 of 2), stretch |
-| residue_turn_round | ≤ 1.2 | mV | 0.4518 | 78.73 | 23.24 | 0.7723 |  | schematic | **missed** (2 of 4), pending |
-| stage_gain_tt | ≥ -0.25, ≤ 0.25 | % | -0.1719 |  |  |  |  | schematic | met |
-| cal_code_tt | ≥ -1, ≤ 1 | codes | 15 |  |  |  |  | schematic | **missed** (1 of 1), pending |
+| residue_settling_80MSps | ≤ 1.2 | mV | 0.8092 | 140.3 | 2.905 | 20.71 |  | schematic | **missed** (3 of 4), stretch |
+| pipeline_sndr | ≥ 58 | dB | 35.32 |  |  |  |  | schematic | **missed** (2 of 2), stretch |
+| residue_turn_round | ≤ 1.2 | mV | 0.4432 | 83.02 | 24.79 | 0.8353 |  | schematic | **missed** (2 of 4), pending |
+| stage_gain_tt | ≥ -0.25, ≤ 0.25 | % | -0.1606 |  |  |  |  | schematic | met |
+| cal_code_tt | ≥ -1, ≤ 1 | codes | 8 |  |  |  |  | schematic | **missed** (1 of 1), pending |
 | stage_in_range_tt | ≤ 0 | points | 0 |  |  |  |  | schematic | met |
-| stage_power_tt | ≤ 2.4 | mW | 2.622 |  |  |  |  | schematic | **missed** (1 of 1), pending |
+| stage_power_tt | ≤ 2.4 | mW | 2.623 |  |  |  |  | schematic | **missed** (1 of 1), pending |
 | startup_leg_off | ≤ 0.2 | uA | 0.00447 | 0.00114 | 0.01566 | 0.00114 |  | schematic | met |
-| switch_ron | ≤ 300 | Ohm | 172.4 | 231.6 | 136.6 | 235.6 |  | schematic | met |
+| switch_ron | ≤ 300 | Ohm | 172.3 | 231.6 | 136.6 | 235.4 |  | schematic | met |
 | detector_low_edge | ≥ -10, ≤ 10 | mV | -0.4571 | -4.924 | 3.756 | -9.734 |  | schematic | met |
 | detector_high_edge | ≥ -10, ≤ 10 | mV | 2.245 | 5.595 | 6.629 | -1.937 |  | schematic | met |
-| model_gain_tt | ≥ -0.25, ≤ 0.25 | % | -0.0943 |  |  |  |  | schematic | met |
+| model_gain_tt | ≥ -0.25, ≤ 0.25 | % | -0.0947 |  |  |  |  | schematic | met |
 | idac_monotonic | ≤ 0.5 | LSB | 0.00029 | 0.000409 | 0.000225 | 0.000456 |  | schematic | met |
 | replica_off | ≤ 0.01 | uA | 2.79e-05 | 6.18e-05 | 9.14e-05 | 2.81e-06 |  | schematic | met |
 | replica_off_hot_low_supply | ≤ 0.01 | uA | 9.2e-05 | 6.18e-05 | 0.000216 | 6.18e-05 |  | schematic | met |
 | logic_rtl_selfcheck | ≤ 0 | checks | 0 |  |  |  |  | RTL | met |
 
-Generated by doc/plots.py from CI run of commit d0e736f.
+Generated by doc/plots.py from CI run of commit 38bfbdf.
 <!-- plots.py: end results -->
 
 The calibration and the whole stage at each corner are summarised below. The best code is the lowest code
@@ -174,38 +174,36 @@ bench at the calibrated code.
 <!-- plots.py: corners -->
 | corner | calibrated code | best code | cycles | settling (mV) | gain error (%) | PM / CM PM (deg) | flag passes at codes |
 |---|---|---|---|---|---|---|---|
-| tt | 15 (search failed) | 0 | 60 | 0.459 | -0.1719 | 79.6 / 75.7 | none |
-| ss_hot | 15 (search failed) | none | 60 | 81.03 | -22.67 | 88.3 / 87.2 | none |
-| ff_cold | 0 | 4 | 15 | 8.996 | 10.66 | 59.0 / 61.2 | 0 to 15 |
-| ss_cold | 15 (search failed) | 4 | 60 | 0.115 | -0.3983 | 76.4 / 72.0 | none |
+| tt | 15 (search failed) | 7 | 60 | 0.432 | -0.1606 | 79.9 / 76.0 | none |
+| ss_hot | 15 (search failed) | 2 | 60 | 85.46 | -23.18 | 88.2 / 87.2 | none |
+| ff_cold | 0 | 1 | 15 | 1.655 | -4.904 | 60.2 / 61.9 | 0 to 15 |
+| ss_cold | 15 (search failed) | 9 | 60 | 0.0805 | -0.1183 | 76.4 / 72.4 | none |
 
-Generated by doc/plots.py from CI run of commit d0e736f.
+Generated by doc/plots.py from CI run of commit 38bfbdf.
 <!-- plots.py: end corners -->
 
-The following are not met on this cut (CI run of commit d0e736f):
+The following are not met on this cut (CI run of commit 38bfbdf):
 
 - The calibration does not map the code. The replica's error at the first decision barely moves with the
   code, because stage 3's slew, which the code does not set, fills the replica's first 4 ns. No flag
   passes at any code at tt, ss_hot and ss_cold, so the search ends there at code 15 with FAIL set. Every
   flag passes at ff_cold, so the search stops at code 0. The calibration rows (cal_code_error,
-  force_agreement, their mismatch rows and cal_code_tt) miss at those corners. Residue settling is met at
-  tt (1.2 V, 27 °C) and ss_cold, and the gain at tt. With typical devices at 1.32 V and −40 °C (the
-  search keeps code 0) and fast devices at 1.32 V and 125 °C (the search fails) both rows fail (fifth
-  cut).
-- At ss_hot the main meets 1.2 mV at no code, and at code 15 the residue misses by far (81.0 mV, gain
-  error −23 %). At ff_cold the code 0 that the search leaves rings on the full-scale step (9.0 mV) and
-  on the mid-size steps (gain error +10.7 %).
-- At ss_cold the gain error is −0.40 % (the ramp's D = 0 region). With D valid when PH2 rises and the
-  longer amplify phase the ringamp stops short of the small residues and drifts; the fifth cut, whose
-  Cs plates floated into PH2, read −0.20 % there.
-- The residue after steps that turn the output round (residue_turn_round) misses at ff_cold (23.2 mV)
-  and ss_hot (78.7 mV), where the calibration's misses set it. Over the mismatch samples at tt, which
-  the row does not judge, the falling full-scale step leaves up to 1.87 mV (one sample of 8).
+  force_agreement, their mismatch rows and cal_code_tt) miss at tt, ss_hot and ss_cold (cal_code_error
+  is met at ff_cold). Residue settling, the gain and the residue after steps that turn the output round
+  are met at tt (1.2 V, 27 °C) and ss_cold. With typical devices at 1.32 V and −40 °C (the search keeps
+  code 0) and fast devices at 1.32 V and 125 °C (the search fails) the residue and gain rows fail (fifth
+  cut; not rerun on this cut).
+- At ss_hot the main meets 1.2 mV at code 2 alone (0.50 mV; cal bench), and at code 15, where the failed
+  search leaves the bias, the residue misses by far (85.5 mV, gain error −23 %). At ff_cold the code 0
+  that the search leaves misses on the full-scale step (1.66 mV) and rings on mid-size steps (gain error
+  −4.9 %, 24.8 mV after the turn-round steps); from code 1 the main meets 1.2 mV.
+- The residue after steps that turn the output round (residue_turn_round) misses at ff_cold (24.8 mV)
+  and ss_hot (83.0 mV), where the calibration's misses set it. Over the mismatch samples at tt, which
+  the row does not judge, the falling full-scale step leaves up to 2.06 mV (one sample of 8; the next
+  worst leaves 1.18 mV).
 - The power at tt is that of code 15, where the failed search leaves the bias (power, stage_power_tt).
-  The gain over the mismatch samples at that code is met by 0.005 %, within the simulator options'
-  uncertainty.
-- The stretch rows miss: the residue at 80 MS/s, and the pipeline built from the model (41.0 dB at
-  −40 °C and 36.1 dB at 125 °C, where this stage's settling at code 15 sets it).
+- The stretch rows miss: the residue at 80 MS/s, and the pipeline built from the model (50.0 dB at
+  −40 °C and 35.3 dB at 125 °C, where this stage's settling at the flag's code sets it).
 - Every stage row is judged on the schematic with estimated wiring, not on the extracted core (section 8).
   On the extracted core the stage fails the residue row at ss_cold, the gain row at tt and ss_cold, and
   both phase-margin rows at ff_cold (fifth cut; not rerun on this cut).
@@ -220,7 +218,7 @@ calibrated to.
 ![Figure 1: settling error, replica error and flag against the bias code](plots/calibration.png)
 
 <!-- plots.py: figures -->
-Figures 1 and 2 are generated by doc/plots.py from CI run of commit d0e736f.
+Figures 1 and 2 are generated by doc/plots.py from CI run of commit 38bfbdf.
 <!-- plots.py: end figures -->
 
 The main's error is not monotonic in the code. The full-scale step overshoots and then returns slowly with
@@ -243,16 +241,16 @@ the next table. The error is the residue row's figure.
 <!-- plots.py: steps -->
 | corner | rate (MS/s) | code | residue at the end of PH2 (mV) | held final value (mV) | error (mV) |
 |---|---|---|---|---|---|
-| tt | 50 | 15 | 588.82 | 589.28 | 0.459 |
-| ss_hot | 50 | 15 | 505.53 | 586.56 | 81.027 |
-| ff_cold | 50 | 0 | 580.56 | 589.55 | 8.996 |
-| ss_cold | 50 | 15 | 589.63 | 589.74 | 0.115 |
-| tt | 80 | 15 | 589.93 | 589.24 | 0.689 |
-| ss_hot | 80 | 15 | 455.53 | 586.16 | 130.629 |
-| ff_cold | 80 | 15 | 587.06 | 589.43 | 2.361 |
-| ss_cold | 80 | 15 | 572.31 | 588.92 | 16.611 |
+| tt | 50 | 15 | 588.84 | 589.27 | 0.432 |
+| ss_hot | 50 | 15 | 501.00 | 586.46 | 85.455 |
+| ff_cold | 50 | 0 | 587.90 | 589.55 | 1.655 |
+| ss_cold | 50 | 15 | 589.83 | 589.75 | 0.080 |
+| tt | 80 | 15 | 590.05 | 589.24 | 0.809 |
+| ss_hot | 80 | 15 | 445.68 | 585.93 | 140.252 |
+| ff_cold | 80 | 15 | 586.52 | 589.42 | 2.905 |
+| ss_cold | 80 | 15 | 568.16 | 588.88 | 20.711 |
 
-Generated by doc/plots.py from CI run of commit d0e736f.
+Generated by doc/plots.py from CI run of commit 38bfbdf.
 <!-- plots.py: end steps -->
 
 ## 7. Model
@@ -291,17 +289,18 @@ parameters and figures at each corner are given below.
 <!-- plots.py: model -->
 | corner | threshold (mV) | Cs/Cf | Cp/Cf | A0 at code 8 (dB) | offset (mV) | gain error (%) | best code | flag's code | residue against transistors (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | +152.8 | 1.0001 | 0.80 | 69.0 | -0.00 | -0.094 | 0 | 15 | 0.186 |
-| ss_hot | +152.8 | 1.0001 | 0.39 | 57.6 | -0.00 | -0.308 | 16 | 15 | 0.268 |
-| ff_cold | +157.8 | 1.0001 | 1.01 | 71.8 | -0.01 | -0.073 | 6 | 0 | 0.022 |
-| ss_cold | +152.8 | 0.9999 | 0.14 | 72.0 | +0.07 | -0.057 | 8 | 15 | 0.097 |
+| tt | +152.8 | 1.0001 | 0.76 | 68.8 | -0.00 | -0.095 | 7 | 15 | 0.179 |
+| ss_hot | +152.8 | 1.0001 | 0.39 | 57.0 | -0.00 | -0.330 | 2 | 15 | 0.267 |
+| ff_cold | +157.8 | 1.0001 | 1.03 | 71.8 | -0.01 | -0.074 | 1 | 0 | 0.010 |
+| ss_cold | +152.8 | 1.0000 | 0.44 | 72.8 | +0.06 | -0.054 | 7 | 15 | 0.110 |
 
-Generated by doc/plots.py from CI run of commit d0e736f.
+Generated by doc/plots.py from CI run of commit 38bfbdf.
 <!-- plots.py: end model -->
 
-The thresholds at the MDAC's input lie outside the sub-ADC's own ±150 mV (section 4), because the comparators fire
-about 0.13 ns after the sampling edge, while the bootstrapped input switches are still turning off. The
-1.5-bit redundancy absorbs this, and the residue stays inside the next stage's range at every corner.
+The thresholds at the MDAC's input read ±152.8 mV (±157.8 mV at ff_cold; the model bench's ramp moves in
+5 mV steps). The comparators fire on PS, 1.75 ns before the input switches open, on settled pins; the
+1.5-bit redundancy absorbs the few millivolts, and the residue stays inside the next stage's range at
+every corner.
 
 ## 8. Layout
 
@@ -318,8 +317,8 @@ extraction results of the drawn cells are given in the next table.
 <!-- plots.py: layout -->
 | cell | DRC | LVS | area (um²) | extracted wiring (fF) |
 |---|---|---|---|---|
-| cmfb | no violation | 46 devices and 9 ports match | 3874 | 257 |
-| core | no violation | 142 devices and 44 ports match | 32137 | 1286 |
+| cmfb | no violation | 46 devices and 9 ports match | 3874 | 272 |
+| core | no violation | 142 devices and 44 ports match | 32137 | 1302 |
 | ringamp | no violation | 48 devices and 21 ports match | 9998 | 506 |
 
 The rows on the extracted core:
@@ -329,7 +328,7 @@ The rows on the extracted core:
 | ringamp_x_err | **missed**, pending | 4.9239 mV (at most 2) at tt |
 | fault layout_pair_finger | caught | caught by lvs:ringamp: XM1NP is sg13_lv_nmos W=8 L=0.13 in the schematic and W=6 L=0.13 in the layout |
 
-Generated by doc/plots.py from CI run of commit d0e736f.
+Generated by doc/plots.py from CI run of commit 38bfbdf.
 <!-- plots.py: end layout -->
 
 The extracted ringamp rings with its own wiring (ringamp_x_err), so the stage's rows in section 4 are
@@ -374,8 +373,8 @@ bench's block runs at tt at each temperature end. Noise is an estimate: ngspice 
 analysis, so the sampling network's `.noise` is integrated and drawn as seeded values a sample; the
 ringamp's amplify-phase noise is not included.
 
-Its SNDR is 41.0 dB at −40 °C and 36.1 dB at 125 °C (CI run of commit d0e736f), against the stretch
+Its SNDR is 50.0 dB at −40 °C and 35.3 dB at 125 °C (CI run of commit 38bfbdf), against the stretch
 row's 58 dB. The stage's settling error at the code its flag gives sets both: at 125 °C no flag passes
-and code 15 misses by 27 mV, and at −40 °C the flag first passes at code 6, where the error interpolated
-between codes 2 and 8 (47.8 and 1.4 mV) is 16.9 mV (the model bench's runs inside the pipeline bench,
+and code 15 misses by 30 mV, and at −40 °C the flag first passes at code 7, where the error interpolated
+between codes 2 and 8 (−41.1 and +2.0 mV) is −5.2 mV (the model bench's runs inside the pipeline bench,
 tt).

@@ -4,7 +4,7 @@ Each design failure met while building the stage: symptom, cause, fix. Rows stil
 recorded attempts at the end. Figures name the bench and corner that gave them; "dev run" means a
 design-time deck run at one corner outside CI, whose deck is not kept.
 
-## Sixth cut: D before PH2 and a longer amplify phase (R10)
+## Sixth cut: D before PH2, a longer amplify phase, the cmfb's refresh gates, the largest step (R10, R25)
 
 - **Steps that turn the output round missed 1.2 mV at ss_cold** (stage bench's turn-round steps on the
   fifth cut, dev runs): 13.9 mV for +165 mV after -595 mV and 12.6 mV for its mirror, 0.7 to 2.1 mV for
@@ -21,14 +21,48 @@ design-time deck run at one corner outside CI, whose deck is not kept.
   turn-round steps left 1.1 to 1.4 mV and the gain fell to -0.29 %; with PS 3 ns ahead, 1.4 mV and
   -0.34 %. Cause: the output no longer starts with Cs floating, where the loop's feedback factor is
   highest, and it reaches the last millivolt about 8 ns into PH2. Fix: the longer amplify phase
-  (turn-round steps 0.77 mV with tadv = 1 ns, 0.47 with 1.5 ns, 0.52 with 2 ns). The gain at ss_cold is
-  not recovered (next entry).
+  (turn-round steps 0.77 mV with tadv = 1 ns, 0.47 with 1.5 ns, 0.52 with 2 ns). The gain at ss_cold
+  fell (next entry).
 - **The gain at ss_cold moved from -0.20 to -0.40 %** (ramp's D = 0 region; -0.44 and -0.46 % with tadv
-  1.5 and 2 ns). Cause: the ringamp stops about 0.4 mV short at its input and then drifts away from the
-  ideal residue (at +-107 mV the output passes the ideal level 6 ns into PH2 and ends 0.9 to 1.1 mV on
-  the other side), so more time in PH2 moves the end further; the fifth cut's late D and floating Cs
-  ended the D = 0 points closer. Open: the ringamp's creep after lock (ringamp_creep_r22) and its
-  accuracy at ss_cold; gain_error stays pending.
+  1.5 and 2 ns). Symptom: at +-107 mV the output reached the ideal residue 6 ns into PH2 and then crept
+  1 to 1.3 mV back toward zero, peaking 12 ns in and recovering over some 40 ns of a held PH2, while
+  stages 1 and 2 held the summing node 0.4 mV off so that stage 3 pushed against the creep (main path at
+  code 15 with a 0 V probe in each block's output lead, dev run). Cause: the cmfb, which delivered up to
+  140 nA into OUTP and none into OUTN from 7 to 20 ns into PH2. Its PH2 transmission gates (0.3/0.6 um)
+  pass 0.5-0.7 V at 1.08 V and -40 C nearly off, so the refresh capacitors' top plates followed the
+  outputs slowly, and their charge, which differs between the sides by the differential output, arrived
+  after stage 3 had fallen to its nA rest current; a longer PH2 only caught more of it. Fix: the PH2
+  gates at 3/6 um (2/4 um left -0.11 %): -0.03 % in a ramp of the main path (dev runs), and -0.12 % at
+  ss_cold and -0.16 % at tt in the stage bench (CI run of commit 38bfbdf); the layout's cmfb rows carry
+  them, and the cmfb's wiring follows its re-extraction (OUTP, OUTN, RTP and RTN about 5 fF more each).
+- **With the pull gone the turn-round steps at ss_cold read 1.37 mV** (+-165 mV after the opposite full
+  scale; stage bench, dev run, 2 ns largest step), against 0.77 mV before. Cause: the ringamp overshoots
+  those steps' final value by about 0.9 mV and crawls back with stage 3 near its rest current (tau ~5
+  ns); the cmfb's pull toward zero had held the overshoot back. Part of the figure was the simulator:
+  with a 2 ns largest step the turn-round residue read 0.31 mV high and the full-scale step's 0.21 mV
+  (table below). Fix: the benches' largest step is 0.25 ns (tmax in `benches/lib/clock.inc`; CI's stage
+  bench took 7 % more CPU time, its model bench 10.3 CPU-minutes against 6.3): 0.84 mV at ss_cold and
+  0.44 mV at tt, with the gain -0.12 % and -0.16 % (CI run of commit 38bfbdf). Tried and not kept: less
+  stage-3 rest current, I3 = Icgm/175 and Icgm/200 (less overshoot): 0.93 and 0.67 mV at ss_cold, but
+  tt's gain -0.175 and -0.187 % and its full-scale residue 0.54 and 0.64 mV (2 ns step, dev runs),
+  moving tt's gain toward -0.25 %, where the mismatch run then had 0.005 % of margin.
+
+Convergence at code 15, where the failed search leaves the stage (`make convergence CODE=15
+CORNER=ss_cold` and `CORNER=tt`, main path, a D = +1 ramp, a -0.165 V turn-round step after +0.595 V
+held 4 T and a held full-scale step; dev runs on the tree of commit 38bfbdf). The reference is
+trapezoidal, reltol 1e-4, 0.1 ns:
+
+| options, largest step | ss_cold settle (mV) | gain (%) | turn-round (mV) | tt settle (mV) | gain (%) | turn-round (mV) |
+|---|---|---|---|---|---|---|
+| trapezoidal 1e-3, 2 ns | 0.2314 | -0.1174 | 1.1450 | 0.4281 | -0.1626 | 0.0925 |
+| trapezoidal 1e-3, 0.5 ns | 0.0421 | -0.1341 | 0.9623 | 0.4120 | -0.1531 | 0.0699 |
+| trapezoidal 1e-3, 0.25 ns (used) | 0.0179 | -0.1418 | 0.8624 | 0.4136 | -0.1520 | 0.0707 |
+| gear 1e-3, 0.25 ns | 0.0171 | -0.1392 | 0.9716 | 0.3896 | -0.1476 | 0.0495 |
+| trapezoidal 1e-3, 0.1 ns | 0.0193 | -0.1402 | 0.8376 | 0.4177 | -0.1523 | 0.0734 |
+| trapezoidal 1e-4, 0.1 ns | 0.0192 | -0.1410 | 0.8316 | 0.4172 | -0.1527 | 0.0728 |
+
+The options in use lie within 0.031 mV and 0.0008 % of the reference at ss_cold and 0.0036 mV and
+0.0007 % at tt.
 - **Input switches opened on a copy of PE: gain -6.8 % at tt** (first attempt, dev run). The sub-ADC was
   clocked from the input switches' phase so that its kick stayed off the bottom plates. Cause: the
   ringamp's auto-zero, which ends with PH1, stores the summing nodes' level, and the switches' turn-off
@@ -811,8 +845,10 @@ the third cut's from the CI run of commit ec2a986.
   107.3 at ss_hot, 0.30 at tt (dev runs). (1) The input switches on a copy of PE and the sub-ADC behind
   them: gain -6.8 % at tt. (2) PS 2 ns before PH2, PH2 at T/2: 1.41 mV at ss_cold (3 ns: 1.40), gain there
   -0.29 % (-0.34). (3) PH2 and the strobes 1, 1.5 and 2 ns earlier: 0.77, 0.47 and 0.52 mV at ss_cold,
-  gain there -0.40, -0.44 and -0.46 %; kept at 1 ns. It still misses at ff_cold (23.2 mV, code 0, the
-  ringamp rings) and ss_hot (78.7 mV, code 15), where the calibration's misses set it (dev runs).
+  gain there -0.40, -0.44 and -0.46 %; kept at 1 ns. (4) The cmfb's PH2 gates at 3/6 um and a 0.25 ns
+  largest step (with the gain, above): 0.84 mV at ss_cold and 0.44 mV at tt (CI run of commit 38bfbdf).
+  It still misses at ff_cold (24.8 mV, code 0, the ringamp rings) and ss_hot (83.0 mV, code 15), where
+  the calibration's misses set it (same run).
 - **cal_code_error (and its mismatch run, force agreement).** (1) First cut: identical replica with a
   1.5 ns late PH2 and more switch drive: calibrated at code 1 against best 7 (CI run, commit 0deb076).
   (2) Second cut, replica at half bias with the main's load: first flag at code 1 against best 8. (3)
@@ -837,6 +873,8 @@ the third cut's from the CI run of commit ec2a986.
   (+0.13 %) and ff_cold (-0.18 % at code 11), -0.27 % at ss_hot (code 15), +16.9 % at ss_cold (code 4).
   (6) Sixth cut, D valid before PH2 and the amplify phase 1 ns longer: -0.17 % at tt, but -0.40 % at
   ss_cold against the fifth cut's -0.20 % (the turn-round attempts above give its range, -0.29 to -0.46 %).
+  (7) The cmfb's PH2 gates at 3/6 um: -0.12 % at ss_cold and -0.16 % at tt; it still misses at ss_hot
+  (-23.2 %, code 15) and ff_cold (-4.9 %, code 0) (CI run of commit 38bfbdf).
 - **power, stage_power_tt.** Met on every cut before the fifth (0.73 mW at tt on the fourth). Fifth cut:
   2.62 mW at tt at code 15, where the failed search leaves the bias; at tt's best code 8 the stage
   draws about 2.0 mW (dev run). The wiring asks four times the fourth cut's stage-1/2 current. Its

@@ -18,7 +18,7 @@ the README's results table and in the run it names.
 | R9 loop bench DC point | `benches/loop.tcl`: each summing node at its offset from Cf's bottom plate and every AC-coupled gate held through 10 MOhm at the transient's values 2.5 T into a held PH2; the stage-1 offsets from a servo on each output (read at the servo's source) and VCMFB from a servo on the outputs' common mode (held through 1 MOhm); fails when the .op differs from the transient by more than 5 mV at the outputs, VCMFB and the stage-1 and stage-2 outputs (`op_dev_mv`) | printed |
 | R10 stale D, short time to PH2 | `strongarm` returns to zero in PH1; `mdac` waits for DV; the sub-ADC fires on the main MDAC's own sampling phase PS, 2 ns before PH2 (`benches/lib/sample.inc`), so D is valid before PH2 rises (`stage.dv_lead_min_ps`); `subadc.dv_delay_ps` | printed |
 | R11 switches at VCM, stage-1 headroom | `switches` bench (`ron_max_ohm`, project row `switch_ron`) | printed |
-| R12 SNDR budget | the model carries each code's settling and DC gain from its own block runs (`model` bench, model_residue 0.022 to 0.268 mV); the pipeline bench builds eight stages and a back end from it (stretch row pipeline_sndr) | run in the CI run of commit d0e736f: 41.0 dB at -40 C and 36.1 dB at 125 C, the stage's settling at its flag's code setting both |
+| R12 SNDR budget | the model carries each code's settling and DC gain from its own block runs (`model` bench, model_residue 0.010 to 0.267 mV); the pipeline bench builds eight stages and a back end from it (stretch row pipeline_sndr) | run in the CI run of commit 38bfbdf: 50.0 dB at -40 C and 35.3 dB at 125 C, the stage's settling at its flag's code setting both |
 | R13 CI time | README: budget and measured CPU-minutes per bench | printed |
 | R14 replica off, leaving force mode | `idac4.ib1r_off_ua` (`replica_off`); `phase_gate`; `cal.i_after_done_ua`; REP_EN checks in `benches/lib/bench.tcl` (search) and the logic bench's force cases | printed |
 | R15 ramp points on thresholds | `stage` bench: 11 points 107 mV apart, none within 40 mV of +-150 mV | built |
@@ -31,7 +31,7 @@ the README's results table and in the run it names.
 | R22 creep after lock | `stage` prints the residue at half PH2 (`vhalf_mv`), at its end (`vend_mv`) and after the hold (`vfin_mv`); the stage-3 gates released on AZ (design notes, third cut: the stored levels no longer follow the step) | printed |
 | R23 switches at mid-rail | `cells/mdac.spice`, `cells/bootsw.spice`: bootstrapped switches; `switches` bench | printed |
 | R24 power leaves out the references | `stage.power_mw`: V·I over VDD, VREFP, VREFN, VCM after DONE at the calibrated code (`power_vdd_mw`, `power_ref_mw` beside it) | printed |
-| R25 the residue figure is not converged | `benches/converge.tcl` (`make convergence CODE=n`): the convergence tables in the design notes chose `[spice]` on the first cut; on the third cut, at the calibrated code 7 at tt, trapezoidal reltol 1e-3 sits 0.095 mV and 0.011 % from reltol 1e-4 | recorded |
+| R25 the residue figure is not converged | `benches/converge.tcl` (`make convergence CODE=n CORNER=c`): the convergence tables in the design notes chose `[spice]` on the first cut and the largest step (`tmax`, 0.25 ns) on this one; at code 15 trapezoidal reltol 1e-3 at 0.25 ns lies within 0.031 mV and 0.0008 % of reltol 1e-4 at 0.1 ns at ss_cold, 0.004 mV and 0.0007 % at tt, where a 2 ns step read the turn-round residue 0.31 mV high | recorded |
 | R26 CI's CPU time | README: budget, then each bench's measured CPU-minutes; transients hold only the blocks that act (`cal`: search, flags, main table; `loop`: main path) | recorded |
 | R27 no phase margin | `loop.pm_deg`, `loop.cm_pm_deg` at the calibrated code at every corner; the CM margin from the cmfb's lead network and 500 fF on the main's bias lines (design notes, fourth cut) | printed |
 | R28 one instant does not map the code | `det_logic`: two decisions of the same comparators (DSTB2, DSTB 1.8 ns apart since the fifth cut, 1.3 ns before), SETTLED only when both pass; `cal.flag_reversals` | printed |
@@ -45,8 +45,8 @@ the README's results table and in the run it names.
 | R36 the settling budget at the calibrated code | the cal bench's per-code main table at each corner (design notes, fifth cut): the calibrated code's margin | recorded |
 | R37 the gain depends on the driver's impedance | every bench drives the input through 50 Ohm a side (`bench_input`, `stage.sp`) and the phases through 100 Ohm (`rdrv`); the sub-ADC is clocked from the MDAC's sampling edge PE (from PS) through three inverters; the gain with and without 50 Ohm in the design notes | built |
 | R38 the core's floor plan sets its wiring | `layout/core.tcl` redrawn for the new sizes (rows wider, rings from the rows); the wiring a node of the new extraction in the design notes | the floor plan by stage is the ringamp's next cut (pending `core_extracted_rows`) |
-| Turn-round steps missed 1.2 mV at ss_cold: D after PH2 | `stage` bench's held turn-round steps (row residue_turn_round); sub-ADC on PS, 2 ns before PH2; amplify phase 1 ns longer | met at tt, ss_cold; ff_cold, ss_hot pending with the calibration |
-| case 1: detector result cleared on the reading edge | the detector holds its decision until the next pair of decisions; only the sub-ADC's comparators return to zero | fixed; the flow's SDC holds SETTLED from DSTB's rise to 2.6 ns after it (the detector's decision at ss_cold), setup slack 0.662 ns at the slow corner (flow bench, CI run of commit d0e736f); its single capture in the logic is open (`settled_capture`) |
+| Turn-round steps missed 1.2 mV at ss_cold | `stage` turn-round steps (row residue_turn_round); sub-ADC on PS, 2 ns before PH2; PH2 1 ns longer; cmfb PH2 gates 3/6 um; largest step 0.25 ns | met at tt, ss_cold; ff_cold, ss_hot pending |
+| case 1: detector result cleared on the reading edge | the detector holds its decision until the next pair of decisions; only the sub-ADC's comparators return to zero | fixed; the flow's SDC holds SETTLED from DSTB's rise to 2.6 ns after it (the detector's decision at ss_cold), setup slack 0.662 ns at the slow corner (flow bench, CI run of commit 38bfbdf); its single capture in the logic is open (`settled_capture`) |
 | case 2: flag passes below the best code | `cal` per-code table and `code_err` | see results |
 | crossed corners | `make corners-crossed` (`benches/crossed/`): each block's shortest bench at sf, fs, ss 1.08 V hot and cold with typical passives, ff hot at 1.08 V, ff with slow passives, ss with fast passives; the table in the design notes | run; the replica's leakage at ff 1.08 V 125 C mended and kept as row `replica_off_hot_low_supply` |
 | the core drawn | `layout/core.tcl`, `signoff/core.toml` (DRC, LVS, `ringamp_x` row on the extracted ringamp, layout fault `tests/faults/layout_pair_finger.patch`) | built; the stage's rows on the extraction pending (`core_extracted_rows`) |
