@@ -153,9 +153,10 @@ project's root do all that is needed:
     make check     # the tests: logic benches, d_cosim smoke test, signoff run on every configuration
 
 `make check` is what `.ci/run` calls. `make sim BENCH=cal CORNER=ss_hot` runs one bench at one corner,
-`make convergence CODE=n` the convergence study (R25), `make corners-crossed` each block's shortest bench
-at the crossed corners, and `make plots RUN=folder LABEL="..."` the datasheet's plots and tables from a
-run's folder (it installs numpy and matplotlib into a venv under build/ the first time).
+`make convergence CODE=n CORNER=c` the convergence study (R25; CORNER defaults to tt), `make
+corners-crossed` each block's shortest bench at the crossed corners, and `make plots RUN=folder
+LABEL="..."` the datasheet's plots and tables from a run's folder (it installs numpy and matplotlib
+into a venv under build/ the first time).
 
 ## 4. Tools the project needs
 
