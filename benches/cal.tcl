@@ -91,8 +91,8 @@ let vo = v(outp) - v(outn)
 "
 for {set k 0} {$k < 16} {incr k} {
     set nb [expr {$n0 + 5*$k}]
-    append deck "meas tran ve$k find vo at=[tat [expr {$nb + 3}] [expr {-0.55e-9/$T}]]
-meas tran vf$k find vo at=[tat [expr {$nb + 5}] [expr {-0.55e-9/$T}]]
+    append deck "meas tran ve$k find vo at=[bench_end_read [expr {$nb + 3}]]
+meas tran vf$k find vo at=[bench_end_read [expr {$nb + 5}]]
 meas tran cm$k find v(cd) at=[tat [expr {$nb + 2}] 0.5]
 let main_err_mv$k = 1000*abs(ve$k - vf$k)
 let main_res_mv$k = 1000*vf$k

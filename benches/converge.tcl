@@ -57,7 +57,7 @@ let sxx = 0
 let sxy = 0
 "
     foreach k {4 5 6 7} x {0.236 0.336 0.436 0.536} {
-        append deck "meas tran r$k find vo at=[tat [expr {$k + 1}] [expr {-0.55e-9/$T}]]
+        append deck "meas tran r$k find vo at=[bench_end_read [expr {$k + 1}]]
 let sx = sx + $x
 let sy = sy + r$k
 let sxx = sxx + [expr {$x*$x}]
@@ -65,10 +65,10 @@ let sxy = sxy + $x*r$k
 "
     }
     append deck "let gain_err_pct = 100*((4*sxy - sx*sy)/(4*sxx - sx*sx)/2 - 1)
-meas tran vte find vo at=[tat 10 [expr {-0.55e-9/$T}]]
+meas tran vte find vo at=[bench_end_read 10]
 meas tran vtf find vo at=[tat 13]
 let turn_err_mv = 1000*abs(vte - vtf)
-meas tran ve find vo at=[tat 16 [expr {-0.55e-9/$T}]]
+meas tran ve find vo at=[bench_end_read 16]
 meas tran vf find vo at=[tat 23.5]
 let settle_err_mv = 1000*abs(ve - vf)
 let vend_mv = 1000*ve

@@ -238,8 +238,8 @@ let vs = v(sump) - v(sumn)
     set i 0
     foreach e $entries n $at {
         if {[lindex $e 3]} {
-            set te [tat [expr {$n + 1}] [expr {-0.55e-9/$T}]]
-            set tf [tat [expr {$n + 3}] [expr {-0.55e-9/$T}]]
+            set te [bench_end_read [expr {$n + 1}]]
+            set tf [bench_end_read [expr {$n + 3}]]
             append deck "meas tran ve$i find vo at=$te\nmeas tran vf$i find vo at=$tf\nmeas tran sf$i find vs at=$tf\n"
             append deck "echo \"end_v$i = \$&ve$i\"\necho \"final_v$i = \$&vf$i\"\necho \"sum_v$i = \$&sf$i\"\n"
             foreach b {3 2 1 0} { append deck "meas tran cb$b$i find v(code$b) at=$te\necho \"code${b}_$i = \$&cb$b$i\"\n" }
@@ -375,8 +375,8 @@ echo \"main_dv_ps = \$&main_dv_ps\"
 set i 0
 foreach e $entries n $at {
     if {[lindex $e 3]} {
-        set tf [tat [expr {$n + 3}] [expr {-0.55e-9/$T}]]
-        set td [tat [expr {$n + 1}] [expr {-0.55e-9/$T}]]
+        set tf [bench_end_read [expr {$n + 3}]]
+        set td [bench_end_read [expr {$n + 1}]]
         append deck "meas tran vf$i find vo at=$tf\nmeas tran dp$i find v(dp) at=$td\nmeas tran dn$i find v(dn) at=$td\n"
         append deck "echo \"main_v$i = \$&vf$i\"\necho \"main_dp$i = \$&dp$i\"\necho \"main_dn$i = \$&dn$i\"\n"
     }

@@ -53,6 +53,7 @@ VPU  pnu  0 {nturn}
 VPL  pnl  0 {nthold}
 VPK  pku  0 {kturn}
 VPD  pad  0 {tadv}
+VPE  pre  0 {tres}
 VPR  pvr  0 {vrefp}
 VPM  pvm  0 {vcm}
 VPF  pvf  0 {vrefn}
@@ -114,7 +115,7 @@ XLDN  outn 0 cap_cmim w=11.55u l=11.55u
 .control
 save v(outp) v(outn) v(dp) v(dn) v(dv) v(vd) v(done) v(rep_en) v(code3) v(code2) v(code1) v(code0)
 + v(xst.xrep.routp) v(xst.xrep.routn) v(settled) v(xst.vb3n) v(pt) v(pvdd) v(pt0) v(pnr) v(pnw) v(pnh)
-+ v(pvr) v(pvm) v(pvf) v(pna) v(pnu) v(pnl) v(pku) v(pad) v(kend) i(vdd) i(vrp) i(vrn) i(vcm)
++ v(pvr) v(pvm) v(pvf) v(pna) v(pnu) v(pnl) v(pku) v(pad) v(pre) v(kend) i(vdd) i(vrp) i(vrn) i(vcm)
 stop when v(kend) > 0.5
 run
 let tp = v(pt)[0]
@@ -129,6 +130,7 @@ let ntu = v(pnu)[0]
 let nth = v(pnl)[0]
 let ktu = v(pku)[0]
 let tadv_s = v(pad)[0]
+let tres_s = v(pre)[0]
 * ---- the logic loaded: REP_EN high in reset
 let trc = tz + tp
 meas tran repen_rst find v(rep_en) at=$&trc
@@ -183,7 +185,7 @@ if nra gt 0
   let overrange = 0
   let k = 2
   while k le 1 + nra
-    let te = tz + (kd + k + 1)*tp - 0.55e-9
+    let te = tz + (kd + k + 1)*tp - tres_s
     let tm = tz + (kd + k)*tp + 0.75*tp
     meas tran vr find vo at=$&te
     meas tran dpk find v(dp) at=$&tm
@@ -233,9 +235,9 @@ if nra gt 0
   let power_mw = power_vdd_mw + power_ref_mw
 end
 * ---- full-scale step: +0.59 V residue, at half PH2, at its normal end, after the held PH2 (R22)
-let tpn = tz + (kd + 3 + nra)*tp - 0.55e-9
+let tpn = tz + (kd + 3 + nra)*tp - tres_s
 let thf = tz + (kd + 3.75 + nra)*tp
-let tpe = tz + (kd + 4 + nra)*tp - 0.55e-9
+let tpe = tz + (kd + 4 + nra)*tp - tres_s
 let tfin = tz + (kd + 3.5 + nra + nh)*tp
 meas tran vneg find vo at=$&tpn
 meas tran vhalf find vo at=$&thf
@@ -251,7 +253,7 @@ let j = 0
 while j lt ntu
   let ks = ktu + j*(nth + 2) + 1
   let tsm = tz + (kd + ks + 0.75)*tp
-  let tse = tz + (kd + ks + 1)*tp - 0.55e-9
+  let tse = tz + (kd + ks + 1)*tp - tres_s
   let tsf = tz + (kd + ks + nth + 0.5)*tp
   let tsp = tz + (kd + ks - 0.25)*tp
   meas tran tvin find v(vd) at=$&tsm
@@ -280,7 +282,7 @@ end
 * ---- analog figures beside the counts
 meas tran vb3n find v(xst.vb3n) at=$&tdone
 let vb3n_mv = 1000*vb3n
-let tcm = tz + (kd + 3 + nra - 6*(nra gt 0))*tp - 0.55e-9
+let tcm = tz + (kd + 3 + nra - 6*(nra gt 0))*tp - tres_s
 meas tran vcmp find v(outp) at=$&tcm
 meas tran vcmn find v(outn) at=$&tcm
 let vout_cm_mv = 500*(vcmp + vcmn)

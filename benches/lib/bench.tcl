@@ -108,6 +108,8 @@ proc bench_ps_lead {} { return [expr {[bench_sample_lead] + [bench_amp_lead]}] }
 
 # A time n cycles (and a fraction) after t0, for the decks
 proc tat {n {frac 0.0}} { global t0 T; return [format %.6e [expr {$t0 + ($n + $frac)*$T}]] }
+# The residue's read time at the end of the amplify phase that ends with cycle n (clock.inc's tres)
+proc bench_end_read {n} { global T; return [tat $n [expr {-[bench_lib_time clock.inc tres]/$T}]] }
 
 # ---- deck pieces shared by the command benches --------------------------------------------------------
 # Supplies and references, every one a source of its own (power counts each)

@@ -8,6 +8,8 @@
 * the transients' largest step: after its slew the ringamp crawls over its last millivolt for several
 * nanoseconds, and a 2 ns step read that residue up to 0.3 mV off at ss_cold (convergence run)
 .param tmax=0.25n
+* the residue at the end of the amplify phase is read tres before the cycle ends, 0.3 ns before PH2 falls
+.param tres=0.55n
 .include $ROOT/benches/lib/strobe.inc
 .include $ROOT/benches/lib/sample.inc
 
